@@ -1,0 +1,43 @@
+CENTRAL_CELLS := inv_x1 tap_x1
+CELLS := $(CENTRAL_CELLS)
+PYTHON ?= python3
+XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_TCL := set top_subckt 1; set lvs_netlist 1; set undo_type memory
+
+.PHONY: all central update-lef test check signoff clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: central
+
+central: $(CENTRAL_CELLS:%=build/netlist/%.spice) $(CENTRAL_CELLS:%=build/gds/%.gds) \
+	$(CENTRAL_CELLS:%=build/lef/%.lef) build/lef/scolt_site.lef
+
+build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl '$(XSCHEM_TCL)' -o $(abspath $(@D)) -N $(@F) $< > $(@D)/$*.xschem.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $(@D)/$*.xschem.log)"; rm -f $@; exit 1; }
+
+build/gds/%.gds: cells/$$*/layout.py scolt/draw.py scolt/template.py template.toml
+	$(PYTHON) $< $@
+
+build/lef/scolt_site.lef: scolt/lef.py template.toml
+	$(PYTHON) scolt/lef.py --site $@
+
+build/lef/%.lef: build/gds/%.gds build/netlist/%.spice scolt/lef.py template.toml
+	$(PYTHON) scolt/lef.py --cell $* --gds build/gds/$*.gds --netlist build/netlist/$*.spice --out $@
+
+update-lef: central
+	cp build/lef/*.lef lef/
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check:
+	bash scripts/check
+
+signoff: central
+	signoff run signoff/central.toml
+
+clean:
+	rm -rf build
