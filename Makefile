@@ -4,14 +4,14 @@ PYTHON ?= python3
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set top_subckt 1; set lvs_netlist 1; set undo_type memory
 
-.PHONY: all central update-lef test check signoff clean
+.PHONY: all central update-views test check signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all: central
 
 central: $(CENTRAL_CELLS:%=build/netlist/%.spice) $(CENTRAL_CELLS:%=build/gds/%.gds) \
-	$(CENTRAL_CELLS:%=build/lef/%.lef) build/lef/scolt_site.lef
+	$(CENTRAL_CELLS:%=build/lef/%.lef) build/lef/scolt_site.lef build/doc/template_table.rst
 
 build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -27,8 +27,12 @@ build/lef/scolt_site.lef: scolt/lef.py template.toml
 build/lef/%.lef: build/gds/%.gds build/netlist/%.spice scolt/lef.py template.toml
 	$(PYTHON) scolt/lef.py --cell $* --gds build/gds/$*.gds --netlist build/netlist/$*.spice --out $@
 
-update-lef: central
+build/doc/template_table.rst: scolt/template_doc.py scolt/template.py template.toml
+	$(PYTHON) scolt/template_doc.py $@
+
+update-views: central
 	cp build/lef/*.lef lef/
+	cp build/doc/template_table.rst doc/
 
 test:
 	$(PYTHON) -m pytest -q tests

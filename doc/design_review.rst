@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design work began. Its findings are listed below with the fix that the design carries
+and the test or run that covers each. Findings 11 to 16 came from the first ``signoff run`` of the drawn template,
+and findings 17 and 18 from a second reading of the plan. Where the covering test or run does not exist yet, the row
+says so, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - lv PMOS Activ at 2.06 um with pSD from 1.88 um encloses the gate by 0.18 um, and pSD.i needs 0.30 um.
+     - high
+     - pSD starts at 1.76 um.
+     - ``signoff`` drc on inv_x1, whose PMOS fills its zone, and the pSD.i row of ``tests/test_template.py``.
+   * - 2
+     - hv PMOS Activ at 7.05 um leaves 0.27 um of ThickGateOx, and TGO.c needs 0.34 um. The kit's deck tests TGO.c
+       only along the channel length.
+     - high
+     - hv PMOS at 7.12 to 8.12 um, hv NWell top at 8.74 um, hv NMOS from 9.36 um.
+     - TGO.c rows of ``tests/test_template.py``, which reject ``tests/cases/template_tgo_027.toml``. ``signoff`` drc
+       on an hv cell does not exist yet, because no hv device is drawn.
+   * - 3
+     - A 3.3 V pin on track 25 ends 0.12 um from the upper VSS rail, below M1.b.
+     - medium
+     - 3.3 V pins use tracks 17 to 24, and tracks 1, 8, 10, 14, 16 and 25 are unusable.
+     - M1.b rows of ``tests/test_template.py``, with a template that allows track 25 as the failing case.
+       ``signoff`` drc and lef on lsup_x1, lsdcvs_x1 and bufhv_x2 do not exist yet.
+   * - 4
+     - ``tapcell -distance 36`` on ScoltSite rows leaves 72 um between taps in inner rows, which breaks LU.a.
+     - high
+     - Taps at D = 18 um, or placed row by row (``doc/template.rst``, tap policy).
+     - LU.a and LU.b of the routed block's DRC. The block does not exist yet.
+   * - 5
+     - A global rshunt raises lsup_x1's standby current from VDDH from 0.6 pA to 86 pA (1e12 ohm) or 86 nA
+       (1e9 ohm).
+     - high
+     - No rshunt. The characteriser will write the same [spice] header as ``signoff``.
+     - The lsup_mp2_gate_cut fault and a hand-built standby deck. Neither exists yet.
+   * - 6
+     - Setup, hold and pulse-width searches on 7 by 7 grids at two corners need 4 to 7 CPU hours.
+     - high
+     - Constraint tables of 3 by 3, searches of at most six steps, one ngspice session per table. CI prints each
+       stage's wall time and fails a stage that takes more than twice its budget.
+     - Stage timings of ``scripts/check``. The characterisation stage does not exist yet.
+   * - 7
+     - ``signoff extract`` and ``signoff sim`` cannot resolve sg13g2_LevelUp from the kit's I/O library.
+     - medium
+     - kit_compare is a ``command`` bench with its own deck around the kit's I/O netlist, marked pre-layout.
+     - kit_compare under ``signoff sim``. The bench does not exist yet.
+   * - 8
+     - Every cell is 10.92 um tall, 2.89 times the kit's row, and block wires grow about 1.7 times.
+     - low
+     - The claim of kit-sized lv cells is dropped (``doc/template.rst``, height).
+     - The routed block's 1.2 V net capacitance. The block does not exist yet.
+   * - 9
+     - A dynamic master latch held its value through a 10 us pause with a capacitive disturbance.
+     - high
+     - The retention bench draws 1 nA DC from the labelled storage node with CK held and D opposed.
+     - The dff_master_feedback_open fault and the retention row. Neither exists yet.
+   * - 10
+     - A DCVS with a 1.0 um pull-down never switches at sf, -40 C, VDD 1.08 V, VDDH 3.6 V.
+     - medium
+     - A flip_margin bench with a binding limit of 0.95 V.
+     - lsup_flip_margin, lsdcvs_flip_margin and the converter_weak_pulldown fault. None exists yet.
+   * - 11
+     - The lower substrate tie's pSD reaches 0.18 um above the row edge, and the flipped row's tie reaches as far
+       below it. With the lv NMOS from 0.40 um, a tap in the flipped row sits 0.22 um from the gates above it, and
+       pSD.j needs 0.30 um. ``signoff`` abutment reported 16 pSD.j errors.
+     - high
+     - lv NMOS Activ from 0.48 um, so it is at most 0.82 um wide.
+     - ``signoff`` abutment of inv_x1 with tap_x1, and the pSD.j rows of ``tests/test_template.py``.
+   * - 12
+     - The same holds at the upper rail: an hv NMOS to 10.36 um is 0.38 um from the upper tie's pSD, and pSD.j1 needs
+       0.40 um.
+     - high
+     - hv NMOS Activ from 9.36 to 10.34 um, at most 0.98 um wide.
+     - The pSD.j1 rows of ``tests/test_template.py``. ``signoff`` abutment of an hv cell does not exist yet.
+   * - 13
+     - Substrate ties of taps in neighbouring rows share one band. Ties 0.42 um wide at an offset of one site stand
+       0.06 um apart (Act.b), and tie pSD narrower than the tap leaves 0.24 um gaps (pSD.b).
+     - high
+     - Substrate tie Activ one site wide, tie pSD the full width of the tap.
+     - ``signoff`` abutment of tap_x1 with itself in every flip.
+   * - 14
+     - An lv PMOS 0.11 um from its cell's side beside a tap without pSD has 0.11 um of pSD around it (pSD.c).
+     - medium
+     - Both pSD strips run the full width of every cell.
+     - ``signoff`` drc of inv_x1 between taps.
+   * - 15
+     - A tap that ends a row has ThickGateOx only to its own side, 0.24 um from its upper substrate tie (TGO.a).
+     - medium
+     - The tap's ThickGateOx reaches 0.03 um past both its sides.
+     - ``signoff`` drc of inv_x1 between taps, and abutment. Without the overhang both report TGO.a at the tap's
+       upper substrate tie.
+   * - 16
+     - The plan draws nSD over the VDD and VDDH ties, but the SG13G2 Layout Rules (section 6.4, note 1) permit nSD
+       drawing only within Rhigh resistors.
+     - low
+     - No nSD is drawn. The ties are Activ kept clear of pSD, which makes them N+.
+     - ``signoff`` drc of tap_x1 in a row.
+   * - 17
+     - The block's Johnson counter has no set, reset or data input. Stepping its next-state function from 0100 gives
+       the eight states 1010, 1101, 0110, 1011, 0101, 0010, 1001 and 0100, which never meet the Johnson sequence, and
+       in Verilog every bit stays X.
+     - high
+     - The counter's first flip-flop takes its D through inv_x1 from a data input port, so that a known number of
+       clocks loads a known state, and the block's test compares the outputs with the shifted pattern.
+     - The block and its test do not exist yet (pending row unbuilt:block:known_state).
+   * - 18
+     - flip_margin covers process, temperature and VDDH but no mismatch, and the mismatch rows run only at the two
+       signed-off corners, where contention is much weaker. A trim that puts the nominal minimum VDD at 0.95 V passes
+       both, while about half the samples at the worst condition would not switch in time.
+     - medium
+     - flip_margin also runs 30 fixed-seed mismatch samples at its worst condition and reports the highest minimum VDD
+       against the same 0.95 V limit.
+     - The flip_margin bench does not exist yet (pending row unbuilt:bench:flip_margin_mismatch).

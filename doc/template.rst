@@ -1,0 +1,84 @@
+Row template
+============
+
+Every SCOLT cell is drawn on one tall row that carries a 1.2 V half and a 3.3 V half between two VSS rails. The
+1.2 V half sits on the lower VSS rail and holds the sg13_lv devices, whose NWell is tied to VDD. The 3.3 V half sits on
+the upper VSS rail and holds the sg13_hv devices under ThickGateOx, whose NWell is tied to VDDH. The row is 26 Metal1
+tracks tall and its site, ``ScoltSite``, is one Metal2 pitch wide. Rows are flipped alternately, so a 1.2 V half
+always meets a 1.2 V half across a shared VSS rail and a 3.3 V half meets a 3.3 V half. No NWell crosses a row edge.
+
+Every number of the template lives in ``template.toml``. The layout generators, the LEF writer and the block scripts
+read it, and no other source repeats a number of it.
+
+Cross-section
+-------------
+
+The table below is written from ``template.toml`` by ``scolt/template_doc.py`` (``make update-views``), and
+``signoff run`` compares it with a fresh copy. Heights are measured from the row's lower edge. Every shape that is not
+marked as tap_x1's runs the full width of every cell, fill cells included, so that wells, implants and ThickGateOx
+are continuous along a row.
+
+.. include:: template_table.rst
+
+Shapes on the rails continue into the flipped neighbour row, which is why the substrate ties and their pSD are
+centred on the row edges. ThickGateOx reaches one track past the upper edge so that it encloses the upper substrate
+tie (TGO.a) in a cell that has no flipped neighbour. Where a neighbour exists the two ThickGateOx regions merge.
+
+No nSD is drawn. The SG13G2 Layout Rules (section 6.4, Rhigh, note 1) permit nSD drawing only within Rhigh
+resistors, and N+ Activ is every Activ outside pSD (section 4.2). The VDD and VDDH ties are therefore plain Activ
+kept clear of pSD.
+
+Height
+------
+
+The 1.2 V half keeps the kit's nine-track proportions, so an lv gate and its drains are as short and as lightly loaded
+as in the kit's own cells. The 3.3 V half is set by the hv devices and by the two NWell potentials:
+
+* NW.b1 needs 1.80 um of PWell between the VDD and VDDH NWells.
+* The hv NWell holds the VDDH tie (NW.e) and the hv PMOS, which needs 0.62 um of NWell around it (NW.c1).
+* ThickGateOx must stay 0.27 um from the VDDH tie (TGO.b) and reach 0.34 um past every hv gate across its width
+  (TGO.c).
+* The hv NMOS must stay 0.62 um from the hv NWell (NW.d1), and its gates 0.40 um from the pSD of the upper substrate
+  tie (pSD.j1), including the tie of the flipped row.
+* hv devices are up to about 1.0 um wide per finger.
+
+Every cell therefore occupies 2.89 times the kit's row height. The kit's deck tests TGO.c only along the channel
+length, so ``tests/test_template.py`` holds the template to TGO.c across the gate width as well, together with every
+other vertical rule that the table names. ``tests/cases/template_tgo_027.toml`` is a deliberately wrong template with
+ThickGateOx 0.27 um below the hv PMOS, and the test requires that it is rejected.
+
+Pin tracks
+----------
+
+Signal pins are vertical Metal1 bars that cover at least one usable track. A Via1 landing on a track carries Metal1
+0.145 um above and below the track, so the tracks beside each rail are unusable (M1.b).
+
+=============  ==============
+region         usable tracks
+=============  ==============
+1.2 V half     2 to 7
+gap            11 to 13
+3.3 V half     17 to 24
+=============  ==============
+
+A cell never draws Metal1 across the VDD or VDDH rail. A signal that must cross a rail crosses it on GatPoly or on a
+Metal2 jumper that the LEF declares as an obstruction.
+
+Tap policy
+----------
+
+Row cells carry no well or substrate ties. ``tap_x1`` (two sites) holds all four: substrate ties under both VSS rails,
+a VDD tie in the lv NWell and a VDDH tie in the hv NWell. Because no well crosses a row edge, each row is tapped on its
+own. The block places ``tap_x1`` at both ends of every row and at most 36 um apart within each row, which keeps every
+device within the 20 um of LU.a and LU.b. OpenROAD's ``tapcell -distance D`` staggers taps as if neighbouring rows
+shared their wells, which leaves gaps of 2D in inner rows, so it is called with D = 18 um or the taps are placed row by
+row.
+
+The substrate ties sit on the shared VSS rails, so a tap in one row meets any tap of the flipped row at some whole
+number of sites. Their Activ is one site wide, which leaves either an overlap or at least one site of space at every
+offset (Act.b), and their pSD runs the full width of the tap. The well ties keep 0.27 um from the tap's sides so that
+a tap that ends a row meets NW.e on its own. For the same reason the tap's ThickGateOx reaches past both its sides
+(TGO.a around the upper substrate tie).
+
+``signoff`` places every row cell between taps for its DRC, and abuts every pair of cells in every flip, so the tap
+policy is judged on each cell. Within a block, LU.a and LU.b of the routed DRC are the final check.
