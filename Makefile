@@ -4,7 +4,7 @@ PYTHON ?= python3
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set top_subckt 1; set lvs_netlist 1; set undo_type memory
 
-.PHONY: all central update-views test check signoff clean
+.PHONY: all setup central update-views test check signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -34,13 +34,20 @@ update-views: central
 	cp build/lef/*.lef lef/
 	cp build/doc/template_table.rst doc/
 
-test:
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@for tool in signoff xschem magic netgen ngspice; do \
+	  command -v $$tool >/dev/null || { echo "missing tool on this machine: $$tool"; exit 1; }; done
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no IHP SG13G2 kit under PDK_ROOT"; exit 1; }
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 check:
 	bash scripts/check
 
-signoff: central
+signoff: setup
+	$(MAKE) central
 	signoff run signoff/central.toml
 
 clean:

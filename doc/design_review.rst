@@ -107,9 +107,9 @@ says so, and the item stands in ``signoff/pending``.
      - No nSD is drawn. The ties are Activ kept clear of pSD, which makes them N+.
      - ``signoff`` drc of tap_x1 in a row.
    * - 17
-     - The block's Johnson counter has no set, reset or data input. Stepping its next-state function from 0100 gives
-       the eight states 1010, 1101, 0110, 1011, 0101, 0010, 1001 and 0100, which never meet the Johnson sequence, and
-       in Verilog every bit stays X.
+     - The block's Johnson counter has no set, reset or data input. A four-bit model of its loop, stepped from 0100
+       in Python, runs through 1010, 1101, 0110, 1011, 0101, 0010, 1001 and back to 0100, and never meets the Johnson
+       sequence. The same loop in Icarus Verilog, with no initial value, still reads xxxx after ten clocks.
      - high
      - The counter's first flip-flop takes its D through inv_x1 from a data input port, so that a known number of
        clocks loads a known state, and the block's test compares the outputs with the shifted pattern.

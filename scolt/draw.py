@@ -79,30 +79,30 @@ class CellDrawing:
 
     # devices
 
-    def contact_column(self, x_centre, y_low, y_high):
-        """Contacts centred on x_centre, as many as fit between y_low and y_high; returns the span they cover."""
-        room = y_high - y_low
+    def _fit(self, low, high):
+        """(first edge, span end, count) of as many contacts as fit between low and high, centred."""
+        room = high - low
         count = int(math.floor((room + CONT_SPACE) / (CONT + CONT_SPACE) + 1e-9))
         if count < 1:
-            raise ValueError(f"{self.name}: no room for a contact between {y_low} and {y_high}")
+            raise ValueError(f"{self.name}: no room for a contact between {low} and {high}")
         used = count * CONT + (count - 1) * CONT_SPACE
-        start = snap(y_low + (room - used) / 2)
+        start = snap(low + (room - used) / 2)
+        return start, snap(start + used), count
+
+    def contact_column(self, x_centre, y_low, y_high):
+        """Contacts centred on x_centre, as many as fit between y_low and y_high; returns the span they cover."""
+        start, end, count = self._fit(y_low, y_high)
         for index in range(count):
             y = start + index * (CONT + CONT_SPACE)
             self.rect("Cont", x_centre - CONT / 2, y, x_centre + CONT / 2, y + CONT)
-        return start, snap(start + used)
+        return start, end
 
     def contact_row(self, y_centre, x_low, x_high):
-        room = x_high - x_low
-        count = int(math.floor((room + CONT_SPACE) / (CONT + CONT_SPACE) + 1e-9))
-        if count < 1:
-            raise ValueError(f"{self.name}: no room for a contact between {x_low} and {x_high}")
-        used = count * CONT + (count - 1) * CONT_SPACE
-        start = snap(x_low + (room - used) / 2)
+        start, end, count = self._fit(x_low, x_high)
         for index in range(count):
             x = start + index * (CONT + CONT_SPACE)
             self.rect("Cont", x, y_centre - CONT / 2, x + CONT, y_centre + CONT / 2)
-        return start, snap(start + used)
+        return start, end
 
     def diffusion_contacts(self, x_centre, y_low, y_high):
         """A column of contacts on diffusion and the Metal1 strap over them; returns the strap's span."""

@@ -96,7 +96,8 @@ def macro(gds, cell_name, netlist, template):
     if missing or extra:
         raise LefError(f"{cell_name}: schematic ports without pins {missing}, pins not in the schematic {extra}")
 
-    lines = [f"MACRO {cell_name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell_name} 0 0 ;",
+    kind = "CORE WELLTAP" if cell_name == template.tap["cell"] else "CORE"
+    lines = [f"MACRO {cell_name}", f"  CLASS {kind} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell_name} 0 0 ;",
              f"  SIZE {um(width)} BY {um(height)} ;", "  SYMMETRY X Y ;", f"  SITE {template.site_name} ;"]
     for name in directions:
         lines += [f"  PIN {name}", f"    DIRECTION {directions[name]} ;", f"    USE {SUPPLY_USE.get(name, 'SIGNAL')} ;"]

@@ -32,6 +32,7 @@ def test_macro_lists_pins_rails_and_obstruction(tmp_path, rules):
     lines = lef.macro(drawn(tmp_path, rules), "probe", netlist(tmp_path), rules)
     text = "\n".join(lines)
     assert "  SIZE 1.440 BY 10.920 ;" in lines
+    assert "  CLASS CORE ;" in lines
     assert "PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;" in text
     assert "PIN Y\n    DIRECTION OUTPUT ;" in text
     assert "PIN VSS\n    DIRECTION INOUT ;\n    USE GROUND ;\n    SHAPE ABUTMENT ;" in text
@@ -103,3 +104,12 @@ def test_contact_column_fits_exactly_and_one_short(rules):
     assert round(high - low, 3) == 0.16
     with pytest.raises(ValueError, match="no room"):
         cell.contact_column(0.5, 3.0, 3.155)
+
+
+def test_tap_is_a_welltap(tmp_path, rules):
+    cell = draw.CellDrawing(rules.tap["cell"], 2, rules)
+    cell.frame()
+    gds = cell.write(tmp_path / "tap.gds")
+    path = tmp_path / "tap.spice"
+    path.write_text(f".subckt {rules.tap['cell']} VDD VDDH VSS\n*.PININFO VDD:B VDDH:B VSS:B\n.ends\n")
+    assert "  CLASS CORE WELLTAP ;" in lef.macro(gds, rules.tap["cell"], path, rules)

@@ -34,17 +34,17 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
 
 ## Commands
 
-Set up a fresh machine and run everything, as CI does:
-
-    bash .ci/run
-
-Build every cell and run the sign-off on it:
+On a fresh machine with the tools above and `PDK_ROOT` set, build every cell and run the sign-off on it:
 
     make signoff
 
-Run the tests (unit tests, build, `signoff run signoff/central.toml`, open items), which is the command that CI calls:
+Run the tests, which install the Python packages of `requirements.txt`, run the unit tests, build the cells, run
+`signoff run signoff/central.toml` and print the open items:
 
     make check
+
+CI runs `bash .ci/run`, which installs make and git where they are missing and then calls `make check`. Each stage
+prints its wall time and fails when it takes more than twice its budget.
 
 After a change to a layout or to `template.toml`, `make update-views` copies the rebuilt LEF files and the template
 table into the committed tree, and `signoff run` compares them with fresh builds.
