@@ -11,6 +11,10 @@ SPANS = {
 }
 
 
+# a Via1 landing carries Metal1 0.05 um past each side of its 0.19 um cut
+VIA1_LANDING_HALF = 0.145
+
+
 class TemplateError(ValueError):
     pass
 
@@ -126,8 +130,7 @@ def rule_values(t):
     for track in t.pin_tracks():
         y = t.track_y(track)
         nearest = min(abs(y - low) if y < low else abs(y - high) if y > high else 0.0 for low, high in rails)
-        # a Via1 landing on the track carries Metal1 0.05 past its 0.19 cut
-        rows.append(("M1.b", f"Via1 landing on pin track {track} to the nearest rail", nearest - 0.145, r["metal1_space"]))
+        rows.append(("M1.b", f"Via1 landing on pin track {track} to the nearest rail", nearest - VIA1_LANDING_HALF, r["metal1_space"]))
     return [(rule, what, round(value, 4), limit) for rule, what, value, limit in rows]
 
 
