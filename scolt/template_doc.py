@@ -24,6 +24,9 @@ SHAPES = {
 
 
 def rows(t):
+    if set(t.spans) != set(SHAPES):
+        raise template_module.TemplateError(f"spans without a table row {sorted(set(t.spans) - set(SHAPES))}, "
+                                            f"rows without a span {sorted(set(SHAPES) - set(t.spans))}")
     found = [(t.span(key), *SHAPES[key]) for key in SHAPES]
     for name in t.rails:
         track = t.rails[name]["track"]
@@ -51,4 +54,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except template_module.TemplateError as error:
+        raise SystemExit(f"template_doc: {error}")

@@ -113,3 +113,10 @@ def test_tap_is_a_welltap(tmp_path, rules):
     path = tmp_path / "tap.spice"
     path.write_text(f".subckt {rules.tap['cell']} VDD VDDH VSS\n*.PININFO VDD:B VDDH:B VSS:B\n.ends\n")
     assert "  CLASS CORE WELLTAP ;" in lef.macro(gds, rules.tap["cell"], path, rules)
+
+
+def test_cell_without_boundary_fails(tmp_path, rules):
+    cell = draw.CellDrawing("probe", 3, rules)
+    cell.pin("A", 0.40, 1.26, 0.56, 2.10)
+    with pytest.raises(lef.LefError, match="prBoundary"):
+        lef.macro(cell.write(tmp_path / "probe.gds"), "probe", netlist(tmp_path), rules)
