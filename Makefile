@@ -4,14 +4,22 @@ PYTHON ?= python3
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set top_subckt 1; set lvs_netlist 1; set undo_type memory
 
-.PHONY: all setup central update-views test check signoff clean
+CHAR_SOURCES := scolt/characterise.py scolt/cells.py scolt/logic.py scolt/measure.py scolt/spice.py scolt/libwrite.py \
+	characterisation.toml signoff/central.toml
+
+.PHONY: all setup central characterise views update-views test check signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: central
+all: views
 
 central: $(CENTRAL_CELLS:%=build/netlist/%.spice) $(CENTRAL_CELLS:%=build/gds/%.gds) \
-	$(CENTRAL_CELLS:%=build/lef/%.lef) build/lef/scolt_site.lef build/doc/template_table.rst
+	$(CENTRAL_CELLS:%=build/lef/%.lef) build/lef/scolt_site.lef build/doc/template_table.rst \
+	$(CENTRAL_CELLS:%=build/extracted/%.spice)
+
+characterise: build/verilog/.written
+
+views: central characterise
 
 build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -27,11 +35,26 @@ build/lef/scolt_site.lef: scolt/lef.py template.toml
 build/lef/%.lef: build/gds/%.gds build/netlist/%.spice scolt/lef.py template.toml
 	$(PYTHON) scolt/lef.py --cell $* --gds build/gds/$*.gds --netlist build/netlist/$*.spice --out $@
 
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
+	signoff extract signoff/central.toml $*
+
+build/lib/.written: $(CENTRAL_CELLS:%=build/extracted/%.spice) $(CENTRAL_CELLS:%=build/lef/%.lef) \
+	$(CENTRAL_CELLS:%=cells/%/cell.toml) $(CHAR_SOURCES)
+	$(PYTHON) scolt/characterise.py --config signoff/central.toml $(CENTRAL_CELLS)
+	@touch $@
+
+build/verilog/.written: build/lib/.written scolt/verilog.py
+	$(PYTHON) scolt/verilog.py --config signoff/central.toml $(CENTRAL_CELLS)
+	@touch $@
+
 build/doc/template_table.rst: scolt/template_doc.py scolt/template.py template.toml
 	$(PYTHON) scolt/template_doc.py $@
 
-update-views: central
+update-views: views
+	mkdir -p lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 	cp build/doc/template_table.rst doc/
 
 setup:
@@ -47,7 +70,7 @@ check:
 	bash scripts/check
 
 signoff: setup
-	$(MAKE) central
+	$(MAKE) views
 	signoff run signoff/central.toml
 
 clean:

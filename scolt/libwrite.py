@@ -1,0 +1,115 @@
+import numpy as np
+
+TIME, CAPACITANCE, ENERGY, POWER = 1e-9, 1e-12, 1e-12, 1e-12
+
+
+class LibertyError(ValueError):
+    pass
+
+
+def _number(value):
+    if not np.isfinite(value):
+        raise LibertyError(f"{value} cannot go into Liberty")
+    return f"{value:.6g}"
+
+
+def _index(values, scale):
+    return '"' + ", ".join(_number(value / scale) for value in values) + '"'
+
+
+def _table(kind, template, rows, scale, indent):
+    pad = " " * indent
+    lines = [f"{pad}{kind} ({template}) {{", f"{pad}  values ( \\"]
+    body = [f'{pad}    "' + ", ".join(_number(value / scale) for value in row) + '"' for row in rows]
+    lines += [line + ", \\" for line in body[:-1]] + [body[-1] + " \\", f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def _pg_pins(cell):
+    lines = []
+    for port, supply in cell["supplies"].items():
+        kind = "primary_ground" if supply["ground"] else "primary_power"
+        lines += [f"    pg_pin ({port}) {{", f"      voltage_name : {port};", f"      pg_type : {kind};", "    }"]
+    return lines
+
+
+def _leakage(cell):
+    lines = []
+    totals = []
+    for state in cell["leakage"]:
+        totals.append(sum(state["power"].values()))
+        for port, watts in state["power"].items():
+            lines += ["    leakage_power () {", f'      when : "{state["when"]}";' if state["when"] else None,
+                      f"      related_pg_pin : {port};", f"      value : {_number(watts / POWER)};", "    }"]
+    mean = sum(totals) / len(totals) if totals else 0.0
+    return [f"    cell_leakage_power : {_number(mean / POWER)};"] + [line for line in lines if line is not None]
+
+
+def _cell(cell):
+    lines = [f"  cell ({cell['cell']}) {{", f"    area : {_number(cell['area'])};", f'    cell_footprint : "{cell["footprint"]}";']
+    if cell["role"] == "tap":
+        lines += ["    dont_touch : true;", "    dont_use : true;"]
+    lines += _pg_pins(cell) + _leakage(cell)
+    for pin, entry in cell["inputs"].items():
+        power, ground = entry["related"]
+        lines += [f"    pin ({pin}) {{", "      direction : input;", f"      related_power_pin : {power};",
+                  f"      related_ground_pin : {ground};",
+                  f"      capacitance : {_number(entry['capacitance'] / CAPACITANCE)};",
+                  f"      rise_capacitance : {_number(entry['rise_capacitance'] / CAPACITANCE)};",
+                  f"      fall_capacitance : {_number(entry['fall_capacitance'] / CAPACITANCE)};",
+                  f"      max_transition : {_number(entry['max_transition'] / TIME)};", "    }"]
+    for pin, entry in cell["outputs"].items():
+        power, ground = entry["related"]
+        lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{entry["function"]}";',
+                  f"      related_power_pin : {power};", f"      related_ground_pin : {ground};",
+                  f"      max_capacitance : {_number(entry['max_capacitance'] / CAPACITANCE)};"]
+        for arc in entry["arcs"]:
+            lines += ["      timing () {", f'        related_pin : "{arc["related"]}";', f"        timing_sense : {arc['sense']};",
+                      "        timing_type : combinational;"]
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                key = kind if kind.startswith("cell") else f"transition_{kind.split('_')[0]}"
+                lines += _table(kind, "delay_template", arc[key], TIME, 8)
+            lines.append("      }")
+            ports = sorted({key.split("_", 1)[1] for key in arc["internal"]})
+            for port in ports:
+                lines += ["      internal_power () {", f'        related_pin : "{arc["related"]}";', f"        related_pg_pin : {port};"]
+                for edge in ("rise", "fall"):
+                    lines += _table(f"{edge}_power", "energy_template", arc["internal"][f"{edge}_{port}"], ENERGY, 8)
+                lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def library(corner, cells, settings):
+    """The text of one corner's Liberty file."""
+    if not cells:
+        raise LibertyError(f"no cell for corner {corner.name}")
+    volts = {}
+    for cell in cells:
+        for port, supply in cell["supplies"].items():
+            if volts.setdefault(port, supply["volts"]) != supply["volts"]:
+                raise LibertyError(f"{port} stands at two voltages at {corner.name}")
+    marks = settings.thresholds
+    lines = [f"library (scolt_{corner.name}) {{",
+             '  comment : "written by scolt/characterise.py from ngspice runs on the netlists of signoff extract";',
+             "  delay_model : table_lookup;", "  capacitive_load_unit (1, pf);", '  current_unit : "1uA";',
+             '  leakage_power_unit : "1pW";', '  pulling_resistance_unit : "1kohm";', '  time_unit : "1ns";', '  voltage_unit : "1V";']
+    for edge in ("rise", "fall"):
+        lines += [f"  input_threshold_pct_{edge} : {_number(100 * marks['input'])};",
+                  f"  output_threshold_pct_{edge} : {_number(100 * marks['output'])};",
+                  f"  slew_lower_threshold_pct_{edge} : {_number(100 * marks['slew_lower'])};",
+                  f"  slew_upper_threshold_pct_{edge} : {_number(100 * marks['slew_upper'])};"]
+    lines += ["  slew_derate_from_library : 1;", "  nom_process : 1;", f"  nom_temperature : {_number(corner.temp)};",
+              f"  nom_voltage : {_number(corner.vdd)};"]
+    lines += [f"  voltage_map ({port}, {_number(value)});" for port, value in volts.items()]
+    lines += [f"  operating_conditions ({corner.name}) {{", "    process : 1;", f"    temperature : {_number(corner.temp)};",
+              f"    voltage : {_number(corner.vdd)};", "  }", f"  default_operating_conditions : {corner.name};"]
+    for kind, name, first in (("lu_table_template", "delay_template", "input_net_transition"),
+                              ("power_lut_template", "energy_template", "input_transition_time")):
+        lines += [f"  {kind} ({name}) {{", f"    variable_1 : {first};", "    variable_2 : total_output_net_capacitance;",
+                  f"    index_1 ({_index(settings.slews, TIME)});", f"    index_2 ({_index(settings.loads, CAPACITANCE)});", "  }"]
+    for cell in sorted(cells, key=lambda cell: cell["cell"]):
+        lines += _cell(cell)
+    lines.append("}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,138 @@
+import dataclasses
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|unable to open|"
+                    r"undefined parameter|too (few|many) parameters|singular matrix|could not find", re.I | re.M)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    params: tuple = ()
+    lib: tuple = ()
+
+    def param(self, name):
+        for key, value in self.params:
+            if key.lower() == name.lower():
+                return float(value)
+        raise SpiceError(f"corner {self.name} has no parameter {name}")
+
+
+def _load(path):
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except OSError as error:
+        raise SpiceError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"{path}: {error}") from None
+
+
+class Config:
+    """The signoff configuration with its included limits: corners, supplies and the [spice] table."""
+
+    def __init__(self, path, root=None):
+        self.path = Path(path)
+        self.root = Path(root) if root else self.path.resolve().parent.parent
+        data = _load(self.path)
+        parts = [_load(self.root / include) for include in _listed(data.get("include", []))] + [data]
+        entries = {}
+        for part in parts:
+            for entry in part.get("corner", []):
+                entries.setdefault(entry["name"], {}).update(entry)
+        if not entries:
+            raise SpiceError(f"{self.path} and its includes name no [[corner]]")
+        self.corners = []
+        for name, entry in entries.items():
+            missing = [key for key in ("process", "vdd", "temp") if key not in entry]
+            if missing:
+                raise SpiceError(f"corner {name} has no {', '.join(missing)}")
+            self.corners.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                       tuple(entry.get("params", {}).items()), tuple(entry.get("lib", ()))))
+        self.bias = data.get("library", {}).get("bias", {})
+        self.spice = data.get("spice", {})
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise SpiceError(f"{self.path} has no corner {name}")
+
+    def supply(self, port, corner):
+        """A supply port's volts: VDD is the corner's vdd, VSS is 0, and bias names the rest."""
+        given = {key.upper(): value for key, value in self.bias.items()}.get(port.upper())
+        if given is None:
+            if port.upper() == "VDD":
+                return corner.vdd
+            if port.upper() == "VSS":
+                return 0.0
+            raise SpiceError(f"{self.path} gives no voltage for the supply {port}")
+        if isinstance(given, (int, float)):
+            return float(given)
+        if str(given).lower() == "vdd":
+            return corner.vdd
+        return corner.param(str(given))
+
+
+def _listed(value):
+    return [value] if isinstance(value, str) else list(value)
+
+
+def header(config, corner):
+    """The same model, option and parameter lines that signoff puts before a cell's netlist."""
+    folder = f"{os.environ['PDK_ROOT']}/{KIT}/libs.tech/ngspice/models"
+    process = corner.process
+    sections = [("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"), ("RES", "res_typ"), ("CAP", "cap_typ"),
+                ("HBT", "hbt_typ"), ("DIO", f"dio_{process if process in ('ss', 'ff') else 'tt'}")]
+    lines = [f".lib {folder}/corner{file}.lib {section}" for file, section in sections]
+    lines.append(f".include {folder}/sg13g2_bondpad.lib")
+    lines.append(f".option seed=1 {config.spice.get('options', '')}".rstrip())
+    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines += [f".param {name}={value}" for name, value in corner.params]
+    lines += [f'.include "{config.root / path}"' for path in config.spice.get("include", [])]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    """A start-up file that loads the kit's compact models and keeps ngspice on one thread."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    models = Path(os.environ["PDK_ROOT"], KIT, "libs.tech/ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {models / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def run(deck, folder, init_folder):
+    """Run one deck in batch mode in its own folder; any error line in the log raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, PDK=KIT, SPICE_USERINIT_DIR=str(Path(init_folder).resolve()), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, text=True,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on the PATH") from None
+    log = folder / "ngspice.log"
+    log.write_text(done.stdout)
+    found = ERRORS.search(done.stdout)
+    if done.returncode or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise SpiceError(f"ngspice failed in {folder}: {reason}")
+    return done.stdout

@@ -1,0 +1,4 @@
+footprint = "switch"
+
+[outputs.Y]
+function = "!A"

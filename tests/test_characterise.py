@@ -1,0 +1,177 @@
+import shutil
+import types
+from pathlib import Path
+
+import pytest
+
+from scolt import cells, characterise, measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SMALL = CASES / "characterisation_small.toml"
+
+
+@pytest.fixture(scope="module")
+def config():
+    return spice.Config(ROOT / "signoff" / "central.toml", ROOT)
+
+
+@pytest.fixture(scope="module")
+def typical(config):
+    return next(corner for corner in config.corners if corner.process == "tt")
+
+
+def test_settings_read_the_grids():
+    settings = characterise.Settings(SMALL)
+    assert settings.slews == pytest.approx([0.02e-9, 0.1e-9])
+    assert settings.ramp(0.6e-9) == pytest.approx(1e-9)
+
+
+@pytest.mark.parametrize("old, new", [("slews_ns = [0.02, 0.1]", "slews_ns = [0.1, 0.02]"), ("input = 50", "input = 85"),
+                                      ("[capacitance]", "[capacity]"), ("loads_pf = [0.001, 0.03]", "loads_pf = [0.001, 0.03")])
+def test_settings_out_of_order_missing_or_garbled_fail(tmp_path, old, new):
+    path = tmp_path / "settings.toml"
+    path.write_text(SMALL.read_text().replace(old, new))
+    with pytest.raises(characterise.CharError):
+        characterise.Settings(path)
+
+
+def test_supplies_come_from_the_corner_and_bias(config, typical):
+    assert config.supply("VDD", typical) == typical.vdd
+    assert config.supply("VDDH", typical) == typical.param("vddh")
+    assert config.supply("VSS", typical) == 0
+    with pytest.raises(spice.SpiceError):
+        config.supply("VDDX", typical)
+
+
+@pytest.mark.parametrize("order", [(0.0, 1.0), (1.0, 0.0)])
+def test_arc_tables_take_the_slowest_side_state_in_either_order(monkeypatch, config, typical, order):
+    settings = characterise.Settings(SMALL)
+
+    def point(cell, corner, config, settings, windows, waves, pin, side, out, load):
+        extra = waves
+        return {edge: {"delay": 10e-12 + extra * 5e-12, "slew": 20e-12 + extra * 7e-12,
+                       "energy": {"VDD": 1e-15 + extra * 1e-15}, "internal": {"VDD": 2e-15 + extra * 1e-15}}
+                for edge in characterise.EDGES}
+
+    monkeypatch.setattr(characterise, "arc_points", point)
+    cell = types.SimpleNamespace(used=["VDD"])
+    loads = len(settings.loads)
+    results = {f"p/A_Y_side{side}_slew{index}": [order[side]] * loads for side in (0, 1) for index in range(len(settings.slews))}
+    tables = characterise.arc_tables(cell, typical, config, settings, results, "p", "A", "Y", "positive_unate", [{"B": 0}, {"B": 1}])
+    assert tables["cell_rise"][0][0] == pytest.approx(15e-12)
+    assert tables["transition_fall"][1][1] == pytest.approx(27e-12)
+    assert tables["internal"]["rise_VDD"][0][1] == pytest.approx(3e-15)
+    assert tables["supplied"]["fall_VDD"][1][0] == pytest.approx(2e-15)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_input_capacitance_is_the_greatest_over_side_states(order):
+    values = {"a": {"rise": 2e-15, "fall": 5e-15}, "b": {"rise": 3e-15, "fall": 4e-15}}
+    found = characterise.input_capacitance({key: values[key] for key in order})
+    assert (found["rise_capacitance"], found["fall_capacitance"]) == (3e-15, 5e-15)
+    assert found["capacitance"] == pytest.approx(4e-15)
+
+
+def test_standby_power_counts_an_input_against_its_related_supply(config, typical):
+    cell = types.SimpleNamespace(used=["VDD", "VDDH"], inputs=["A"], related={"A": ("VDD", "VSS")})
+    volts = {"VDD": 1.2, "VDDH": 3.3, "VSS": 0.0}
+    state = characterise.standby(cell, typical, config, {"A": 1}, {"VDD": 1e-9, "VDDH": 2e-9, "A": 3e-9}, volts)
+    assert state["when"] == "A"
+    assert state["power"]["VDD"] == pytest.approx(1.2e-9 + typical.vdd * 3e-9)
+    assert state["power"]["VDDH"] == pytest.approx(6.6e-9)
+    assert state["current"] == {"VDD": 1e-9, "VDDH": 2e-9}
+
+
+@pytest.fixture(scope="module")
+def switch_cell(config, typical, tmp_path_factory):
+    """switch_x1 characterised at the typical corner: ideal switches charge 10 fF on Y from VDD and 5 fF on H from
+    VDDH while A is low, 2 fF load A, and 1 Mohm and 3.3 Mohm join VDD and VDDH to VSS."""
+    folder = tmp_path_factory.mktemp("switch")
+    case = CASES / "switch_x1"
+    cell = cells.Cell("switch_x1", case, root=case)
+    settings = characterise.Settings(SMALL)
+    jobs, assemble = characterise.plan(cell, typical, config, settings, folder / "runs")
+    results, _ = characterise.run_jobs(jobs, 2, spice.spiceinit(folder / "spice"))
+    return assemble(results), settings
+
+
+def test_switch_cell_energy_by_supply_and_edge(switch_cell, typical):
+    data, settings = switch_cell
+    arc = data["outputs"]["Y"]["arcs"][0]
+    vdd, vddh = typical.vdd, typical.param("vddh")
+    for slew_index in range(len(settings.slews)):
+        for load_index, load in enumerate(settings.loads):
+            at = (slew_index, load_index)
+            supplied = {key: table[at[0]][at[1]] for key, table in arc["supplied"].items()}
+            internal = {key: table[at[0]][at[1]] for key, table in arc["internal"].items()}
+            assert supplied["rise_VDD"] == pytest.approx((10e-15 + load) * vdd ** 2, rel=0.02)
+            assert supplied["rise_VDDH"] == pytest.approx(5e-15 * vddh ** 2, rel=0.02)
+            assert internal["rise_VDD"] == pytest.approx(10e-15 * vdd ** 2, rel=0.02)
+            assert internal["rise_VDDH"] == pytest.approx(5e-15 * vddh ** 2, rel=0.02)
+            for key in ("fall_VDD", "fall_VDDH"):
+                assert abs(supplied[key]) < 0.01e-15 and abs(internal[key]) < 0.01e-15
+
+
+def test_switch_cell_standby_current_by_supply(switch_cell, typical):
+    data, _ = switch_cell
+    vdd, vddh = typical.vdd, typical.param("vddh")
+    assert [state["when"] for state in data["leakage"]] == ["!A", "A"]
+    for state in data["leakage"]:
+        assert state["current"]["VDD"] == pytest.approx(vdd / 1e6, rel=1e-3)
+        assert state["current"]["VDDH"] == pytest.approx(vddh / 3.3e6, rel=1e-3)
+        assert state["power"]["VDD"] == pytest.approx(vdd ** 2 / 1e6, rel=1e-3)
+        assert state["power"]["VDDH"] == pytest.approx(vddh ** 2 / 3.3e6, rel=1e-3)
+
+
+def test_switch_cell_pin_capacitance(switch_cell):
+    data, _ = switch_cell
+    pin = data["inputs"]["A"]
+    assert pin["rise_capacitance"] == pytest.approx(2e-15, rel=0.02)
+    assert pin["fall_capacitance"] == pytest.approx(2e-15, rel=0.02)
+
+
+def test_a_failed_ngspice_job_fails_the_run(tmp_path, config, typical):
+    case = tmp_path / "case"
+    shutil.copytree(CASES / "switch_x1", case)
+    netlist = case / "extracted" / "switch_x1.spice"
+    netlist.write_text(netlist.read_text().replace("open_high\n", "no_such_model\n", 1))
+    cell = cells.Cell("switch_x1", case, root=case)
+    jobs, _ = characterise.plan(cell, typical, config, characterise.Settings(SMALL), tmp_path / "runs")
+    with pytest.raises(characterise.CharError, match="ngspice jobs failed"):
+        characterise.run_jobs(jobs, 2, spice.spiceinit(tmp_path / "spice"))
+
+
+def test_a_missing_wave_file_fails_the_job(tmp_path, config, typical):
+    case = CASES / "switch_x1"
+    cell = cells.Cell("switch_x1", case, root=case)
+    jobs, _ = characterise.plan(cell, typical, config, characterise.Settings(SMALL), tmp_path / "runs")
+    job = jobs[0]
+    job.deck = job.deck.replace("wrdata run1.txt", "echo skipped run1.txt")
+    with pytest.raises(characterise.CharError, match="not written"):
+        characterise.run_jobs([job], 1, spice.spiceinit(tmp_path / "spice"))
+
+
+def test_cell_without_cell_toml_fails(tmp_path):
+    shutil.copytree(CASES / "switch_x1", tmp_path / "case")
+    (tmp_path / "case" / "cells" / "switch_x1" / "cell.toml").unlink()
+    with pytest.raises(cells.CellError, match="cell.toml"):
+        cells.Cell("switch_x1", tmp_path / "case", root=tmp_path / "case")
+
+
+def test_cell_whose_ports_differ_from_the_schematic_fails(tmp_path):
+    shutil.copytree(CASES / "switch_x1", tmp_path / "case")
+    schematic = tmp_path / "case" / "netlist" / "switch_x1.spice"
+    schematic.write_text(schematic.read_text().replace(" VDDH:B", ""))
+    with pytest.raises(cells.CellError, match="differ"):
+        cells.Cell("switch_x1", tmp_path / "case", root=tmp_path / "case")
+
+
+def test_a_supply_reached_only_by_capacitance_is_not_used(tmp_path):
+    case = CASES / "switch_x1"
+    assert cells.Cell("switch_x1", case, root=case).used == ["VDD", "VDDH"]
+    shutil.copytree(case, tmp_path / "case")
+    netlist = tmp_path / "case" / "extracted" / "switch_x1.spice"
+    text = netlist.read_text().replace("s_hup VDDH H", "c_hup VDDH H").replace("r_vddh VDDH VSS 3.3meg", "c_vddh VDDH VSS 1f")
+    netlist.write_text(text)
+    assert cells.Cell("switch_x1", tmp_path / "case", root=tmp_path / "case").used == ["VDD"]
