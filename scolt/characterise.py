@@ -371,7 +371,7 @@ def main(argv=None):
     transients = sum(job.transients for job in jobs)
     wall = time.monotonic() - started
     print(f"characterise: {len(views)} cells at {len(config.corners)} corners, {len(jobs)} ngspice jobs, {transients} transients, "
-          f"{seconds:.1f} s of ngspice on {args.workers} workers, {wall:.1f} s in all")
+          f"{seconds:.1f} s of ngspice ({seconds / max(transients, 1):.2f} s per transient) on {args.workers} workers, {wall:.1f} s in all")
     return 0
 
 

@@ -2,9 +2,16 @@ import shutil
 import types
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from scolt import cells, characterise, measure, spice
+
+
+def close(expected, rel=1e-6):
+    """pytest.approx without its absolute tolerance of 1e-12, which would swallow figures in seconds and farads."""
+    return pytest.approx(expected, rel=rel, abs=0)
+
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -23,11 +30,11 @@ def typical(config):
 
 def test_settings_read_the_grids():
     settings = characterise.Settings(SMALL)
-    assert settings.slews == pytest.approx([0.02e-9, 0.1e-9])
-    assert settings.ramp(0.6e-9) == pytest.approx(1e-9)
+    assert settings.slews == close([0.02e-9, 0.1e-9])
+    assert settings.ramp(0.6e-9) == close(1e-9)
 
 
-@pytest.mark.parametrize("old, new", [("slews_ns = [0.02, 0.1]", "slews_ns = [0.1, 0.02]"), ("input = 50", "input = 85"),
+@pytest.mark.parametrize("old, new", [("slews_ns = [0.02, 0.1]", "slews_ns = [0.1, 0.02]"), ("input = 50", "input = 80"),
                                       ("[capacitance]", "[capacity]"), ("loads_pf = [0.001, 0.03]", "loads_pf = [0.001, 0.03")])
 def test_settings_out_of_order_missing_or_garbled_fail(tmp_path, old, new):
     path = tmp_path / "settings.toml"
@@ -59,10 +66,10 @@ def test_arc_tables_take_the_slowest_side_state_in_either_order(monkeypatch, con
     loads = len(settings.loads)
     results = {f"p/A_Y_side{side}_slew{index}": [order[side]] * loads for side in (0, 1) for index in range(len(settings.slews))}
     tables = characterise.arc_tables(cell, typical, config, settings, results, "p", "A", "Y", "positive_unate", [{"B": 0}, {"B": 1}])
-    assert tables["cell_rise"][0][0] == pytest.approx(15e-12)
-    assert tables["transition_fall"][1][1] == pytest.approx(27e-12)
-    assert tables["internal"]["rise_VDD"][0][1] == pytest.approx(3e-15)
-    assert tables["supplied"]["fall_VDD"][1][0] == pytest.approx(2e-15)
+    assert tables["cell_rise"][0][0] == close(15e-12)
+    assert tables["transition_fall"][1][1] == close(27e-12)
+    assert tables["internal"]["rise_VDD"][0][1] == close(3e-15)
+    assert tables["supplied"]["fall_VDD"][1][0] == close(2e-15)
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
@@ -70,7 +77,28 @@ def test_input_capacitance_is_the_greatest_over_side_states(order):
     values = {"a": {"rise": 2e-15, "fall": 5e-15}, "b": {"rise": 3e-15, "fall": 4e-15}}
     found = characterise.input_capacitance({key: values[key] for key in order})
     assert (found["rise_capacitance"], found["fall_capacitance"]) == (3e-15, 5e-15)
-    assert found["capacitance"] == pytest.approx(4e-15)
+    assert found["capacitance"] == close(4e-15)
+
+
+@pytest.mark.parametrize("charge, good", [(1e-18, True), (-1e-18, False)])
+def test_capacitance_needs_charge_drawn_in_the_edge_direction(config, typical, charge, good):
+    settings = characterise.Settings(SMALL)
+    windows = settings.windows(settings.capacitance_slew)
+    time = np.linspace(0, windows[1][1], 2001)
+    # one pulse of current in each window, charge coulombs on the rising edge and minus that on the falling one
+    amperes = np.zeros_like(time)
+    for (start, end), sign in zip(windows, (1, -1)):
+        inside = (time > start + 0.1e-9) & (time < start + 0.2e-9)
+        amperes[inside] = sign * charge / 0.1e-9
+    cell = types.SimpleNamespace(name="probe", related={"A": ("VDD", "VSS")})
+    waves = {"time": time, "i(va)": -amperes}
+    if good:
+        found = characterise.capacitance_points(cell, typical, config, windows, waves, "A")
+        assert found["rise"] == close(charge / typical.vdd, rel=0.05)
+        assert found["fall"] == close(charge / typical.vdd, rel=0.05)
+    else:
+        with pytest.raises(measure.MeasureError, match="drew"):
+            characterise.capacitance_points(cell, typical, config, windows, waves, "A")
 
 
 def test_standby_power_counts_an_input_against_its_related_supply(config, typical):
@@ -78,8 +106,8 @@ def test_standby_power_counts_an_input_against_its_related_supply(config, typica
     volts = {"VDD": 1.2, "VDDH": 3.3, "VSS": 0.0}
     state = characterise.standby(cell, typical, config, {"A": 1}, {"VDD": 1e-9, "VDDH": 2e-9, "A": 3e-9}, volts)
     assert state["when"] == "A"
-    assert state["power"]["VDD"] == pytest.approx(1.2e-9 + typical.vdd * 3e-9)
-    assert state["power"]["VDDH"] == pytest.approx(6.6e-9)
+    assert state["power"]["VDD"] == close(1.2e-9 + typical.vdd * 3e-9)
+    assert state["power"]["VDDH"] == close(6.6e-9)
     assert state["current"] == {"VDD": 1e-9, "VDDH": 2e-9}
 
 
@@ -105,10 +133,10 @@ def test_switch_cell_energy_by_supply_and_edge(switch_cell, typical):
             at = (slew_index, load_index)
             supplied = {key: table[at[0]][at[1]] for key, table in arc["supplied"].items()}
             internal = {key: table[at[0]][at[1]] for key, table in arc["internal"].items()}
-            assert supplied["rise_VDD"] == pytest.approx((10e-15 + load) * vdd ** 2, rel=0.02)
-            assert supplied["rise_VDDH"] == pytest.approx(5e-15 * vddh ** 2, rel=0.02)
-            assert internal["rise_VDD"] == pytest.approx(10e-15 * vdd ** 2, rel=0.02)
-            assert internal["rise_VDDH"] == pytest.approx(5e-15 * vddh ** 2, rel=0.02)
+            assert supplied["rise_VDD"] == close((10e-15 + load) * vdd ** 2, rel=0.02)
+            assert supplied["rise_VDDH"] == close(5e-15 * vddh ** 2, rel=0.02)
+            assert internal["rise_VDD"] == close(10e-15 * vdd ** 2, rel=0.02)
+            assert internal["rise_VDDH"] == close(5e-15 * vddh ** 2, rel=0.02)
             for key in ("fall_VDD", "fall_VDDH"):
                 assert abs(supplied[key]) < 0.01e-15 and abs(internal[key]) < 0.01e-15
 
@@ -118,17 +146,17 @@ def test_switch_cell_standby_current_by_supply(switch_cell, typical):
     vdd, vddh = typical.vdd, typical.param("vddh")
     assert [state["when"] for state in data["leakage"]] == ["!A", "A"]
     for state in data["leakage"]:
-        assert state["current"]["VDD"] == pytest.approx(vdd / 1e6, rel=1e-3)
-        assert state["current"]["VDDH"] == pytest.approx(vddh / 3.3e6, rel=1e-3)
-        assert state["power"]["VDD"] == pytest.approx(vdd ** 2 / 1e6, rel=1e-3)
-        assert state["power"]["VDDH"] == pytest.approx(vddh ** 2 / 3.3e6, rel=1e-3)
+        assert state["current"]["VDD"] == close(vdd / 1e6, rel=1e-3)
+        assert state["current"]["VDDH"] == close(vddh / 3.3e6, rel=1e-3)
+        assert state["power"]["VDD"] == close(vdd ** 2 / 1e6, rel=1e-3)
+        assert state["power"]["VDDH"] == close(vddh ** 2 / 3.3e6, rel=1e-3)
 
 
 def test_switch_cell_pin_capacitance(switch_cell):
     data, _ = switch_cell
     pin = data["inputs"]["A"]
-    assert pin["rise_capacitance"] == pytest.approx(2e-15, rel=0.02)
-    assert pin["fall_capacitance"] == pytest.approx(2e-15, rel=0.02)
+    assert pin["rise_capacitance"] == close(2e-15, rel=0.02)
+    assert pin["fall_capacitance"] == close(2e-15, rel=0.02)
 
 
 def test_a_failed_ngspice_job_fails_the_run(tmp_path, config, typical):

@@ -3,6 +3,12 @@ import pytest
 
 from scolt import measure
 
+
+def close(expected, rel=1e-6):
+    """pytest.approx without its absolute tolerance of 1e-12, which would swallow figures in seconds and farads."""
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
 MARKS = {"lower": 0.2, "middle": 0.5, "upper": 0.8}
 
 
@@ -30,7 +36,7 @@ GOOD = (" time v(a) i(vvdd)\n"
 def test_waves_are_read_by_name(tmp_path):
     waves = measure.read_waves(write(tmp_path, GOOD), ["v(a)", "i(vvdd)"])
     assert list(waves) == ["time", "v(a)", "i(vvdd)"]
-    assert waves["v(a)"][1] == pytest.approx(0.6)
+    assert waves["v(a)"][1] == close(0.6)
 
 
 @pytest.mark.parametrize("text", [
@@ -45,6 +51,11 @@ def test_waves_are_read_by_name(tmp_path):
 def test_garbled_waves_fail(tmp_path, text):
     with pytest.raises(measure.MeasureError):
         measure.read_waves(write(tmp_path, text), ["v(a)", "i(vvdd)"])
+
+
+def test_two_samples_are_enough(tmp_path):
+    text = "\n".join(GOOD.split("\n")[:3]) + "\n"
+    assert len(measure.read_waves(write(tmp_path, text), ["v(a)", "i(vvdd)"])["time"]) == 2
 
 
 def test_missing_waves_fail(tmp_path):
@@ -68,14 +79,14 @@ def test_printed_values_missing_twice_or_garbled_fail(text):
 def test_transition_times_by_threshold(rising):
     time, volts = ramp(rising)
     middle, slew = measure.transition(time, volts, 0.0, 1.2, rising, 0.5e-9, 3.5e-9, MARKS, 0.01)
-    assert middle == pytest.approx(1.5e-9, rel=1e-6)
-    assert slew == pytest.approx(0.6e-9, rel=1e-6)
+    assert middle == close(1.5e-9, rel=1e-6)
+    assert slew == close(0.6e-9, rel=1e-6)
 
 
 def test_transition_uses_the_middle_threshold_not_the_lower():
     time, volts = ramp(True)
     middle, _ = measure.transition(time, volts, 0.0, 1.2, True, 0.5e-9, 3.5e-9, {"lower": 0.2, "middle": 0.3, "upper": 0.8}, 0.01)
-    assert middle == pytest.approx(1.3e-9, rel=1e-6)
+    assert middle == close(1.3e-9, rel=1e-6)
 
 
 def test_transition_of_the_other_sense_fails():
@@ -115,7 +126,7 @@ def test_transition_with_a_glitch_through_the_middle_fails():
 def test_charge_of_a_pulse_less_the_standing_current():
     time = np.linspace(0, 4e-9, 401)
     amperes = 1e-6 + np.where((time >= 1e-9) & (time <= 2e-9), 1e-3, 0.0)
-    assert measure.charge(time, amperes, 0.5e-9, 3.5e-9) == pytest.approx(1e-12, rel=0.02)
+    assert measure.charge(time, amperes, 0.5e-9, 3.5e-9) == close(1e-12, rel=0.02)
 
 
 def test_charge_window_past_the_run_fails():
