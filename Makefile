@@ -59,7 +59,7 @@ update-views: views
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	@for tool in signoff xschem magic netgen ngspice; do \
+	@for tool in signoff xschem magic netgen ngspice iverilog sta yosys patch; do \
 	  command -v $$tool >/dev/null || { echo "missing tool on this machine: $$tool"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no IHP SG13G2 kit under PDK_ROOT"; exit 1; }
 
