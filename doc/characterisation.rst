@@ -158,3 +158,73 @@ every ``signoff run`` applies it to a copy and expects the named test to fail.
 Delays, slews, pin capacitance, leakage per state and the sum of each pin's rise and fall energy are simulated again
 by the ``arcs`` check of ``signoff``. The split of energy and leakage between the supplies is not, and rests on the
 switch cell.
+
+Run time
+--------
+
+CI runs ``make characterise`` as a stage of its own, after the build and extraction. In the clean-clone run of
+``bash .ci/run`` at commit d0c14bc on 8 cores, inv_x1 and tap_x1 at both corners took 18 ngspice jobs with 100
+transients, 30.3 s of ngspice time (0.30 s per transient) and 7 s of wall time for the stage.
+
+For the central set, counted from the same figure per transient, the converters need about 200 transients (one arc
+each, 49 table points and one capacitance run per corner) and dff_x1 about 700 (CK to Q tables for both edges of Q,
+four 3 by 3 setup and hold tables and two pulse-width rows of searches of six steps, at two corners). At three times
+the inverter's cost per transient for the converters and twice for the flip-flop, which have ten and twenty devices
+and slower edges, the central set comes to about 630 s of ngspice time: about 80 s of wall time on 8 workers and
+about 5.5 minutes on 2, within the 10-minute budget of the build and characterisation stage.
+
+Against the kit
+---------------
+
+The figures below are read from ``lib/scolt_typ_1p20V_3p30V_25C.lib`` and ``lib/scolt_slow_1p08V_3p00V_125C.lib`` as
+written by the run above, and from the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib`` and
+``sg13g2_stdcell_slow_1p08V_125C.lib``, with the tables interpolated at 50 ps input slew and 10 fF load. Energy is
+``rise_power`` plus ``fall_power`` of Y.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - area (um2)
+     - A cap (fF)
+     - rise delay (ps)
+     - fall delay (ps)
+     - energy (fJ)
+     - leakage (pW)
+   * - typ
+     - inv_x1
+     - 15.72
+     - 3.46
+     - 58.6
+     - 49.8
+     - 3.83
+     - 61.6
+   * - typ
+     - sg13g2_inv_1
+     - 5.44
+     - 2.87
+     - 57.9
+     - 53.0
+     - 3.32
+     - 63.0
+   * - slow
+     - inv_x1
+     - 15.72
+     - 3.33
+     - 81.1
+     - 69.0
+     - 3.31
+     - 317
+   * - slow
+     - sg13g2_inv_1
+     - 5.44
+     - 2.70
+     - 82.1
+     - 76.4
+     - 2.79
+     - 307
+
+inv_x1 is as fast as sg13g2_inv_1 with a fifth more input capacitance and about a sixth more internal energy, and
+occupies 2.89 times its area because of the tall row. Note that the kit's tables come from its own characterisation,
+whose netlists and definitions are not known here.

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work began. Its findings are listed below with the fix that the design carries
 and the test or run that covers each. Findings 11 to 16 came from the first ``signoff run`` of the drawn template,
-and findings 17 and 18 from a second reading of the plan. Where the covering test or run does not exist yet, the row
+findings 17 and 18 from a second reading of the plan, and finding 19 from the planted errors of the
+characteriser. Where the covering test or run does not exist yet, the row
 says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -122,3 +123,11 @@ says so, and the item stands in ``signoff/pending``.
      - flip_margin also runs 30 fixed-seed mismatch samples at its worst condition and reports the highest minimum VDD
        against the same 0.95 V limit.
      - The flip_margin bench does not exist yet (pending row unbuilt:bench:flip_margin_mismatch).
+   * - 19
+     - The switch-cell test of the characteriser passed with every energy halved and with VDD's energy read from
+       VDDH's current. ``pytest.approx`` adds an absolute tolerance of 1e-12 to its relative one, and energies,
+       charges and capacitances in joules, coulombs and farads lie far below it.
+     - high
+     - The characteriser's tests compare with a relative tolerance only.
+     - The faults ``char_energy_halved``, ``char_supplies_swapped`` and ``char_capacitance_sum`` of
+       ``signoff/central.toml``, which now fail their tests.
