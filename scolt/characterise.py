@@ -345,7 +345,7 @@ def main(argv=None):
         config = spice.Config(args.config, ROOT)
         settings = Settings()
         build = Path(args.build)
-        init_folder = spice.spiceinit(build / "char" / "spice")
+        init_folder = spice.spiceinit(build / "char" / "spice", config)
         views = [cells.Cell(name, build) for name in args.cells]
         jobs, assemblers = [], []
         for corner in config.corners:

@@ -6,7 +6,6 @@ import tomllib
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
-OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|unable to open|"
                     r"undefined parameter|too (few|many) parameters|singular matrix|could not find", re.I | re.M)
 
@@ -106,13 +105,18 @@ def header(config, corner):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit(folder):
-    """A start-up file that loads the kit's compact models and keeps ngspice on one thread."""
+def spiceinit(folder, config=None):
+    """A start-up file that loads the kit's compact models, and the configuration's own, on one thread."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    models = Path(os.environ["PDK_ROOT"], KIT, "libs.tech/ngspice/osdi")
+    models = sorted(Path(os.environ["PDK_ROOT"], KIT, "libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not models:
+        raise SpiceError(f"no compact models (*.osdi) under $PDK_ROOT/{KIT}/libs.tech/ngspice/osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {models / name}" for name in OSDI]
+    lines += [f"osdi {path}" for path in models]
+    if config:
+        lines += [f"osdi '{config.root / path}'" for path in config.spice.get("osdi", [])]
+        lines += [f"setcs sourcepath = ( $sourcepath '{config.root}' )", *map(str, config.spice.get("init", []))]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     return folder
 
