@@ -139,7 +139,7 @@ def edge_job(cell, corner, config, settings, folder, pin, side, slew, loads, lab
     deck = _deck(f"{cell.name} {label} at {corner.name}", lines, settings, runs)
 
     def parse(path):
-        return [measure.read_waves(path / f"run{index}.txt", probes[:]) for index in range(len(loads))]
+        return [measure.read_waves(path / f"run{index}.txt", probes) for index in range(len(loads))]
 
     return Job(label, folder / label, deck, parse, len(loads))
 

@@ -141,6 +141,25 @@ def test_switch_cell_energy_by_supply_and_edge(switch_cell, typical):
                 assert abs(supplied[key]) < 0.01e-15 and abs(internal[key]) < 0.01e-15
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss char:energy_fast_edges of signoff/pending")
+def test_switch_cell_with_picosecond_edges_energy(tmp_path, config, typical):
+    """The same cell with 100 ohm switches, whose edges last about 1 ps, a tenth of the longest time step."""
+    case = tmp_path / "case"
+    shutil.copytree(CASES / "switch_x1", case)
+    netlist = case / "extracted" / "switch_x1.spice"
+    netlist.write_text(netlist.read_text().replace("ron=10k", "ron=100"))
+    cell = cells.Cell("switch_x1", case, root=case)
+    settings = characterise.Settings(SMALL)
+    jobs, assemble = characterise.plan(cell, typical, config, settings, tmp_path / "runs")
+    results, _ = characterise.run_jobs(jobs, 2, spice.spiceinit(tmp_path / "spice"))
+    arc = assemble(results)["outputs"]["Y"]["arcs"][0]
+    vdd, vddh = typical.vdd, typical.param("vddh")
+    for row in arc["internal"]["rise_VDD"]:
+        assert row == [close(10e-15 * vdd ** 2, rel=0.02)] * len(row)
+    for row in arc["internal"]["rise_VDDH"]:
+        assert row == [close(5e-15 * vddh ** 2, rel=0.02)] * len(row)
+
+
 def test_switch_cell_standby_current_by_supply(switch_cell, typical):
     data, _ = switch_cell
     vdd, vddh = typical.vdd, typical.param("vddh")
