@@ -161,7 +161,8 @@ switch cell.
 
 Energy is the trapezoid sum of the supply current at the time points that ngspice reports, so a current that rises
 and falls within one time step is undercounted. The switch cell with 100 ohm switches (edges of about 1 ps) reads
-1 % to 9 % low, and its test is kept as an expected failure under the pending row ``char:energy_fast_edges``. The MOS
+1 % to 9 % low on the two by two grid of ``test_switch_cell_with_picosecond_edges_energy``, and that test is kept
+as an expected failure under the pending row ``char:energy_fast_edges``. The MOS
 currents of inv_x1 are resolved by the simulator's own step control. In the ``signoff run`` of the clean-clone CI
 run at commit d0c14bc, the ``arcs`` check, which samples runs of its own, gave 3.786 fJ and 3.302 fJ for rise plus
 fall energy of inv_x1 at 10 ps and 1 fF, against 3.786 fJ and 3.303 fJ in the tables.

@@ -1,12 +1,11 @@
 import argparse
-import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from scolt import draw, template as template_module
+from scolt import cells, draw, template as template_module
 
 HEADER = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
 METALS = {"Metal1": draw.LAYERS["Metal1"], "Metal2": draw.LAYERS["Metal2"]}
@@ -40,19 +39,9 @@ def boxes(region):
 def pin_directions(netlist):
     """{port: LEF direction}, from the *.PININFO line of an xschem netlist."""
     try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise LefError(f"cannot read {netlist}: {error.strerror}") from None
-    found = re.search(r"^\*\.PININFO\s+(.*)$", text, re.M)
-    if not found:
-        raise LefError(f"{netlist} has no *.PININFO line")
-    directions = {}
-    for word in found.group(1).split():
-        name, _, kind = word.partition(":")
-        if kind not in DIRECTIONS:
-            raise LefError(f"{netlist}: pin {word} has no direction I, O or B")
-        directions[name] = DIRECTIONS[kind]
-    return directions
+        return {name: DIRECTIONS[kind] for name, kind in cells.pin_directions(netlist).items()}
+    except cells.CellError as error:
+        raise LefError(str(error)) from None
 
 
 def macro(gds, cell_name, netlist, template):

@@ -34,6 +34,8 @@ def _unit(library, name):
         if not pairs:
             raise VerilogError("the library has no capacitive_load_unit")
         number, prefix = pairs[0]
+        if f"1{str(prefix).lower()}" not in UNITS:
+            raise VerilogError(f"the library's capacitive_load_unit {prefix!r} is not pf or ff")
         return float(number) * UNITS[f"1{str(prefix).lower()}"]
     value = _text(library[name]) if library[name] is not None else ""
     if value.lower() not in UNITS:
