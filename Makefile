@@ -3,11 +3,17 @@ CELLS := $(CENTRAL_CELLS)
 PYTHON ?= python3
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set top_subckt 1; set lvs_netlist 1; set undo_type memory
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+LEF_DIR ?= build/lef
+BLOCK_DIR ?= build/block
+CHAIN_DIR = $(BLOCK_DIR)/chain
+CHAIN_STAGES ?= 40
+THREADS ?= $(shell nproc)
 
 CHAR_SOURCES := scolt/characterise.py scolt/cells.py scolt/logic.py scolt/measure.py scolt/spice.py scolt/libwrite.py \
 	characterisation.toml signoff/central.toml
 
-.PHONY: all setup central characterise views update-views test check signoff clean
+.PHONY: all setup central characterise views chain update-views test check signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -15,7 +21,7 @@ all: views
 
 central: $(CENTRAL_CELLS:%=build/netlist/%.spice) $(CENTRAL_CELLS:%=build/gds/%.gds) \
 	$(CENTRAL_CELLS:%=build/lef/%.lef) build/lef/scolt_site.lef build/doc/template_table.rst \
-	$(CENTRAL_CELLS:%=build/extracted/%.spice)
+	$(CENTRAL_CELLS:%=build/extracted/%.spice) $(CENTRAL_CELLS:%=build/antenna/%.txt)
 
 characterise: build/verilog/.written
 
@@ -38,6 +44,11 @@ build/lef/%.lef: build/gds/%.gds build/netlist/%.spice scolt/lef.py template.tom
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
 	signoff extract signoff/central.toml $*
 
+build/antenna/%.txt: build/lef/%.lef build/extracted/%.spice scolt/antenna.py
+	@mkdir -p $(@D)
+	$(PYTHON) scolt/antenna.py --cell $* --lef build/lef/$*.lef --extracted build/extracted/$*.spice > $@
+	@cat $@
+
 build/lib/.written: $(CENTRAL_CELLS:%=build/extracted/%.spice) $(CENTRAL_CELLS:%=build/lef/%.lef) \
 	$(CENTRAL_CELLS:%=cells/%/cell.toml) $(CHAR_SOURCES)
 	$(PYTHON) scolt/characterise.py --config signoff/central.toml $(CENTRAL_CELLS)
@@ -50,6 +61,24 @@ build/verilog/.written: build/lib/.written scolt/verilog.py
 build/doc/template_table.rst: scolt/template_doc.py scolt/template.py template.toml
 	$(PYTHON) scolt/template_doc.py $@
 
+$(BLOCK_DIR)/template.tcl: scolt/block_template.py scolt/template.py template.toml
+	$(PYTHON) scolt/block_template.py $@
+
+$(CHAIN_DIR)/chain.v: scolt/chain_netlist.py
+	$(PYTHON) scolt/chain_netlist.py --stages $(CHAIN_STAGES) $@
+
+# the check runs after a failed openroad run as well, so that it names what is missing
+chain: $(BLOCK_DIR)/template.tcl $(CHAIN_DIR)/chain.v $(LEF_DIR)/scolt_site.lef $(LEF_DIR)/inv_x1.lef $(LEF_DIR)/tap_x1.lef
+	@test -f $(TECH_LEF) || { echo "no tech LEF $(TECH_LEF)"; exit 1; }
+	rm -f $(CHAIN_DIR)/chain.odb $(CHAIN_DIR)/chain.def $(CHAIN_DIR)/drc.rpt $(CHAIN_DIR)/access.txt $(CHAIN_DIR)/openroad.log
+	@status=0; \
+	SCOLT_TEMPLATE_TCL=$(BLOCK_DIR)/template.tcl SCOLT_TECH_LEF=$(TECH_LEF) SCOLT_LEF_DIR=$(LEF_DIR) \
+	SCOLT_NETLIST=$(CHAIN_DIR)/chain.v SCOLT_OUT=$(CHAIN_DIR) SCOLT_THREADS=$(THREADS) \
+	  openroad -exit -no_init block/chain.tcl > $(CHAIN_DIR)/openroad.log 2>&1 || status=$$?; \
+	[ $$status -eq 0 ] || echo "openroad exited with status $$status (see $(CHAIN_DIR)/openroad.log)"; \
+	$(PYTHON) scolt/chain_check.py --drc $(CHAIN_DIR)/drc.rpt --access $(CHAIN_DIR)/access.txt \
+	  --log $(CHAIN_DIR)/openroad.log && [ $$status -eq 0 ]
+
 update-views: views
 	mkdir -p lib verilog
 	cp build/lef/*.lef lef/
@@ -59,7 +88,7 @@ update-views: views
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	@for tool in signoff xschem magic netgen ngspice iverilog sta yosys patch; do \
+	@for tool in signoff xschem magic netgen ngspice iverilog sta yosys openroad patch; do \
 	  command -v $$tool >/dev/null || { echo "missing tool on this machine: $$tool"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no IHP SG13G2 kit under PDK_ROOT"; exit 1; }
 
@@ -75,3 +104,4 @@ signoff: setup
 
 clean:
 	rm -rf build
+

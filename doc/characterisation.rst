@@ -185,9 +185,10 @@ Against the kit
 ---------------
 
 The figures below are read from ``lib/scolt_typ_1p20V_3p30V_25C.lib`` and ``lib/scolt_slow_1p08V_3p00V_125C.lib`` as
-written by the run above, and from the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib`` and
-``sg13g2_stdcell_slow_1p08V_125C.lib``, with the tables interpolated at 50 ps input slew and 10 fF load. Energy is
-``rise_power`` plus ``fall_power`` of Y.
+written by ``make characterise`` after inv_x1's drain and Y moved 0.03 um right for pin access (design review,
+finding 20), and from the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``, with
+the tables interpolated at 50 ps input slew and 10 fF load. The move lowered the extracted coupling between A and Y
+from 0.201 fF to 0.166 fF and the capacitance of A by 2 %. Energy is ``rise_power`` plus ``fall_power`` of Y.
 
 .. list-table::
    :header-rows: 1
@@ -203,10 +204,10 @@ written by the run above, and from the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib`
    * - typ
      - inv_x1
      - 15.72
-     - 3.46
-     - 58.6
-     - 49.8
-     - 3.83
+     - 3.39
+     - 58.5
+     - 49.7
+     - 3.82
      - 61.6
    * - typ
      - sg13g2_inv_1
@@ -219,10 +220,10 @@ written by the run above, and from the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib`
    * - slow
      - inv_x1
      - 15.72
-     - 3.33
-     - 81.1
-     - 69.0
-     - 3.31
+     - 3.26
+     - 80.9
+     - 68.8
+     - 3.30
      - 317
    * - slow
      - sg13g2_inv_1

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work began. Its findings are listed below with the fix that the design carries
 and the test or run that covers each. Findings 11 to 16 came from the first ``signoff run`` of the drawn template,
-findings 17 and 18 from a second reading of the plan, and finding 19 from the planted errors of the
-characteriser. Where the covering test or run does not exist yet, the row
-says so, and the item stands in ``signoff/pending``.
+findings 17 and 18 from a second reading of the plan, finding 19 from the planted errors of the characteriser, and
+findings 20 and 21 from the review after the first landing, which routed a first chain of inv_x1. Finding 20 was
+reproduced here with the first inv_x1's LEF in ``make chain``. Where the covering test or run does not exist yet, the
+row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -131,3 +132,23 @@ says so, and the item stands in ``signoff/pending``.
      - The characteriser's tests compare with a relative tolerance only.
      - The faults ``char_energy_halved``, ``char_supplies_swapped`` and ``char_capacitance_sum`` of
        ``signoff/central.toml``, which now fail their tests.
+   * - 20
+     - A chain of 40 inv_x1 on five ScoltSite rows (kit tech LEF, ``tapcell -distance 18``,
+       ``detailed_route -or_seed 42``) stopped at pin access with DRT-0073 for inv_x1/A in all four orientations.
+       A was a 0.16 um bar 0.18 um from Y, and the 0.21 um Via1 pad on the Metal2 track at x = 0.48 um reached within
+       0.155 um of Y (M1.b).
+     - high
+     - ``template.toml`` states the Via1 landing (cut on a Metal2 track and a pin track, the kit's enclosure, M1.b to
+       every other shape), the LEF writer refuses a pin without one, and inv_x1's drain and Y moved 0.03 um right,
+       which gives A three landings. Every LEF carries ANTENNAGATEAREA and ANTENNADIFFAREA.
+     - The LEF writer's tests (``tests/test_lef.py``, with the first inv_x1's pin at 0.155 um as a failing case),
+       the faults ``lef_landing_space_halved`` and ``lef_landing_notch_ignored``, and the CI stage ``chain``, which
+       routes the chain with 0 violations and 3 access points on A in every orientation (``doc/block.rst``).
+   * - 21
+     - The review streamed the same chain and ran it through the kit's DRC deck, which gave LU.a, NW.b1, NW.c, pSD.c, TGO.e and TGO.f
+       errors at the empty sites between placed cells, because no fill cell exists yet. No Metal1, Via1 or Metal2
+       error was found.
+     - medium
+     - fill_1 and fill_4 come with the central block, and ``filler_placement`` must leave no empty site.
+     - ``signoff`` routed DRC of the central block, which does not exist yet (pending rows unbuilt:cell:fill_1,
+       unbuilt:cell:fill_4 and central:routed). The chain stage does not run the kit's DRC.

@@ -50,8 +50,14 @@ ThickGateOx 0.27 um below the hv PMOS, and the test requires that it is rejected
 Pin tracks
 ----------
 
-Signal pins are vertical Metal1 bars that cover at least one usable track. A Via1 landing on a track carries Metal1
-0.145 um above and below the track, so the tracks beside each rail are unusable (M1.b).
+Signal pins are vertical Metal1 bars that cover at least one usable track. A router reaches a pin through a Via1
+landing, which is a Via1 cut centred on a Metal2 track and on a usable pin track, inside the pin. Metal2 tracks lie
+at whole multiples of the Metal2 pitch from the cell's origin, and every flip keeps them there because cells are whole
+sites wide. The cut's Metal1 pad takes the kit's Via1 enclosure, narrow on two opposite sides and wide on the other
+two, either upright or lying. A landing counts only if its pad keeps M1.b from every other Metal1 shape of the cell,
+leaves no notch narrower than M1.b in the pin's own metal, and stays half of M1.b inside the cell's sides, so that
+pads of abutting cells keep M1.b between them as well. A pad on a track beside a rail would stand closer than M1.b to
+the rail, so those tracks are unusable.
 
 =============  ==============
 region         usable tracks
@@ -61,8 +67,38 @@ gap            11 to 13
 3.3 V half     17 to 24
 =============  ==============
 
+The pitch, cut and enclosure live in ``template.toml`` under ``[pins]``. The LEF writer (``scolt/lef.py``) refuses a
+cell with a signal pin that offers no landing, names the cell and the pin, and prints the number of landings of each
+pin. An input should offer two landings where the cell has room. inv_x1 offers three on A (tracks 3 to 5) and six on
+Y (tracks 2 to 7). The first inv_x1 had none on A, because its Y stood 0.18 um from A and the pad on the Metal2 track
+reached within 0.155 um of Y (finding 20 of ``doc/design_review.rst``).
+
 A cell never draws Metal1 across the VDD or VDDH rail. A signal that must cross a rail crosses it on GatPoly or on a
 Metal2 jumper that the LEF declares as an obstruction.
+
+Antenna data
+------------
+
+Each LEF carries the antenna areas that OpenROAD's antenna check reads, in the form of the kit's own cell LEF.
+ANTENNAGATEAREA is the gate area that a signal pin reaches through Metal1, Cont and GatPoly, under ``ANTENNAMODEL
+OXIDE1`` for thin-oxide gates and ``OXIDE2`` for gates under ThickGateOx. ANTENNADIFFAREA is the source and drain area
+that the pin reaches through Cont. ``scolt/antenna.py`` measures both on the layout, and the LEF writer refuses an
+input that reaches no gate and an output that reaches no diffusion. ``make central`` then compares every signal pin's
+areas with the w, l, ad and as values of the netlist that ``signoff extract`` writes, and fails on a difference of
+more than 1 %.
+
+The figures of inv_x1 below were written by ``make central`` into ``lef/inv_x1.lef`` and
+``build/extracted/inv_x1.spice``. The kit's sg13g2_inv_1 is given for comparison.
+
+=====  ===============  =======  ==========================================  ====================  ============
+pin    area             LEF      hand calculation                            extracted netlist     sg13g2_inv_1
+=====  ===============  =======  ==========================================  ====================  ============
+A      gate (OXIDE1)    0.2548   (0.82 + 1.14) x 0.13 = 0.2548               w l: 0.1066 + 0.1482  0.2418
+Y      diffusion        0.8232   (0.82 + 1.14) x (1.00 - 0.58) = 0.8232      ad: 0.3444 + 0.4788   0.6324
+=====  ===============  =======  ==========================================  ====================  ============
+
+Areas are in um2. The drain reaches from the gate's edge at x = 0.58 um to the Activ edge at x = 1.00 um, across the
+NMOS (0.82 um) and PMOS (1.14 um) widths.
 
 Tap policy
 ----------

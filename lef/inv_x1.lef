@@ -13,6 +13,8 @@ MACRO inv_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2548 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.400 1.260 0.560 2.100 ;
@@ -21,9 +23,10 @@ MACRO inv_x1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.8232 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.740 0.590 1.020 3.100 ;
+        RECT 0.770 0.590 1.050 3.100 ;
     END
   END Y
   PIN VDD

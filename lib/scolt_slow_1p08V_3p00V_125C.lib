@@ -55,24 +55,24 @@ library (scolt_slow_1p08V_3p00V_125C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 317.41;
+    cell_leakage_power : 317.415;
     leakage_power () {
       when : "!A";
       related_pg_pin : VDD;
-      value : 151.016;
+      value : 151.024;
     }
     leakage_power () {
       when : "A";
       related_pg_pin : VDD;
-      value : 483.803;
+      value : 483.805;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00333261;
-      rise_capacitance : 0.00333257;
-      fall_capacitance : 0.00333265;
+      capacitance : 0.00326276;
+      rise_capacitance : 0.00326293;
+      fall_capacitance : 0.00326259;
       max_transition : 1.2;
     }
     pin (Y) {
@@ -87,46 +87,46 @@ library (scolt_slow_1p08V_3p00V_125C) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0243395, 0.0334436, 0.0509179, 0.0851866, 0.148897, 0.27614, 0.530514", \
-            "0.0326099, 0.0416763, 0.0593198, 0.0938503, 0.157756, 0.285121, 0.539585", \
-            "0.0488412, 0.0594857, 0.0769461, 0.111497, 0.175625, 0.30317, 0.557744", \
-            "0.0696905, 0.0870144, 0.111817, 0.147622, 0.211711, 0.33938, 0.594106", \
-            "0.0941591, 0.120677, 0.158972, 0.211553, 0.280237, 0.407813, 0.662595", \
-            "0.124264, 0.163423, 0.221383, 0.302235, 0.405074, 0.545491, 0.800093", \
-            "0.160017, 0.215588, 0.300185, 0.421862, 0.579659, 0.791727, 1.07599" \
+            "0.0242247, 0.0333001, 0.0507414, 0.0849904, 0.148687, 0.275935, 0.530316", \
+            "0.0325044, 0.041562, 0.0591837, 0.0936833, 0.157571, 0.284929, 0.53938", \
+            "0.04874, 0.0593804, 0.076814, 0.111366, 0.175451, 0.302973, 0.557541", \
+            "0.0696274, 0.0869399, 0.111704, 0.147523, 0.211568, 0.339203, 0.593918", \
+            "0.0941582, 0.120625, 0.158877, 0.211411, 0.280096, 0.407654, 0.662414", \
+            "0.124405, 0.163439, 0.221324, 0.302149, 0.404954, 0.545356, 0.799935", \
+            "0.16027, 0.215718, 0.300207, 0.421827, 0.579573, 0.791606, 1.07586" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0189215, 0.0311056, 0.0555481, 0.104225, 0.195159, 0.37718, 0.741413", \
-            "0.019089, 0.0311131, 0.0554363, 0.104197, 0.195149, 0.377187, 0.741432", \
-            "0.0275134, 0.0358157, 0.0565363, 0.104104, 0.195158, 0.377186, 0.741426", \
-            "0.046103, 0.0557225, 0.0709875, 0.109314, 0.195132, 0.377194, 0.741427", \
-            "0.072592, 0.0874935, 0.108774, 0.14005, 0.20868, 0.377425, 0.741433", \
-            "0.112746, 0.136295, 0.169513, 0.214463, 0.273916, 0.407964, 0.742307", \
-            "0.175067, 0.210526, 0.262272, 0.33277, 0.420652, 0.542061, 0.806904" \
+            "0.019029, 0.0312537, 0.0556463, 0.104306, 0.195224, 0.377279, 0.74154", \
+            "0.0192007, 0.0312349, 0.0556483, 0.104351, 0.195255, 0.377267, 0.74153", \
+            "0.027634, 0.0359575, 0.0566953, 0.104287, 0.195237, 0.377289, 0.74152", \
+            "0.0462311, 0.0559761, 0.0711614, 0.109462, 0.195252, 0.377295, 0.741532", \
+            "0.0727848, 0.087633, 0.108948, 0.140062, 0.20881, 0.377568, 0.741539", \
+            "0.11305, 0.136368, 0.169642, 0.2146, 0.274028, 0.40809, 0.74242", \
+            "0.175409, 0.210831, 0.262534, 0.332942, 0.420781, 0.542204, 0.807059" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0206615, 0.0276324, 0.0410436, 0.0674354, 0.116583, 0.21478, 0.411147", \
-            "0.0292796, 0.0363066, 0.0498912, 0.0764078, 0.125692, 0.223978, 0.42038", \
-            "0.0447064, 0.0541125, 0.0681051, 0.0947294, 0.144061, 0.242418, 0.438857", \
-            "0.0646504, 0.0799579, 0.101825, 0.131879, 0.181234, 0.279644, 0.476181", \
-            "0.0888065, 0.112454, 0.146459, 0.192901, 0.251866, 0.350083, 0.546566", \
-            "0.119453, 0.154945, 0.206969, 0.278976, 0.36998, 0.491582, 0.687648", \
-            "0.156695, 0.208148, 0.285391, 0.395044, 0.535735, 0.723479, 0.970738" \
+            "0.0205583, 0.0274973, 0.0408874, 0.0672834, 0.116427, 0.21462, 0.410987", \
+            "0.0291988, 0.0361965, 0.0497608, 0.0762987, 0.125536, 0.223823, 0.420223", \
+            "0.0446279, 0.0540079, 0.0679898, 0.0945854, 0.143935, 0.242264, 0.438704", \
+            "0.0645915, 0.0798938, 0.101715, 0.131787, 0.181101, 0.279507, 0.476032", \
+            "0.0888493, 0.112429, 0.146391, 0.192806, 0.251758, 0.349953, 0.546426", \
+            "0.119575, 0.154994, 0.206951, 0.278905, 0.369881, 0.491475, 0.68752", \
+            "0.156961, 0.208309, 0.28545, 0.39503, 0.535676, 0.723383, 0.970627" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.013701, 0.0225156, 0.0401549, 0.0754033, 0.141248, 0.272825, 0.536251", \
-            "0.0143025, 0.0225169, 0.0401473, 0.0754315, 0.141197, 0.272864, 0.536246", \
-            "0.0232809, 0.0285314, 0.0422786, 0.0753866, 0.14122, 0.27282, 0.536231", \
-            "0.0400002, 0.0477248, 0.0591763, 0.0834693, 0.142047, 0.272859, 0.536252", \
-            "0.0652181, 0.0773831, 0.0943869, 0.11801, 0.160981, 0.275393, 0.536258", \
-            "0.104855, 0.124424, 0.151343, 0.187063, 0.232844, 0.31675, 0.542521", \
-            "0.16744, 0.198193, 0.241637, 0.298852, 0.368757, 0.462656, 0.628568" \
+            "0.0137707, 0.022577, 0.0402125, 0.0754591, 0.141317, 0.2729, 0.536321", \
+            "0.0144028, 0.0225639, 0.0402162, 0.0754869, 0.141287, 0.272933, 0.53632", \
+            "0.0233654, 0.0285774, 0.0424132, 0.0755014, 0.141323, 0.272912, 0.536307", \
+            "0.0400812, 0.0478749, 0.0592671, 0.0836652, 0.142152, 0.272934, 0.536324", \
+            "0.0654362, 0.077538, 0.0945219, 0.118139, 0.161099, 0.275483, 0.536329", \
+            "0.105076, 0.124575, 0.15151, 0.187206, 0.232976, 0.316866, 0.542612", \
+            "0.167733, 0.198433, 0.241829, 0.299015, 0.368898, 0.462789, 0.628687" \
           );
         }
       }
@@ -135,24 +135,24 @@ library (scolt_slow_1p08V_3p00V_125C) {
         related_pg_pin : VDD;
         rise_power (energy_template) {
           values ( \
-            "0.00350704, 0.00358925, 0.00364912, 0.00369368, 0.0037185, 0.00373204, 0.00373832", \
-            "0.00335149, 0.00343777, 0.00353185, 0.00361742, 0.00367265, 0.00370574, 0.00372357", \
-            "0.00327911, 0.00333193, 0.0034099, 0.00351337, 0.00360071, 0.00366189, 0.00369841", \
-            "0.00329998, 0.00331427, 0.00334252, 0.00341443, 0.00350677, 0.00359204, 0.00365276", \
-            "0.00344183, 0.00341346, 0.00339964, 0.00340008, 0.00345003, 0.00352664, 0.00360297", \
-            "0.00384443, 0.00375261, 0.00365693, 0.00357867, 0.00352384, 0.00352556, 0.00357231", \
-            "0.00481288, 0.00462153, 0.00439237, 0.00414979, 0.00393682, 0.00376692, 0.00367532" \
+            "0.00346486, 0.00354149, 0.00359998, 0.00364202, 0.00366612, 0.0036791, 0.0036854", \
+            "0.00331356, 0.00339586, 0.00348672, 0.00356844, 0.00362189, 0.00365388, 0.00367104", \
+            "0.00324357, 0.00329383, 0.00336825, 0.00346772, 0.00355226, 0.00361127, 0.00364641", \
+            "0.00326464, 0.00327828, 0.00330494, 0.00337288, 0.00346169, 0.00354357, 0.00360226", \
+            "0.00340675, 0.00337852, 0.00336226, 0.00335939, 0.00340825, 0.00348189, 0.00355471", \
+            "0.00380958, 0.00371743, 0.00362015, 0.00354182, 0.00348507, 0.00348383, 0.00352712", \
+            "0.00477755, 0.00458616, 0.00435702, 0.00411391, 0.00389993, 0.00372809, 0.00363359" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-0.000204232, -0.000130529, -7.96132e-05, -4.96573e-05, -3.43137e-05, -2.58421e-05, -2.14043e-05", \
-            "-0.000362488, -0.000267456, -0.000175047, -0.000106199, -6.63337e-05, -4.28362e-05, -3.02e-05", \
-            "-0.00045448, -0.000385466, -0.000288439, -0.00019047, -0.000119494, -7.30317e-05, -4.63153e-05", \
-            "-0.000446853, -0.000423112, -0.000368397, -0.000281099, -0.000192325, -0.000120388, -7.343e-05", \
-            "-0.000299133, -0.000324871, -0.000333625, -0.000307787, -0.000247017, -0.000171391, -0.000108345", \
-            "0.00012421, 3.42562e-05, -6.34908e-05, -0.000145034, -0.000182177, -0.00016877, -0.000125698", \
-            "0.00113158, 0.000947656, 0.000717185, 0.000467099, 0.000246461, 8.01419e-05, -6.21948e-06" \
+            "-0.000163222, -9.36977e-05, -4.52406e-05, -1.65738e-05, -1.78315e-06, 6.40151e-06, 1.06985e-05", \
+            "-0.000316371, -0.000225607, -0.000137158, -7.10642e-05, -3.27445e-05, -1.0031e-05, 2.18767e-06", \
+            "-0.00040592, -0.000339729, -0.000246286, -0.000152191, -8.39473e-05, -3.91759e-05, -1.3377e-05", \
+            "-0.00039683, -0.000374643, -0.000322536, -0.000238915, -0.000153874, -8.46591e-05, -3.94333e-05", \
+            "-0.000248656, -0.000275316, -0.000285533, -0.000262303, -0.000204994, -0.000132918, -7.26099e-05", \
+            "0.000174252, 8.40997e-05, -1.42932e-05, -9.71516e-05, -0.000136723, -0.000126756, -8.72386e-05", \
+            "0.00118105, 0.000997423, 0.000766912, 0.000516304, 0.000294321, 0.000125593, 3.57824e-05" \
           );
         }
       }

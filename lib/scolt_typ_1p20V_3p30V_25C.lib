@@ -70,9 +70,9 @@ library (scolt_typ_1p20V_3p30V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00345907;
-      rise_capacitance : 0.00345941;
-      fall_capacitance : 0.00345874;
+      capacitance : 0.00338903;
+      rise_capacitance : 0.00338936;
+      fall_capacitance : 0.00338869;
       max_transition : 1.2;
     }
     pin (Y) {
@@ -87,46 +87,46 @@ library (scolt_typ_1p20V_3p30V_25C) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0165408, 0.0224112, 0.033653, 0.0556325, 0.0963951, 0.177592, 0.339893", \
-            "0.0248391, 0.0305436, 0.041772, 0.0638804, 0.104802, 0.186116, 0.348514", \
-            "0.0360236, 0.0453702, 0.0588887, 0.0808731, 0.121845, 0.203292, 0.365781", \
-            "0.0493263, 0.063921, 0.0851401, 0.114806, 0.156452, 0.237868, 0.400425", \
-            "0.0644677, 0.0854291, 0.116827, 0.16141, 0.219111, 0.303282, 0.465779", \
-            "0.0828784, 0.112076, 0.1569, 0.222458, 0.309015, 0.427613, 0.597026", \
-            "0.104077, 0.14412, 0.206457, 0.299542, 0.426352, 0.603985, 0.844512" \
+            "0.0164509, 0.022303, 0.0335301, 0.0554945, 0.0962545, 0.177446, 0.339746", \
+            "0.0247454, 0.0304501, 0.041659, 0.0637677, 0.104656, 0.185988, 0.348364", \
+            "0.0359385, 0.0452777, 0.0587953, 0.080757, 0.12173, 0.203155, 0.36564", \
+            "0.0492793, 0.0638418, 0.0850527, 0.114708, 0.156353, 0.237746, 0.400293", \
+            "0.0644899, 0.0853626, 0.116762, 0.16129, 0.219005, 0.303178, 0.465656", \
+            "0.0828895, 0.112076, 0.156891, 0.222397, 0.308923, 0.427514, 0.596909", \
+            "0.104143, 0.144143, 0.206443, 0.299499, 0.42628, 0.603891, 0.844412" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0119772, 0.0198723, 0.0356274, 0.0671895, 0.126038, 0.243806, 0.479412", \
-            "0.0142913, 0.020685, 0.035669, 0.0671766, 0.126117, 0.243767, 0.479409", \
-            "0.0242239, 0.0299671, 0.0407586, 0.0681937, 0.126002, 0.24382, 0.479411", \
-            "0.0386008, 0.0476844, 0.0607911, 0.0816529, 0.130149, 0.243803, 0.479383", \
-            "0.0588005, 0.0723187, 0.0920265, 0.119478, 0.158762, 0.253712, 0.479399", \
-            "0.0895425, 0.109335, 0.138852, 0.180256, 0.233362, 0.312523, 0.500867", \
-            "0.139301, 0.167098, 0.20964, 0.271175, 0.351709, 0.461086, 0.620453" \
+            "0.0120153, 0.0198959, 0.0356862, 0.067206, 0.126163, 0.243853, 0.479442", \
+            "0.0143792, 0.0207149, 0.0356959, 0.0672608, 0.12605, 0.243834, 0.47945", \
+            "0.0242985, 0.0300068, 0.0408382, 0.0683225, 0.126161, 0.243836, 0.479445", \
+            "0.0387637, 0.0476635, 0.0607888, 0.0818363, 0.130241, 0.243806, 0.479443", \
+            "0.0587187, 0.0724328, 0.0920025, 0.119462, 0.158723, 0.253768, 0.479433", \
+            "0.0895393, 0.10944, 0.138855, 0.180271, 0.233398, 0.312603, 0.500955", \
+            "0.139409, 0.167234, 0.20971, 0.271325, 0.351781, 0.461139, 0.620516" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0139525, 0.0181891, 0.0262929, 0.0421705, 0.0716692, 0.130467, 0.248041", \
-            "0.0222171, 0.0268556, 0.0350142, 0.0509637, 0.0805558, 0.139452, 0.257058", \
-            "0.032982, 0.0409445, 0.0523608, 0.068933, 0.0985072, 0.157469, 0.275124", \
-            "0.0462847, 0.0589171, 0.0771806, 0.102307, 0.134904, 0.193777, 0.311458", \
-            "0.0618449, 0.0805551, 0.108037, 0.146555, 0.195724, 0.262599, 0.380123", \
-            "0.0811445, 0.108066, 0.148529, 0.206306, 0.281231, 0.382372, 0.517891", \
-            "0.104194, 0.141902, 0.199573, 0.283915, 0.396113, 0.5502, 0.755497" \
+            "0.0138844, 0.0181105, 0.0261959, 0.0420631, 0.0715629, 0.130359, 0.247932", \
+            "0.0221389, 0.0267863, 0.034923, 0.0508844, 0.0804498, 0.139345, 0.256952", \
+            "0.0329243, 0.0408681, 0.0522766, 0.0688693, 0.0984303, 0.157371, 0.27502", \
+            "0.0462821, 0.0588424, 0.0770855, 0.102218, 0.134826, 0.193698, 0.311357", \
+            "0.0618162, 0.0804949, 0.107997, 0.146483, 0.195645, 0.262515, 0.380028", \
+            "0.0811552, 0.108052, 0.148486, 0.206248, 0.281158, 0.382291, 0.51781", \
+            "0.104265, 0.141933, 0.199567, 0.283879, 0.396056, 0.550126, 0.755415" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.00810462, 0.0134352, 0.0240838, 0.0453848, 0.0853331, 0.164783, 0.3238", \
-            "0.0109855, 0.014802, 0.0242557, 0.0454063, 0.0852607, 0.164792, 0.323796", \
-            "0.0197875, 0.0240745, 0.0308138, 0.0475631, 0.0852888, 0.164779, 0.323803", \
-            "0.0332472, 0.0400258, 0.0497825, 0.0637245, 0.0929807, 0.165148, 0.32379", \
-            "0.0528119, 0.0635421, 0.0785612, 0.0990077, 0.125716, 0.181643, 0.324856", \
-            "0.0837481, 0.100015, 0.123266, 0.154898, 0.194584, 0.249355, 0.359486", \
-            "0.133913, 0.158012, 0.193387, 0.242376, 0.304053, 0.385744, 0.496599" \
+            "0.00812759, 0.0134503, 0.0240971, 0.0453994, 0.0853304, 0.164819, 0.323825", \
+            "0.0110072, 0.0148018, 0.0242922, 0.0454107, 0.0852948, 0.164811, 0.323824", \
+            "0.0198214, 0.0240961, 0.0309027, 0.0476182, 0.0853828, 0.164816, 0.323818", \
+            "0.0333176, 0.0401104, 0.0498613, 0.0637952, 0.0929287, 0.165237, 0.32382", \
+            "0.0528425, 0.0635134, 0.0786519, 0.0990708, 0.125782, 0.181693, 0.3249", \
+            "0.0838346, 0.100098, 0.123337, 0.154969, 0.194646, 0.249414, 0.359539", \
+            "0.134032, 0.158114, 0.193471, 0.242447, 0.304123, 0.385809, 0.49666" \
           );
         }
       }
@@ -135,24 +135,24 @@ library (scolt_typ_1p20V_3p30V_25C) {
         related_pg_pin : VDD;
         rise_power (energy_template) {
           values ( \
-            "0.00427066, 0.00439482, 0.00450164, 0.00457041, 0.00463131, 0.00466276, 0.00467923", \
-            "0.00410934, 0.00419514, 0.00431218, 0.00442713, 0.0045405, 0.0046097, 0.00464927", \
-            "0.00411391, 0.00413582, 0.00418887, 0.00428277, 0.00441643, 0.00452402, 0.00459613", \
-            "0.00430027, 0.00426596, 0.00424679, 0.00423657, 0.00432021, 0.00442528, 0.00451965", \
-            "0.00480051, 0.00468618, 0.00456544, 0.00447049, 0.00439689, 0.00441265, 0.00447811", \
-            "0.00598963, 0.00575637, 0.0054719, 0.00518079, 0.00492002, 0.00470138, 0.00459921", \
-            "0.0086223, 0.00822379, 0.00769322, 0.00706475, 0.00643164, 0.00581571, 0.00530037" \
+            "0.00421717, 0.00433532, 0.00443794, 0.00450158, 0.00456258, 0.00459302, 0.00460907", \
+            "0.00405983, 0.00414191, 0.00425433, 0.00436611, 0.00447478, 0.00454193, 0.00458015", \
+            "0.0040659, 0.0040868, 0.00413789, 0.0042269, 0.00435437, 0.00445896, 0.00452825", \
+            "0.00425205, 0.00421727, 0.00419634, 0.00418455, 0.00426336, 0.00436411, 0.00445493", \
+            "0.00475309, 0.00464027, 0.00451692, 0.00442151, 0.00434341, 0.00435573, 0.00441661", \
+            "0.00594155, 0.00570752, 0.00542584, 0.00513211, 0.00486974, 0.00464831, 0.00454222", \
+            "0.00857402, 0.00817544, 0.00764549, 0.00701672, 0.00638286, 0.00576533, 0.00524735" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-0.00048462, -0.000365281, -0.000272147, -0.00021371, -0.000182369, -0.000165332, -0.000156264", \
-            "-0.000675899, -0.000565062, -0.000432558, -0.000318314, -0.000243518, -0.000198619, -0.000173463", \
-            "-0.000712971, -0.000663135, -0.00056992, -0.000444091, -0.000334044, -0.000253515, -0.000203981", \
-            "-0.000551007, -0.000573452, -0.000568204, -0.000511211, -0.000418165, -0.000320671, -0.000246534", \
-            "-6.85423e-05, -0.000178025, -0.000288287, -0.0003651, -0.000379911, -0.000337743, -0.000273899", \
-            "0.00110748, 0.000869412, 0.000583268, 0.000290211, 5.18138e-05, -0.000106757, -0.000170976", \
-            "0.00373277, 0.00332459, 0.00277128, 0.00211983, 0.00148293, 0.000897678, 0.000448249" \
+            "-0.000436988, -0.000323308, -0.000234105, -0.000178054, -0.000147863, -0.000131383, -0.000122602", \
+            "-0.000623158, -0.000516282, -0.000388911, -0.000279121, -0.000206936, -0.000163559, -0.000139227", \
+            "-0.000657732, -0.000609699, -0.000520724, -0.000399906, -0.00029399, -0.000216435, -0.000168651", \
+            "-0.00049515, -0.000518449, -0.000515225, -0.000462075, -0.000373434, -0.000280335, -0.000209232", \
+            "-1.2011e-05, -0.000122259, -0.000233462, -0.000312469, -0.000330791, -0.000293175, -0.00023355", \
+            "0.00116353, 0.000925589, 0.000639049, 0.000344919, 0.00010446, -5.76501e-05, -0.000126406", \
+            "0.00378839, 0.00338056, 0.00282735, 0.00217557, 0.00153763, 0.000950304, 0.000497355" \
           );
         }
       }

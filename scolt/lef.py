@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from scolt import cells, draw, template as template_module
+from scolt import access, antenna, cells, draw, template as template_module
 
 HEADER = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
 METALS = {"Metal1": draw.LAYERS["Metal1"], "Metal2": draw.LAYERS["Metal2"]}
@@ -44,7 +44,8 @@ def pin_directions(netlist):
         raise LefError(str(error)) from None
 
 
-def macro(gds, cell_name, netlist, template):
+def macro(gds, cell_name, netlist, template, landings=None):
+    """LEF lines of one cell; landings, if given, receives {signal pin: [(x, y, pad)]} in nm."""
     layout = db.Layout()
     layout.read(str(gds))
     if not layout.has_cell(cell_name):
@@ -85,6 +86,23 @@ def macro(gds, cell_name, netlist, template):
     if missing or extra:
         raise LefError(f"{cell_name}: schematic ports without pins {missing}, pins not in the schematic {extra}")
 
+    signals = [name for name in directions if name not in SUPPLY_USE]
+    try:
+        areas = antenna.layout_areas(layout, cell, signals)
+    except antenna.AntennaError as error:
+        raise LefError(str(error)) from None
+    antenna_lines = {}
+    for name in signals:
+        found = access.landings(region("Metal1"), pins[name].get("Metal1", db.Region()), width, template)
+        if not found:
+            raise LefError(f"{cell_name}: pin {name} has no Via1 landing on a Metal2 track with M1.b kept")
+        if landings is not None:
+            landings[name] = found
+        antenna_lines[name] = antenna.lef_lines(areas[name], directions[name])
+        if antenna_lines[name] is None:
+            reach = "gate" if directions[name] == "INPUT" else "diffusion"
+            raise LefError(f"{cell_name}: {directions[name].lower()} pin {name} reaches no {reach}")
+
     kind = "CORE WELLTAP" if cell_name == template.tap["cell"] else "CORE"
     lines = [f"MACRO {cell_name}", f"  CLASS {kind} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell_name} 0 0 ;",
              f"  SIZE {um(width)} BY {um(height)} ;", "  SYMMETRY X Y ;", f"  SITE {template.site_name} ;"]
@@ -92,6 +110,7 @@ def macro(gds, cell_name, netlist, template):
         lines += [f"  PIN {name}", f"    DIRECTION {directions[name]} ;", f"    USE {SUPPLY_USE.get(name, 'SIGNAL')} ;"]
         if name in SUPPLY_USE:
             lines.append("    SHAPE ABUTMENT ;")
+        lines += antenna_lines.get(name, [])
         lines.append("    PORT")
         for metal, shapes in pins[name].items():
             lines.append(f"      LAYER {metal} ;")
@@ -135,7 +154,10 @@ def main(argv=None):
     if args.cell:
         if not (args.gds and args.netlist and args.out):
             parser.error("--cell needs --gds, --netlist and --out")
-        write(args.out, macro(args.gds, args.cell, args.netlist, template))
+        found = {}
+        write(args.out, macro(args.gds, args.cell, args.netlist, template, found))
+        for name, places in found.items():
+            print(f"lef: {args.cell} pin {name} has {len(places)} Via1 landings")
 
 
 if __name__ == "__main__":

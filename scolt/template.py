@@ -11,10 +11,6 @@ SPANS = {
 }
 
 
-# a Via1 landing carries Metal1 0.05 um past each side of its 0.19 um cut
-VIA1_LANDING_HALF = 0.145
-
-
 class TemplateError(ValueError):
     pass
 
@@ -31,6 +27,10 @@ class Template:
             self.tracks = int(site["tracks"])
             self.rails = {name: dict(rail) for name, rail in data["rails"].items()}
             self.pins = data["pins"]
+            self.metal2_pitch = float(self.pins["metal2_pitch"])
+            self.via1_cut = float(self.pins["via1_cut"])
+            narrow, wide = (float(value) for value in self.pins["via1_enclosure"])
+            self.via1_enclosure = (narrow, wide)
             self.rules = {name: float(value) for name, value in data["rules"].items()}
             self.tap = data["tap"]
             self.spans = {}
@@ -48,6 +48,12 @@ class Template:
             raise TemplateError(f"template value unreadable: {error}") from None
         if abs(self.pitch * self.tracks - self.height) > 1e-6:
             raise TemplateError(f"{self.tracks} tracks of {self.pitch} um do not make {self.height} um")
+        if not 0 <= narrow <= wide or self.via1_cut <= 0:
+            raise TemplateError(f"Via1 cut {self.via1_cut} um with enclosure {self.via1_enclosure} is not a pad")
+        # flipped cells keep their Metal2 tracks only if a site is a whole number of Metal2 pitches
+        pitches = self.site_width / self.metal2_pitch if self.metal2_pitch > 0 else 0
+        if abs(pitches - round(pitches)) > 1e-6 or round(pitches) < 1:
+            raise TemplateError(f"site width {self.site_width} um is not a whole number of Metal2 pitches {self.metal2_pitch} um")
 
     def span(self, key):
         return self.spans[key]
@@ -62,6 +68,11 @@ class Template:
 
     def rail_net(self, name):
         return self.rails[name].get("net", name)
+
+    def via1_pads(self):
+        """(half width, half height) of the Via1 landing's Metal1 pad, upright and lying."""
+        narrow, wide = (self.via1_cut / 2 + enclosure for enclosure in self.via1_enclosure)
+        return (round(narrow, 4), round(wide, 4)), (round(wide, 4), round(narrow, 4))
 
     def pin_tracks(self):
         tracks = set()
@@ -127,10 +138,11 @@ def rule_values(t):
         ("Act.b", "upper substrate tie to the hv NMOS", _space(s("hv.substrate_tie_active"), s("hv.nmos_active")), r["active_space"]),
     ]
     rails = [t.rail(name) for name in t.rails]
+    landing_half = max(half_height for _, half_height in t.via1_pads())
     for track in t.pin_tracks():
         y = t.track_y(track)
         nearest = min(abs(y - low) if y < low else abs(y - high) if y > high else 0.0 for low, high in rails)
-        rows.append(("M1.b", f"Via1 landing on pin track {track} to the nearest rail", nearest - VIA1_LANDING_HALF, r["metal1_space"]))
+        rows.append(("M1.b", f"Via1 landing on pin track {track} to the nearest rail", nearest - landing_half, r["metal1_space"]))
     return [(rule, what, round(value, 4), limit) for rule, what, value, limit in rows]
 
 

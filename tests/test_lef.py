@@ -1,6 +1,9 @@
+import tomllib
+
+import klayout.db as db
 import pytest
 
-from scolt import draw, lef, template
+from scolt import access, draw, lef, template
 
 NETLIST = """.subckt probe A Y VDD VDDH VSS
 *.PININFO A:I Y:O VDD:B VDDH:B VSS:B
@@ -13,13 +16,37 @@ def rules():
     return template.load()
 
 
-def drawn(tmp_path, rules, pins=(("A", 0.40, 1.26, 0.56, 2.10), ("Y", 0.74, 0.55, 1.02, 3.10)), sites=3):
+# A's Via1 pad on the Metal2 track at x = 0.48 reaches x = 0.585, so Y at 0.765 keeps exactly M1.b
+PIN_A = ("A", 0.40, 1.26, 0.56, 2.10)
+PIN_Y = ("Y", 0.765, 0.55, 1.045, 3.10)
+
+
+def devices(cell, gate_contact=True, drain_contact=True):
+    """A gate under A's poly contact and a drain contact under Y, so both pins reach a device."""
+    cell.rect("Activ", 0.11, 0.48, 1.00, 1.30)
+    cell.rect("GatPoly", 0.45, 0.30, 0.58, 1.90)
+    if gate_contact:
+        cell.poly_contact(0.48, 1.68)
+    if drain_contact:
+        cell.rect("Cont", 0.82, 0.81, 0.98, 0.97)
+
+
+def drawn(tmp_path, rules, pins=(PIN_A, PIN_Y), sites=3, extra=(), **contacts):
     cell = draw.CellDrawing("probe", sites, rules)
     cell.frame()
+    devices(cell, **contacts)
     for name, *box in pins:
         cell.pin(name, *box)
     cell.rect("Metal1", 0.18, 0.0, 0.34, 1.02)
+    for box in extra:
+        cell.rect("Metal1", *box)
     return cell.write(tmp_path / "probe.gds")
+
+
+def landings(tmp_path, rules, **options):
+    found = {}
+    lef.macro(drawn(tmp_path, rules, **options), "probe", netlist(tmp_path), rules, found)
+    return found
 
 
 def netlist(tmp_path, text=NETLIST):
@@ -63,13 +90,13 @@ def test_missing_netlist_fails(tmp_path, rules):
 
 
 def test_schematic_port_without_pin_fails(tmp_path, rules):
-    gds = drawn(tmp_path, rules, pins=(("A", 0.40, 1.26, 0.56, 2.10),))
+    gds = drawn(tmp_path, rules, pins=(PIN_A,))
     with pytest.raises(lef.LefError, match=r"without pins \['Y'\]"):
         lef.macro(gds, "probe", netlist(tmp_path), rules)
 
 
 def test_pin_not_in_schematic_fails(tmp_path, rules):
-    gds = drawn(tmp_path, rules, pins=(("A", 0.40, 1.26, 0.56, 2.10), ("Y", 0.74, 0.55, 1.02, 3.10), ("Z", 1.20, 1.26, 1.36, 2.10)))
+    gds = drawn(tmp_path, rules, pins=(PIN_A, PIN_Y, ("Z", 1.20, 1.26, 1.36, 2.10)))
     with pytest.raises(lef.LefError, match=r"not in the schematic \['Z'\]"):
         lef.macro(gds, "probe", netlist(tmp_path), rules)
 
@@ -120,3 +147,124 @@ def test_cell_without_boundary_fails(tmp_path, rules):
     cell.pin("A", 0.40, 1.26, 0.56, 2.10)
     with pytest.raises(lef.LefError, match="prBoundary"):
         lef.macro(cell.write(tmp_path / "probe.gds"), "probe", netlist(tmp_path), rules)
+
+
+# Via1 landings
+
+def test_pad_at_m1b_from_a_neighbour_lands(tmp_path, rules):
+    found = landings(tmp_path, rules)
+    # track 3 is lost to the strap's corner (0.10 um away), tracks 4 and 5 remain, and Y lands on tracks 2 to 7
+    assert [(x, y) for x, y, _ in found["A"]] == [(480, 1680), (480, 2100)]
+    assert found["A"][0][2].right == 585
+    assert [(x, y) for x, y, _ in found["Y"]] == [(960, 840 + 420 * step) for step in range(6)]
+
+
+def test_pad_0155_from_a_neighbour_fails(tmp_path, rules):
+    # the first inv_x1: Y at x = 0.74, so A's pad stands 0.155 um from it
+    gds = drawn(tmp_path, rules, pins=(PIN_A, ("Y", 0.74, 0.55, 1.02, 3.10)))
+    with pytest.raises(lef.LefError, match="probe: pin A has no Via1 landing"):
+        lef.macro(gds, "probe", netlist(tmp_path), rules)
+
+
+def test_pad_touching_a_neighbour_fails(tmp_path, rules):
+    gds = drawn(tmp_path, rules, pins=(PIN_A, ("Y", 0.585, 0.55, 1.045, 3.10)))
+    with pytest.raises(lef.LefError, match="pin A has no Via1 landing"):
+        lef.macro(gds, "probe", netlist(tmp_path), rules)
+
+
+def test_pin_off_every_metal2_track_fails(tmp_path, rules):
+    # A between the tracks at x = 0.48 and 0.96
+    cell = draw.CellDrawing("probe", 3, rules)
+    cell.frame()
+    cell.rect("Activ", 0.11, 0.48, 1.32, 1.30)
+    cell.rect("GatPoly", 0.61, 0.30, 0.74, 1.90)
+    cell.poly_contact(0.675, 1.68)
+    cell.pin("A", 0.595, 1.26, 0.755, 2.10)
+    cell.rect("Cont", 1.10, 0.81, 1.26, 0.97)
+    cell.pin("Y", 1.10, 0.55, 1.26, 3.10)
+    gds = cell.write(tmp_path / "probe.gds")
+    with pytest.raises(lef.LefError, match="pin A has no Via1 landing"):
+        lef.macro(gds, "probe", netlist(tmp_path), rules)
+
+
+def test_pad_that_leaves_a_notch_in_its_own_pin_fails(tmp_path, rules):
+    # Metal1 of A's own net 0.175 um right of the pad, joined to A below track 4
+    extra = [(0.76, 1.26, 0.92, 2.10), (0.40, 1.10, 0.92, 1.26)]
+    gds = drawn(tmp_path, rules, pins=(PIN_A, ("Y", 1.10, 0.55, 1.30, 3.10)), extra=extra)
+    with pytest.raises(lef.LefError, match="pin A has no Via1 landing"):
+        lef.macro(gds, "probe", netlist(tmp_path), rules)
+
+
+def test_upright_pad_where_only_it_fits(tmp_path, rules):
+    # a shape 0.185 um left of the upright pad, which the lying pad would reach within 0.145 um
+    found = landings(tmp_path, rules, extra=[(0.03, 1.50, 0.19, 1.90)])
+    widths = {y: pad.width() for x, y, pad in found["A"]}
+    assert widths == {1680: 210, 2100: 210}
+
+
+def test_lying_pad_where_only_it_fits(tmp_path, rules):
+    # a shape above track 5 that the upright pad would reach within 0.155 um and the lying pad within 0.195 um
+    found = landings(tmp_path, rules, pins=(PIN_A, ("Y", 0.81, 0.55, 1.09, 3.10)), extra=[(0.40, 2.40, 0.56, 2.60)])
+    widths = {y: pad.width() for x, y, pad in found["A"]}
+    assert widths == {1680: 210, 2100: 290}
+
+
+def side_template(enclosure):
+    data = tomllib.loads(template.TEMPLATE.read_text())
+    data["pins"]["metal2_pitch"] = 0.24
+    data["pins"]["via1_enclosure"] = [enclosure, enclosure]
+    return template.Template(data)
+
+
+def test_pad_at_half_m1b_from_the_side_lands_and_just_past_fails():
+    pin = db.Region(db.Box(160, 1260, 320, 2100))
+    # a pad of 0.30 um on the track at x = 0.24 ends 0.09 um from the side, one of 0.31 um 0.085 um
+    assert [(x, y) for x, y, _ in access.landings(pin, pin, 480, side_template(0.055))] == [(240, 1260), (240, 1680), (240, 2100)]
+    assert access.landings(pin, pin, 480, side_template(0.06)) == []
+
+
+def test_template_with_a_site_off_the_metal2_pitch_fails():
+    data = tomllib.loads(template.TEMPLATE.read_text())
+    data["pins"]["metal2_pitch"] = 0.32
+    with pytest.raises(template.TemplateError, match="Metal2 pitches"):
+        template.Template(data)
+
+
+def test_garbled_pin_label_fails(tmp_path, rules):
+    cell = draw.CellDrawing("probe", 3, rules)
+    cell.frame()
+    devices(cell)
+    cell.pin("A Y", *PIN_A[1:])
+    cell.pin("Y", *PIN_Y[1:])
+    with pytest.raises(lef.LefError, match=r"without pins \['A'\], pins not in the schematic \['A Y'\]"):
+        lef.macro(cell.write(tmp_path / "probe.gds"), "probe", netlist(tmp_path), rules)
+
+
+def test_pin_with_two_labels_fails(tmp_path, rules):
+    cell = draw.CellDrawing("probe", 3, rules)
+    cell.frame()
+    devices(cell)
+    cell.pin("A", *PIN_A[1:])
+    cell.label("Metal1", "Y", 0.48, 1.30)
+    cell.pin("Y", *PIN_Y[1:])
+    with pytest.raises(lef.LefError, match=r"carries labels \['A', 'Y'\]"):
+        lef.macro(cell.write(tmp_path / "probe.gds"), "probe", netlist(tmp_path), rules)
+
+
+# antenna data
+
+def test_input_and_output_carry_antenna_areas(tmp_path, rules):
+    text = "\n".join(lef.macro(drawn(tmp_path, rules), "probe", netlist(tmp_path), rules))
+    # the probe's gate is 0.13 um long across 0.82 um of Activ; Y's contact sits on 0.42 um by 0.82 um of drain
+    assert "USE SIGNAL ;\n    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.1066 LAYER Metal1 ;\n    PORT" in text
+    assert "USE SIGNAL ;\n    ANTENNADIFFAREA 0.3444 LAYER Metal1 ;\n    PORT" in text
+
+
+def test_input_that_reaches_no_gate_fails(tmp_path, rules):
+    with pytest.raises(lef.LefError, match="input pin A reaches no gate"):
+        lef.macro(drawn(tmp_path, rules, gate_contact=False), "probe", netlist(tmp_path), rules)
+
+
+def test_output_that_reaches_no_diffusion_fails(tmp_path, rules):
+    with pytest.raises(lef.LefError, match="output pin Y reaches no diffusion"):
+        lef.macro(drawn(tmp_path, rules, drain_contact=False), "probe", netlist(tmp_path), rules)

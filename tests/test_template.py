@@ -153,3 +153,15 @@ def test_no_other_source_repeats_the_row_height():
     sources = [path for pattern in ("scolt/*.py", "cells/*/layout.py") for path in ROOT.glob(pattern)]
     assert sources
     assert [path.name for path in sources if height.search(path.read_text())] == []
+
+
+def test_via1_pads_take_the_kit_enclosure_in_both_orientations():
+    assert template.load().via1_pads() == ((0.105, 0.145), (0.145, 0.105))
+
+
+@pytest.mark.parametrize("enclosure", [[0.05, 0.01], [0.01, 0.05, 0.05], ["wide"]])
+def test_garbled_via1_enclosure_fails(enclosure):
+    data = tomllib.loads(template.TEMPLATE.read_text())
+    data["pins"]["via1_enclosure"] = enclosure
+    with pytest.raises(template.TemplateError):
+        template.Template(data)

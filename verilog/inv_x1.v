@@ -8,6 +8,6 @@ module inv_x1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.0586, 0.0498);
+    (A => Y) = (0.0585, 0.0497);
   endspecify
 endmodule

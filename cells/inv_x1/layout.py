@@ -6,10 +6,10 @@ from scolt import draw
 
 SOURCE_X = 0.26
 GATE = (0.45, 0.58)
-DRAIN_X = 0.82
-ACTIV_X = (0.11, 0.97)
+DRAIN_X = 0.85
+ACTIV_X = (0.11, 1.00)
 PIN_A_X = (0.40, 0.56)
-PIN_Y_X = (0.74, 1.02)
+PIN_Y_X = (0.77, 1.05)
 
 
 def build(template):

@@ -20,6 +20,9 @@ lv_tracks = [2, 7]
 gap_tracks = [11, 13]
 hv_tracks = [17, 24]
 unusable_tracks = [1, 8, 10, 14, 16, 25]
+metal2_pitch = 0.48
+via1_cut = 0.19
+via1_enclosure = [0.01, 0.05]
 
 [lv]
 nmos_active = [0.48, 1.30]

@@ -1,0 +1,73 @@
+Block flow
+==========
+
+Blocks are placed and routed by OpenROAD from structural netlists, so that every cell that a block lists is used as
+drawn. The first block, ``block/chain``, is a chain of 40 inv_x1 from input port A to output port Y. It proves that
+inv_x1 and tap_x1 abut on ScoltSite rows, that the router reaches every signal pin in every orientation, and that
+the routed chain is free of the router's DRC violations. The central block will reuse its floorplan, track and tap
+steps.
+
+``make chain`` writes the netlist (``scolt/chain_netlist.py``) and the template settings
+(``scolt/block_template.py`` writes ``build/block/template.tcl`` from ``template.toml``), runs ``block/chain.tcl`` in
+``openroad`` and judges the result with ``scolt/chain_check.py``. Everything is written under ``build/block/chain``.
+CI runs it as the stage ``chain`` after ``signoff run``.
+
+Steps
+-----
+
+The shared steps are Tcl procedures in ``block/floorplan.tcl``. They read the kit's ``sg13g2_tech.lef`` and take
+every number from ``template.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - procedure
+     - what it does
+   * - ``scolt_floorplan ROWS SITES``
+     - ``initialize_floorplan`` on ScoltSite, with the core's lower edge one row height above the die's and its left
+       edge a whole number of sites in. It stops unless every row starts on a whole multiple of the row height and
+       rows alternate between R0 and MX.
+   * - ``scolt_tracks``
+     - Metal1 to Metal5 tracks at the Metal2 pitch across and the Metal1 track pitch up, from the origin, so that
+       every Via1 landing of a cell (``doc/template.rst``) lies on a Metal2 track in every orientation.
+   * - ``scolt_taps``
+     - ``tapcell -distance`` with half the largest tap spacing, and tap_x1 as end cap. It stops unless every row
+       has a tap at both ends and no two taps of a row are further apart than the largest spacing.
+   * - ``scolt_supplies``
+     - global connections of VDD, VDDH and VSS.
+
+The chain is placed on five rows of 80 sites, with ``global_placement``, ``detailed_placement`` and
+``optimize_mirroring``, and ``check_placement`` must pass. It is routed on Metal2 to Metal5 with ``global_route``
+and ``detailed_route -or_seed 42``. No power grid is laid and no fill cell is placed yet, so the empty sites between
+cells would fail the kit's DRC (design review, finding 21), and the kit's DRC is not run on the chain.
+
+Pass criteria
+-------------
+
+``scolt/chain_check.py`` fails the stage when the router's DRC report holds any violation, when the OpenROAD log
+holds DRT-0073 or any other error, when a signal pin of a placed master has no access point in an orientation that
+was placed, and when the report, the log or the access-point dump is missing or holds a line it cannot read.
+
+``block/access.tcl`` writes the access-point dump after the design is saved. OpenROAD 26Q2 returns the access points
+of a master pin only as bare pointers, so each pin access class is counted by clearing it and taking the difference
+in the block's list of access points. A pin that has several classes in one orientation is counted by the least.
+
+Results
+-------
+
+Run of ``make chain`` on the inv_x1 of this commit, on 8 threads:
+
+=====================  ==================================
+figure                 value
+=====================  ==================================
+instances              57 (40 inv_x1, 17 tap_x1), 5 rows
+router violations      0
+access points, A       3 in each of N, FN, S and FS
+access points, Y       6 in each of N, FN, S and FS
+wire                   119 um of Metal2, 55 um of Metal3
+wall time              1.5 s
+=====================  ==================================
+
+The access points agree with the Via1 landings that the LEF writer counts (three on A, six on Y). With the first
+inv_x1, whose A had no landing, ``detailed_route`` stopped with DRT-0073 for inv_x1/A in all four orientations and
+the stage failed (design review, finding 20).

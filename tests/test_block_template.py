@@ -1,0 +1,32 @@
+import pytest
+
+from scolt import block_template, chain_netlist, template
+
+
+def test_block_settings_come_from_the_template():
+    text = block_template.tcl(template.load())
+    for line in ["set scolt_site_name ScoltSite", "set scolt_row_height 10.92", "set scolt_track_pitch 0.42",
+                 "set scolt_metal2_pitch 0.48", "set scolt_tap_cell tap_x1", "set scolt_tap_distance 18.0",
+                 "set scolt_tap_max_spacing 36.0"]:
+        assert line in text.splitlines()
+
+
+def test_template_without_a_tap_distance_fails():
+    rules = template.load()
+    del rules.tap["tapcell_distance"]
+    with pytest.raises(template.TemplateError, match="tap.tapcell_distance"):
+        block_template.tcl(rules)
+
+
+def test_chain_of_40_inverters_runs_from_a_to_y():
+    lines = chain_netlist.netlist(40).splitlines()
+    stages = [line for line in lines if line.strip().startswith("inv_x1 ")]
+    assert len(stages) == 40
+    assert stages[0].strip() == "inv_x1 stage0 (.A(A), .Y(n1));"
+    assert stages[-1].strip() == "inv_x1 stage39 (.A(n39), .Y(Y));"
+
+
+@pytest.mark.parametrize("stages", [0, 39])
+def test_odd_or_empty_chain_fails(stages):
+    with pytest.raises(ValueError, match="even number"):
+        chain_netlist.netlist(stages)
