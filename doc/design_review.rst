@@ -139,11 +139,13 @@ row says so, and the item stands in ``signoff/pending``.
        0.155 um of Y (M1.b).
      - high
      - ``template.toml`` states the Via1 landing (cut on a Metal2 track and a pin track, the kit's enclosure, M1.b to
-       every other shape), the LEF writer refuses a pin without one, and inv_x1's drain and Y moved 0.03 um right,
-       which gives A three landings. Every LEF carries ANTENNAGATEAREA and ANTENNADIFFAREA.
+       every other shape), the LEF writer refuses a pin without one and a cell with Metal1 off the rails within
+       0.09 um of a side, and inv_x1's drain and Y moved 0.03 um right, which gives A three landings. Every LEF
+       carries ANTENNAGATEAREA and ANTENNADIFFAREA.
      - The LEF writer's tests (``tests/test_lef.py``, with the first inv_x1's pin at 0.155 um as a failing case),
-       the faults ``lef_landing_space_halved`` and ``lef_landing_notch_ignored``, and the CI stage ``chain``, which
-       routes the chain with 0 violations and 3 access points on A in every orientation (``doc/block.rst``).
+       the faults ``lef_landing_space_halved``, ``lef_landing_notch_ignored`` and ``lef_side_keepout_halved``, and
+       the CI stage ``chain``, which routes the chain with 0 violations and 3 access points on A in every
+       orientation (``doc/block.rst``).
    * - 21
      - The review streamed the same chain and ran it through the kit's DRC deck, which gave LU.a, NW.b1, NW.c, pSD.c, TGO.e and TGO.f
        errors at the empty sites between placed cells, because no fill cell exists yet. No Metal1, Via1 or Metal2

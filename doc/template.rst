@@ -51,13 +51,14 @@ Pin tracks
 ----------
 
 Signal pins are vertical Metal1 bars that cover at least one usable track. A router reaches a pin through a Via1
-landing, which is a Via1 cut centred on a Metal2 track and on a usable pin track, inside the pin. Metal2 tracks lie
-at whole multiples of the Metal2 pitch from the cell's origin, and every flip keeps them there because cells are whole
+landing, which is a Via1 cut centred on a Metal2 track and on a usable pin track, inside the pin. Metal2 tracks lie at
+whole multiples of the Metal2 pitch from the cell's origin, and every flip keeps them there because cells are whole
 sites wide. The cut's Metal1 pad takes the kit's Via1 enclosure, narrow on two opposite sides and wide on the other
 two, either upright or lying. A landing counts only if its pad keeps M1.b from every other Metal1 shape of the cell,
-leaves no notch narrower than M1.b in the pin's own metal, and stays half of M1.b inside the cell's sides, so that
-pads of abutting cells keep M1.b between them as well. A pad on a track beside a rail would stand closer than M1.b to
-the rail, so those tracks are unusable.
+leaves no notch narrower than M1.b in the pin's own metal, and stays half of M1.b inside the cell's sides. Every cell
+keeps its Metal1 off the rails half of M1.b inside its sides as well, so that a pad keeps M1.b from an abutting cell's
+pads and shapes. A pad on a track beside a rail would stand closer than M1.b to the rail, so those tracks are
+unusable.
 
 =============  ==============
 region         usable tracks
@@ -68,10 +69,11 @@ gap            11 to 13
 =============  ==============
 
 The pitch, cut and enclosure live in ``template.toml`` under ``[pins]``. The LEF writer (``scolt/lef.py``) refuses a
-cell with a signal pin that offers no landing, names the cell and the pin, and prints the number of landings of each
-pin. An input should offer two landings where the cell has room. inv_x1 offers three on A (tracks 3 to 5) and six on
-Y (tracks 2 to 7). The first inv_x1 had none on A, because its Y stood 0.18 um from A and the pad on the Metal2 track
-reached within 0.155 um of Y (finding 20 of ``doc/design_review.rst``).
+cell with a signal pin that offers no landing, naming the cell and the pin, and a cell with Metal1 off the rails
+within half of M1.b of a side. It prints the number of landings of each pin. An input should offer two landings where
+the cell has room. inv_x1 offers three on A (tracks 3 to 5) and six on Y (tracks 2 to 7). The first inv_x1 had none on
+A, because its Y stood 0.18 um from A and the pad on the Metal2 track reached within 0.155 um of Y (finding 20 of
+``doc/design_review.rst``).
 
 A cell never draws Metal1 across the VDD or VDDH rail. A signal that must cross a rail crosses it on GatPoly or on a
 Metal2 jumper that the LEF declares as an obstruction.

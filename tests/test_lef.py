@@ -96,7 +96,7 @@ def test_schematic_port_without_pin_fails(tmp_path, rules):
 
 
 def test_pin_not_in_schematic_fails(tmp_path, rules):
-    gds = drawn(tmp_path, rules, pins=(PIN_A, PIN_Y, ("Z", 1.20, 1.26, 1.36, 2.10)))
+    gds = drawn(tmp_path, rules, pins=(PIN_A, PIN_Y, ("Z", 1.18, 1.26, 1.34, 2.10)))
     with pytest.raises(lef.LefError, match=r"not in the schematic \['Z'\]"):
         lef.macro(gds, "probe", netlist(tmp_path), rules)
 
@@ -197,7 +197,7 @@ def test_pad_that_leaves_a_notch_in_its_own_pin_fails(tmp_path, rules):
 
 def test_upright_pad_where_only_it_fits(tmp_path, rules):
     # a shape 0.185 um left of the upright pad, which the lying pad would reach within 0.145 um
-    found = landings(tmp_path, rules, extra=[(0.03, 1.50, 0.19, 1.90)])
+    found = landings(tmp_path, rules, extra=[(0.09, 1.50, 0.19, 1.90)])
     widths = {y: pad.width() for x, y, pad in found["A"]}
     assert widths == {1680: 210, 2100: 210}
 
@@ -268,3 +268,13 @@ def test_input_that_reaches_no_gate_fails(tmp_path, rules):
 def test_output_that_reaches_no_diffusion_fails(tmp_path, rules):
     with pytest.raises(lef.LefError, match="output pin Y reaches no diffusion"):
         lef.macro(drawn(tmp_path, rules, drain_contact=False), "probe", netlist(tmp_path), rules)
+
+
+def test_metal1_at_half_m1b_from_the_side_passes_and_just_past_fails(tmp_path, rules):
+    lef.macro(drawn(tmp_path, rules, extra=[(1.19, 4.40, 1.35, 5.20)]), "probe", netlist(tmp_path), rules)
+    with pytest.raises(lef.LefError, match="within 90 nm of a side"):
+        lef.macro(drawn(tmp_path, rules, extra=[(1.195, 4.40, 1.355, 5.20)]), "probe", netlist(tmp_path), rules)
+
+
+def test_metal1_on_a_rail_may_reach_the_side(tmp_path, rules):
+    lef.macro(drawn(tmp_path, rules, extra=[(0.0, 3.60, 0.16, 3.96)]), "probe", netlist(tmp_path), rules)
