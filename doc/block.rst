@@ -55,7 +55,8 @@ in the block's list of access points. A pin that has several classes in one orie
 Results
 -------
 
-Run of ``make chain`` on the inv_x1 of this commit, on 8 threads:
+Figures of ``make chain`` on 8 threads, run in the working tree of the commit that added this page. The CI stage
+``chain`` of a clean clone of the same work took 2 s.
 
 =====================  ==================================
 figure                 value
