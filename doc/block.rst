@@ -2,10 +2,10 @@ Block flow
 ==========
 
 Blocks are placed and routed by OpenROAD from structural netlists, so that every cell that a block lists is used as
-drawn. The first block, ``block/chain``, is a chain of 40 inv_x1 from input port A to output port Y. It proves that
-inv_x1 and tap_x1 abut on ScoltSite rows, that the router reaches every signal pin in every orientation, and that
-the routed chain is free of the router's DRC violations. The central block will reuse its floorplan, track and tap
-steps.
+drawn. The first block, ``block/chain``, is a chain of 40 inv_x1 from input port A to output port Y. It shows that
+inv_x1 and tap_x1 place legally on ScoltSite rows, that the router reaches every signal pin of inv_x1 in all four
+orientations, and that the routed chain is free of the router's DRC violations. Abutment in the kit's DRC is judged by
+``signoff``, not by the chain. The central block will reuse its floorplan, track and tap steps.
 
 ``make chain`` writes the netlist (``scolt/chain_netlist.py``) and the template settings
 (``scolt/block_template.py`` writes ``build/block/template.tcl`` from ``template.toml``), runs ``block/chain.tcl`` in
@@ -44,9 +44,10 @@ cells would fail the kit's DRC (design review, finding 21), and the kit's DRC is
 Pass criteria
 -------------
 
-``scolt/chain_check.py`` fails the stage when the router's DRC report holds any violation, when the OpenROAD log
-holds DRT-0073 or any other error, when a signal pin of a placed master has no access point in an orientation that
-was placed, and when the report, the log or the access-point dump is missing or holds a line it cannot read.
+``scolt/chain_check.py`` fails the stage when the router's DRC report holds any violation, when the OpenROAD log holds
+DRT-0073 or any other error, when a master with signal pins is not placed in all of N, FN, S and FS, when a signal pin
+has no access point in one of them, and when the report, the log or the access-point dump is missing or holds a line
+it cannot read.
 
 ``block/access.tcl`` writes the access-point dump after the design is saved. OpenROAD 26Q2 returns the access points
 of a master pin only as bare pointers, so each pin access class is counted by clearing it and taking the difference

@@ -96,6 +96,8 @@ def read_access(path):
         if len(fields) != 3:
             raise ChainCheckError(f"{where}: cannot parse {' '.join(fields)!r}")
         master, orientation, number = fields
+        if orientation in placed.get(master, {}):
+            raise ChainCheckError(f"{where}: {master} in {orientation} is listed twice")
         placed.setdefault(master, {})[orientation] = integer(number, where)
     total = sum(number for orientations in placed.values() for number in orientations.values())
     if total != design["instances"]:
@@ -161,6 +163,10 @@ def check(drc_path, access_path, log_path):
         parts.append(f"{dump['instances']} instances in {dump['rows']} rows")
         pins = []
         for master in sorted(dump["pins"]):
+            # the block must exercise every pin in every orientation that a flipped or mirrored row can give
+            unplaced = [orientation for orientation in ORIENTATIONS if orientation not in dump["placed"][master]]
+            if unplaced:
+                problems.append(f"{master} is not placed in {', '.join(unplaced)}")
             for pin in dump["pins"][master]:
                 counts = []
                 for orientation in sorted(dump["placed"][master], key=orientation_order):

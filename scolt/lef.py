@@ -70,9 +70,9 @@ def macro(gds, cell_name, netlist, template, landings=None):
         raise LefError(f"{cell_name}: width {width / 1000} um is not a whole number of sites")
 
     # a neighbour's Via1 pads keep half of M1.b from its side, so this cell keeps the other half off the rails
-    half_space = round(template.rules["metal1_space"] * 1000) // 2
+    half_space = access.nm(template.rules["metal1_space"]) // 2
     sides = db.Region([db.Box(0, 0, half_space, height), db.Box(width - half_space, 0, width, height)])
-    rails = db.Region([db.Box(0, round(low * 1000), width, round(high * 1000))
+    rails = db.Region([db.Box(0, access.nm(low), width, access.nm(high))
                        for low, high in (template.rail(name) for name in template.rails)])
     crowding = (region("Metal1") & sides) - rails
     if not crowding.is_empty():

@@ -57,3 +57,18 @@ def test_missing_orientation_fails(tmp_path):
 def test_least_class_counts(tmp_path, first, second):
     path = write_access(tmp_path, "inv_x1 A N 1 3\n", f"inv_x1 A N 1 {first}\ninv_x1 A N 4 {second}\n")
     assert chain_check.read_access(path)["access"][("inv_x1", "A", "N")] == 2
+
+
+def test_orientation_never_placed_fails(tmp_path):
+    path = write_access(tmp_path, "inv_x1 FN 9\n", "")
+    text = path.read_text().replace("instances 57", "instances 48")
+    text = text.replace("inv_x1 A FN 0 3\ninv_x1 Y FN 0 6\n", "")
+    path.write_text(text)
+    _, problems = chain_check.check(CASES / "drc_clean.rpt", path, CASES / "log_clean.txt")
+    assert problems == ["inv_x1 is not placed in FN"]
+
+
+def test_placement_listed_twice_fails(tmp_path):
+    path = write_access(tmp_path, "inv_x1 FN 9\n", "inv_x1 FN 4\ninv_x1 FN 5\n")
+    with pytest.raises(chain_check.ChainCheckError, match="inv_x1 in FN is listed twice"):
+        chain_check.read_access(path)
