@@ -1,4 +1,4 @@
-CENTRAL_CELLS := inv_x1 tap_x1
+CENTRAL_CELLS := inv_x1 tap_x1 lsdcvs_x1 lsup_x1
 CELLS := $(CENTRAL_CELLS)
 PYTHON ?= python3
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -38,7 +38,7 @@ build/gds/%.gds: cells/$$*/layout.py scolt/draw.py scolt/template.py template.to
 build/lef/scolt_site.lef: scolt/lef.py template.toml
 	$(PYTHON) scolt/lef.py --site $@
 
-build/lef/%.lef: build/gds/%.gds build/netlist/%.spice scolt/lef.py template.toml
+build/lef/%.lef: build/gds/%.gds build/netlist/%.spice scolt/lef.py scolt/access.py scolt/antenna.py template.toml
 	$(PYTHON) scolt/lef.py --cell $* --gds build/gds/$*.gds --netlist build/netlist/$*.spice --out $@
 
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice

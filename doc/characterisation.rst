@@ -27,11 +27,17 @@ Besides its schematic and layout, each cell has ``cells/CELL/cell.toml``:
    * - ``footprint``
      - Liberty ``cell_footprint``
    * - ``role``
-     - ``tap`` marks a cell with no logic, written with ``dont_touch`` and ``dont_use``
+     - ``tap`` marks a cell with no logic, written with ``dont_touch`` and ``dont_use``. ``level_shifter`` marks a
+       converter, which needs the ``[level_shifter]`` table
    * - ``[outputs.PIN] function``
      - the Liberty function of each output, in the inputs of the schematic
    * - ``related_power``
-     - the supply of an input (under ``[inputs.PIN]``) or output, VDD when absent; the converters' X will name VDDH
+     - the supply of an input (under ``[inputs.PIN]``) or output, VDD when absent. The converters' X names VDDH, so
+       its thresholds, slews and load energy are taken on VDDH
+   * - ``[level_shifter]``
+     - ``type`` (LH or HL), ``input_volts`` and ``output_volts`` (each [low, high]), written as
+       ``level_shifter_type``, ``input_voltage_range`` and ``output_voltage_range``. Every input of the cell is
+       written with ``level_shifter_data_pin : true``
 
 Pin directions come from the ``*.PININFO`` line of the xschem netlist, port order from the extracted netlist, and
 the area from the LEF. A supply is listed in the energy and leakage tables only where a device or resistor of the

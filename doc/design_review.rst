@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work began. Its findings are listed below with the fix that the design carries
 and the test or run that covers each. Findings 11 to 16 came from the first ``signoff run`` of the drawn template,
 findings 17 and 18 from a second reading of the plan, finding 19 from the planted errors of the characteriser, and
-findings 20 and 21 from the review after the first landing, which routed a first chain of inv_x1. Finding 20 was
+findings 20 and 21 from the review after the first landing, which routed a first chain of inv_x1, and finding 22
+from the first build of the converters. Finding 20 was
 reproduced here with the first inv_x1's LEF in ``make chain``. Where the covering test or run does not exist yet, the
 row says so, and the item stands in ``signoff/pending``.
 
@@ -154,3 +155,13 @@ row says so, and the item stands in ``signoff/pending``.
      - fill_1 and fill_4 come with the central block, and ``filler_placement`` must leave no empty site.
      - ``signoff`` routed DRC of the central block, which does not exist yet (pending rows unbuilt:cell:fill_1,
        unbuilt:cell:fill_4 and central:routed). The chain stage does not run the kit's DRC.
+   * - 22
+     - With the converters, ``make central`` stopped at the antenna comparison. The LEF gave lsdcvs_x1's A an OXIDE2
+       gate area of 0 um2 against 1.728 um2 in the extracted netlist, because the layout measure joined shapes only
+       across layers, so a net drawn as several poly pieces counted just the piece under its label's contact. The
+       same comparison first failed to read the netlist, whose ``ad=57f`` used a prefix that the reader did not know.
+     - medium
+     - Shapes of one layer are joined before nets are traced, and the netlist reader takes the femto prefix.
+     - ``tests/test_antenna.py`` (a net in four poly and two Metal1 pieces, and one area in three spellings), the
+       fault ``antenna_pieces_not_joined``, and the comparison of every LEF with its extracted netlist in
+       ``make central``.

@@ -73,11 +73,12 @@ cell with a signal pin that offers no landing, naming the cell and the pin, and 
 within half of M1.b of a side. It prints the number of landings of each pin. An input should offer two landings where
 the cell has room. inv_x1 offers three on A (tracks 3 to 5) and six on Y (tracks 2 to 7). The first inv_x1 had none on
 A, because its Y stood 0.18 um from A and the pad on the Metal2 track reached within 0.155 um of Y (finding 20 of
-``doc/design_review.rst``). The landing check does not yet look at the cell's own Metal2, because no cell has a Metal2
-jumper so far. The first cell that draws one (a converter) must bring the Metal2 side of the check with it.
+``doc/design_review.rst``). The converters offer three on A and seven on X. The landing check does not yet look at
+the cell's own Metal2, because no cell draws Metal2. The first cell that does must bring the Metal2 side of the check
+with it.
 
 A cell never draws Metal1 across the VDD or VDDH rail. A signal that must cross a rail crosses it on GatPoly or on a
-Metal2 jumper that the LEF declares as an obstruction.
+Metal2 jumper that the LEF declares as an obstruction. Both converters cross on GatPoly (``doc/converters.rst``).
 
 Antenna data
 ------------

@@ -158,6 +158,324 @@ library (scolt_slow_1p08V_3p00V_125C) {
       }
     }
   }
+  cell (lsdcvs_x1) {
+    area : 94.3488;
+    cell_footprint : "ls_lh";
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (0.95, 1.32);
+    output_voltage_range (3, 3.6);
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 467.159;
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDD;
+      value : 151.024;
+    }
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDH;
+      value : 170.852;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDD;
+      value : 483.805;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDH;
+      value : 128.638;
+    }
+    pin (A) {
+      direction : input;
+      level_shifter_data_pin : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.013027;
+      rise_capacitance : 0.013027;
+      fall_capacitance : 0.0130271;
+      max_transition : 1.2;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "0.230684, 0.268329, 0.328379, 0.433477, 0.625404, 1.00337, 1.75312", \
+            "0.241551, 0.279184, 0.339224, 0.444353, 0.636277, 1.01425, 1.76399", \
+            "0.263191, 0.300812, 0.360858, 0.465976, 0.65791, 1.03589, 1.78562", \
+            "0.307391, 0.344984, 0.404983, 0.510056, 0.701986, 1.07997, 1.82972", \
+            "0.393325, 0.430837, 0.490671, 0.595565, 0.787459, 1.16549, 1.91531", \
+            "0.572641, 0.609664, 0.668812, 0.772894, 0.964139, 1.34194, 2.09175", \
+            "0.920622, 0.961559, 1.02398, 1.12713, 1.3159, 1.69188, 2.44069" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.0727021, 0.106861, 0.168875, 0.302852, 0.567864, 1.10136, 2.17044", \
+            "0.0726765, 0.106876, 0.168774, 0.302875, 0.567867, 1.10136, 2.17044", \
+            "0.0727335, 0.10682, 0.168793, 0.302868, 0.567866, 1.10135, 2.17044", \
+            "0.072702, 0.106761, 0.16883, 0.302845, 0.567859, 1.10134, 2.17043", \
+            "0.0725327, 0.106743, 0.168846, 0.302812, 0.567819, 1.10131, 2.17042", \
+            "0.0731508, 0.107414, 0.169566, 0.303172, 0.567843, 1.1013, 2.17041", \
+            "0.0907371, 0.124434, 0.182043, 0.30805, 0.56829, 1.1014, 2.17045" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "1.17698, 1.23199, 1.3155, 1.44437, 1.63673, 1.95488, 2.52218", \
+            "1.17837, 1.2334, 1.31696, 1.44586, 1.63823, 1.95639, 2.5237", \
+            "1.18558, 1.24059, 1.32419, 1.45311, 1.6455, 1.96362, 2.53093", \
+            "1.20873, 1.26366, 1.34722, 1.47612, 1.66848, 1.98659, 2.55391", \
+            "1.25814, 1.31312, 1.39662, 1.52551, 1.71783, 2.03589, 2.60327", \
+            "1.34018, 1.39516, 1.47865, 1.60754, 1.79983, 2.11789, 2.68534", \
+            "1.45379, 1.50874, 1.59223, 1.72109, 1.91338, 2.23143, 2.79896" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.146579, 0.189414, 0.253802, 0.358391, 0.531781, 0.865671, 1.55849", \
+            "0.146655, 0.18932, 0.253781, 0.35846, 0.531802, 0.865685, 1.5585", \
+            "0.146627, 0.189426, 0.253773, 0.358462, 0.531775, 0.865693, 1.5585", \
+            "0.146596, 0.189469, 0.25377, 0.358426, 0.531809, 0.865703, 1.5585", \
+            "0.146552, 0.189375, 0.253757, 0.358451, 0.531787, 0.865701, 1.55849", \
+            "0.146493, 0.189344, 0.253799, 0.358434, 0.531797, 0.865714, 1.55848", \
+            "0.146533, 0.189414, 0.253813, 0.358408, 0.531859, 0.865737, 1.55848" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_template) {
+          values ( \
+            "-0.000159389, -0.000159151, -0.00015912, -0.000159168, -0.000159124, -0.000159104, -0.00015913", \
+            "-0.000246531, -0.000246458, -0.00024643, -0.000246403, -0.000246369, -0.000246405, -0.000246428", \
+            "-0.000348332, -0.000348336, -0.000348313, -0.000348311, -0.000348232, -0.000348227, -0.000348275", \
+            "-0.000428644, -0.00042865, -0.00042869, -0.000428678, -0.000428582, -0.000428654, -0.000428541", \
+            "-0.000414168, -0.000414183, -0.000414186, -0.000414198, -0.000414204, -0.000414216, -0.000414219", \
+            "-0.000179383, -0.000179612, -0.00017944, -0.000179437, -0.000179489, -0.00017936, -0.000179579", \
+            "0.000547977, 0.00054809, 0.000547935, 0.000547899, 0.000548079, 0.000548089, 0.000547987" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.014236, 0.0142369, 0.0142361, 0.0142364, 0.0142366, 0.0142364, 0.0142363", \
+            "0.014104, 0.0141038, 0.0141038, 0.0141036, 0.0141038, 0.0141041, 0.014104", \
+            "0.0139881, 0.0139884, 0.013988, 0.0139884, 0.0139886, 0.0139889, 0.0139888", \
+            "0.0139391, 0.0139389, 0.0139386, 0.013939, 0.0139384, 0.0139393, 0.0139385", \
+            "0.0140134, 0.014014, 0.0140142, 0.0140141, 0.0140137, 0.0140139, 0.0140138", \
+            "0.0143016, 0.0143012, 0.0143011, 0.0143017, 0.0143008, 0.0143012, 0.0143018", \
+            "0.015077, 0.0150768, 0.0150768, 0.0150768, 0.0150767, 0.0150768, 0.0150769" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template) {
+          values ( \
+            "0.0978562, 0.097023, 0.0965094, 0.0963513, 0.0964001, 0.0964924, 0.0917393", \
+            "0.0978083, 0.0969752, 0.0964616, 0.0963066, 0.0963555, 0.0964471, 0.0917053", \
+            "0.0977016, 0.0968626, 0.09635, 0.0961958, 0.096248, 0.0963416, 0.0916259", \
+            "0.0976211, 0.0967843, 0.0962617, 0.0960996, 0.0961575, 0.0962608, 0.0916029", \
+            "0.0983624, 0.0975195, 0.0969489, 0.0967284, 0.0967761, 0.0969062, 0.0923557", \
+            "0.102849, 0.101848, 0.100997, 0.100449, 0.100272, 0.100319, 0.0959032", \
+            "0.117103, 0.115455, 0.113788, 0.11225, 0.111161, 0.11054, 0.106064" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.132542, 0.129878, 0.126391, 0.122659, 0.119542, 0.11697, 0.115247", \
+            "0.131608, 0.128945, 0.125467, 0.121738, 0.118621, 0.116046, 0.114323", \
+            "0.130216, 0.12755, 0.124072, 0.120346, 0.117229, 0.114644, 0.11292", \
+            "0.128474, 0.125802, 0.122318, 0.118588, 0.115462, 0.112871, 0.111146", \
+            "0.127028, 0.124357, 0.12087, 0.117135, 0.114001, 0.111399, 0.109678", \
+            "0.126183, 0.123511, 0.120023, 0.116287, 0.113147, 0.110539, 0.108818", \
+            "0.125229, 0.122553, 0.119063, 0.115322, 0.11217, 0.109553, 0.107812" \
+          );
+        }
+      }
+    }
+  }
+  cell (lsup_x1) {
+    area : 99.5904;
+    cell_footprint : "ls_lh";
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (0.95, 1.32);
+    output_voltage_range (3, 3.6);
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 471.468;
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDD;
+      value : 151.024;
+    }
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDH;
+      value : 175.16;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDD;
+      value : 483.805;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDH;
+      value : 132.946;
+    }
+    pin (A) {
+      direction : input;
+      level_shifter_data_pin : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0138733;
+      rise_capacitance : 0.0138737;
+      fall_capacitance : 0.013873;
+      max_transition : 1.2;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "0.309064, 0.351956, 0.419896, 0.530896, 0.723948, 1.10244, 1.85265", \
+            "0.319895, 0.362788, 0.430742, 0.541742, 0.734798, 1.11331, 1.86351", \
+            "0.341146, 0.384035, 0.451963, 0.562942, 0.755999, 1.13449, 1.88469", \
+            "0.384134, 0.426981, 0.494831, 0.605705, 0.798724, 1.17718, 1.92738", \
+            "0.467644, 0.510398, 0.57813, 0.688817, 0.881722, 1.26016, 2.0104", \
+            "0.643949, 0.686504, 0.75383, 0.86397, 1.05644, 1.43469, 2.18495", \
+            "1.01296, 1.05542, 1.12184, 1.23027, 1.42042, 1.79683, 2.54612" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.0894265, 0.126622, 0.190679, 0.317472, 0.57416, 1.10471, 2.17238", \
+            "0.0894159, 0.126697, 0.190696, 0.31755, 0.574179, 1.10471, 2.17238", \
+            "0.0894172, 0.126615, 0.190592, 0.317482, 0.57412, 1.10467, 2.17237", \
+            "0.0891886, 0.126387, 0.190393, 0.317263, 0.573972, 1.10458, 2.17234", \
+            "0.0889411, 0.126147, 0.190027, 0.316977, 0.573801, 1.10448, 2.17231", \
+            "0.088703, 0.125893, 0.19001, 0.316974, 0.573636, 1.10435, 2.17226", \
+            "0.0963449, 0.131979, 0.194221, 0.319136, 0.573987, 1.10426, 2.17224" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "1.26639, 1.3271, 1.42315, 1.57903, 1.80294, 2.14848, 2.73494", \
+            "1.26711, 1.32782, 1.4239, 1.57984, 1.80381, 2.14934, 2.73582", \
+            "1.27381, 1.33449, 1.43055, 1.58652, 1.81049, 2.15604, 2.74254", \
+            "1.29659, 1.35724, 1.45327, 1.6092, 1.83319, 2.17875, 2.76527", \
+            "1.34608, 1.40669, 1.50269, 1.65858, 1.88258, 2.22811, 2.81469", \
+            "1.43215, 1.49277, 1.58876, 1.74465, 1.96862, 2.31414, 2.90079", \
+            "1.55848, 1.61908, 1.71502, 1.8707, 2.09409, 2.43929, 3.02589" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.162386, 0.214449, 0.298508, 0.426561, 0.607377, 0.927647, 1.59822", \
+            "0.162354, 0.214443, 0.29851, 0.426558, 0.607412, 0.927669, 1.59823", \
+            "0.162325, 0.214438, 0.298524, 0.426617, 0.607454, 0.927701, 1.59824", \
+            "0.16237, 0.214475, 0.29859, 0.426627, 0.607514, 0.927765, 1.59827", \
+            "0.162316, 0.214466, 0.298628, 0.426669, 0.607558, 0.927818, 1.59828", \
+            "0.162332, 0.214475, 0.298608, 0.426675, 0.607586, 0.927836, 1.59827", \
+            "0.162231, 0.214398, 0.298369, 0.425941, 0.606591, 0.927176, 1.59799" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_template) {
+          values ( \
+            "-0.000184151, -0.000184009, -0.000184077, -0.000184034, -0.000183968, -0.000183973, -0.000183969", \
+            "-0.000274747, -0.000274654, -0.000274666, -0.000274528, -0.000274626, -0.000274641, -0.000274641", \
+            "-0.000379976, -0.000380032, -0.000380042, -0.00037998, -0.000379958, -0.000379952, -0.000379922", \
+            "-0.00046081, -0.00046083, -0.000460827, -0.000460883, -0.00046085, -0.000460848, -0.000460846", \
+            "-0.000444179, -0.000444174, -0.000444181, -0.000444175, -0.000444179, -0.00044418, -0.000444179", \
+            "-0.000206081, -0.00020616, -0.000206007, -0.000206249, -0.000206266, -0.000206208, -0.000206142", \
+            "0.000525514, 0.000525594, 0.000525591, 0.000525589, 0.000525511, 0.000525378, 0.000525438" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.0152938, 0.0152937, 0.015294, 0.0152934, 0.0152939, 0.0152936, 0.0152937", \
+            "0.0151603, 0.0151599, 0.0151603, 0.0151601, 0.0151609, 0.0151604, 0.0151609", \
+            "0.0150416, 0.0150417, 0.015041, 0.0150419, 0.0150411, 0.0150419, 0.0150422", \
+            "0.0149871, 0.0149871, 0.0149874, 0.0149872, 0.0149869, 0.0149872, 0.0149869", \
+            "0.0150584, 0.0150584, 0.0150584, 0.0150585, 0.0150585, 0.0150584, 0.0150585", \
+            "0.0153441, 0.0153442, 0.015344, 0.0153441, 0.0153442, 0.015344, 0.0153442", \
+            "0.0161089, 0.0161088, 0.0161088, 0.0161089, 0.0161089, 0.016109, 0.0161088" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template) {
+          values ( \
+            "0.119815, 0.118342, 0.117067, 0.116231, 0.115816, 0.11563, 0.110193", \
+            "0.119748, 0.118276, 0.117001, 0.116164, 0.115754, 0.115567, 0.110143", \
+            "0.119448, 0.117976, 0.116704, 0.115872, 0.115467, 0.115283, 0.109892", \
+            "0.118822, 0.117361, 0.116096, 0.115269, 0.114874, 0.1147, 0.109376", \
+            "0.118591, 0.117144, 0.11588, 0.115034, 0.114634, 0.11448, 0.10928", \
+            "0.120897, 0.119437, 0.118093, 0.117096, 0.11657, 0.116376, 0.111356", \
+            "0.132637, 0.130815, 0.12888, 0.12706, 0.12571, 0.124877, 0.119785" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.154535, 0.151915, 0.148207, 0.14383, 0.139965, 0.136592, 0.134033", \
+            "0.153553, 0.150937, 0.147233, 0.142863, 0.138999, 0.13562, 0.133063", \
+            "0.15215, 0.149526, 0.145823, 0.141451, 0.137584, 0.1342, 0.131642", \
+            "0.150414, 0.147785, 0.144074, 0.139698, 0.135824, 0.132433, 0.129873", \
+            "0.148856, 0.146224, 0.142506, 0.138127, 0.134244, 0.130845, 0.128285", \
+            "0.147998, 0.145365, 0.141648, 0.137264, 0.133377, 0.129968, 0.127405", \
+            "0.147475, 0.144839, 0.141119, 0.136739, 0.132848, 0.129437, 0.126856" \
+          );
+        }
+      }
+    }
+  }
   cell (tap_x1) {
     area : 10.4832;
     cell_footprint : "tap";

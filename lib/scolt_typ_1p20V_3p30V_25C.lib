@@ -158,6 +158,324 @@ library (scolt_typ_1p20V_3p30V_25C) {
       }
     }
   }
+  cell (lsdcvs_x1) {
+    area : 94.3488;
+    cell_footprint : "ls_lh";
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (0.95, 1.32);
+    output_voltage_range (3, 3.6);
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 63.4538;
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDD;
+      value : 40.5497;
+    }
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDH;
+      value : 1.97823;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDD;
+      value : 82.6007;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDH;
+      value : 1.77898;
+    }
+    pin (A) {
+      direction : input;
+      level_shifter_data_pin : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0136267;
+      rise_capacitance : 0.0136255;
+      fall_capacitance : 0.013628;
+      max_transition : 1.2;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "0.113424, 0.133956, 0.168446, 0.23426, 0.355712, 0.59528, 1.07125", \
+            "0.123652, 0.144183, 0.178677, 0.244493, 0.365941, 0.60552, 1.08149", \
+            "0.144387, 0.164898, 0.199358, 0.265162, 0.386629, 0.626218, 1.1022", \
+            "0.187348, 0.207756, 0.242052, 0.307716, 0.429199, 0.668847, 1.14488", \
+            "0.270144, 0.290276, 0.324003, 0.388941, 0.510013, 0.749546, 1.22558", \
+            "0.418125, 0.441514, 0.477715, 0.541695, 0.661366, 0.899992, 1.37557", \
+            "0.672806, 0.701019, 0.743647, 0.810763, 0.928713, 1.16519, 1.63921" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.0376718, 0.0571047, 0.0982481, 0.186781, 0.355414, 0.691629, 1.36512", \
+            "0.0376059, 0.0571122, 0.0980827, 0.186777, 0.355437, 0.691628, 1.36511", \
+            "0.0376671, 0.0571131, 0.0981454, 0.186777, 0.35542, 0.691623, 1.36511", \
+            "0.0376282, 0.0571236, 0.09814, 0.186854, 0.355412, 0.691618, 1.36511", \
+            "0.039205, 0.0583861, 0.0989372, 0.186948, 0.355458, 0.691627, 1.36513", \
+            "0.0500949, 0.0699657, 0.106555, 0.189244, 0.355635, 0.691721, 1.36515", \
+            "0.0673793, 0.0895522, 0.126272, 0.20087, 0.358512, 0.692257, 1.36517" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.67605, 0.710848, 0.763967, 0.84705, 0.973548, 1.18707, 1.5768", \
+            "0.678247, 0.712919, 0.766088, 0.849249, 0.975752, 1.18927, 1.57898", \
+            "0.687596, 0.722218, 0.775393, 0.858553, 0.98502, 1.19852, 1.58822", \
+            "0.712166, 0.746922, 0.800031, 0.883148, 1.00961, 1.22308, 1.61278", \
+            "0.752149, 0.78682, 0.839996, 0.923103, 1.04956, 1.26301, 1.65271", \
+            "0.804608, 0.839375, 0.892462, 0.975568, 1.102, 1.31547, 1.70516", \
+            "0.876848, 0.911845, 0.965292, 1.04886, 1.17555, 1.38912, 1.77881" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.0926123, 0.120021, 0.161503, 0.230126, 0.346524, 0.574927, 1.05303", \
+            "0.0927643, 0.120143, 0.161665, 0.230258, 0.346517, 0.574937, 1.05302", \
+            "0.0927577, 0.120184, 0.161657, 0.230267, 0.346566, 0.574944, 1.05303", \
+            "0.0925646, 0.120018, 0.161528, 0.230184, 0.346536, 0.574949, 1.05304", \
+            "0.0926361, 0.120182, 0.161661, 0.230134, 0.346546, 0.574954, 1.05304", \
+            "0.0926159, 0.120064, 0.161533, 0.23021, 0.346561, 0.574962, 1.05305", \
+            "0.0938162, 0.121505, 0.163104, 0.231864, 0.347781, 0.575621, 1.05328" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_template) {
+          values ( \
+            "-0.000369065, -0.000369023, -0.000369036, -0.000368882, -0.000368878, -0.00036888, -0.00036888", \
+            "-0.0005047, -0.000504855, -0.000504594, -0.000504693, -0.000504694, -0.000504473, -0.000504534", \
+            "-0.000632401, -0.000632295, -0.000632399, -0.000632108, -0.000632093, -0.000632109, -0.000632238", \
+            "-0.000659799, -0.000659848, -0.000659764, -0.000659958, -0.000659674, -0.000659702, -0.000659717", \
+            "-0.000437869, -0.000437746, -0.000437959, -0.000437645, -0.000437841, -0.000437831, -0.000437875", \
+            "0.00034472, 0.000344713, 0.00034485, 0.000344818, 0.000344675, 0.000344633, 0.000344831", \
+            "0.00240718, 0.00240697, 0.00240696, 0.00240715, 0.00240695, 0.0024071, 0.00240696" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.0182161, 0.0182162, 0.018217, 0.0182161, 0.0182163, 0.0182162, 0.0182162", \
+            "0.0180262, 0.0180271, 0.0180264, 0.0180262, 0.0180269, 0.0180273, 0.0180272", \
+            "0.0179357, 0.0179354, 0.0179355, 0.0179352, 0.0179347, 0.017935, 0.017935", \
+            "0.0180265, 0.0180266, 0.0180262, 0.0180258, 0.0180261, 0.0180262, 0.0180262", \
+            "0.0183861, 0.0183838, 0.0183857, 0.0183851, 0.0183852, 0.018384, 0.0183853", \
+            "0.0193538, 0.0193536, 0.0193536, 0.0193539, 0.0193536, 0.0193543, 0.0193536", \
+            "0.0216467, 0.0216466, 0.0216464, 0.0216465, 0.0216463, 0.0216464, 0.0216468" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template) {
+          values ( \
+            "0.112272, 0.111799, 0.111756, 0.112132, 0.112492, 0.112769, 0.112921", \
+            "0.112215, 0.11174, 0.111696, 0.112075, 0.112437, 0.112715, 0.112865", \
+            "0.112256, 0.111772, 0.111703, 0.112076, 0.11245, 0.112741, 0.112899", \
+            "0.113402, 0.112857, 0.112673, 0.11296, 0.113341, 0.113677, 0.113878", \
+            "0.119389, 0.118462, 0.11773, 0.117506, 0.117606, 0.117859, 0.118061", \
+            "0.134603, 0.13287, 0.1311, 0.129718, 0.128847, 0.128471, 0.128375", \
+            "0.161854, 0.158992, 0.155849, 0.152767, 0.150103, 0.148127, 0.146961" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.161949, 0.158467, 0.153898, 0.149021, 0.144964, 0.141576, 0.138887", \
+            "0.160262, 0.15678, 0.152216, 0.14735, 0.143292, 0.139893, 0.137198", \
+            "0.158092, 0.154601, 0.150034, 0.145164, 0.141095, 0.137683, 0.134984", \
+            "0.156125, 0.152633, 0.148061, 0.143184, 0.139105, 0.135679, 0.132975", \
+            "0.155065, 0.151573, 0.147004, 0.142124, 0.138036, 0.134598, 0.131892", \
+            "0.15322, 0.149726, 0.14515, 0.140267, 0.136162, 0.132716, 0.130011", \
+            "0.152665, 0.149132, 0.144483, 0.139489, 0.135261, 0.13169, 0.128892" \
+          );
+        }
+      }
+    }
+  }
+  cell (lsup_x1) {
+    area : 99.5904;
+    cell_footprint : "ls_lh";
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (0.95, 1.32);
+    output_voltage_range (3, 3.6);
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 63.3536;
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDD;
+      value : 40.5497;
+    }
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDDH;
+      value : 1.87808;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDD;
+      value : 82.6007;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDDH;
+      value : 1.6787;
+    }
+    pin (A) {
+      direction : input;
+      level_shifter_data_pin : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0144863;
+      rise_capacitance : 0.0144834;
+      fall_capacitance : 0.0144892;
+      max_transition : 1.2;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDDH;
+      related_ground_pin : VSS;
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "0.147131, 0.169973, 0.206967, 0.273301, 0.39523, 0.635132, 1.11153", \
+            "0.15728, 0.180125, 0.217119, 0.283449, 0.405383, 0.645291, 1.12168", \
+            "0.177572, 0.200406, 0.237384, 0.303702, 0.425623, 0.66553, 1.14193", \
+            "0.219463, 0.242264, 0.279153, 0.34539, 0.467278, 0.707205, 1.18364", \
+            "0.302344, 0.324901, 0.361406, 0.427173, 0.54876, 0.788589, 1.26504", \
+            "0.465914, 0.49014, 0.527488, 0.592062, 0.712065, 0.950815, 1.42672", \
+            "0.751465, 0.780705, 0.824652, 0.893166, 1.01094, 1.24685, 1.72077" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.0445154, 0.0653172, 0.104671, 0.19013, 0.357434, 0.693193, 1.36612", \
+            "0.0445018, 0.0653573, 0.104536, 0.190157, 0.357448, 0.693203, 1.36611", \
+            "0.0444732, 0.0653399, 0.104589, 0.19007, 0.357417, 0.693177, 1.3661", \
+            "0.0443551, 0.0652931, 0.104574, 0.190032, 0.357356, 0.693153, 1.3661", \
+            "0.0444754, 0.0654597, 0.104717, 0.190156, 0.357323, 0.693123, 1.36609", \
+            "0.0532259, 0.0734169, 0.110128, 0.191801, 0.35734, 0.693106, 1.36609", \
+            "0.0723117, 0.0947766, 0.132038, 0.205235, 0.36055, 0.693282, 1.36609" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.716681, 0.754891, 0.815665, 0.914645, 1.05806, 1.28639, 1.68542", \
+            "0.716706, 0.754939, 0.815705, 0.914751, 1.05816, 1.2865, 1.68553", \
+            "0.724246, 0.762431, 0.823207, 0.922242, 1.06566, 1.29398, 1.69302", \
+            "0.748243, 0.786409, 0.847148, 0.946155, 1.08956, 1.31788, 1.71691", \
+            "0.790671, 0.82886, 0.889581, 0.988566, 1.13196, 1.36025, 1.75929", \
+            "0.853054, 0.891189, 0.951904, 1.05075, 1.19385, 1.42201, 1.821", \
+            "0.935488, 0.973516, 1.03423, 1.13317, 1.2765, 1.50476, 1.90379" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.102223, 0.135466, 0.188589, 0.269342, 0.388475, 0.60833, 1.07293", \
+            "0.10226, 0.135501, 0.188593, 0.269369, 0.38855, 0.608379, 1.07294", \
+            "0.102456, 0.135595, 0.188574, 0.269389, 0.38858, 0.608411, 1.07295", \
+            "0.102448, 0.135599, 0.188572, 0.269439, 0.388631, 0.608445, 1.07297", \
+            "0.102464, 0.135547, 0.188623, 0.269445, 0.388662, 0.608457, 1.07298", \
+            "0.102354, 0.135551, 0.188476, 0.269022, 0.388122, 0.608135, 1.07286", \
+            "0.102154, 0.135465, 0.188743, 0.269637, 0.388749, 0.608554, 1.07301" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_template) {
+          values ( \
+            "-0.000403401, -0.000403282, -0.000403266, -0.000403293, -0.000403268, -0.000403253, -0.000403245", \
+            "-0.000544167, -0.000544116, -0.00054409, -0.000544084, -0.000544052, -0.000544084, -0.000543988", \
+            "-0.000672985, -0.00067278, -0.000672972, -0.000672958, -0.000672962, -0.000672933, -0.000672918", \
+            "-0.000697312, -0.000697328, -0.000697311, -0.000697305, -0.000697275, -0.000697258, -0.000697219", \
+            "-0.000470499, -0.000470514, -0.000470816, -0.000470499, -0.000470806, -0.000470658, -0.000470582", \
+            "0.000318577, 0.000318617, 0.000318589, 0.000318528, 0.000318536, 0.000318605, 0.000318739", \
+            "0.00238963, 0.00238959, 0.00238967, 0.00238985, 0.00238982, 0.0023896, 0.00238973" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.0195467, 0.019547, 0.0195464, 0.0195464, 0.0195472, 0.0195471, 0.0195465", \
+            "0.0193532, 0.0193525, 0.0193525, 0.019353, 0.0193524, 0.0193529, 0.0193529", \
+            "0.0192558, 0.0192561, 0.0192562, 0.0192564, 0.0192564, 0.0192567, 0.0192564", \
+            "0.0193401, 0.01934, 0.0193399, 0.0193399, 0.0193397, 0.0193398, 0.0193398", \
+            "0.0196964, 0.0196954, 0.0196958, 0.0196957, 0.0196963, 0.0196949, 0.019695", \
+            "0.020649, 0.0206492, 0.020649, 0.0206492, 0.0206494, 0.0206491, 0.0206491", \
+            "0.0229161, 0.0229161, 0.0229159, 0.0229158, 0.0229158, 0.0229156, 0.0229165" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template) {
+          values ( \
+            "0.136155, 0.135092, 0.134406, 0.13429, 0.134371, 0.134528, 0.134627", \
+            "0.135987, 0.134925, 0.134241, 0.134126, 0.134213, 0.134368, 0.134465", \
+            "0.135581, 0.134527, 0.133837, 0.133722, 0.133818, 0.133982, 0.134083", \
+            "0.135599, 0.134547, 0.133824, 0.133663, 0.133763, 0.133961, 0.134094", \
+            "0.139075, 0.137903, 0.136912, 0.136434, 0.136338, 0.13649, 0.136648", \
+            "0.152968, 0.151053, 0.149111, 0.147455, 0.146319, 0.145751, 0.145549", \
+            "0.18169, 0.178569, 0.175117, 0.171586, 0.168427, 0.165958, 0.164416" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.18815, 0.184732, 0.179861, 0.174161, 0.169168, 0.16476, 0.160948", \
+            "0.185989, 0.182571, 0.177704, 0.17201, 0.167009, 0.162591, 0.158774", \
+            "0.183431, 0.179996, 0.17512, 0.169419, 0.164409, 0.159976, 0.156157", \
+            "0.181175, 0.177736, 0.172853, 0.167142, 0.162118, 0.157671, 0.153846", \
+            "0.180125, 0.176684, 0.171802, 0.166084, 0.16105, 0.156592, 0.152769", \
+            "0.179476, 0.176033, 0.171146, 0.165434, 0.160396, 0.155934, 0.152119", \
+            "0.178934, 0.175475, 0.170567, 0.164822, 0.159748, 0.155253, 0.151416" \
+          );
+        }
+      }
+    }
+  }
   cell (tap_x1) {
     area : 10.4832;
     cell_footprint : "tap";

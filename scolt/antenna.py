@@ -34,6 +34,8 @@ def layout_areas(layout, cell, nets):
     thick = layer("ThickGateOx")
     diffusion = activ - poly
     l2n.register(diffusion, "diffusion")
+    for single in (diffusion, poly, cont, metal1, via1, metal2):
+        l2n.connect(single)
     for lower, upper in ((diffusion, cont), (poly, cont), (cont, metal1), (metal1, via1), (via1, metal2),
                          (metal1, metal1_text), (metal2, metal2_text)):
         l2n.connect(lower, upper)
@@ -73,9 +75,9 @@ def lef_lines(areas, direction):
 
 # cross-check against an extracted netlist
 
-UNITS = {"": 1.0, "u": 1e-6, "p": 1e-12, "n": 1e-9, "m": 1e-3}
+UNITS = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 DEVICE = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$")
-VALUE = re.compile(r"([-+0-9.eE]+)([munp]?)$")
+VALUE = re.compile(r"([-+0-9.eE]+)([munpf]?)$")
 
 
 def number(text, what):

@@ -49,6 +49,25 @@ def lef_area(lef, name):
     return float(found.group(1)) * float(found.group(2))
 
 
+def level_shifter(name, table):
+    """{type, input_volts, output_volts} of a level shifter's cell.toml, checked."""
+    if not isinstance(table, dict):
+        raise CellError(f"{name}: a level shifter needs a [level_shifter] table")
+    if table.get("type") not in ("LH", "HL"):
+        raise CellError(f"{name}: level_shifter.type must be LH or HL, not {table.get('type')!r}")
+    ranges = {}
+    for key in ("input_volts", "output_volts"):
+        pair = table.get(key)
+        if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(v, (int, float)) for v in pair)
+                and 0 < pair[0] < pair[1]):
+            raise CellError(f"{name}: level_shifter.{key} must be [low, high] volts, low above 0 and below high")
+        ranges[key] = (float(pair[0]), float(pair[1]))
+    low_side, high_side = ranges["input_volts"], ranges["output_volts"]
+    if (table["type"] == "LH") != (low_side[1] < high_side[0]):
+        raise CellError(f"{name}: a {table['type']} shifter's input range {low_side} and output range {high_side} disagree")
+    return {"type": table["type"], **ranges}
+
+
 class Cell:
     """A cell as the characteriser sees it: ports of its extracted netlist, directions of its schematic, its
     functions and supplies from cells/NAME/cell.toml, and its area from its LEF."""
@@ -65,6 +84,11 @@ class Cell:
             raise CellError(f"{name}: cells/{name}/cell.toml: {error}") from None
         self.role = data.get("role", "logic")
         self.footprint = data.get("footprint", name)
+        self.level_shifter = None
+        if self.role == "level_shifter":
+            self.level_shifter = level_shifter(name, data.get("level_shifter"))
+        elif "level_shifter" in data:
+            raise CellError(f"{name}: a [level_shifter] table needs role = \"level_shifter\"")
         self.netlist = build / "extracted" / f"{name}.spice"
         self.ports, text = subcircuit_ports(self.netlist, name)
         directions = pin_directions(build / "netlist" / f"{name}.spice")

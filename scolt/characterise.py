@@ -268,6 +268,7 @@ def plan(cell, corner, config, settings, folder):
 def collect(cell, corner, config, settings, arcs, results):
     prefix = f"{corner.name}/{cell.name}"
     data = {"cell": cell.name, "corner": corner.name, "role": cell.role, "footprint": cell.footprint, "area": cell.area,
+            "level_shifter": cell.level_shifter,
             "supplies": {port: {"volts": volts, "ground": port in cell.grounds, "used": port in cell.used}
                          for port, volts in supplies(cell, corner, config).items()},
             "slews": settings.slews, "loads": settings.loads, "inputs": {}, "outputs": {}, "leakage": []}

@@ -26,6 +26,8 @@ LAYERS = {
 GRID = 0.005
 CONT = 0.16
 CONT_SPACE = 0.18
+CONT_GATE_SPACE = 0.11
+GATE_ENDCAP = 0.18
 ACTIV_ENCLOSES_CONT = 0.07
 POLY_ENCLOSES_CONT = 0.07
 METAL1_ENDCAP = 0.05
@@ -109,6 +111,21 @@ class CellDrawing:
         low, high = self.contact_column(x_centre, y_low, y_high)
         self.rect("Metal1", x_centre - CONT / 2, low - METAL1_ENDCAP, x_centre + CONT / 2, high + METAL1_ENDCAP)
         return low - METAL1_ENDCAP, high + METAL1_ENDCAP
+
+    def strip(self, x_start, lengths):
+        """Places along a diffusion strip that starts at x_start: a contact column, then each gate followed by another
+        contact column. Returns (column centres, gate spans); nothing is drawn."""
+        centre = snap(x_start + ACTIV_ENCLOSES_CONT + CONT / 2)
+        columns, gates = [centre], []
+        for length in lengths:
+            left = snap(centre + CONT / 2 + CONT_GATE_SPACE)
+            gates.append((left, snap(left + length)))
+            centre = snap(left + length + CONT_GATE_SPACE + CONT / 2)
+            columns.append(centre)
+        return columns, gates
+
+    def strip_end(self, columns):
+        return snap(columns[-1] + CONT / 2 + ACTIV_ENCLOSES_CONT)
 
     def poly_contact(self, x_centre, y_centre):
         """A contact on a GatPoly pad; returns the pad."""

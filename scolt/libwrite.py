@@ -49,10 +49,16 @@ def _cell(cell):
     lines = [f"  cell ({cell['cell']}) {{", f"    area : {_number(cell['area'])};", f'    cell_footprint : "{cell["footprint"]}";']
     if cell["role"] == "tap":
         lines += ["    dont_touch : true;", "    dont_use : true;"]
+    shifter = cell.get("level_shifter")
+    if shifter:
+        lines += ["    is_level_shifter : true;", f"    level_shifter_type : {shifter['type']};",
+                  "    input_voltage_range ({}, {});".format(*map(_number, shifter["input_volts"])),
+                  "    output_voltage_range ({}, {});".format(*map(_number, shifter["output_volts"]))]
     lines += _pg_pins(cell) + _leakage(cell)
     for pin, entry in cell["inputs"].items():
         power, ground = entry["related"]
-        lines += [f"    pin ({pin}) {{", "      direction : input;", f"      related_power_pin : {power};",
+        lines += [f"    pin ({pin}) {{", "      direction : input;", *["      level_shifter_data_pin : true;"] * bool(shifter),
+                  f"      related_power_pin : {power};",
                   f"      related_ground_pin : {ground};",
                   f"      capacitance : {_number(entry['capacitance'] / CAPACITANCE)};",
                   f"      rise_capacitance : {_number(entry['rise_capacitance'] / CAPACITANCE)};",

@@ -44,6 +44,21 @@ def test_gate_under_thick_oxide_counts_as_oxide2(tmp_path):
     assert antenna.layout_areas(layout, top, ["B"])["B"] == {"OXIDE1": 0.0, "OXIDE2": close(0.45 * 0.98), "diff": 0.0}
 
 
+def test_net_drawn_in_pieces_counts_every_piece(tmp_path):
+    cell = draw.CellDrawing("probe", 4)
+    cell.frame()
+    # pin B in two Metal1 pieces, its poly in three: a contact pad, a jog, and an hv gate 0.45 by 0.96
+    cell.rect("Activ", 0.11, 9.36, 1.30, 10.32)
+    cell.poly_contact(0.30, 5.00)
+    cell.rect("GatPoly", 0.20, 4.90, 0.80, 5.10)
+    cell.rect("GatPoly", 0.60, 4.90, 0.80, 9.18)
+    cell.rect("GatPoly", 0.45, 9.18, 0.90, 10.50)
+    cell.pin("B", 0.22, 4.60, 0.38, 5.10)
+    cell.rect("Metal1", 0.22, 4.95, 0.60, 5.11)
+    layout, top = layout_of(cell, tmp_path)
+    assert antenna.layout_areas(layout, top, ["B"])["B"] == {"OXIDE1": 0.0, "OXIDE2": close(0.45 * 0.96), "diff": 0.0}
+
+
 def test_unlabelled_net_fails(tmp_path):
     cell = draw.CellDrawing("probe", 3)
     cell.frame()
@@ -57,6 +72,13 @@ def test_netlist_areas_by_net_and_oxide():
     assert areas["A"] == {"OXIDE1": close((1.14 + 0.82) * 0.13), "OXIDE2": 0.0, "diff": 0.0}
     assert areas["B"] == {"OXIDE1": 0.0, "OXIDE2": close(2 * 1.0 * 0.45), "diff": 0.0}
     assert areas["Y"]["diff"] == close(0.4788 + 0.3444 + 2 * 0.1)
+
+
+@pytest.mark.parametrize("spelling", ["ad=200f", "ad=0.0002n", "ad=2e-13"])
+def test_area_in_any_prefix_reads_the_same(spelling):
+    text = (CASES / "probe.spice").read_text()
+    expected = antenna.netlist_areas(text, "probe")["VSS"]["diff"]
+    assert antenna.netlist_areas(text.replace("ad=0.2p", spelling), "probe")["VSS"]["diff"] == close(expected)
 
 
 @pytest.mark.parametrize("change, message", [

@@ -38,3 +38,25 @@ def test_one_supply_at_two_voltages_fails():
     other = tap(cell="tap_other", supplies={"VDD": {"volts": 1.1, "ground": False}, "VSS": {"volts": 0.0, "ground": True}})
     with pytest.raises(libwrite.LibertyError, match="two voltages"):
         libwrite.library(CORNER, [tap(), other], characterise.Settings(SMALL))
+
+
+def shifter(**changes):
+    cell = tap(cell="shift_case", role="level_shifter", footprint="ls_lh",
+               level_shifter={"type": "LH", "input_volts": (0.95, 1.32), "output_volts": (3.0, 3.6)},
+               supplies={"VDD": {"volts": 1.2, "ground": False}, "VDDH": {"volts": 3.3, "ground": False},
+                         "VSS": {"volts": 0.0, "ground": True}},
+               inputs={"A": {"related": ("VDD", "VSS"), "capacitance": 10e-15, "rise_capacitance": 10e-15,
+                             "fall_capacitance": 10e-15, "max_transition": 1.2e-9}})
+    return cell | changes
+
+
+def test_level_shifter_states_its_ranges_and_data_pin():
+    text = libwrite.library(CORNER, [shifter()], characterise.Settings(SMALL))
+    assert ("    is_level_shifter : true;\n    level_shifter_type : LH;\n"
+            "    input_voltage_range (0.95, 1.32);\n    output_voltage_range (3, 3.6);\n") in text
+    assert "      direction : input;\n      level_shifter_data_pin : true;\n      related_power_pin : VDD;" in text
+
+
+def test_other_cells_carry_no_level_shifter_statement():
+    text = libwrite.library(CORNER, [shifter(role="logic", level_shifter=None)], characterise.Settings(SMALL))
+    assert "level_shifter" not in text and "voltage_range" not in text

@@ -1,0 +1,13 @@
+// written by scolt/verilog.py; path delays from the typical Liberty at 50 ps input slew and 10 fF load
+`timescale 1ns/1ps
+
+module lsdcvs_x1 (A, X);
+  input A;
+  output X;
+
+  assign X = A;
+
+  specify
+    (A => X) = (0.2137, 0.8019);
+  endspecify
+endmodule

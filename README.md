@@ -17,6 +17,8 @@ committed.
 
 | cell | function | supplies used | state |
 |---|---|---|---|
+| lsup_x1 | X = A, 1.2 V in, 3.3 V out | VDD, VDDH | drawn, LEF, Liberty, Verilog ([doc/converters.rst](doc/converters.rst)) |
+| lsdcvs_x1 | X = A, 1.2 V in, 3.3 V out | VDD, VDDH | drawn, LEF, Liberty, Verilog ([doc/converters.rst](doc/converters.rst)) |
 | inv_x1 | Y = !A | VDD | drawn, LEF, Liberty, Verilog |
 | tap_x1 | well and substrate ties | VDD, VDDH | drawn, LEF, Liberty, Verilog |
 
