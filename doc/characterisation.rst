@@ -178,14 +178,16 @@ Run time
 
 CI runs ``make characterise`` as a stage of its own, after the build and extraction. In the clean-clone run of
 ``bash .ci/run`` at commit d0c14bc on 8 cores, inv_x1 and tap_x1 at both corners took 18 ngspice jobs with 100
-transients, 30.3 s of ngspice time (0.30 s per transient) and 7 s of wall time for the stage.
+transients, 30.3 s of ngspice time (0.30 s per transient) and 7 s of wall time for the stage. In the clean-clone run
+at commit 15a863f, which added lsdcvs_x1 and lsup_x1, the four cells took 54 jobs with 300 transients, 250.4 s of
+ngspice time and 35 s of wall time. The converters' 200 transients therefore cost about 220 s, or 1.1 s each, over
+three times the inverter's cost per transient.
 
-For the central set, counted from the same figure per transient, the converters need about 200 transients (one arc
-each, 49 table points and one capacitance run per corner) and dff_x1 about 700 (CK to Q tables for both edges of Q,
-four 3 by 3 setup and hold tables and two pulse-width rows of searches of six steps, at two corners). At three times
-the inverter's cost per transient for the converters and twice for the flip-flop, which have ten and twenty devices
-and slower edges, the central set comes to about 630 s of ngspice time: about 80 s of wall time on 8 workers and
-about 5.5 minutes on 2, within the 10-minute budget of the build and characterisation stage.
+For dff_x1, the last cell of the central set, the estimate is about 700 transients (CK to Q tables for both edges of
+Q, four 3 by 3 setup and hold tables and two pulse-width rows of searches of six steps, at two corners) at twice the
+inverter's cost per transient, or about 420 s. The central set then comes to about 670 s of ngspice time: about 90 s
+of wall time on 8 workers and about 6 minutes on 2, within the 10-minute budget of the build and characterisation
+stage.
 
 Against the kit
 ---------------

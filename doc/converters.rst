@@ -258,8 +258,9 @@ ss, -40 C. At ss, -40 C, VDDH 3.6 V and VDD 0.95 V, 30 mismatch samples (the kit
 seeds 1 to 30) on the extracted netlists all switched, the slowest within 1.35 ns (lsdcvs_x1) and 1.99 ns
 (lsup_x1).
 
-The price of that margin is input capacitance and internal energy. The figures below are read from the committed
-Liberty files at 50 ps input slew and 10 fF load. Energy is the sum of ``rise_power`` and ``fall_power`` of X from
+The price of that margin is input capacitance and internal energy. The figures below are read from the Liberty
+files that ``make characterise`` wrote at commit 15a863f, as committed, interpolated at 50 ps input slew and 10 fF
+load. Energy is the sum of ``rise_power`` and ``fall_power`` of X from
 each supply, which excludes the load's own charge.
 
 .. list-table::
