@@ -6,6 +6,7 @@ from scolt import logic
 
 ROOT = Path(__file__).resolve().parent.parent
 GROUND = re.compile(r"VSS\w*|GND", re.I)
+ROLES = ("logic", "tap", "level_shifter")
 
 
 class CellError(ValueError):
@@ -83,6 +84,8 @@ class Cell:
         except tomllib.TOMLDecodeError as error:
             raise CellError(f"{name}: cells/{name}/cell.toml: {error}") from None
         self.role = data.get("role", "logic")
+        if self.role not in ROLES:
+            raise CellError(f"{name}: role {self.role!r} is none of {', '.join(ROLES)}")
         self.footprint = data.get("footprint", name)
         self.level_shifter = None
         if self.role == "level_shifter":

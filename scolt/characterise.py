@@ -233,8 +233,22 @@ def run_jobs(jobs, workers, init_folder):
     return results, seconds
 
 
+def shifter_ranges(cell, corner, config):
+    """A level shifter's stated voltage ranges must hold the corner's supplies of its inputs and outputs."""
+    if not cell.level_shifter:
+        return
+    for pins, key in ((cell.inputs, "input_volts"), (cell.outputs, "output_volts")):
+        low, high = cell.level_shifter[key]
+        for pin in pins:
+            volts = rails(cell, corner, config, pin)[1]
+            if not low <= volts <= high:
+                raise CharError(f"{cell.name}: {pin} swings to {volts:g} V at {corner.name}, outside its "
+                                f"{key.split('_')[0]}_voltage_range ({low:g}, {high:g})")
+
+
 def plan(cell, corner, config, settings, folder):
     """The jobs of one cell at one corner, and a function that turns their results into its Liberty data."""
+    shifter_ranges(cell, corner, config)
     folder = Path(folder) / corner.name / cell.name
     jobs, arcs = [], []
     for out in cell.outputs:

@@ -47,3 +47,11 @@ def test_level_shifter_role_is_read_from_cell_toml(tmp_path):
                     'input_volts = [0.95, 1.32]\noutput_volts = [3.0, 3.6]\n')
     cell = cells.Cell("switch_x1", tmp_path / "case", root=tmp_path / "case")
     assert cell.level_shifter["type"] == "LH" and cells.Cell("switch_x1", CASE, root=CASE).level_shifter is None
+
+
+def test_unknown_role_fails(tmp_path):
+    shutil.copytree(CASE, tmp_path / "case")
+    path = tmp_path / "case" / "cells" / "switch_x1" / "cell.toml"
+    path.write_text('role = "levelshifter"\n' + path.read_text())
+    with pytest.raises(cells.CellError, match="none of logic, tap, level_shifter"):
+        cells.Cell("switch_x1", tmp_path / "case", root=tmp_path / "case")

@@ -222,3 +222,23 @@ def test_a_supply_reached_only_by_capacitance_is_not_used(tmp_path):
     text = netlist.read_text().replace("s_hup VDDH H", "c_hup VDDH H").replace("r_vddh VDDH VSS 3.3meg", "c_vddh VDDH VSS 1f")
     netlist.write_text(text)
     assert cells.Cell("switch_x1", tmp_path / "case", root=tmp_path / "case").used == ["VDD"]
+
+
+def shifter_case(input_volts, output_volts):
+    return types.SimpleNamespace(name="shift_case", inputs=["A"], outputs=["X"],
+                                 related={"A": ("VDD", "VSS"), "X": ("VDDH", "VSS")},
+                                 level_shifter={"type": "LH", "input_volts": input_volts, "output_volts": output_volts})
+
+
+@pytest.mark.parametrize("input_volts, output_volts", [((0.95, 1.32), (3.0, 3.6)), ((1.2, 1.32), (3.0, 3.3))])
+def test_level_shifter_ranges_that_hold_the_corner_pass(config, typical, input_volts, output_volts):
+    characterise.shifter_ranges(shifter_case(input_volts, output_volts), typical, config)
+
+
+@pytest.mark.parametrize("input_volts, output_volts, pin", [((0.95, 1.19), (3.0, 3.6), "A"),
+                                                           ((1.21, 1.32), (3.0, 3.6), "A"),
+                                                           ((0.95, 1.32), (3.31, 3.6), "X"),
+                                                           ((0.95, 1.32), (3.0, 3.29), "X")])
+def test_level_shifter_range_just_past_the_corner_fails(config, typical, input_volts, output_volts, pin):
+    with pytest.raises(characterise.CharError, match=f"{pin} swings to"):
+        characterise.shifter_ranges(shifter_case(input_volts, output_volts), typical, config)
