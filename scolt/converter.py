@@ -63,10 +63,10 @@ def strap(cell, x_from, x_to, y):
     cell.rect("Metal1", x_from - HALF_CONT - METAL1_ENDCAP, y - HALF_CONT, x_to + HALF_CONT + METAL1_ENDCAP, y + HALF_CONT)
 
 
-def fingers(cell, rows, gates, bottom=None):
+def fingers(cell, rows, gates):
     """NMOS gate fingers joined by a poly bar above the row, under the VSS rail."""
     for left, right in gates:
-        cell.rect("GatPoly", left, bottom if bottom is not None else rows.finger_bottom, right, BAR_Y[1])
+        cell.rect("GatPoly", left, rows.finger_bottom, right, BAR_Y[1])
     cell.rect("GatPoly", gates[0][0], BAR_Y[0], gates[-1][1], BAR_Y[1])
 
 

@@ -42,19 +42,18 @@ def build(template):
     nb2, vss_series, nb_left, vss_right, nb_right = right
 
     # the sources and drains that share a column with a narrower device take contacts only where both are wide
-    low_span = (series[0], series[1])
     for x in (vss_left, vss_right):
         to_vss(cell, rows, x, rows.nmos)
     for x in (vss_mid, vss_series):
-        to_vss(cell, rows, x, low_span)
+        to_vss(cell, rows, x, series)
     for x in (na_left, na_right):
         low, _ = contacts(cell, x, rows.nmos)
         wire(cell, x, track20 - HALF_CONT, low)
     for x in (nb_left, nb_right):
         low, _ = contacts(cell, x, rows.nmos)
         wire(cell, x, track21 - HALF_CONT, low)
-    na2_low, _ = contacts(cell, na2, low_span)
-    nb2_low, _ = contacts(cell, nb2, low_span)
+    na2_low, _ = contacts(cell, na2, series)
+    nb2_low, _ = contacts(cell, nb2, series)
 
     # left PMOS: VDDH, MP2, na, MP5, na2; MP5 sits on MN2's gate column
     _, (_, at_origin) = cell.strip(0, [PULL_UP_LENGTH, HV_GATE])
