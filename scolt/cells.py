@@ -59,7 +59,7 @@ def level_shifter(name, table):
     ranges = {}
     for key in ("input_volts", "output_volts"):
         pair = table.get(key)
-        if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(v, (int, float)) for v in pair)
+        if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in pair)
                 and 0 < pair[0] < pair[1]):
             raise CellError(f"{name}: level_shifter.{key} must be [low, high] volts, low above 0 and below high")
         ranges[key] = (float(pair[0]), float(pair[1]))

@@ -20,6 +20,7 @@ def test_level_shifter_table_is_read():
     (GOOD | {"input_volts": [1.2, 1.2]}, "low above 0 and below high"),
     (GOOD | {"output_volts": [3.0]}, "low above 0 and below high"),
     (GOOD | {"output_volts": ["3.0", "3.6"]}, "low above 0 and below high"),
+    (GOOD | {"input_volts": [True, 1.32]}, "low above 0 and below high"),
     (GOOD | {"input_volts": [0.95, 3.0]}, "disagree"),
     (GOOD | {"type": "HL"}, "disagree"),
 ])
