@@ -1,5 +1,7 @@
 CENTRAL_CELLS := inv_x1 tap_x1 lsdcvs_x1 lsup_x1
 CELLS := $(CENTRAL_CELLS)
+CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
+RETURNED_CHARGE_CELLS := inv_x1 lsup_x1
 PYTHON ?= python3
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set top_subckt 1; set lvs_netlist 1; set undo_type memory
@@ -23,7 +25,7 @@ central: $(CENTRAL_CELLS:%=build/netlist/%.spice) $(CENTRAL_CELLS:%=build/gds/%.
 	$(CENTRAL_CELLS:%=build/lef/%.lef) build/lef/scolt_site.lef build/doc/template_table.rst \
 	$(CENTRAL_CELLS:%=build/extracted/%.spice) $(CENTRAL_CELLS:%=build/antenna/%.txt)
 
-characterise: build/verilog/.written
+characterise: build/verilog/.written build/char/returned_charge.txt
 
 views: central characterise
 
@@ -58,6 +60,17 @@ build/verilog/.written: build/lib/.written scolt/verilog.py
 	$(PYTHON) scolt/verilog.py --config signoff/central.toml $(CENTRAL_CELLS)
 	@touch $@
 
+# one table point of each cell whose VDD energy entries go negative, simulated again with the charge split by terminal
+build/char/returned_charge.txt: build/lib/.written scolt/returned_charge.py
+	@mkdir -p $(@D)
+	rm -f $@.part
+	@for cell in $(RETURNED_CHARGE_CELLS); do for corner in $(CORNERS); do \
+	  echo "$(PYTHON) scolt/returned_charge.py --config signoff/central.toml --cell $$cell --corner $$corner"; \
+	  $(PYTHON) scolt/returned_charge.py --config signoff/central.toml --cell $$cell --corner $$corner >> $@.part || exit 1; \
+	  echo >> $@.part; done; done
+	mv $@.part $@
+	@grep -E "^(cell|corner|entry|simulated|difference|swapped .*) =" $@
+
 build/doc/template_table.rst: scolt/template_doc.py scolt/template.py template.toml
 	$(PYTHON) scolt/template_doc.py $@
 
@@ -88,7 +101,7 @@ update-views: views
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	@for tool in signoff xschem magic netgen ngspice iverilog sta yosys openroad patch; do \
+	@for tool in signoff xschem magic netgen ngspice iverilog vvp sta yosys yosys-abc openroad patch; do \
 	  command -v $$tool >/dev/null || { echo "missing tool on this machine: $$tool"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no IHP SG13G2 kit under PDK_ROOT"; exit 1; }
 

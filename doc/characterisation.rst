@@ -28,7 +28,7 @@ Besides its schematic and layout, each cell has ``cells/CELL/cell.toml``:
      - Liberty ``cell_footprint``
    * - ``role``
      - ``tap`` marks a cell with no logic, written with ``dont_touch`` and ``dont_use``. ``level_shifter`` marks a
-       converter, which needs the ``[level_shifter]`` table
+       converter, which needs the ``[level_shifter]`` table and is written with ``dont_use``
    * - ``[outputs.PIN] function``
      - the Liberty function of each output, in the inputs of the schematic
    * - ``related_power``
@@ -98,20 +98,111 @@ pin's ``related_power_pin`` and ``related_ground_pin``. Index grids and these li
 
 The energy tables keep the split between the edges that the supplies see. A rising output takes the load's
 C V\ :sup:`2` from its supply, half of which is dissipated in the pull-up and half stored, and the stored half is
-dissipated on the falling edge, so a rise and a fall together cost the table entries plus C V\ :sup:`2`. The
-``fall_power`` of inv_x1 is slightly negative at fast input slews, because the rising input pushes charge back
-into VDD through the PMOS gate overlap.
+dissipated on the falling edge, so a rise and a fall together cost the table entries plus C V\ :sup:`2`.
 
 The standby current of each supply in each state is kept beside the Liberty data in
 ``build/char/CORNER/CELL.json``, with the energy that each supply delivers per edge before the load is taken off.
+
+Negative energy entries
+-----------------------
+
+Some VDD entries are negative: inv_x1's ``fall_power`` in 37 of 49 entries at both corners, and the converters'
+``rise_power`` in 35 of 49 at the typical corner and 42 of 49 at the slow one, down to -0.7 fJ and at input slews up
+to 600 ps. In each case A rises and turns off an lv PMOS of 1.14/0.13 um on VDD (inv_x1's pull-up, or MP1 of the
+converters), and part of the charge that the input source puts on its gate leaves through the PMOS source into VDD.
+The short-circuit current flows through the same terminal, and it outweighs the returned charge only at the slowest
+input slews.
+
+``scolt/returned_charge.py`` simulates one table point again with every terminal on VDD behind a zero-volt source of
+its own, lets ngspice integrate the currents over the characteriser's window, and fails unless VDD times the total
+lies within 2 % of the table entry and more than 2 % away from the entries that a swapped edge or a swapped supply
+would give. ``make characterise`` runs it for inv_x1 and lsup_x1 at both corners, at 70 ps input slew and 1 fF,
+and writes ``build/char/returned_charge.txt``. The run on this change gave the figures below (charges in fC,
+positive when drawn from VDD).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, corner
+     - entry (fJ)
+     - simulated (fJ)
+     - VDD charge
+     - PMOS source
+     - n-well
+     - wiring to A
+     - wiring to Y or a_b
+     - swapped entries (fJ)
+   * - inv_x1, typ
+     - -0.658
+     - -0.658
+     - -0.548
+     - -1.065
+     - 0.483
+     - -0.087
+     - 0.121
+     - rise VDD 4.07
+   * - lsup_x1, typ
+     - -0.673
+     - -0.673
+     - -0.561
+     - -0.943
+     - 0.482
+     - -0.477
+     - 0.374
+     - fall VDD 19.3, rise VDDH 135.6
+   * - inv_x1, slow
+     - -0.406
+     - -0.406
+     - -0.376
+     - -0.909
+     - 0.503
+     - -0.078
+     - 0.109
+     - rise VDD 3.24
+   * - lsup_x1, slow
+     - -0.380
+     - -0.380
+     - -0.352
+     - -0.765
+     - 0.502
+     - -0.430
+     - 0.337
+     - fall VDD 15.0, rise VDDH 119.4
+
+The PMOS source returns about 1 fC, of the 1.7 fC (typ) that A puts into the PMOS gate. The n-well draws about
+0.5 fC back from VDD, because the falling drain (Y or a_b) pulls on the drain junction. The wiring between A and VDD
+matters little, since the wiring between VDD and the falling node takes back most of what it returns. Runs of the
+same script at each of the seven input slews (``--slew-index 0`` to ``6``, typical corner, 1 fF) moved only the source
+part (inv_x1 from -0.88 fC at 10 ps to +2.64 fC at 1.2 ns, lsup_x1 from -0.72 fC to +1.61 fC), which is the
+short-circuit current growing with the slew. The second simulation
+uses the characteriser's time steps, so it confirms the window, the sign, the edge, the supply and the table look-up,
+but not the time-step error. A separate run with a 1 ps step and reltol 1e-5, outside the committed scripts, moved
+both figures by less than 0.3 %.
+
+Power intent
+------------
+
+The converters are written with ``dont_use : true``, because they are placed by netlist where a signal leaves the
+1.2 V domain, and synthesis or a resizer must never take one for a buffer. Without it, yosys-abc files both in the
+buffer class beside sg13g2_buf_1. Their VDDH ``pg_pin`` carries ``std_cell_main_rail : true``, since the output
+stage and the row's placement belong to the 3.3 V domain. Every output carries a ``power_down_function`` that turns
+true when any supply that the cell's devices touch is off or the ground is not at 0 V, in the Liberty boolean form
+(``"!VDD + !VDDH + VSS"`` on the converters' X, ``"!VDD + VSS"`` on inv_x1's Y, which draws nothing from VDDH).
 
 Verilog models
 --------------
 
 ``scolt/verilog.py`` reads the typical Liberty with the liberty-parser package. Each output becomes a continuous
 assignment of its Liberty function, and each arc a path delay whose rise and fall values are the ``cell_rise`` and
-``cell_fall`` tables at 50 ps input slew and 10 fF load, interpolated bilinearly. A cell without pins, such as
-tap_x1, gets an empty module.
+``cell_fall`` tables at 50 ps input slew and 10 fF load, interpolated bilinearly. An output whose function is a
+single input, such as the converters' X, is a ``buf`` primitive instead, as in the kit's buffers, because an
+assignment passes a floating input through as z where the cell drives an unknown level. A cell without pins, such
+as tap_x1, gets an empty module.
+
+``tests/test_models.py`` writes a testbench that holds every combination of 0, 1, x and z on the inputs of every
+cell's model and compares each output with the level that the cell's function gives, x wherever a 0 or a 1 in place
+of an unknown input would change it. It runs in Icarus Verilog with and without ``-gspecify``, on the committed
+models and on models that ``scolt/verilog.py`` writes from the committed typical Liberty.
 
 Tests and planted errors
 ------------------------
@@ -160,6 +251,24 @@ every ``signoff run`` applies it to a copy and expects the named test to fail.
    * - ``verilog_edges_swapped``
      - fall delay written before rise delay
      - ``test_delays_are_interpolated_at_the_point``
+   * - ``verilog_buffer_as_assign``
+     - a buffer's model written as an assignment again
+     - ``test_every_model_drives_x_for_x_and_z_inputs`` on the written models
+   * - ``libwrite_level_shifter_usable``
+     - a level shifter written without ``dont_use``
+     - ``test_written_level_shifter_is_not_usable``
+   * - ``libwrite_fall_transition_as_rise``
+     - the rise transition table written a second time in place of the fall one
+     - ``test_each_table_is_written_under_its_own_name``
+   * - ``measure_infinite_accepted``
+     - a wave value that overflows to infinity (``1e999``) read as a number
+     - ``test_garbled_waves_fail``
+
+``tests/test_abc.py`` reads the committed typical Liberty together with the kit's
+``sg13g2_stdcell_typ_1p20V_25C.lib`` in yosys-abc (``read_lib``, then ``print_lib``). It fails when either converter
+is filed in a gate class, and also when the output does not show both libraries read, sg13g2_buf_1, sg13g2_inv_1
+and inv_x1 filed, and both converters skipped for ``dont_use``. A second case does the same with a converter and an
+inverter written by ``scolt/libwrite.py``, which is what the ``libwrite_level_shifter_usable`` patch breaks.
 
 Delays, slews, pin capacitance, leakage per state and the sum of each pin's rise and fall energy are simulated again
 by the ``arcs`` check of ``signoff``. The split of energy and leakage between the supplies is not, and rests on the
@@ -172,6 +281,69 @@ as an expected failure under the pending row ``char:energy_fast_edges``. The MOS
 currents of inv_x1 are resolved by the simulator's own step control. In the ``signoff run`` of the clean-clone CI
 run at commit d0c14bc, the ``arcs`` check, which samples runs of its own, gave 3.786 fJ and 3.302 fJ for rise plus
 fall energy of inv_x1 at 10 ps and 1 fF, against 3.786 fJ and 3.303 fJ in the tables.
+
+Mutation draw
+-------------
+
+A random draw of 45 single-point mutants (seed 7331, at commit 6df10da) over ``scolt/measure.py``,
+``characterise.py``, ``libwrite.py``, ``verilog.py``, ``access.py``, ``antenna.py``, ``lef.py``, ``chain_check.py``
+and ``template.py`` left 14 of 42 mutants that change behaviour alive. Each now fails a named unit test, as shown
+by applying each mutation to a copy of the tree and running that test file. Nine of them sat in a ``main()`` that no
+test called, so the ``main()`` of ``characterise.py``, ``verilog.py`` and ``lef.py`` is now run on the small cases
+(switch_x1 at both corners on the two by two grid, ``verilog_case.lib`` and the LEF probe drawing), with its exit
+status on a missing configuration. ``characterise.py`` takes ``--settings`` and ``--root`` for this, and
+``lef.py``'s ``main()`` returns an exit status instead of raising.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line at 6df10da
+     - mutation
+     - test that fails
+   * - ``characterise.py:387``
+     - ``time.monotonic() - started`` to ``+``
+     - ``test_main_characterises_the_switch_cell_at_both_corners``
+   * - ``characterise.py:369``
+     - ``jobs += cell_jobs`` to ``-=``
+     - ``test_main_characterises_the_switch_cell_at_both_corners``
+   * - ``characterise.py:371``
+     - arguments of ``run_jobs(jobs, args.workers, ...)`` swapped
+     - ``test_main_characterises_the_switch_cell_at_both_corners``
+   * - ``characterise.py:363``
+     - ``build / "char"`` to ``*``
+     - ``test_main_characterises_the_switch_cell_at_both_corners``
+   * - ``characterise.py:360``
+     - arguments of ``spice.Config(args.config, ROOT)`` swapped
+     - ``test_main_characterises_the_switch_cell_at_both_corners``
+   * - ``characterise.py:385``
+     - ``return 1`` to ``return 0``
+     - ``test_main_without_its_configuration_fails``
+   * - ``characterise.py:220``
+     - ``time.monotonic() - start`` to ``+``
+     - ``test_main_characterises_the_switch_cell_at_both_corners`` and ``test_run_jobs_counts_the_ngspice_seconds``
+   * - ``verilog.py:115``
+     - ``typical[0]`` to ``typical[1]``
+     - ``test_main_writes_one_model_per_cell``
+   * - ``verilog.py:120``
+     - ``Path(args.build) / "verilog"`` to ``*``
+     - ``test_main_writes_one_model_per_cell``
+   * - ``verilog.py:40``
+     - ``library[name] is not None`` negated
+     - ``test_main_writes_one_model_per_cell``
+   * - ``verilog.py:34``
+     - the guard for a missing ``capacitive_load_unit`` dropped
+     - ``test_main_fails_on_a_missing_configuration_cell_or_unit``
+   * - ``libwrite.py:75``
+     - ``"fall_transition"`` to ``"rise_transition"``
+     - ``test_each_table_is_written_under_its_own_name`` (fault ``libwrite_fall_transition_as_rise``)
+   * - ``measure.py:36``
+     - the non-finite guard of ``read_waves`` dropped
+     - ``test_garbled_waves_fail`` with ``1e999`` (fault ``measure_infinite_accepted``)
+   * - ``lef.py:163``
+     - ``if args.cell`` negated
+     - ``test_main_writes_the_cell_and_the_site``
+
+The draw is a score, not a gate. A fresh draw with another seed at each review shows how far the tests reach.
 
 Run time
 --------

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work began. Its findings are listed below with the fix that the design carries
 and the test or run that covers each. Findings 11 to 16 came from the first ``signoff run`` of the drawn template,
 findings 17 and 18 from a second reading of the plan, finding 19 from the planted errors of the characteriser, and
-findings 20 and 21 from the review after the first landing, which routed a first chain of inv_x1, and finding 22
-from the first build of the converters. Finding 20 was
+findings 20 and 21 from the review after the first landing, which routed a first chain of inv_x1, finding 22
+from the first build of the converters, and findings 23 to 25 from the review after the converters landed. Finding 20 was
 reproduced here with the first inv_x1's LEF in ``make chain``. Where the covering test or run does not exist yet, the
 row says so, and the item stands in ``signoff/pending``.
 
@@ -165,3 +165,35 @@ row says so, and the item stands in ``signoff/pending``.
      - ``tests/test_antenna.py`` (a net in four poly and two Metal1 pieces, and one area in three spellings), the
        fault ``antenna_pieces_not_joined``, and the comparison of every LEF with its extracted netlist in
        ``make central``.
+   * - 23
+     - Twelve chains of inv_x1 into lsup_x1 and lsdcvs_x1 on four rows, powered by ``pdngen`` with ``-followpins``,
+       had VDD drawn over the VSS rail at both row boundaries and no VDD or VDDH rail at all. pdngen, the router
+       (0 violations) and the kit's DRC said nothing, and ``check_power_grid`` found 64 VDD and 64 VDDH pins
+       unconnected.
+     - high
+     - ``-followpins`` is never used. The grid is Metal1 stripes at the rail heights with TopMetal1 straps and
+       ``-skip_trim``, and the block flow fails on any pin that ``check_power_grid`` leaves unconnected on VSS, VDD or
+       VDDH. The block's LVS is the final catch.
+     - The central block's ``check_power_grid`` step and its routed LVS. The block does not exist yet (pending row
+       central:routed).
+   * - 24
+     - The converters' models were ``assign X = A``, so a floating A gave z on X in gate-level simulation where the
+       cell drives an unknown level. yosys-abc filed both converters in the buffer class beside sg13g2_buf_1, because
+       their Liberty had no ``dont_use``, and the Liberty had no ``std_cell_main_rail`` and no
+       ``power_down_function``.
+     - medium
+     - A single-input function is modelled as a ``buf`` primitive. Converters are written with ``dont_use``, their
+       VDDH ``pg_pin`` with ``std_cell_main_rail``, and every output with a ``power_down_function``
+       (``doc/characterisation.rst``, power intent).
+     - ``tests/test_models.py`` (every model with 0, 1, x and z on each input, in Icarus Verilog with and without
+       ``-gspecify``), ``tests/test_abc.py`` (yosys-abc ``print_lib`` of the typical Liberty with the kit's), the
+       unit tests of ``tests/test_libwrite.py``, and the faults ``verilog_buffer_as_assign`` and
+       ``libwrite_level_shifter_usable``.
+   * - 25
+     - A random draw of 45 single-point mutants (seed 7331, at 6df10da) over the measuring and view-writing code left
+       14 of 42 mutants that change behaviour alive, nine of them in ``main()`` functions that no test called.
+     - medium
+     - Each survivor has a unit test that fails on it, and the ``main()`` of ``characterise.py``, ``verilog.py`` and
+       ``lef.py`` runs on the small cases. The draw is repeated at each review with a new seed, as a score.
+     - The tests listed in ``doc/characterisation.rst`` (mutation draw), and the faults
+       ``libwrite_fall_transition_as_rise`` and ``measure_infinite_accepted``.

@@ -78,6 +78,7 @@ library (scolt_slow_1p08V_3p00V_125C) {
     pin (Y) {
       direction : output;
       function : "!A";
+      power_down_function : "!VDD + VSS";
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_capacitance : 0.12;
@@ -161,6 +162,7 @@ library (scolt_slow_1p08V_3p00V_125C) {
   cell (lsdcvs_x1) {
     area : 94.3488;
     cell_footprint : "ls_lh";
+    dont_use : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (0.95, 1.32);
@@ -172,6 +174,7 @@ library (scolt_slow_1p08V_3p00V_125C) {
     pg_pin (VDDH) {
       voltage_name : VDDH;
       pg_type : primary_power;
+      std_cell_main_rail : true;
     }
     pg_pin (VSS) {
       voltage_name : VSS;
@@ -211,6 +214,7 @@ library (scolt_slow_1p08V_3p00V_125C) {
     pin (X) {
       direction : output;
       function : "A";
+      power_down_function : "!VDD + !VDDH + VSS";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_capacitance : 0.12;
@@ -320,6 +324,7 @@ library (scolt_slow_1p08V_3p00V_125C) {
   cell (lsup_x1) {
     area : 99.5904;
     cell_footprint : "ls_lh";
+    dont_use : true;
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (0.95, 1.32);
@@ -331,6 +336,7 @@ library (scolt_slow_1p08V_3p00V_125C) {
     pg_pin (VDDH) {
       voltage_name : VDDH;
       pg_type : primary_power;
+      std_cell_main_rail : true;
     }
     pg_pin (VSS) {
       voltage_name : VSS;
@@ -370,6 +376,7 @@ library (scolt_slow_1p08V_3p00V_125C) {
     pin (X) {
       direction : output;
       function : "A";
+      power_down_function : "!VDD + !VDDH + VSS";
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       max_capacitance : 0.12;

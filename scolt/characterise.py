@@ -352,16 +352,18 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/central.toml")
     parser.add_argument("--build", default="build")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--settings", default=str(ROOT / "characterisation.toml"))
+    parser.add_argument("--root", default=str(ROOT), help="the folder that holds cells/NAME/cell.toml")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
 
     started = time.monotonic()
     try:
         config = spice.Config(args.config, ROOT)
-        settings = Settings()
+        settings = Settings(args.settings)
         build = Path(args.build)
         init_folder = spice.spiceinit(build / "char" / "spice", config)
-        views = [cells.Cell(name, build) for name in args.cells]
+        views = [cells.Cell(name, build, root=Path(args.root)) for name in args.cells]
         jobs, assemblers = [], []
         for corner in config.corners:
             for cell in views:

@@ -157,20 +157,22 @@ def main(argv=None):
     parser.add_argument("--out")
     parser.add_argument("--template", default=str(template_module.TEMPLATE))
     args = parser.parse_args(argv)
-    template = template_module.load(args.template)
-    if args.site:
-        write(args.site, site(template))
-    if args.cell:
-        if not (args.gds and args.netlist and args.out):
-            parser.error("--cell needs --gds, --netlist and --out")
-        found = {}
-        write(args.out, macro(args.gds, args.cell, args.netlist, template, found))
-        for name, places in found.items():
-            print(f"lef: {args.cell} pin {name} has {len(places)} Via1 landings")
+    if args.cell and not (args.gds and args.netlist and args.out):
+        parser.error("--cell needs --gds, --netlist and --out")
+    try:
+        template = template_module.load(args.template)
+        if args.site:
+            write(args.site, site(template))
+        if args.cell:
+            found = {}
+            write(args.out, macro(args.gds, args.cell, args.netlist, template, found))
+            for name, places in found.items():
+                print(f"lef: {args.cell} pin {name} has {len(places)} Via1 landings")
+    except (LefError, template_module.TemplateError) as error:
+        print(f"lef: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (LefError, template_module.TemplateError) as error:
-        raise SystemExit(f"lef: {error}")
+    sys.exit(main())

@@ -25,12 +25,32 @@ def _table(kind, template, rows, scale, indent):
     return lines
 
 
-def _pg_pins(cell):
+def _main_rail(cell):
+    """The supply of a level shifter's outputs, which a power-intent flow places the cell by."""
+    rails = {entry["related"][0] for entry in cell["outputs"].values()}
+    if len(rails) != 1:
+        raise LibertyError(f"{cell['cell']}: a level shifter needs its outputs on one supply, not {sorted(rails) or 'none'}")
+    return rails.pop()
+
+
+def _pg_pins(cell, main_rail=None):
     lines = []
     for port, supply in cell["supplies"].items():
         kind = "primary_ground" if supply["ground"] else "primary_power"
-        lines += [f"    pg_pin ({port}) {{", f"      voltage_name : {port};", f"      pg_type : {kind};", "    }"]
+        lines += [f"    pg_pin ({port}) {{", f"      voltage_name : {port};", f"      pg_type : {kind};",
+                  *["      std_cell_main_rail : true;"] * (port == main_rail), "    }"]
     return lines
+
+
+def _power_down(cell, entry):
+    """An output is off when any supply that the cell draws on, or its own, is off, or its ground is not."""
+    power, ground = entry["related"]
+    supplies = cell["supplies"]
+    for port in (power, ground):
+        if port not in supplies:
+            raise LibertyError(f"{cell['cell']}: an output is related to {port}, which is no pg_pin")
+    offs = [port for port, supply in supplies.items() if not supply["ground"] and (supply["used"] or port == power)]
+    return " + ".join([f"!{port}" for port in offs] + [ground])
 
 
 def _leakage(cell):
@@ -50,11 +70,14 @@ def _cell(cell):
     if cell["role"] == "tap":
         lines += ["    dont_touch : true;", "    dont_use : true;"]
     shifter = cell.get("level_shifter")
+    main_rail = None
     if shifter:
-        lines += ["    is_level_shifter : true;", f"    level_shifter_type : {shifter['type']};",
+        # a converter is placed by netlist, never picked by synthesis or a resizer as a buffer
+        main_rail = _main_rail(cell)
+        lines += ["    dont_use : true;", "    is_level_shifter : true;", f"    level_shifter_type : {shifter['type']};",
                   "    input_voltage_range ({}, {});".format(*map(_number, shifter["input_volts"])),
                   "    output_voltage_range ({}, {});".format(*map(_number, shifter["output_volts"]))]
-    lines += _pg_pins(cell) + _leakage(cell)
+    lines += _pg_pins(cell, main_rail) + _leakage(cell)
     for pin, entry in cell["inputs"].items():
         power, ground = entry["related"]
         lines += [f"    pin ({pin}) {{", "      direction : input;", *["      level_shifter_data_pin : true;"] * bool(shifter),
@@ -67,6 +90,7 @@ def _cell(cell):
     for pin, entry in cell["outputs"].items():
         power, ground = entry["related"]
         lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{entry["function"]}";',
+                  f'      power_down_function : "{_power_down(cell, entry)}";',
                   f"      related_power_pin : {power};", f"      related_ground_pin : {ground};",
                   f"      max_capacitance : {_number(entry['max_capacitance'] / CAPACITANCE)};"]
         for arc in entry["arcs"]:

@@ -28,7 +28,7 @@ def read(path):
         raise VerilogError(f"{path} is no readable Liberty: {type(error).__name__}") from None
 
 
-def _unit(library, name):
+def unit(library, name):
     if name == "capacitive_load_unit":
         pairs = library.get_attributes(name)
         if not pairs:
@@ -82,7 +82,11 @@ def module(cell, library, slew, load, to_ns=1.0):
             function = logic.Function(_text(pin["function"]))
         except logic.FunctionError as error:
             raise VerilogError(f"{name}/{pin_name}: {error}") from None
-        lines.append(f"  assign {pin_name} = {function.verilog()};")
+        if function.tree[0] == "pin":
+            # a continuous assignment would pass a floating input through as z, where a cell drives x
+            lines.append(f"  buf ({pin_name}, {function.tree[1]});")
+        else:
+            lines.append(f"  assign {pin_name} = {function.verilog()};")
         for timing in pin.get_groups("timing"):
             related = _text(timing["related_pin"])
             delays = []
@@ -114,8 +118,8 @@ def main(argv=None):
             raise VerilogError(f"{args.config} has {len(typical)} typical corners, and one is needed")
         source = Path(args.build) / "lib" / f"scolt_{typical[0].name}.lib"
         library = read(source)
-        time_unit = _unit(library, "time_unit")
-        load_unit = _unit(library, "capacitive_load_unit")
+        time_unit = unit(library, "time_unit")
+        load_unit = unit(library, "capacitive_load_unit")
         found = {_text(cell.args[0]): cell for cell in library.get_groups("cell")}
         out = Path(args.build) / "verilog"
         out.mkdir(parents=True, exist_ok=True)

@@ -1,4 +1,7 @@
+import json
+import re
 import shutil
+import time
 import types
 from pathlib import Path
 
@@ -16,16 +19,6 @@ def close(expected, rel=1e-6):
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SMALL = CASES / "characterisation_small.toml"
-
-
-@pytest.fixture(scope="module")
-def config():
-    return spice.Config(ROOT / "signoff" / "central.toml", ROOT)
-
-
-@pytest.fixture(scope="module")
-def typical(config):
-    return next(corner for corner in config.corners if corner.process == "tt")
 
 
 def test_settings_read_the_grids():
@@ -242,3 +235,43 @@ def test_level_shifter_ranges_that_hold_the_corner_pass(config, typical, input_v
 def test_level_shifter_range_just_past_the_corner_fails(config, typical, input_volts, output_volts, pin):
     with pytest.raises(characterise.CharError, match=f"{pin} swings to"):
         characterise.shifter_ranges(shifter_case(input_volts, output_volts), typical, config)
+
+
+def test_main_characterises_the_switch_cell_at_both_corners(tmp_path, capsys, config):
+    case = tmp_path / "case"
+    shutil.copytree(CASES / "switch_x1", case)
+    arguments = ["--config", str(ROOT / "signoff" / "central.toml"), "--build", str(case), "--root", str(case),
+                 "--settings", str(SMALL), "--workers", "2", "switch_x1"]
+    started = time.monotonic()
+    assert characterise.main(arguments) == 0
+    elapsed = time.monotonic() - started
+
+    for corner in config.corners:
+        assert "cell (switch_x1) {" in (case / "lib" / f"scolt_{corner.name}.lib").read_text()
+        assert json.loads((case / "char" / corner.name / "switch_x1.json").read_text())["corner"] == corner.name
+    # per corner: two edge jobs of two loads each, one capacitance run and one leakage job
+    printed = re.fullmatch(r"characterise: 1 cells at 2 corners, 8 ngspice jobs, 10 transients, (\S+) s of ngspice "
+                           r"\(\S+ s per transient\) on 2 workers, (\S+) s in all\n", capsys.readouterr().out)
+    assert printed, "the summary line is missing or names other counts"
+    ngspice_seconds, wall = float(printed.group(1)), float(printed.group(2))
+    assert 0 < wall <= elapsed + 0.1
+    assert 0 < ngspice_seconds <= 2 * elapsed
+
+
+def test_main_without_its_configuration_fails(tmp_path, capsys):
+    case = tmp_path / "case"
+    shutil.copytree(CASES / "switch_x1", case)
+    arguments = ["--config", str(tmp_path / "absent.toml"), "--build", str(case), "--root", str(case),
+                 "--settings", str(SMALL), "switch_x1"]
+    assert characterise.main(arguments) == 1
+    assert "characterise: cannot read" in capsys.readouterr().err
+    assert not (case / "lib").exists()
+
+
+def test_run_jobs_counts_the_ngspice_seconds(tmp_path, config, typical):
+    case = CASES / "switch_x1"
+    cell = cells.Cell("switch_x1", case, root=case)
+    jobs, _ = characterise.plan(cell, typical, config, characterise.Settings(SMALL), tmp_path / "runs")
+    started = time.monotonic()
+    _, seconds = characterise.run_jobs(jobs[:2], 1, spice.spiceinit(tmp_path / "spice"))
+    assert 0 < seconds <= time.monotonic() - started

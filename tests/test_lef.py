@@ -278,3 +278,31 @@ def test_metal1_at_half_m1b_from_the_side_passes_and_just_past_fails(tmp_path, r
 
 def test_metal1_on_a_rail_may_reach_the_side(tmp_path, rules):
     lef.macro(drawn(tmp_path, rules, extra=[(0.0, 3.60, 0.16, 3.96)]), "probe", netlist(tmp_path), rules)
+
+
+def test_main_writes_the_cell_and_the_site(tmp_path, rules, capsys):
+    out, site = tmp_path / "probe.lef", tmp_path / "site.lef"
+    arguments = ["--cell", "probe", "--gds", str(drawn(tmp_path, rules)), "--netlist", str(netlist(tmp_path)),
+                 "--out", str(out), "--site", str(site)]
+    assert lef.main(arguments) == 0
+    text = out.read_text()
+    assert text.startswith("# written by scolt/lef.py\nVERSION 5.8 ;") and text.endswith("END LIBRARY\n")
+    assert "MACRO probe\n" in text and "END probe\n" in text
+    assert f"SITE {rules.site_name}\n" in site.read_text()
+    printed = capsys.readouterr().out.splitlines()
+    assert [line.split(" has ")[0] for line in printed] == ["lef: probe pin A", "lef: probe pin Y"]
+
+
+def test_main_without_its_template_fails(tmp_path, capsys):
+    assert lef.main(["--template", str(tmp_path / "absent.toml"), "--site", str(tmp_path / "site.lef")]) == 1
+    assert "lef: cannot read" in capsys.readouterr().err
+    assert not (tmp_path / "site.lef").exists()
+
+
+def test_main_with_a_broken_drawing_fails(tmp_path, rules, capsys):
+    out = tmp_path / "probe.lef"
+    arguments = ["--cell", "probe", "--gds", str(drawn(tmp_path, rules, pins=(PIN_A,))), "--netlist", str(netlist(tmp_path)),
+                 "--out", str(out)]
+    assert lef.main(arguments) == 1
+    assert "without pins ['Y']" in capsys.readouterr().err
+    assert not out.exists()

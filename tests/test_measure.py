@@ -45,6 +45,7 @@ def test_waves_are_read_by_name(tmp_path):
     GOOD.replace("i(vvdd)", "i(vvddh)"),
     GOOD.replace("1.0000000000e-12", "3.0000000000e-12"),
     GOOD.replace("-2.0e-11", "nan"),
+    GOOD.replace("-2.0e-11", "1e999"),
     " time v(a) i(vvdd)\n 0 0 0\n",
     "",
 ])

@@ -2,9 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from scolt import verilog
+from scolt import spice, verilog
 
-CASE = Path(__file__).resolve().parent / "cases" / "verilog_case.lib"
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "verilog_case.lib"
 
 
 @pytest.fixture(scope="module")
@@ -54,3 +55,40 @@ def test_a_garbled_or_missing_library_fails(tmp_path):
         verilog.read(path)
     with pytest.raises(verilog.VerilogError, match="cannot read"):
         verilog.read(tmp_path / "absent.lib")
+
+
+CONFIG = ROOT / "signoff" / "central.toml"
+
+
+def typical_build(tmp_path, text=None):
+    """A build folder whose typical Liberty is the case library."""
+    typical = next(corner for corner in spice.Config(CONFIG, ROOT).corners if corner.process == "tt")
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / f"scolt_{typical.name}.lib").write_text(CASE.read_text() if text is None else text)
+    return tmp_path
+
+
+def test_main_writes_one_model_per_cell(tmp_path):
+    build = typical_build(tmp_path)
+    assert verilog.main(["--config", str(CONFIG), "--build", str(build), "nand_case", "fill_case"]) == 0
+    text = (build / "verilog" / "nand_case.v").read_text()
+    assert text.startswith("// written by scolt/verilog.py; path delays from the typical Liberty at 50 ps input slew "
+                           "and 10 fF load\n`timescale 1ns/1ps\n\nmodule nand_case (A, B, Y);\n")
+    assert "(A => Y) = (0.0400, 0.0500);" in text
+    assert (build / "verilog" / "fill_case.v").read_text().endswith("module fill_case;\nendmodule\n")
+
+
+@pytest.mark.parametrize("change, message", [(None, "cannot read"), ("cell", "has no cell absent_case"),
+                                             ("unit", "no capacitive_load_unit")])
+def test_main_fails_on_a_missing_configuration_cell_or_unit(tmp_path, capsys, change, message):
+    config = CONFIG if change else tmp_path / "absent.toml"
+    text = CASE.read_text().replace("  capacitive_load_unit (1, pf);\n", "") if change == "unit" else None
+    build = typical_build(tmp_path, text)
+    names = ["nand_case", "absent_case"] if change == "cell" else ["nand_case"]
+    assert verilog.main(["--config", str(config), "--build", str(build), *names]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_a_buffer_is_a_gate_primitive(library):
+    text = verilog.module(cell(library, "buf_case"), library, 0.05, 0.01)
+    assert "  buf (X, A);\n" in text and "assign" not in text

@@ -5,7 +5,7 @@ module lsup_x1 (A, X);
   input A;
   output X;
 
-  assign X = A;
+  buf (X, A);
 
   specify
     (A => X) = (0.2521, 0.8566);

@@ -44,6 +44,27 @@ library (verilog_case) {
       }
     }
   }
+  cell (buf_case) {
+    area : 2;
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (delay_template) {
+          values ("0.012, 0.052", "0.032, 0.072");
+        }
+        cell_fall (delay_template) {
+          values ("0.022, 0.062", "0.042, 0.082");
+        }
+      }
+    }
+  }
   cell (fill_case) {
     area : 1;
   }

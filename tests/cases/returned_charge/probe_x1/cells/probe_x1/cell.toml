@@ -1,0 +1,4 @@
+footprint = "probe"
+
+[outputs.Y]
+function = "!A"

@@ -1,0 +1,151 @@
+import itertools
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from scolt import logic, spice, verilog
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ("0", "1", "x", "z")
+SETTLE_NS = 10
+
+
+def cell_names():
+    return sorted(path.parent.name for path in (ROOT / "cells").glob("*/cell.toml"))
+
+
+def functions(name):
+    with open(ROOT / "cells" / name / "cell.toml", "rb") as stream:
+        data = tomllib.load(stream)
+    return {pin: logic.Function(str(entry["function"])) for pin, entry in data.get("outputs", {}).items()}
+
+
+def ports(path, name):
+    """(inputs, outputs) of one module, as declared."""
+    text = Path(path).read_text()
+    body = re.search(rf"^module {re.escape(name)}\b(.*?)^endmodule", text, re.S | re.M)
+    if not body:
+        raise AssertionError(f"{path} has no module {name}")
+    inputs = re.findall(r"^\s*input\s+(\w+)\s*;", body.group(1), re.M)
+    outputs = re.findall(r"^\s*output\s+(\w+)\s*;", body.group(1), re.M)
+    return inputs, outputs
+
+
+def expected(function, levels):
+    """The output that a cell drives: a level that every 0 or 1 in place of each x or z gives, else x."""
+    unknown = [pin for pin in function.pins if levels[pin] not in "01"]
+    values = set()
+    for choice in itertools.product((0, 1), repeat=len(unknown)):
+        known = {pin: int(level) for pin, level in levels.items() if level in "01"} | dict(zip(unknown, choice))
+        values.add(function(known))
+    return str(values.pop()) if len(values) == 1 else "x"
+
+
+def bench_text(models):
+    """A testbench that holds every vector of 0, 1, x and z on each model's inputs and prints its outputs."""
+    declarations, steps = [], []
+    for name, (inputs, outputs) in models.items():
+        declarations += [f"  reg {name}_{pin};" for pin in inputs] + [f"  wire {name}_{pin};" for pin in outputs]
+        connections = ", ".join(f".{pin}({name}_{pin})" for pin in inputs + outputs)
+        declarations.append(f"  {name} dut_{name} ({connections});")
+        for vector in itertools.product(LEVELS, repeat=len(inputs)):
+            steps += [f"    {name}_{pin} = 1'b{level};" for pin, level in zip(inputs, vector)]
+            shown = " ".join([f"{pin}={level}" for pin, level in zip(inputs, vector)] + [f"{pin}=%b" for pin in outputs])
+            arguments = "".join(f", {name}_{pin}" for pin in outputs)
+            steps.append(f'    #{SETTLE_NS} $display("check {name} {shown}"{arguments});')
+    return "\n".join(["`timescale 1ns/1ps", "module models_tb;", *declarations, "  initial begin", *steps,
+                      "    $display(\"done\");", "    $finish;", "  end", "endmodule", ""])
+
+
+def simulate(folder, files, specify):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise AssertionError(f"{tool} is not on the PATH")
+    options = ["-gspecify"] if specify else []
+    compiled = subprocess.run(["iverilog", *options, "-o", str(folder / "models.vvp"), *map(str, files)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0 and not compiled.stderr.strip(), compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(folder / "models.vvp")], capture_output=True, text=True, cwd=folder)
+    assert run.returncode == 0, run.stderr
+    return run.stdout
+
+
+def judge(output, models, cell_functions):
+    """Every vector's line, exactly once, with each output at its expected level."""
+    lines = [line.split() for line in output.splitlines() if line.startswith("check ")]
+    assert "done" in output.splitlines(), "the testbench did not finish"
+    seen, wrong = set(), []
+    for words in lines:
+        name, pairs = words[1], dict(word.split("=", 1) for word in words[2:])
+        inputs, outputs = models[name]
+        levels = {pin: pairs[pin] for pin in inputs}
+        key = (name, tuple(levels.values()))
+        assert key not in seen, f"{key} printed twice"
+        seen.add(key)
+        for pin in outputs:
+            want = expected(cell_functions[name][pin], levels)
+            if pairs[pin].lower() != want:
+                wrong.append(f"{name} {levels} {pin}={pairs[pin]}, expected {want}")
+    wanted = {(name, vector) for name, (inputs, _) in models.items() for vector in itertools.product(LEVELS, repeat=len(inputs))}
+    assert seen == wanted, f"vectors missing from the output: {sorted(wanted - seen)[:5]}"
+    assert not wrong, "\n".join(wrong)
+
+
+def written_models(folder):
+    """Models written by scolt/verilog.py from the committed typical Liberty."""
+    typical = next(corner for corner in spice.Config(ROOT / "signoff" / "central.toml", ROOT).corners if corner.process == "tt")
+    (folder / "lib").mkdir(parents=True)
+    shutil.copy(ROOT / "lib" / f"scolt_{typical.name}.lib", folder / "lib")
+    assert verilog.main(["--config", str(ROOT / "signoff" / "central.toml"), "--build", str(folder), *cell_names()]) == 0
+    return folder / "verilog"
+
+
+@pytest.mark.parametrize("specify", [False, True], ids=["zero_delay", "specify"])
+@pytest.mark.parametrize("source", ["committed", "written"])
+def test_every_model_drives_x_for_x_and_z_inputs(tmp_path, source, specify):
+    folder = ROOT / "verilog" if source == "committed" else written_models(tmp_path / "build")
+    names = cell_names()
+    files = [folder / f"{name}.v" for name in names]
+    missing = [str(path) for path in files if not path.exists()]
+    assert not missing, f"cells without a model: {missing}"
+    models = {name: ports(path, name) for name, path in zip(names, files)}
+    cell_functions = {name: functions(name) for name in names}
+    for name, (inputs, outputs) in models.items():
+        assert sorted(outputs) == sorted(cell_functions[name]), f"{name}: the model's outputs differ from cell.toml"
+    (tmp_path / "tb.v").write_text(bench_text(models))
+    judge(simulate(tmp_path, [tmp_path / "tb.v", *files], specify), models, cell_functions)
+
+
+def test_a_model_that_passes_z_through_fails(tmp_path):
+    (tmp_path / "pass_case.v").write_text("`timescale 1ns/1ps\nmodule pass_case (A, X);\n  input A;\n  output X;\n\n"
+                                          "  assign X = A;\nendmodule\n")
+    models = {"pass_case": (["A"], ["X"])}
+    (tmp_path / "tb.v").write_text(bench_text(models))
+    output = simulate(tmp_path, [tmp_path / "tb.v", tmp_path / "pass_case.v"], False)
+    with pytest.raises(AssertionError, match="X=z, expected x"):
+        judge(output, models, {"pass_case": {"X": logic.Function("A")}})
+
+
+def test_expected_levels_of_a_nand_with_unknown_inputs():
+    nand = logic.Function("!(A&B)")
+    assert expected(nand, {"A": "0", "B": "x"}) == "1"
+    assert expected(nand, {"A": "x", "B": "0"}) == "1"
+    assert expected(nand, {"A": "1", "B": "z"}) == "x"
+    assert expected(nand, {"A": "1", "B": "1"}) == "0"
+
+
+def test_missing_or_repeated_vectors_fail():
+    models = {"buf_case": (["A"], ["X"])}
+    known = {"buf_case": {"X": logic.Function("A")}}
+    lines = [f"check buf_case A={level} X={'x' if level in 'xz' else level}" for level in LEVELS]
+    judge("\n".join(lines + ["done"]), models, known)
+    with pytest.raises(AssertionError, match="missing"):
+        judge("\n".join(lines[:-1] + ["done"]), models, known)
+    with pytest.raises(AssertionError, match="twice"):
+        judge("\n".join(lines + lines[:1] + ["done"]), models, known)
+    with pytest.raises(AssertionError, match="did not finish"):
+        judge("\n".join(lines), models, known)

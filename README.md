@@ -35,7 +35,7 @@ The project needs, on the PATH:
 | xschem 3.4 | LVS netlists of the schematics |
 | KLayout (Python module `klayout`) | layout generation and LEF writing |
 | ngspice | characterisation, and called by `signoff` |
-| Magic, Netgen, Icarus Verilog, OpenSTA, Yosys | called by `signoff` |
+| Magic, Netgen, Icarus Verilog, OpenSTA, Yosys | called by `signoff`, and Icarus Verilog and yosys-abc by the unit tests on the Verilog and Liberty views |
 | OpenROAD | placement and routing of blocks ([doc/block.rst](doc/block.rst)) |
 
 The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
@@ -56,7 +56,9 @@ CI runs `bash .ci/run`, which installs make, git and patch where they are missin
 prints its wall time and fails when it takes more than twice its budget.
 
 `make central` builds the netlists, layouts, LEF files and extracted netlists, and compares each LEF's antenna areas
-with its extracted netlist. `make characterise` writes the Liberty files and Verilog models, and `make chain` places
-and routes a chain of 40 inv_x1 in OpenROAD and fails on any router violation or pin without access. After a change to a cell, to `template.toml` or to the characteriser, `make update-views`
-copies the rebuilt LEF, Liberty and Verilog files and the template table into the committed tree, and `signoff run`
-compares them with fresh builds.
+with its extracted netlist. `make characterise` writes the Liberty files and Verilog models, simulates one table
+point of inv_x1 and lsup_x1 again to show where the charge of their negative VDD energy entries goes
+([doc/characterisation.rst](doc/characterisation.rst)), and `make chain` places and routes a chain of 40 inv_x1 in
+OpenROAD and fails on any router violation or pin without access. After a change to a cell, to `template.toml` or to
+the characteriser, `make update-views` copies the rebuilt LEF, Liberty and Verilog files and the template table into
+the committed tree, and `signoff run` compares them with fresh builds.
