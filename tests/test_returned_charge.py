@@ -114,7 +114,7 @@ def probes():
 
 
 def test_measurements_are_read_signed_and_less_the_standing_current():
-    found = returned_charge.charges((CASE / "measured.log").read_text(), probes(), (1e-9, 5e-9))
+    found = returned_charge.charges((CASE / "measured.txt").read_text(), probes(), (1e-9, 5e-9))
     assert found["supply"][0] == close(-1e-15 - 1e-7 * 4e-9)
     assert found["supply"][1] == close(1e-7)
     assert found["input"][0] == close(6e-15)
@@ -127,7 +127,7 @@ def test_measurements_are_read_signed_and_less_the_standing_current():
                                       ("charge0 = 1.0000000000e-15", "charge0 = 1.0000000000e-15\ncharge0 = 0"),
                                       ("charge1 = -6.000000000e-15", "charge1 ="), ("current0 = -1.000000000e-07", "")])
 def test_missing_or_garbled_measurement_fails(old, new):
-    text = (CASE / "measured.log").read_text()
+    text = (CASE / "measured.txt").read_text()
     assert old in text
     with pytest.raises(measure.MeasureError):
         returned_charge.charges(text.replace(old, new), probes(), (1e-9, 5e-9))
