@@ -117,8 +117,8 @@ input slews.
 its own, lets ngspice integrate the currents over the characteriser's window, and fails unless VDD times the total
 lies within 2 % of the table entry and more than 2 % away from the entries that a swapped edge or a swapped supply
 would give. ``make characterise`` runs it for inv_x1 and lsup_x1 at both corners, at 70 ps input slew and 1 fF,
-and writes ``build/char/returned_charge.txt``. The run on this change gave the figures below (charges in fC,
-positive when drawn from VDD).
+and writes ``build/char/returned_charge.txt``. The clean-clone run of ``bash .ci/run`` at commit 926c50f gave the
+figures below (charges in fC, positive when drawn from VDD).
 
 .. list-table::
    :header-rows: 1
@@ -353,7 +353,8 @@ CI runs ``make characterise`` as a stage of its own, after the build and extract
 transients, 30.3 s of ngspice time (0.30 s per transient) and 7 s of wall time for the stage. In the clean-clone run
 at commit 15a863f, which added lsdcvs_x1 and lsup_x1, the four cells took 54 jobs with 300 transients, 250.4 s of
 ngspice time and 35 s of wall time. The converters' 200 transients therefore cost about 220 s, or 1.1 s each, over
-three times the inverter's cost per transient.
+three times the inverter's cost per transient. In the clean-clone run at commit 926c50f, the same characterisation
+and the four runs of ``scolt/returned_charge.py`` took 49 s of wall time for the stage.
 
 For dff_x1, the last cell of the central set, the estimate is about 700 transients (CK to Q tables for both edges of
 Q, four 3 by 3 setup and hold tables and two pulse-width rows of searches of six steps, at two corners) at twice the
