@@ -106,12 +106,12 @@ The standby current of each supply in each state is kept beside the Liberty data
 Negative energy entries
 -----------------------
 
-Some VDD entries are negative: inv_x1's ``fall_power`` in 37 of 49 entries at both corners, and the converters'
-``rise_power`` in 35 of 49 at the typical corner and 42 of 49 at the slow one, down to -0.7 fJ and at input slews up
-to 600 ps. In each case A rises and turns off an lv PMOS of 1.14/0.13 um on VDD (inv_x1's pull-up, or MP1 of the
-converters), and part of the charge that the input source puts on its gate leaves through the PMOS source into VDD.
-The short-circuit current flows through the same terminal, and it outweighs the returned charge only at the slowest
-input slews.
+The committed Liberty files hold negative VDD entries: inv_x1's ``fall_power`` in 37 of 49 entries at both corners,
+and the converters' ``rise_power`` in 35 of 49 at the typical corner and 42 of 49 at the slow one, down to -0.7 fJ
+and at input slews up to 600 ps. In each case A rises and turns off an lv PMOS of 1.14/0.13 um on VDD (inv_x1's
+pull-up, or MP1 of the converters), and part of the charge that the input source puts on its gate leaves through the
+PMOS source into VDD. The short-circuit current flows through the same terminal, and it outweighs the returned
+charge only at the slowest input slews.
 
 ``scolt/returned_charge.py`` simulates one table point again with every terminal on VDD behind a zero-volt source of
 its own, lets ngspice integrate the currents over the characteriser's window, and fails unless VDD times the total
@@ -170,14 +170,19 @@ figures below (charges in fC, positive when drawn from VDD).
      - fall VDD 15.0, rise VDDH 119.4
 
 The PMOS source returns about 1 fC, of the 1.7 fC (typ) that A puts into the PMOS gate. The n-well draws about
-0.5 fC back from VDD, because the falling drain (Y or a_b) pulls on the drain junction. The wiring between A and VDD
+0.5 fC from VDD at every slew, most likely to charge the drain junction as the drain (Y or a_b) falls. This part
+was not split further. The wiring between A and VDD
 matters little, since the wiring between VDD and the falling node takes back most of what it returns. Runs of the
-same script at each of the seven input slews (``--slew-index 0`` to ``6``, typical corner, 1 fF) moved only the source
-part (inv_x1 from -0.88 fC at 10 ps to +2.64 fC at 1.2 ns, lsup_x1 from -0.72 fC to +1.61 fC), which is the
-short-circuit current growing with the slew. The second simulation
-uses the characteriser's time steps, so it confirms the window, the sign, the edge, the supply and the table look-up,
-but not the time-step error. A separate run with a 1 ps step and reltol 1e-5, outside the committed scripts, moved
-both figures by less than 0.3 %.
+same script on a clean clone of commit d3b95d3 at each of the seven input slews (``--slew-index 0`` to ``6``,
+typical corner, 1 fF) moved only the source part (inv_x1 from -0.88 fC at 10 ps to +2.64 fC at 1.2 ns, lsup_x1 from
+-0.72 fC to +1.61 fC), which is the short-circuit current growing with the slew. The same runs show the limit of a
+relative tolerance near the sign change: inv_x1's entry at 300 ps is -0.012 fJ against -0.0137 fJ simulated, and the script fails there, so the
+table point is chosen where the entry is clearly negative.
+
+The second simulation uses the characteriser's time steps, so it confirms the window, the sign, the edge, the supply
+and the table look-up, but not the time-step error. Run at the same commit with ``--settings`` pointing at a copy of
+``characterisation.toml`` with ``max_step_ns = 0.001`` and ``reltol=1e-5``, it gave -0.6585 fJ for inv_x1 and
+-0.6714 fJ for lsup_x1, within 0.11 % and 0.23 % of the table entries.
 
 Power intent
 ------------

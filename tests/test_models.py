@@ -109,6 +109,7 @@ def written_models(folder):
 def test_every_model_drives_x_for_x_and_z_inputs(tmp_path, source, specify):
     folder = ROOT / "verilog" if source == "committed" else written_models(tmp_path / "build")
     names = cell_names()
+    assert names, "no cells/*/cell.toml found"
     files = [folder / f"{name}.v" for name in names]
     missing = [str(path) for path in files if not path.exists()]
     assert not missing, f"cells without a model: {missing}"
@@ -116,6 +117,8 @@ def test_every_model_drives_x_for_x_and_z_inputs(tmp_path, source, specify):
     cell_functions = {name: functions(name) for name in names}
     for name, (inputs, outputs) in models.items():
         assert sorted(outputs) == sorted(cell_functions[name]), f"{name}: the model's outputs differ from cell.toml"
+        for pin, function in cell_functions[name].items():
+            assert set(function.pins) <= set(inputs), f"{name}: the model does not declare every input of {pin}"
     (tmp_path / "tb.v").write_text(bench_text(models))
     judge(simulate(tmp_path, [tmp_path / "tb.v", *files], specify), models, cell_functions)
 
