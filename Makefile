@@ -15,7 +15,7 @@ THREADS ?= $(shell nproc)
 CHAR_SOURCES := scolt/characterise.py scolt/cells.py scolt/logic.py scolt/measure.py scolt/spice.py scolt/libwrite.py \
 	characterisation.toml signoff/central.toml
 
-.PHONY: all setup central characterise views chain update-views test check signoff clean
+.PHONY: all setup central characterise views chain update-views datasheet test check signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -25,7 +25,7 @@ central: $(CENTRAL_CELLS:%=build/netlist/%.spice) $(CENTRAL_CELLS:%=build/gds/%.
 	$(CENTRAL_CELLS:%=build/lef/%.lef) build/lef/scolt_site.lef build/doc/template_table.rst \
 	$(CENTRAL_CELLS:%=build/extracted/%.spice) $(CENTRAL_CELLS:%=build/antenna/%.txt)
 
-characterise: build/verilog/.written build/char/returned_charge.txt
+characterise: build/verilog/.written build/char/returned_charge.txt build/bench/convert_check.txt
 
 views: central characterise
 
@@ -71,6 +71,19 @@ build/char/returned_charge.txt: build/lib/.written scolt/returned_charge.py
 	mv $@.part $@
 	@grep -E "^(cell|corner|entry|simulated|difference|swapped .*) =" $@
 
+# the convert bench's delays and energies against the Liberty, and its standby currents against a hand-written deck
+build/bench/convert_check.txt: build/lib/.written build/extracted/lsup_x1.spice scolt/convert_check.py scolt/convert.py \
+	scolt/bench.py tests/cases/convert_check/lsup_x1_standby.sp
+	@mkdir -p $(@D)
+	rm -f $@.part
+	@for corner in $(CORNERS); do \
+	  echo "$(PYTHON) scolt/convert_check.py --corner $$corner --cell lsup_x1"; \
+	  $(PYTHON) scolt/convert_check.py --corner $$corner --cell lsup_x1 --lib build/lib/scolt_$$corner.lib \
+	    --deck tests/cases/convert_check/lsup_x1_standby.sp --extracted build/extracted/lsup_x1.spice >> $@.part || exit 1; \
+	done
+	mv $@.part $@
+	@cat $@
+
 build/doc/template_table.rst: scolt/template_doc.py scolt/template.py template.toml
 	$(PYTHON) scolt/template_doc.py $@
 
@@ -98,6 +111,11 @@ update-views: views
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/doc/template_table.rst doc/
+
+# doc/datasheet.rst from the figures of the last signoff run; RUN names that run in the datasheet
+datasheet: scolt/datasheet.py
+	@test -n "$(RUN)" || { echo "give RUN, the run as the datasheet names it"; exit 1; }
+	$(PYTHON) scolt/datasheet.py --run build/signoff/central --name "$(RUN)" --out doc/datasheet.rst
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt

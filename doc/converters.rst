@@ -204,7 +204,8 @@ has VDD on its gate and 0 V on both terminals, so it is off, and the other has V
 At 3.3 V the reading behaves differently from the paper's 1.8 V and 0.8 V. MP5 and MP6 see 1.2 V on their gates, so
 with their source near VDDH they still have about -2.1 V of gate drive and do not cut the pull-up during a transition.
 Any advantage of lsup_x1 must come from its extra pull-down paths, and MP6 adds nb2 to the load of the rising node B.
-Which converter is faster or spends less energy is measured, not assumed (issue 5, convert bench).
+Which converter is faster or spends less energy is measured by the convert bench (``doc/benches.rst``), and the
+datasheet (``doc/datasheet.rst``) reports the outcome of the run that it names.
 
 Sizing
 ------
@@ -218,8 +219,9 @@ finding 10). The pull-ups were lengthened rather than narrowed below 0.30 um.
 
 A sizing sweep found the lowest VDD of that condition set in steps of 25 mV (50 mV for the first row below). It ran on 2026-12-20 in ngspice with
 the kit's sf and ss model sections on hand-written netlists of the two converters, before layout. Its decks are kept
-in no file of the project. The flip_margin bench (pending row ``unbuilt:bench:flip_margin``) is to measure the same
-figure on the extracted netlists on every run, with the binding limit of 0.95 V.
+in no file of the project. The flip_margin bench (``doc/benches.rst``) measures the same
+figure on the extracted netlists in every ``signoff run``, with 30 mismatch samples at the worst condition, against
+the binding limit of 0.95 V.
 
 .. list-table:: lowest VDD of the sizing sweep, worst over the eight conditions
    :header-rows: 1
@@ -303,7 +305,7 @@ each supply, which excludes the load's own charge.
      - 261.4
 
 Equal hv gate area did not give equal input capacitance. lsup_x1's A is 0.86 fF heavier at the typical corner, a difference
-that was not analysed further. The convert bench is to print both capacitances beside each comparison.
+that was not analysed further. The convert bench prints both capacitances beside each comparison.
 
 Layout
 ------

@@ -5,7 +5,7 @@ The plan was reviewed before design work began. Its findings are listed below wi
 and the test or run that covers each. Findings 11 to 16 came from the first ``signoff run`` of the drawn template,
 findings 17 and 18 from a second reading of the plan, finding 19 from the planted errors of the characteriser, and
 findings 20 and 21 from the review after the first landing, which routed a first chain of inv_x1, finding 22
-from the first build of the converters, and findings 23 to 25 from the review after the converters landed. Finding 20 was
+from the first build of the converters, and findings 23 to 25 from the review after the converters landed, and finding 26 from the converter benches. Finding 20 was
 reproduced here with the first inv_x1's LEF in ``make chain``. Where the covering test or run does not exist yet, the
 row says so, and the item stands in ``signoff/pending``.
 
@@ -46,7 +46,8 @@ row says so, and the item stands in ``signoff/pending``.
        (1e9 ohm).
      - high
      - No rshunt. The characteriser will write the same [spice] header as ``signoff``.
-     - The lsup_mp2_gate_cut fault and a hand-built standby deck. Neither exists yet.
+     - The lsup_mp2_gate_cut fault (finding 26), and the hand-written standby deck of ``make characterise``, which
+       agrees with the convert bench (``doc/benches.rst``).
    * - 6
      - Setup, hold and pulse-width searches on 7 by 7 grids at two corners need 4 to 7 CPU hours.
      - high
@@ -57,7 +58,7 @@ row says so, and the item stands in ``signoff/pending``.
      - ``signoff extract`` and ``signoff sim`` cannot resolve sg13g2_LevelUp from the kit's I/O library.
      - medium
      - kit_compare is a ``command`` bench with its own deck around the kit's I/O netlist, marked pre-layout.
-     - kit_compare under ``signoff sim``. The bench does not exist yet.
+     - kit_compare under ``signoff run`` at both corners (``doc/benches.rst``). Its sg13g2_LevelUp is pre-layout.
    * - 8
      - Every cell is 10.92 um tall, 2.89 times the kit's row, and block wires grow about 1.7 times.
      - low
@@ -72,7 +73,8 @@ row says so, and the item stands in ``signoff/pending``.
      - A DCVS with a 1.0 um pull-down never switches at sf, -40 C, VDD 1.08 V, VDDH 3.6 V.
      - medium
      - A flip_margin bench with a binding limit of 0.95 V.
-     - lsup_flip_margin, lsdcvs_flip_margin and the converter_weak_pulldown fault. None exists yet.
+     - The rows lsup_flip_margin and lsdcvs_flip_margin, and the converter_weak_pulldown fault of
+       ``signoff/central.toml``.
    * - 11
      - The lower substrate tie's pSD reaches 0.18 um above the row edge, and the flipped row's tie reaches as far
        below it. With the lv NMOS from 0.40 um, a tap in the flipped row sits 0.22 um from the gates above it, and
@@ -124,7 +126,8 @@ row says so, and the item stands in ``signoff/pending``.
      - medium
      - flip_margin also runs 30 fixed-seed mismatch samples at its worst condition and reports the highest minimum VDD
        against the same 0.95 V limit.
-     - The flip_margin bench does not exist yet (pending row unbuilt:bench:flip_margin_mismatch).
+     - The mismatch search of the flip_margin bench (``doc/benches.rst``), whose greater figure the rows
+       lsup_flip_margin and lsdcvs_flip_margin judge.
    * - 19
      - The switch-cell test of the characteriser passed with every energy halved and with VDD's energy read from
        VDDH's current. ``pytest.approx`` adds an absolute tolerance of 1e-12 to its relative one, and energies,
@@ -197,3 +200,12 @@ row says so, and the item stands in ``signoff/pending``.
        ``lef.py`` runs on the small cases. The draw is repeated at each review with a new seed, as a score.
      - The tests listed in ``doc/characterisation.rst`` (mutation draw), and the faults
        ``libwrite_fall_transition_as_rise`` and ``measure_infinite_accepted``.
+   * - 26
+     - The plan expected the cut MP2 gate of the lsup_mp2_gate_cut fault to converge without ``rshunt``. On the
+       extracted lsup_x1 with the gate cut, ngspice's operating point stops with a singular matrix at ``mp2_gate``,
+       and gmin and source stepping fail, so the fault's runs would crash, and a crash is no catch.
+     - medium
+     - The fault's patch gives ``mp2_gate`` alone a 1 Tohm path to VSS in the decks of the benches of the faulted
+       copy. No deck of the design has ``rshunt`` or such a path.
+     - The lsup_mp2_gate_cut fault, caught by the row lsup_static_vddh_low (about 33 uA from VDDH with A low at the
+       typical corner, ``doc/benches.rst``).

@@ -1,0 +1,266 @@
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from scolt import measure
+
+CONVERTERS = ("lsup_x1", "lsdcvs_x1")
+KIT = "sg13g2_LevelUp"
+DEVICE = re.compile(r"^[xm](\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+)\s+.*?\bw=([\d.]+)u?\s+l=([\d.]+)u?\b", re.I)
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def read_figures(path):
+    """{name: value or None} of a bench's 'name = number' lines; 'failed' is None, anything else fails."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError:
+        raise DatasheetError(f"{path} was not written") from None
+    found = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(rf"\s*(\w+)\s*=\s*({measure.NUMBER}|failed)\s*", line)
+        if not match:
+            raise DatasheetError(f"{path}:{number}: cannot read {line.strip()[:60]!r}")
+        if match.group(1) in found:
+            raise DatasheetError(f"{path}: {match.group(1)} is printed twice")
+        found[match.group(1)] = None if match.group(2) == "failed" else float(match.group(2))
+    if not found:
+        raise DatasheetError(f"{path} holds no figure")
+    return found
+
+
+class Run:
+    """The figures of one signoff run's spec folder."""
+
+    def __init__(self, folder, log="command.log"):
+        self.folder, self.log = Path(folder), log
+        self.spec = self.folder / "spec"
+        try:
+            with open(self.spec / "values.csv", newline="") as stream:
+                self.values = list(csv.DictReader(stream))
+        except OSError:
+            raise DatasheetError(f"{self.spec / 'values.csv'} was not written") from None
+        if not self.values or set(self.values[0]) != {"row", "where", "value", "unit", "netlist"}:
+            raise DatasheetError(f"{self.spec / 'values.csv'} has no rows or other columns than signoff writes")
+
+    def bench(self, name, point):
+        return read_figures(self.spec / name / point / self.log)
+
+    def samples(self, name, corner):
+        folders = sorted(self.spec.glob(f"{name}/{corner}_sample_*"))
+        return [read_figures(folder / self.log) for folder in folders]
+
+    def points(self, name):
+        return sorted(path.name for path in (self.spec / name).iterdir() if path.is_dir()) if (self.spec / name).is_dir() else []
+
+
+def need(figures, name, where):
+    if name not in figures:
+        raise DatasheetError(f"{where} printed no {name}")
+    return figures[name]
+
+
+def number(value, digits=1):
+    return "failed" if value is None else f"{value:.{digits}f}"
+
+
+def table(header, rows, title=None):
+    lines = [f".. list-table::{(' ' + title) if title else ''}", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}".rstrip())
+        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
+    return lines + [""]
+
+
+def condition_words(label):
+    """'ss_m40c_3p6v' as 'ss, -40 C, 3.6 V'."""
+    match = re.fullmatch(r"(s[fs])_(m?)(\d+)c_(\d+)p(\d+)v", label)
+    if not match:
+        raise DatasheetError(f"cannot read the condition {label}")
+    process, minus, degrees, volts, tenths = match.groups()
+    return f"{process}, {'-' if minus else ''}{degrees} C, {volts}.{tenths} V"
+
+
+def converter_rows(run, corner):
+    convert = run.bench("convert", corner)
+    kit = run.bench("kit_compare", corner)
+    rows = []
+    for cell in CONVERTERS:
+        short = cell.split("_")[0]
+        where = f"convert at {corner}"
+        energy = {supply: sum(need(convert, f"{short}_e{supply}_{edge}_fj", where) for edge in ("rise", "fall"))
+                  for supply in ("vdd", "vddh")}
+        rows.append([cell, number(need(convert, f"{short}_cin_ff", where), 2), number(need(convert, f"{short}_tplh_ps", where)),
+                     number(need(convert, f"{short}_tphl_ps", where)), number(energy["vdd"]), number(energy["vddh"]),
+                     number(need(convert, f"{short}_ivddh_low_na", where) * 1e3, 2),
+                     number(need(convert, f"{short}_ivddh_high_na", where) * 1e3, 2)])
+    where = f"kit_compare at {corner}"
+    rows.append([f"{KIT} (pre-layout)", number(need(kit, "kit_cin_ff", where), 2), number(need(kit, "kit_tplh_ps", where)),
+                 number(need(kit, "kit_tphl_ps", where)), number(need(kit, "kit_evdd_fj", where)),
+                 number(need(kit, "kit_evddh_fj", where)), "not measured", "not measured"])
+    return rows, convert, kit
+
+
+def comparison(convert, corner):
+    """One sentence on lsup_x1 against lsdcvs_x1 at a corner, as measured."""
+    parts = []
+    for name, label in (("tplh_ps", "rise delay"), ("tphl_ps", "fall delay"), ("energy_fj", "energy per input cycle"),
+                        ("cin_ff", "input capacitance")):
+        ours, reference = convert.get(f"lsup_{name}"), convert.get(f"lsdcvs_{name}")
+        if ours is None or reference is None or reference == 0:
+            raise DatasheetError(f"convert at {corner} has no {name} of both converters")
+        change = ours / reference - 1
+        parts.append(f"{label} {abs(change):.1%} {'higher' if change > 0 else 'lower'}")
+    return f"At {corner}, lsup_x1 has its " + ", ".join(parts[:-1]) + f" and {parts[-1]} than lsdcvs_x1."
+
+
+def verdict(convert_by_corner):
+    slower = all(convert[f"lsup_{name}"] > convert[f"lsdcvs_{name}"] for convert in convert_by_corner.values()
+                 for name in ("tplh_ps", "tphl_ps"))
+    costlier = all(convert["lsup_energy_fj"] > convert["lsdcvs_energy_fj"] for convert in convert_by_corner.values())
+    if slower and costlier:
+        return "lsup_x1 does not beat lsdcvs_x1 at either corner: it is slower on both edges and spends more energy."
+    faster = all(convert[f"lsup_{name}"] < convert[f"lsdcvs_{name}"] for convert in convert_by_corner.values()
+                 for name in ("tplh_ps", "tphl_ps"))
+    cheaper = all(convert["lsup_energy_fj"] < convert["lsdcvs_energy_fj"] for convert in convert_by_corner.values())
+    if faster and cheaper:
+        return "lsup_x1 beats lsdcvs_x1 at both corners: it is faster on both edges and spends less energy."
+    return "Neither converter is ahead in both delay and energy at both corners."
+
+
+def connections(netlist):
+    try:
+        lines = Path(netlist).read_text().split("\n")
+    except OSError:
+        raise DatasheetError(f"cannot read {netlist}") from None
+    rows = []
+    for line in lines:
+        match = DEVICE.match(line)
+        if match:
+            name, drain, gate, source, _, kind, width, length = match.groups()
+            rows.append([name, kind, f"{float(width):.2f}/{float(length):.2f}", gate, drain, source])
+    if not rows:
+        raise DatasheetError(f"{netlist} holds no sg13 device")
+    return rows
+
+
+def specification(run, limits_path):
+    with open(limits_path, "rb") as stream:
+        limits = {row["name"]: row for row in tomllib.load(stream).get("spec", [])}
+    worst = {}
+    for entry in run.values:
+        row = limits.get(entry["row"])
+        if row is None:
+            raise DatasheetError(f"values.csv names a row {entry['row']} that {limits_path} does not hold")
+        value = float(entry["value"])
+        score = value if "max" in row else -value
+        if entry["row"] not in worst or score > worst[entry["row"]][0]:
+            worst[entry["row"]] = (score, value, entry["where"])
+    rows = []
+    for name, row in limits.items():
+        bound = (f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}") + f" {row.get('unit', '')}"
+        stretch = " (stretch)" if row.get("stretch") else ""
+        if name not in worst:
+            rows.append([name, bound.rstrip(), "not measured", "", "open" + stretch])
+            continue
+        _, value, where = worst[name]
+        met = value <= row["max"] if "max" in row else value >= row["min"]
+        rows.append([name, bound.rstrip(), f"{value:.6g}", where, ("met" if met else "not met") + stretch])
+    return rows
+
+
+def write(run, run_name, netlist, limits_path, corners):
+    lines = ["Converter datasheet", "===================", "",
+             f".. generated by scolt/datasheet.py from {run_name}; edit the generator, not this file", "",
+             f"Every figure below comes from {run_name}, on the netlists that ``signoff extract`` writes, with a 10 fF "
+             "load on X and a 50 ps input slew (20 % to 80 %). Delays run from A's 50 % of VDD to X's 50 % of VDDH. "
+             "Energy per input cycle is what each supply delivers over one rising and one falling edge of A, "
+             "less leakage, and includes the charge of the load. The kit's sg13g2_LevelUp is simulated from the "
+             "kit's I/O netlist, which has no parasitics.", ""]
+    convert_by_corner = {}
+    for corner in corners:
+        rows, convert, _ = converter_rows(run, corner)
+        convert_by_corner[corner] = convert
+        lines += table(["cell", "A cap (fF)", "A to X rise (ps)", "A to X fall (ps)", "energy from VDD (fJ)",
+                        "energy from VDDH (fJ)", "VDDH standby, A low (pA)", "VDDH standby, A high (pA)"], rows, corner)
+    lines += ["lsup_x1 against lsdcvs_x1", "-------------------------", ""]
+    lines += [" ".join(comparison(convert, corner) for corner, convert in convert_by_corner.items()) + " "
+              + verdict(convert_by_corner), ""]
+    typical = corners[0]
+    samples = run.samples("convert", typical)
+    if samples:
+        lines += [f"Under mismatch ({len(samples)} samples at {typical}):", ""]
+        rows = []
+        for cell in CONVERTERS:
+            short = cell.split("_")[0]
+            values = {name: [sample.get(f"{short}_{name}") for sample in samples] for name in ("tplh_ps", "tphl_ps", "flips")}
+            if any(value is None for group in values.values() for value in group):
+                raise DatasheetError(f"a mismatch sample of convert has no figure of {cell}")
+            rows.append([cell, f"{min(values['tplh_ps']):.1f} to {max(values['tplh_ps']):.1f}",
+                         f"{min(values['tphl_ps']):.1f} to {max(values['tphl_ps']):.1f}",
+                         f"{int(sum(values['flips']))} of {len(samples)}"])
+        lines += table(["cell", "A to X rise (ps)", "A to X fall (ps)", "samples that flip within 5 ns"], rows)
+    margin = run.points("flip_margin")
+    if margin:
+        figures = run.bench("flip_margin", margin[0])
+        lines += ["Lowest VDD", "----------", "",
+                  "The flip_margin bench finds the lowest VDD at which each converter still switches within 5 ns of each "
+                  "A edge, at the sf and ss model sections, -40 C and 125 C, and VDDH of 3.0 V and 3.6 V, and then over "
+                  "mismatch samples at the worst of these conditions. The rows lsup_flip_margin and lsdcvs_flip_margin "
+                  "hold the greater figure to at most 0.95 V.", ""]
+        rows = []
+        for cell in CONVERTERS:
+            short = cell.split("_")[0]
+            where = f"flip_margin at {margin[0]}"
+            conditions = {name[len(short) + 1:-len("_vdd_min_v")]: value for name, value in figures.items()
+                          if re.fullmatch(rf"{short}_s[fs]_\w+_vdd_min_v", name)}
+            if not conditions or None in conditions.values():
+                raise DatasheetError(f"{where} has no lowest VDD for every condition of {cell}")
+            worst = max(conditions, key=lambda name: conditions[name])
+            rows.append([cell, number(need(figures, f"{short}_nominal_vdd_min_v", where), 4), condition_words(worst),
+                         number(need(figures, f"{short}_mismatch_vdd_min_v", where), 4)
+                         + f" ({int(need(figures, f'{short}_mismatch_samples', where))} samples)",
+                         number(need(figures, f"{short}_vdd_min_v", where), 4)])
+        lines += table(["cell", "lowest VDD over the conditions (V)", "worst condition", "under mismatch (V)", "figure (V)"], rows)
+    lines += ["lsup_x1 as built", "----------------", "",
+              "The proposed circuit's figure is missing from the copy of \"A Voltage Level Converter Circuit Design with "
+              "Low Power Consumption\" that the project holds, so its connections are rebuilt from the text. MP5 and MP6 "
+              "are read as PMOS in series paths from node A and node B to the pull-downs MN2 and MN3. The table is "
+              "read from the schematic netlist.", ""]
+    lines += table(["device", "type", "W/L (um)", "gate", "drain", "source"], connections(netlist))
+    lines += ["At 3.3 V, MP5 and MP6 see 1.2 V on their gates with a source near VDDH, so they stay on during a "
+              "transition and do not cut the cross-coupled pull-up as they would at the paper's 1.8 V and 0.8 V.", ""]
+    lines += ["Specification", "-------------", ""]
+    lines += table(["row", "limit", "worst", "where", "status"], specification(run, limits_path))
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the converter datasheet from a signoff run's figures.")
+    parser.add_argument("--run", default="build/signoff/central")
+    parser.add_argument("--name", required=True, help="the run, as the datasheet names it")
+    parser.add_argument("--netlist", default="build/netlist/lsup_x1.spice")
+    parser.add_argument("--limits", default="signoff/central.limits.toml")
+    parser.add_argument("--corners", nargs="+", default=["typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C"])
+    parser.add_argument("--out", default="doc/datasheet.rst")
+    args = parser.parse_args(argv)
+    try:
+        text = write(Run(args.run), args.name, args.netlist, args.limits, args.corners)
+    except (DatasheetError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

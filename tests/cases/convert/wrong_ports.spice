@@ -1,0 +1,3 @@
+.subckt lsup_x1 A Y VDD VDDH VSS
+r1 A Y 1k
+.ends

@@ -17,8 +17,8 @@ committed.
 
 | cell | function | supplies used | state |
 |---|---|---|---|
-| lsup_x1 | X = A, 1.2 V in, 3.3 V out | VDD, VDDH | drawn, LEF, Liberty, Verilog ([doc/converters.rst](doc/converters.rst)) |
-| lsdcvs_x1 | X = A, 1.2 V in, 3.3 V out | VDD, VDDH | drawn, LEF, Liberty, Verilog ([doc/converters.rst](doc/converters.rst)) |
+| lsup_x1 | X = A, 1.2 V in, 3.3 V out | VDD, VDDH | drawn, LEF, Liberty, Verilog, benches ([doc/converters.rst](doc/converters.rst), [doc/datasheet.rst](doc/datasheet.rst)) |
+| lsdcvs_x1 | X = A, 1.2 V in, 3.3 V out | VDD, VDDH | drawn, LEF, Liberty, Verilog, benches ([doc/converters.rst](doc/converters.rst), [doc/datasheet.rst](doc/datasheet.rst)) |
 | inv_x1 | Y = !A | VDD | drawn, LEF, Liberty, Verilog |
 | tap_x1 | well and substrate ties | VDD, VDDH | drawn, LEF, Liberty, Verilog |
 
@@ -58,7 +58,12 @@ prints its wall time and fails when it takes more than twice its budget.
 `make central` builds the netlists, layouts, LEF files and extracted netlists, and compares each LEF's antenna areas
 with its extracted netlist. `make characterise` writes the Liberty files and Verilog models, simulates one table
 point of inv_x1 and lsup_x1 again to show where the charge of their negative VDD energy entries goes
-([doc/characterisation.rst](doc/characterisation.rst)), and `make chain` places and routes a chain of 40 inv_x1 in
+([doc/characterisation.rst](doc/characterisation.rst)), and compares the convert bench with the Liberty and a
+hand-written standby deck ([doc/benches.rst](doc/benches.rst)). `make chain` places and routes a chain of 40 inv_x1 in
 OpenROAD and fails on any router violation or pin without access. After a change to a cell, to `template.toml` or to
 the characteriser, `make update-views` copies the rebuilt LEF, Liberty and Verilog files and the template table into
 the committed tree, and `signoff run` compares them with fresh builds.
+
+The converter benches (convert, kit_compare and flip_margin, [doc/benches.rst](doc/benches.rst)) are Python command
+benches that `signoff run` calls on the extracted netlists. After a `signoff run`, `make datasheet RUN="..."` writes
+[doc/datasheet.rst](doc/datasheet.rst) from that run's figures, with RUN naming the run in the datasheet.
