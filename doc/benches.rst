@@ -48,13 +48,16 @@ the prefix ``lsup_`` or ``lsdcvs_``.
    * - ``ivdd_low_na``, ``ivddh_low_na``, ``ivdd_high_na``, ``ivddh_high_na``
      - DC current from VDD and from VDDH with A at 0 V and at VDD, with the characteriser's leakage options. The
        current of A's own source is in neither.
+   * - ``cin_lsup_over_lsdcvs``
+     - lsup_x1's ``cin_ff`` over lsdcvs_x1's, the input condition of the comparison
    * - ``flips``
      - 1 when X passes 90 % of VDDH within 5 ns after A's rising middle crossing and 10 % of VDDH within 5 ns after
        its falling one, and both delays could be measured, otherwise 0
 
 A delay or slew that cannot be measured, because X does not settle within 1 % of its rail inside the edge's
 window, is printed as ``failed``, and its row then fails. The converters drive the same hv gate area from A
-(1.728 um2), but their pin capacitance differs, so ``cin_ff`` is printed beside every comparison.
+(1.728 um2), but their pin capacitance differs, so both ``cin_ff`` and their ratio are printed beside every
+comparison.
 
 kit_compare
 -----------
@@ -62,7 +65,9 @@ kit_compare
 ``scolt/kit_compare.py`` runs the same transient on sg13g2_LevelUp from the kit's ``sg13g2_io.spi``, with its pins
 ``vdd``, ``iovdd``, ``vss``, ``i`` and ``o`` on VDD, VDDH, VSS, A and X, and on each converter. ``signoff extract``
 and ``signoff sim`` cannot resolve a cell of the kit's I/O library, so the kit's converter is simulated from its
-schematic netlist, without parasitics (design review, finding 7).
+schematic netlist, without parasitics (design review, finding 7). Its input inverter (4.75 um and 2.75 um) and
+output inverter (3.9 um and 1.9 um, L = 0.45 um) are wider than the converters' (1.14 um and 0.82 um, 1.0 um and
+0.5 um), so the ratios compare cells of different drive at one load.
 
 .. list-table::
    :header-rows: 1
@@ -155,10 +160,35 @@ hand calculation or a second simulation.
      - hand-made figures in both orders
      - ``tests/test_convert.py``
 
-In ``make characterise`` on the tree of this change, the convert bench and the Liberty agreed within 0.44 % on
-both delays at both corners and within 0.4 % on every energy but lsup_x1's VDD energy of a rising edge (-0.63 fJ
-against -0.61 fJ at the typical corner, inside the 0.1 fJ floor). The standby currents of the bench and of the
-hand-written deck agreed within 0.001 %, which shows that the leakage options do not move them.
+In the clean-clone CI run at commit 11329ed, ``make characterise`` found the convert bench and the Liberty within
+0.44 % on both delays at both corners, and within 0.4 % on every energy but lsup_x1's VDD energy of a rising edge
+(-0.63 fJ against -0.61 fJ at the typical corner, inside the 0.1 fJ floor). The standby currents of the bench and of
+the hand-written deck agreed within 0.01 %, so the leakage options do not move them.
+
+A draw of 30 single-point mutants (seed 2029) over ``scolt/bench.py``, ``convert.py``, ``kit_compare.py``,
+``flip_margin.py``, ``convert_check.py`` and ``datasheet.py``, made after commit 11329ed by a mutation script that the
+project does not keep, left 8 alive. One (the index of ``sys.path.insert``) behaves like the original. Each of the
+other seven now fails a test, as shown by applying it to a copy of the tree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mutation
+     - test that fails
+   * - the flip levels read as half their percentage
+     - ``test_settings_of_the_converter_benches``
+   * - the load taken off the rising VDD energy in place of the VDDH one
+     - ``test_check_takes_the_load_off_the_rising_vddh_energy_only``
+   * - ``--config`` accepted with a corner but no netlist
+     - ``test_main_with_a_configuration_but_no_netlist_fails``
+   * - equal energy taken as a win for lsup_x1
+     - ``test_equal_energy_is_no_win``
+   * - a reference of 1 in place of 0 refused in the comparison
+     - ``test_zero_reference_in_the_comparison_fails``
+   * - short lines and blank lines wrapped too
+     - ``test_wrapping_keeps_blank_lines_and_tables``
+   * - the last of equal worst values named in place of the first
+     - ``test_specification_names_the_first_of_equal_worst_values``
 
 Planted errors in lsup_x1
 -------------------------
@@ -198,3 +228,12 @@ condition on the open gate drew at least 5.7 uA in one input state or the other,
 pull-down, the converter does not switch within 5 ns at sf or ss, -40 C, VDDH 3.6 V and VDD 0.95 V, where the intact
 cell switches in 1.45 ns and 1.84 ns at ss. It is weak enough to miss 5 ns at the typical corner too, so the delay
 rows would catch it as well.
+
+Run time
+--------
+
+In the clean-clone CI run at commit 11329ed on 8 cores, the ``spec`` check of ``signoff run`` took 142 s and the
+``faults`` check 186 s, and the ``signoff-central`` stage 330 s against its budget of 720 s (41 s before the
+benches). flip_margin dominates both: each of its runs takes about 112 transients for the eight conditions and
+about 76 for the samples, and ``signoff`` runs it at both corners and again for the ``converter_weak_pulldown``
+fault.

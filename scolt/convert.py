@@ -170,7 +170,7 @@ def short(cell):
 
 def figures(context, cells, spec=None):
     spec = spec or edges()
-    printed = {}
+    printed, capacitance = {}, {}
     for cell in cells:
         device = instance(context.netlist, cell)
         found = edge_figures(transient(context, spec, cell, device), context, spec)
@@ -189,6 +189,11 @@ def figures(context, cells, spec=None):
         for (supply, level), amperes in currents.items():
             printed[f"{name}_i{supply}_{level}_na"] = bench.figure(amperes, 1e9)
         printed[f"{name}_flips"] = str(found["flips"])
+        capacitance[name] = (found["capacitance_rise"] + found["capacitance_fall"]) / 2
+
+    # the comparison's input condition, which equal hv gate area on A meets only approximately
+    if {"lsup", "lsdcvs"} <= set(capacitance):
+        printed["cin_lsup_over_lsdcvs"] = bench.figure(capacitance["lsup"] / capacitance["lsdcvs"])
     return printed
 
 

@@ -2,6 +2,7 @@ import argparse
 import csv
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -119,7 +120,7 @@ def comparison(convert, corner):
         if ours is None or reference is None or reference == 0:
             raise DatasheetError(f"convert at {corner} has no {name} of both converters")
         change = ours / reference - 1
-        parts.append(f"{label} {abs(change):.1%} {'higher' if change > 0 else 'lower'}")
+        parts.append(f"{label} {abs(change) * 100:.1f} % {'higher' if change > 0 else 'lower'}")
     return f"At {corner}, lsup_x1 has its " + ", ".join(parts[:-1]) + f" and {parts[-1]} than lsdcvs_x1."
 
 
@@ -194,7 +195,8 @@ def write(run, run_name, netlist, limits_path, corners):
                         "energy from VDDH (fJ)", "VDDH standby, A low (pA)", "VDDH standby, A high (pA)"], rows, corner)
     lines += ["lsup_x1 against lsdcvs_x1", "-------------------------", ""]
     lines += [" ".join(comparison(convert, corner) for corner, convert in convert_by_corner.items()) + " "
-              + verdict(convert_by_corner), ""]
+              + verdict(convert_by_corner) + " Both converters drive the same hv gate area from A, so they are compared at "
+              "equal gate area, and at equal input capacitance only to within the difference above.", ""]
     typical = corners[0]
     samples = run.samples("convert", typical)
     if samples:
@@ -244,6 +246,20 @@ def write(run, run_name, netlist, limits_path, corners):
     return "\n".join(lines)
 
 
+def wrapped(text, width=118):
+    """Paragraphs wrapped to width; tables, titles, comments and blank lines as they are."""
+    lines = []
+    for line in text.split("\n"):
+        if len(line) > width and not line.startswith((" ", "..")):
+            # a number and its unit stay on one line
+            joined = re.sub(r"(\d) (%|[munpf]?[VAsJF]\b|C\b)", "\\1\u00a0\\2", line)
+            lines += [part.replace("\u00a0", " ") for part in
+                      textwrap.wrap(joined, width, break_long_words=False, break_on_hyphens=False)]
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the converter datasheet from a signoff run's figures.")
     parser.add_argument("--run", default="build/signoff/central")
@@ -252,13 +268,14 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/central.limits.toml")
     parser.add_argument("--corners", nargs="+", default=["typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C"])
     parser.add_argument("--out", default="doc/datasheet.rst")
+    parser.add_argument("--log", default="command.log", help="the name of each bench run's output")
     args = parser.parse_args(argv)
     try:
-        text = write(Run(args.run), args.name, args.netlist, args.limits, args.corners)
+        text = write(Run(args.run, args.log), args.name, args.netlist, args.limits, args.corners)
     except (DatasheetError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    Path(args.out).write_text(text)
+    Path(args.out).write_text(wrapped(text))
     return 0
 
 

@@ -286,3 +286,48 @@ def test_garbled_liberty_fails(tmp_path, spec):
     path.write_text(TYPICAL_LIB.read_text()[:3000])
     with pytest.raises(verilog.VerilogError, match="no readable Liberty"):
         convert_check.liberty_point(path, "lsup_x1", spec)
+
+
+def test_input_capacitance_ratio_of_the_two_converters(monkeypatch, tmp_path, spec):
+    figures = {"delay_rise": 1e-10, "delay_fall": 1e-10, "slew_rise": 1e-10, "slew_fall": 1e-10, "flips": 1,
+               **{f"energy_{s}_{e}": 1e-15 for s in ("vdd", "vddh") for e in ("rise", "fall")}}
+    given = {"lsup_x1": 14e-15, "lsdcvs_x1": 10e-15}
+    monkeypatch.setattr(convert, "instance", lambda netlist, cell: cell)
+    monkeypatch.setattr(convert, "transient", lambda context, spec, name, device: device)
+    monkeypatch.setattr(convert, "edge_figures", lambda waves, context, spec: figures | {
+        "capacitance_rise": given[waves], "capacitance_fall": given[waves]})
+    monkeypatch.setattr(convert, "standby", lambda context, spec, name, device: {})
+    context = Written(tmp_path, {})
+    context.netlist = None
+    assert convert.figures(context, ["lsdcvs_x1", "lsup_x1"], spec)["cin_lsup_over_lsdcvs"] == "1.4"
+    assert "cin_lsup_over_lsdcvs" not in convert.figures(context, ["lsup_x1"], spec)
+
+
+def test_settings_of_the_converter_benches(spec):
+    assert (spec.slew, spec.load, spec.within, spec.spacing) == (close(50e-12), close(10e-15), close(5e-9), close(10e-9))
+    assert (spec.high, spec.low, spec.input, spec.output) == (close(0.9), close(0.1), close(0.5), close(0.5))
+    assert spec.ramp == close(50e-12 / 0.6)
+
+
+def test_main_with_a_configuration_but_no_netlist_fails(capsys):
+    assert bench.main(convert.figures, "convert", ["--config", "signoff/central.toml", "--corner", "typ", "lsup_x1"]) == 1
+    assert "--config needs --corner and --netlist" in capsys.readouterr().err
+
+
+def test_check_takes_the_load_off_the_rising_vddh_energy_only(monkeypatch, tmp_path, spec):
+    energies = {f"energy_{s}_{e}": 1e-13 for s in ("vdd", "vddh") for e in ("rise", "fall")}
+    load = spec.load * 3.3 ** 2
+    bench_figures = {"delay_rise": 1e-10, "delay_fall": 3e-10, **energies, "energy_vddh_rise": 1e-13 + load}
+    states = {(supply, level): 1e-12 for supply, level in convert_check.STATES}
+    monkeypatch.setattr(convert, "instance", lambda netlist, cell: cell)
+    monkeypatch.setattr(convert, "transient", lambda *arguments: None)
+    monkeypatch.setattr(convert, "edge_figures", lambda *arguments: bench_figures)
+    monkeypatch.setattr(convert, "standby", lambda *arguments: states)
+    monkeypatch.setattr(convert_check, "plain_standby", lambda *arguments: states)
+    monkeypatch.setattr(convert_check, "liberty_point", lambda *arguments: {"delay_rise": 1e-10, "delay_fall": 3e-10, **energies})
+    context = Written(tmp_path, {})
+    context.netlist = None
+    lines, failed = convert_check.check(context, "lsup_x1", None, None, spec)
+    assert failed == [] and len(lines) == 10
+    monkeypatch.setattr(convert_check, "liberty_point", lambda *arguments: {"delay_rise": 3e-10, "delay_fall": 1e-10, **energies})
+    assert convert_check.check(context, "lsup_x1", None, None, spec)[1] == ["delay_rise", "delay_fall"]

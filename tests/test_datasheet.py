@@ -134,3 +134,53 @@ def test_lowest_vdd_with_a_failed_condition_fails(run):
     path.write_text(path.read_text().replace("lsup_sf_125c_3p0v_vdd_min_v = 0.87", "lsup_sf_125c_3p0v_vdd_min_v = failed"))
     with pytest.raises(datasheet.DatasheetError, match="every condition of lsup_x1"):
         write(run)
+
+
+def test_main_writes_wrapped_paragraphs_and_keeps_tables(run, tmp_path):
+    out = tmp_path / "datasheet.rst"
+    assert datasheet.main(["--run", str(run), "--name", "the case run", "--netlist", str(CASE / "run" / "lsup_x1.spice"),
+                           "--corners", "typ", "slow", "--out", str(out), "--log", "command.txt"]) == 0
+    text = out.read_text()
+    assert all(len(line) <= 118 for line in text.split("\n") if not line.startswith(".."))
+    assert "At typ, lsup_x1 has its rise delay 25.0 % higher" in " ".join(text.split("\n"))
+    assert "   * - lsup_x1" in text
+
+
+def test_main_without_a_run_fails(tmp_path, capsys):
+    assert datasheet.main(["--run", str(tmp_path / "none"), "--name", "no run", "--out", str(tmp_path / "out.rst")]) == 1
+    assert "values.csv was not written" in capsys.readouterr().err
+    assert not (tmp_path / "out.rst").exists()
+
+
+def test_wrapping_keeps_a_number_with_its_unit():
+    text = "word " * 20 + "12.5 % higher and " + "word " * 3 + "0.95 V and -40 C"
+    for width in range(30, 120):
+        lines = datasheet.wrapped(text, width).split("\n")
+        assert not any(line.startswith(("%", "V ", "C")) for line in lines)
+        assert " ".join(lines).split() == text.split()
+
+
+def test_equal_energy_is_no_win(run):
+    for corner in ("typ", "slow"):
+        path = run / "spec" / "convert" / corner / "command.txt"
+        text = path.read_text().replace("lsup_", "other_").replace("lsdcvs_", "lsup_").replace("other_", "lsdcvs_")
+        path.write_text(text.replace("lsup_energy_fj = 387", "lsup_energy_fj = 429"))
+    assert "Neither converter is ahead" in write(run)
+
+
+def test_zero_reference_in_the_comparison_fails(run):
+    path = run / "spec" / "convert" / "typ" / "command.txt"
+    path.write_text(path.read_text().replace("lsdcvs_cin_ff = 13.6", "lsdcvs_cin_ff = 0"))
+    with pytest.raises(datasheet.DatasheetError, match="no cin_ff of both"):
+        write(run)
+
+
+def test_wrapping_keeps_blank_lines_and_tables():
+    text = "a title\n\n   * - " + "x" * 200 + "\n\n.. " + "y " * 100
+    assert datasheet.wrapped(text, 118) == text + "\n"
+
+
+def test_specification_names_the_first_of_equal_worst_values(run):
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("lsup_delay_rise,typ,250", "lsup_delay_rise,typ,500"))
+    assert rows_of(write(run), "lsup_delay_rise") == ["at most 2500 ps", "500", "typ", "met"]
