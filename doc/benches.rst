@@ -99,7 +99,7 @@ The search starts with a probe at 1.32 V. If the converter does not flip there, 
 ``failed``. Otherwise six halvings of the range from 0.6 V to 1.32 V follow (11.25 mV), and the figure is the lowest
 VDD that flipped. The search assumes that a converter that flips at one VDD also flips at every higher one. A
 band of failures above the reported figure is never probed, and ``test_a_failing_band_above_the_figure_is_found``
-is kept as an expected failure to record it.
+is kept as an expected failure under the pending row ``bench:flip_margin_band`` to record it.
 
 At each converter's worst condition, 30 mismatch samples follow (the ``mos_ss_mismatch`` or ``mos_sf_mismatch``
 sections, seeds 1 to 30). Each sample is first tried at the greatest figure found so far, and only a sample that

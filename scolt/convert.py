@@ -141,7 +141,7 @@ def edge_figures(waves, context, spec):
     """Delays, output slews, energy from each supply, input capacitance and the flip mark of one run.
 
     Energy is what each supply delivers over an edge's window, less its current at the window's end, so the load's
-    charge is in it. A delay or slew that cannot be measured is None, and so is the flip mark then 0.
+    charge is in it. A delay or slew that cannot be measured is None, and the flip mark is then 0.
     """
     time = waves["time"]
     found = {}

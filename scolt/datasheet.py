@@ -162,7 +162,10 @@ def specification(run, limits_path):
         row = limits.get(entry["row"])
         if row is None:
             raise DatasheetError(f"values.csv names a row {entry['row']} that {limits_path} does not hold")
-        value = float(entry["value"])
+        try:
+            value = float(entry["value"])
+        except ValueError:
+            raise DatasheetError(f"values.csv gives {entry['row']} the value {entry['value']!r}") from None
         score = value if "max" in row else -value
         if entry["row"] not in worst or score > worst[entry["row"]][0]:
             worst[entry["row"]] = (score, value, entry["where"])

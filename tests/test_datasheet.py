@@ -184,3 +184,10 @@ def test_specification_names_the_first_of_equal_worst_values(run):
     path = run / "spec" / "values.csv"
     path.write_text(path.read_text().replace("lsup_delay_rise,typ,250", "lsup_delay_rise,typ,500"))
     assert rows_of(write(run), "lsup_delay_rise") == ["at most 2500 ps", "500", "typ", "met"]
+
+
+def test_garbled_value_fails(run):
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("lsup_delay_rise,typ,250", "lsup_delay_rise,typ,250ps"))
+    with pytest.raises(datasheet.DatasheetError, match="250ps"):
+        write(run)
