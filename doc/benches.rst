@@ -57,7 +57,9 @@ the prefix ``lsup_`` or ``lsdcvs_``.
 A delay or slew that cannot be measured, because X does not settle within 1 % of its rail inside the edge's
 window, is printed as ``failed``, and its row then fails. The converters drive the same hv gate area from A
 (1.728 um2), but their pin capacitance differs, so both ``cin_ff`` and their ratio are printed beside every
-comparison.
+comparison. The comparison is therefore not made at equal input capacitance, and the pending row
+``bench:convert_equal_input_capacitance`` records this with an expected failure of
+``test_converters_have_equal_input_capacitance``, which reads the committed Liberty files.
 
 kit_compare
 -----------
@@ -220,14 +222,18 @@ With its gate open, the faulted cell has no DC operating point in ngspice (singu
 ``lsup_mp2_gate_cut`` patch also gives that net alone a 1 Tohm path to VSS in the benches' decks of the faulted copy
 (design review, finding 26). The path holds MP2 on.
 
-The faulted cells were simulated once by hand on their extracted netlists (tt, 25 C, VDD 1.2 V, VDDH 3.3 V unless
-stated). With the gates swapped, the cell draws 29.4 uA from VDDH with A low and 24.1 uA with A high, against about
-0.6 pA for the intact cell, and X still follows A. With MP2's gate cut and held at 0 V by the path, the convert
-bench gave 32.6 uA from VDDH with A low. Over the gate charges between 0 V and 3.3 V, a transient with an initial
-condition on the open gate drew at least 5.7 uA in one input state or the other, and X followed A. With the weak
-pull-down, the converter does not switch within 5 ns at sf or ss, -40 C, VDDH 3.6 V and VDD 0.95 V, where the intact
-cell switches in 1.45 ns and 1.84 ns at ss. It is weak enough to miss 5 ns at the typical corner too, so the delay
-rows would catch it as well.
+In the ``faults`` check of the clean-clone CI run at commit b88a9b5, the swapped gates drew 24.1 uA from VDDH with A
+high at the typical corner (12.9 uA at the slow corner), the cut MP2 gate 32.6 uA with A low (17.5 uA), and the weak
+pull-down left no lowest VDD at all, because the converter did not switch even at 1.32 V. The ``arcs`` check read
+9.7e7 pW of leakage for the swapped gates with A low, against 42.4 pW in the Liberty.
+
+Before the patches were listed, each faulted cell was simulated in ngspice decks written for the purpose, on the
+cells of commit 512d719, which this change leaves as they were. These decks are kept in no file of the project. At
+tt, 25 C, VDD 1.2 V and VDDH 3.3 V, the swapped gates also drew 29.4 uA from VDDH with A low, and X still followed A.
+A transient with an initial condition on the open MP2 gate, between 0 V and 3.3 V, drew at least 5.7 uA in one input
+state or the other, and X followed A. With the weak pull-down, the converter did not switch within 5 ns at sf or ss,
+-40 C, VDDH 3.6 V and VDD 0.95 V, where the intact cell switched in 1.45 ns and 1.84 ns at ss, and it missed 5 ns at
+the typical corner too, so the delay rows would catch it as well.
 
 Run time
 --------

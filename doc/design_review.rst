@@ -207,5 +207,5 @@ row says so, and the item stands in ``signoff/pending``.
      - medium
      - The fault's patch gives ``mp2_gate`` alone a 1 Tohm path to VSS in the decks of the benches of the faulted
        copy. No deck of the design has ``rshunt`` or such a path.
-     - The lsup_mp2_gate_cut fault, caught by the row lsup_static_vddh_low (about 33 uA from VDDH with A low at the
-       typical corner, ``doc/benches.rst``).
+     - The lsup_mp2_gate_cut fault, caught by the row lsup_static_vddh_low (32.6 uA from VDDH with A low at the
+       typical corner in the clean-clone CI run at commit b88a9b5, ``doc/benches.rst``).

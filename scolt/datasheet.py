@@ -202,40 +202,42 @@ def write(run, run_name, netlist, limits_path, corners):
               "equal gate area, and at equal input capacitance only to within the difference above.", ""]
     typical = corners[0]
     samples = run.samples("convert", typical)
-    if samples:
-        lines += [f"Under mismatch ({len(samples)} samples at {typical}):", ""]
-        rows = []
-        for cell in CONVERTERS:
-            short = cell.split("_")[0]
-            values = {name: [sample.get(f"{short}_{name}") for sample in samples] for name in ("tplh_ps", "tphl_ps", "flips")}
-            if any(value is None for group in values.values() for value in group):
-                raise DatasheetError(f"a mismatch sample of convert has no figure of {cell}")
-            rows.append([cell, f"{min(values['tplh_ps']):.1f} to {max(values['tplh_ps']):.1f}",
-                         f"{min(values['tphl_ps']):.1f} to {max(values['tphl_ps']):.1f}",
-                         f"{int(sum(values['flips']))} of {len(samples)}"])
-        lines += table(["cell", "A to X rise (ps)", "A to X fall (ps)", "samples that flip within 5 ns"], rows)
+    if not samples:
+        raise DatasheetError(f"the run holds no mismatch sample of convert at {typical}")
+    lines += [f"Under mismatch ({len(samples)} samples at {typical}):", ""]
+    rows = []
+    for cell in CONVERTERS:
+        short = cell.split("_")[0]
+        values = {name: [sample.get(f"{short}_{name}") for sample in samples] for name in ("tplh_ps", "tphl_ps", "flips")}
+        if any(value is None for group in values.values() for value in group):
+            raise DatasheetError(f"a mismatch sample of convert has no figure of {cell}")
+        rows.append([cell, f"{min(values['tplh_ps']):.1f} to {max(values['tplh_ps']):.1f}",
+                     f"{min(values['tphl_ps']):.1f} to {max(values['tphl_ps']):.1f}",
+                     f"{int(sum(values['flips']))} of {len(samples)}"])
+    lines += table(["cell", "A to X rise (ps)", "A to X fall (ps)", "samples that flip within 5 ns"], rows)
     margin = run.points("flip_margin")
-    if margin:
-        figures = run.bench("flip_margin", margin[0])
-        lines += ["Lowest VDD", "----------", "",
-                  "The flip_margin bench finds the lowest VDD at which each converter still switches within 5 ns of each "
-                  "A edge, at the sf and ss model sections, -40 C and 125 C, and VDDH of 3.0 V and 3.6 V, and then over "
-                  "mismatch samples at the worst of these conditions. The rows lsup_flip_margin and lsdcvs_flip_margin "
-                  "hold the greater figure to at most 0.95 V.", ""]
-        rows = []
-        for cell in CONVERTERS:
-            short = cell.split("_")[0]
-            where = f"flip_margin at {margin[0]}"
-            conditions = {name[len(short) + 1:-len("_vdd_min_v")]: value for name, value in figures.items()
-                          if re.fullmatch(rf"{short}_s[fs]_\w+_vdd_min_v", name)}
-            if not conditions or None in conditions.values():
-                raise DatasheetError(f"{where} has no lowest VDD for every condition of {cell}")
-            worst = max(conditions, key=lambda name: conditions[name])
-            rows.append([cell, number(need(figures, f"{short}_nominal_vdd_min_v", where), 4), condition_words(worst),
-                         number(need(figures, f"{short}_mismatch_vdd_min_v", where), 4)
-                         + f" ({int(need(figures, f'{short}_mismatch_samples', where))} samples)",
-                         number(need(figures, f"{short}_vdd_min_v", where), 4)])
-        lines += table(["cell", "lowest VDD over the conditions (V)", "worst condition", "under mismatch (V)", "figure (V)"], rows)
+    if not margin:
+        raise DatasheetError("the run holds no flip_margin output")
+    figures = run.bench("flip_margin", margin[0])
+    lines += ["Lowest VDD", "----------", "",
+              "The flip_margin bench finds the lowest VDD at which each converter still switches within 5 ns of each "
+              "A edge, at the sf and ss model sections, -40 C and 125 C, and VDDH of 3.0 V and 3.6 V, and then over "
+              "mismatch samples at the worst of these conditions. The rows lsup_flip_margin and lsdcvs_flip_margin "
+              "hold the greater figure to at most 0.95 V.", ""]
+    rows = []
+    for cell in CONVERTERS:
+        short = cell.split("_")[0]
+        where = f"flip_margin at {margin[0]}"
+        conditions = {name[len(short) + 1:-len("_vdd_min_v")]: value for name, value in figures.items()
+                      if re.fullmatch(rf"{short}_s[fs]_\w+_vdd_min_v", name)}
+        if not conditions or None in conditions.values():
+            raise DatasheetError(f"{where} has no lowest VDD for every condition of {cell}")
+        worst = max(conditions, key=lambda name: conditions[name])
+        rows.append([cell, number(need(figures, f"{short}_nominal_vdd_min_v", where), 4), condition_words(worst),
+                     number(need(figures, f"{short}_mismatch_vdd_min_v", where), 4)
+                     + f" ({int(need(figures, f'{short}_mismatch_samples', where))} samples)",
+                     number(need(figures, f"{short}_vdd_min_v", where), 4)])
+    lines += table(["cell", "lowest VDD over the conditions (V)", "worst condition", "under mismatch (V)", "figure (V)"], rows)
     lines += ["lsup_x1 as built", "----------------", "",
               "The proposed circuit's figure is missing from the copy of \"A Voltage Level Converter Circuit Design with "
               "Low Power Consumption\" that the project holds, so its connections are rebuilt from the text. MP5 and MP6 "

@@ -331,3 +331,18 @@ def test_check_takes_the_load_off_the_rising_vddh_energy_only(monkeypatch, tmp_p
     assert failed == [] and len(lines) == 10
     monkeypatch.setattr(convert_check, "liberty_point", lambda *arguments: {"delay_rise": 3e-10, "delay_fall": 1e-10, **energies})
     assert convert_check.check(context, "lsup_x1", None, None, spec)[1] == ["delay_rise", "delay_fall"]
+
+
+@pytest.mark.xfail(strict=True, reason="the converters share hv gate area on A, not input capacitance (pending row "
+                                       "bench:convert_equal_input_capacitance)")
+@pytest.mark.parametrize("corner", ["typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C"])
+def test_converters_have_equal_input_capacitance(corner):
+    library = verilog.read(ROOT / "lib" / f"scolt_{corner}.lib")
+    found = {}
+    for group in library.get_groups("cell"):
+        name = verilog._text(group.args[0])
+        if name in ("lsup_x1", "lsdcvs_x1"):
+            pin = next(pin for pin in group.get_groups("pin") if verilog._text(pin.args[0]) == "A")
+            found[name] = float(pin["capacitance"])
+    assert len(found) == 2
+    assert found["lsup_x1"] == pytest.approx(found["lsdcvs_x1"], rel=0.02)

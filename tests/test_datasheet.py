@@ -191,3 +191,12 @@ def test_garbled_value_fails(run):
     path.write_text(path.read_text().replace("lsup_delay_rise,typ,250", "lsup_delay_rise,typ,250ps"))
     with pytest.raises(datasheet.DatasheetError, match="250ps"):
         write(run)
+
+
+@pytest.mark.parametrize("part, says", [("flip_margin", "no flip_margin output"),
+                                        ("convert/typ_sample_1", "no mismatch sample")])
+def test_missing_section_of_the_run_fails(run, part, says):
+    for folder in (run / "spec").glob(part.replace("_1", "_*")):
+        shutil.rmtree(folder)
+    with pytest.raises(datasheet.DatasheetError, match=says):
+        write(run)
