@@ -1,0 +1,237 @@
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from scolt import bench, measure, retention, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "retention"
+SETTINGS = ROOT / "characterisation.toml"
+VDD = 1.2
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return retention.settings()
+
+
+class Written:
+    """A context whose run writes the given files in place of ngspice."""
+
+    def __init__(self, folder, files, netlist=CASE / "dff_x1.spice"):
+        self.folder, self.files, self.netlist = Path(folder), files, netlist
+        self.vdd, self.vddh, self.corner = VDD, 3.3, "written"
+
+    def run(self, name, title, lines, control):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        for file, text in self.files.items():
+            (folder / file).write_text(text)
+        return folder
+
+
+def waves(spec, stored):
+    """Q and both storage nodes standing exactly on their rails through both pauses."""
+    time = np.linspace(0, spec.end, 200001)
+    levels = retention.levels(stored)
+    return {"time": time, "v(q)": np.full_like(time, stored * VDD),
+            "v(store_master)": np.full_like(time, levels["master"] * VDD),
+            "v(store_slave)": np.full_like(time, levels["slave"] * VDD)}
+
+
+def bump(given, name, at, volts, width=50e-9):
+    """Move a wave by volts (towards the middle of the supply) around a time."""
+    time = given["time"]
+    shape = np.interp(time, [at - width, at - width / 2, at + width / 2, at + width], [0, 1, 1, 0])
+    sign = -1 if given[name][np.searchsorted(time, at)] > VDD / 2 else 1
+    given[name] = given[name] + sign * volts * shape
+
+
+def middle(spec, latch):
+    start, end = spec.window(latch)
+    return (start + end) / 2
+
+
+# the pass mark on Q
+@pytest.mark.parametrize("share, holds", [(0.999, True), (1.001, False)])
+@pytest.mark.parametrize("stored", [0, 1])
+@pytest.mark.parametrize("latch", ["master", "slave"])
+def test_q_just_inside_and_past_the_mark(spec, latch, stored, share, holds):
+    given = waves(spec, stored)
+    bump(given, "v(q)", middle(spec, latch), share * spec.within * VDD)
+    found = retention.judge(given, VDD, spec, stored)
+    assert found[latch][2] is holds
+    assert found[latch][0] == pytest.approx(share * spec.within * VDD, rel=1e-6)
+    other = "slave" if latch == "master" else "master"
+    assert found[other] == (0.0, 0.0, True)
+
+
+@pytest.mark.parametrize("latch", ["master", "slave"])
+def test_q_off_its_rail_at_the_end_of_a_pause_fails(spec, latch):
+    given = waves(spec, 1)
+    _, end = spec.window(latch)
+    time = given["time"]
+    moved = 1.001 * spec.within * VDD
+    given["v(q)"] = given["v(q)"] - np.interp(time, [end - 1e-9, end - 0.3e-9, end + 0.3e-9, end + 1e-9], [0, moved, moved, 0])
+    assert retention.judge(given, VDD, spec, 1)[latch][2] is False
+
+
+def test_q_off_its_rail_before_the_settle_time_is_not_judged(spec):
+    given = waves(spec, 0)
+    start, _ = spec.window("master")
+    bump(given, "v(q)", start - 2e-9, VDD / 2, width=1e-9)
+    assert retention.judge(given, VDD, spec, 0)["master"] == (0.0, 0.0, True)
+
+
+@pytest.mark.parametrize("first, second", [(0.01, 0.03), (0.03, 0.01)])
+@pytest.mark.parametrize("name, index", [("v(q)", 0), ("v(store_master)", 1)])
+def test_greatest_excursion_in_either_order(spec, name, index, first, second):
+    given = waves(spec, 1)
+    start, end = spec.window("master")
+    bump(given, name, start + (end - start) / 3, first)
+    bump(given, name, start + 2 * (end - start) / 3, second)
+    assert retention.judge(given, VDD, spec, 1)["master"][index] == pytest.approx(0.03, rel=1e-6)
+
+
+def test_storage_node_that_droops_far_while_q_holds_is_reported(spec):
+    given = waves(spec, 0)
+    bump(given, "v(store_slave)", middle(spec, "slave"), 0.4)
+    assert retention.judge(given, VDD, spec, 0)["slave"] == (0.0, pytest.approx(0.4), True)
+
+
+@pytest.mark.parametrize("volts, raises", [(0.499 * VDD, False), (0.501 * VDD, True)])
+def test_probe_off_the_storage_net_raises(spec, volts, raises):
+    given = waves(spec, 1)
+    # the master net stands past the middle from the start while Q stands on its rail
+    given["v(store_master)"] = given["v(store_master)"] - volts
+    if raises:
+        with pytest.raises(measure.MeasureError, match="not the node that the latch stores"):
+            retention.judge(given, VDD, spec, 1)
+    else:
+        assert retention.judge(given, VDD, spec, 1)["master"][2] is True
+
+
+def test_run_that_ends_early_fails(spec):
+    given = waves(spec, 0)
+    keep = given["time"] < spec.end - 1e-6
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        retention.judge({name: values[keep] for name, values in given.items()}, VDD, spec, 0)
+
+
+# the stimulus
+def test_disturbance_leaves_a_held_1_and_enters_a_held_0(spec):
+    lines = retention.stimulus(VDD, spec, 1)
+    master = next(line for line in lines if line.startswith("imaster"))
+    slave = next(line for line in lines if line.startswith("islave"))
+    assert " 1e-09" in master and " -1e-09" not in master
+    assert " -1e-09" in slave
+    times = [float(word) for word in master.split("(")[1].rstrip(")").split()[::2]]
+    on, full, off, zero = times[1:5]
+    assert full - on == pytest.approx(spec.disturb_edge) and zero - off == pytest.approx(spec.disturb_edge)
+    assert off - full == pytest.approx(spec.disturb_length) and off - full >= 5e-6
+    start, end = spec.window("master")
+    assert start < on and zero < end
+
+
+def test_data_opposes_the_stored_value_after_the_storing_edge(spec):
+    data = next(line for line in retention.stimulus(VDD, spec, 0) if line.startswith("vd "))
+    words = data.split("(")[1].rstrip(")").split()
+    points = list(zip(map(float, words[::2]), map(float, words[1::2])))
+    assert points[1] == (pytest.approx(spec.store + spec.d_delay), 0.0)
+    assert points[2][1] == VDD and points[2][0] < spec.window("master")[0]
+
+
+# the probed copy of the netlist
+def test_probed_copy_adds_the_storage_ports_and_leaves_the_input(tmp_path):
+    source = CASE / "dff_x1.spice"
+    before = source.read_text()
+    device = retention.probed_netlist(source, "dff_x1", tmp_path / "probed.spice")
+    assert device == "xdut d ck q vdd vddh vss store_master store_slave dff_x1"
+    assert source.read_text() == before
+    assert ".subckt dff_x1 D CK Q VDD VDDH VSS master slave" in (tmp_path / "probed.spice").read_text()
+
+
+def test_probed_copy_joins_continued_lines(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text(".subckt dff_x1 D CK\n+ Q VDD VDDH VSS\nX1 master CK\n+ slave VSS sg13_lv_nmos w=1u\n.ends\n")
+    assert retention.probed_netlist(source, "dff_x1", tmp_path / "probed.spice").endswith("store_slave dff_x1")
+
+
+@pytest.mark.parametrize("text, says", [(".subckt dff_x1 D CK Q VDD VSS\nX1 master slave VSS VSS nmos\n.ends\n", "ports"),
+                                        (".subckt dff_x1 D CK Q VDD VDDH VSS\nX1 master q VSS VSS nmos\n.ends\n",
+                                         "storage net slave"),
+                                        (".subckt dff_x1 D CK Q VDD VDDH VSS\nX1 master q VSS VSS nmos\nC1 slave VSS 1f\n"
+                                         ".ends\n", "storage net slave"),
+                                        (".subckt dff_x1 D CK Q VDD VDDH VSS\nX1 master slave VSS VSS nmos\n", "no .ends"),
+                                        (".subckt inv_x1 A Y VDD VDDH VSS\n.ends\n", "0 .subckt dff_x1")])
+def test_probed_copy_of_a_netlist_without_the_storage_nets_fails(tmp_path, text, says):
+    source = tmp_path / "cells.spice"
+    source.write_text(text)
+    with pytest.raises(bench.BenchError, match=says):
+        retention.probed_netlist(source, "dff_x1", tmp_path / "probed.spice")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        retention.probed_netlist(tmp_path / "none.spice", "dff_x1", tmp_path / "probed.spice")
+
+
+# missing and garbled output
+def test_missing_waves_fail(tmp_path, spec):
+    with pytest.raises(measure.MeasureError, match="was not written"):
+        retention.figures(Written(tmp_path, {}), ["dff_x1"], spec)
+
+
+@pytest.mark.parametrize("text", ["time v(q) v(store_master) v(store_slave)\n0 0 0 0\n1e-9 0 0 x\n",
+                                  "time v(q) v(store_master)\n0 0 0\n1e-9 0 0\n",
+                                  "time v(q) v(store_master) v(store_slave)\n0 0 0 0\n1e-9 0 0 0\n"])
+def test_garbled_or_short_waves_fail(tmp_path, spec, text):
+    with pytest.raises(measure.MeasureError):
+        retention.figures(Written(tmp_path, {"tran.txt": text}), ["dff_x1"], spec)
+
+
+def test_main_exits_1_on_garbled_waves(monkeypatch, tmp_path, capsys):
+    context = Written(tmp_path, {"tran.txt": "time v(q) v(store_master) v(store_slave)\n0 0 0 0\n1e-9 0 0 inf\n"})
+    monkeypatch.setattr(bench, "from_signoff", lambda: context)
+    assert bench.main(retention.figures, "retention", ["dff_x1"]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+# settings
+def test_settings_read_the_table(spec):
+    assert (spec.length, spec.current, spec.max_step, spec.within) == pytest.approx((10e-6, 1e-9, 1e-9, 0.05), rel=1e-9)
+    assert spec.window("master")[1] < spec.starts()["slave"] < spec.window("slave")[0]
+    assert spec.window("slave")[1] == spec.end
+
+
+@pytest.mark.parametrize("old, new", [("disturb_us = 6", "disturb_us = 8"), ("disturb_start_us = 2", "disturb_start_us = 0.01"),
+                                      ("q_within = 5", "q_within = 60"), ("current_na = 1", "current_na = 0"),
+                                      ("settle_ns = 20", "settle_ns = 1"), ("pause_us = 10", 'pause_us = "10"'),
+                                      ("[retention]", "[retain]"), ("max_step_ns = 1", "max_step_ns = inf")])
+def test_settings_missing_or_garbled_fail(tmp_path, old, new):
+    text = SETTINGS.read_text()
+    before, table = text.split("[retention]")
+    table = "[retention]" + table
+    assert old in table
+    path = tmp_path / "characterisation.toml"
+    path.write_text(before + table.replace(old, new))
+    with pytest.raises(bench.BenchError):
+        retention.settings(path)
+
+
+# the intact and the opened latch in ngspice, at the typical corner
+@pytest.mark.parametrize("netlist, holds", [("dff_x1.spice", "1"), ("dff_x1_feedback_open.spice", "0")])
+def test_intact_latch_holds_and_opened_master_does_not(tmp_path, config, typical, spec, netlist, holds):
+    # pauses of 4 us with 3 us of disturbance keep the test short; the opened master flips about 1.2 us after the
+    # current starts at this corner
+    short = dataclasses.replace(spec, length=4e-6, disturb_start=0.5e-6, disturb_length=3e-6)
+    context = bench.from_config(config.path, typical.name, [CASE / netlist], tmp_path)
+    printed = retention.figures(context, ["dff_x1"], short)
+    assert printed["dff_x1_holds"] == holds
+    if holds == "0":
+        assert printed["dff_x1_master_stored0_holds"] == printed["dff_x1_master_stored1_holds"] == "0"
+    else:
+        assert all(float(printed[f"dff_x1_{latch}_stored{stored}_droop_uv"]) < 1000
+                   for latch in ("master", "slave") for stored in (0, 1))
