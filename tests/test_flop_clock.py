@@ -178,3 +178,12 @@ def test_settings_missing_or_garbled_fail(tmp_path, old, new):
     path.write_text(before + table.replace(old, new))
     with pytest.raises(bench.BenchError):
         flop_clock.settings(path)
+
+
+def test_failed_simulation_exits_1(tmp_path, config, typical, capsys):
+    broken = tmp_path / "broken.spice"
+    broken.write_text((CASE / "switch_flops.spice").read_text().replace("swhigh\n", "nokit_switch\n", 1))
+    arguments = ["--config", str(config.path), "--corner", typical.name, "--netlist", str(broken), "--out", str(tmp_path / "run"),
+                 "dff_x1"]
+    assert bench.main(flop_clock.figures, "flop_clock", arguments) == 1
+    assert "ngspice failed" in capsys.readouterr().err

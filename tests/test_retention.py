@@ -235,3 +235,26 @@ def test_intact_latch_holds_and_opened_master_does_not(tmp_path, config, typical
     else:
         assert all(float(printed[f"dff_x1_{latch}_stored{stored}_droop_uv"]) < 1000
                    for latch in ("master", "slave") for stored in (0, 1))
+
+
+# the verdict over all four pauses
+@pytest.mark.parametrize("failing", [(0, "master"), (0, "slave"), (1, "master"), (1, "slave"), None])
+def test_cell_holds_only_when_every_pause_holds(monkeypatch, tmp_path, spec, failing):
+    monkeypatch.setattr(retention, "transient", lambda context, spec, cell, stored, netlist, device: stored)
+    monkeypatch.setattr(retention, "judge", lambda stored, vdd, spec, level: {
+        latch: (0.1 if (stored, latch) == failing else 1e-6, 1e-5, (stored, latch) != failing) for latch in retention.LATCHES})
+    printed = retention.figures(Written(tmp_path, {}), ["dff_x1"], spec)
+    assert printed["dff_x1_holds"] == ("1" if failing is None else "0")
+    if failing:
+        stored, latch = failing
+        assert printed[f"dff_x1_{latch}_stored{stored}_holds"] == "0"
+        assert printed[f"dff_x1_{latch}_stored{stored}_q_uv"] == "100000"
+
+
+def test_failed_simulation_exits_1(tmp_path, config, typical, capsys):
+    broken = tmp_path / "broken.spice"
+    broken.write_text((CASE / "dff_x1.spice").read_text().replace("sg13_lv_nmos", "nokit_nmos", 1))
+    arguments = ["--config", str(config.path), "--corner", typical.name, "--netlist", str(broken), "--out", str(tmp_path / "run"),
+                 "dff_x1"]
+    assert bench.main(retention.figures, "retention", arguments) == 1
+    assert "ngspice failed" in capsys.readouterr().err
