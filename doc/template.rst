@@ -87,9 +87,9 @@ Each LEF carries the antenna areas that OpenROAD's antenna check reads, in the f
 ANTENNAGATEAREA is the gate area that a signal pin reaches through Metal1, Cont and GatPoly, under ``ANTENNAMODEL
 OXIDE1`` for thin-oxide gates and ``OXIDE2`` for gates under ThickGateOx. ANTENNADIFFAREA is the source and drain area
 that the pin reaches through Cont. ``scolt/antenna.py`` measures both on the layout, and the LEF writer refuses an
-input that reaches no gate and an output that reaches no diffusion. ``make central`` then compares every signal pin's
-areas with the w, l, ad and as values of the netlist that ``signoff extract`` writes, and fails on a difference of
-more than 1 %.
+input that reaches neither a gate nor a diffusion (dff_x1's D reaches only the diffusion of its transmission gate) and
+an output that reaches no diffusion. ``make central`` then compares every signal pin's areas with the w, l, ad and as
+values of the netlist that ``signoff extract`` writes, and fails on a difference of more than 1 %.
 
 The figures of inv_x1 below were written by ``make central`` into ``lef/inv_x1.lef`` and
 ``build/extracted/inv_x1.spice``. The kit's sg13g2_inv_1 is given for comparison.

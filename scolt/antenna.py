@@ -59,8 +59,9 @@ def area(region, layout):
 
 
 def lef_lines(areas, direction):
-    """LEF antenna statements for one pin; an input must reach a gate and an output a diffusion."""
-    if direction == "INPUT" and not any(areas[model] > 0 for model in MODELS):
+    """LEF antenna statements for one pin; an input must reach a gate, or a diffusion as through a transmission
+    gate, and an output a diffusion."""
+    if direction == "INPUT" and not (any(areas[model] > 0 for model in MODELS) or areas["diff"] > 0):
         return None
     if direction == "OUTPUT" and not areas["diff"] > 0:
         return None

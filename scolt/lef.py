@@ -109,7 +109,7 @@ def macro(gds, cell_name, netlist, template, landings=None):
             landings[name] = found
         antenna_lines[name] = antenna.lef_lines(areas[name], directions[name])
         if antenna_lines[name] is None:
-            reach = "gate" if directions[name] == "INPUT" else "diffusion"
+            reach = "gate or diffusion" if directions[name] == "INPUT" else "diffusion"
             raise LefError(f"{cell_name}: {directions[name].lower()} pin {name} reaches no {reach}")
 
     kind = "CORE WELLTAP" if cell_name == template.tap["cell"] else "CORE"

@@ -260,9 +260,24 @@ def test_input_and_output_carry_antenna_areas(tmp_path, rules):
     assert "USE SIGNAL ;\n    ANTENNADIFFAREA 0.3444 LAYER Metal1 ;\n    PORT" in text
 
 
-def test_input_that_reaches_no_gate_fails(tmp_path, rules):
-    with pytest.raises(lef.LefError, match="input pin A reaches no gate"):
+def test_input_that_reaches_neither_gate_nor_diffusion_fails(tmp_path, rules):
+    with pytest.raises(lef.LefError, match="input pin A reaches no gate or diffusion"):
         lef.macro(drawn(tmp_path, rules, gate_contact=False), "probe", netlist(tmp_path), rules)
+
+
+def test_input_through_a_transmission_gate_carries_its_diffusion_area(tmp_path, rules):
+    cell = draw.CellDrawing("probe", 4, rules)
+    cell.frame()
+    # A and Y on the two sides of one gate, as at a transmission gate's terminals
+    cell.rect("Activ", 0.11, 0.48, 1.30, 1.30)
+    cell.rect("GatPoly", 0.67, 0.30, 0.80, 1.48)
+    cell.rect("Cont", 0.40, 0.81, 0.56, 0.97)
+    cell.pin("A", 0.40, 0.76, 0.56, 2.10)
+    cell.rect("Cont", 0.91, 0.81, 1.07, 0.97)
+    cell.pin("Y", 0.91, 0.76, 1.07, 2.10)
+    text = "\n".join(lef.macro(cell.write(tmp_path / "probe.gds"), "probe", netlist(tmp_path), rules))
+    # A's side of the gate: (0.67 - 0.11) by 0.82 um
+    assert "PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    ANTENNADIFFAREA 0.4592 LAYER Metal1 ;\n    PORT" in text
 
 
 def test_output_that_reaches_no_diffusion_fails(tmp_path, rules):
