@@ -1,4 +1,4 @@
-CENTRAL_CELLS := inv_x1 tap_x1 lsdcvs_x1 lsup_x1
+CENTRAL_CELLS := inv_x1 tap_x1 lsdcvs_x1 lsup_x1 dff_x1
 CELLS := $(CENTRAL_CELLS)
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
 RETURNED_CHARGE_CELLS := inv_x1 lsup_x1

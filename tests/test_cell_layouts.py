@@ -43,6 +43,31 @@ def test_every_gate_lies_in_a_device_zone_of_its_oxide(name):
     assert stray_gates(built(name), template.load()) == []
 
 
+def labels_off_metal1(drawing):
+    """Metal1 labels that lie on no Metal1 shape, and so name no net."""
+    metal1 = region(drawing, "Metal1")
+    found = []
+    for shape in drawing.cell.shapes(drawing.layer["Metal1.text"]).each():
+        spot = db.Region(db.Box(shape.text.position(), shape.text.position()).enlarged(1))
+        if metal1.interacting(spot).is_empty():
+            found.append(shape.text.string)
+    return sorted(found)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_every_metal1_label_sits_on_metal1(name):
+    assert labels_off_metal1(built(name)) == []
+
+
+def test_a_label_off_metal1_is_found():
+    cell = draw.CellDrawing("probe", 4, template.load())
+    cell.frame()
+    cell.rect("Metal1", 0.40, 1.00, 0.56, 2.00)
+    cell.label("Metal1", "on", 0.48, 1.50)
+    cell.label("Metal1", "off", 0.70, 1.50)
+    assert labels_off_metal1(cell) == ["off"]
+
+
 def test_a_gate_off_the_zones_is_found():
     t = template.load()
     cell = draw.CellDrawing("probe", 4, t)
