@@ -30,7 +30,8 @@ COLUMNS = [
 ]
 # puts D on the Metal2 track at x = 1.92
 FIRST_COLUMN = 0.39
-STRIPS = [("ck_b", "ck_d"), ("d", "slave_b"), ("q_rail", "q")]
+NARROW_STRIPS = [("ck_b", "ck_d"), ("d", "slave_b")]
+OUTPUT_STRIP = ("q_rail", "q")
 
 # Metal1 lines between the rows: master and slave on y1 and y5, ck_d on y2, ck_b on y4, master_b and slave_b on y3
 Y1, Y2, Y3, Y4, Y5 = 1.02, 1.36, 1.70, 2.04, 2.38
@@ -109,17 +110,16 @@ def build(template):
     p_strap_high = p_contact + HALF_CONT + METAL1_ENDCAP
 
     # diffusion
-    for first, last in STRIPS[:2]:
+    def strip(first, last, n_span, p_span):
         left = snap(x[first] - HALF_CONT - ACTIV_ENCLOSES_CONT)
         right = snap(x[last] + HALF_CONT + ACTIV_ENCLOSES_CONT)
-        cell.rect("Activ", left, n_row[0], right, n_row[1])
-        cell.rect("Activ", left, p_row[0], right, p_row[1])
+        cell.rect("Activ", left, n_span[0], right, n_span[1])
+        cell.rect("Activ", left, p_span[0], right, p_span[1])
+
+    for first, last in NARROW_STRIPS:
+        strip(first, last, n_row, p_row)
     cell.rect("Activ", snap(x["m_gate"] - HALF_GATE - GATE_OVERLAP), p_row[1], x["master_b"], snap(p_low + MP_M_WIDTH))
-    first, last = STRIPS[2]
-    left = snap(x[first] - HALF_CONT - ACTIV_ENCLOSES_CONT)
-    right = snap(x[last] + HALF_CONT + ACTIV_ENCLOSES_CONT)
-    cell.rect("Activ", left, n_low, right, n_wide_high)
-    cell.rect("Activ", left, p_wide_low, right, p_high)
+    strip(*OUTPUT_STRIP, (n_low, n_wide_high), (p_wide_low, p_high))
 
     # gates shared by both rows
     for name in ("ckb_gate", "ckd_gate", "mf1_gate", "sf1_gate", "s_gate"):
