@@ -12,7 +12,7 @@ from scolt import bench, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELL = "sg13g2_dfrbp_1"
-# the bench node of every flip-flop pin; RESET_B is held high on VDD
+# bench node of each flip-flop pin, with RESET_B held high on VDD
 NODES = {"D": "d", "CK": "ck", "CLK": "ck", "Q": "q", "Q_N": "qn", "RESET_B": "vdd", "VDD": "vdd", "VDDH": "vddh",
          "VSS": "vss"}
 NEEDED = ("d", "ck", "q", "vdd", "vss")

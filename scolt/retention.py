@@ -109,7 +109,7 @@ def _joined(lines):
 
 
 def probed_netlist(source, cell, target):
-    """Copy the netlist to target with the cell's storage nets added as its last ports; returns the instance line.
+    """Copy the netlist to target with the cell's storage nets added as its last ports, and return the instance line.
 
     Each storage net must be a terminal of at least one device of the cell, so that the probe cannot land on a net
     that does not exist and report a latch that holds.
@@ -164,7 +164,7 @@ def stimulus(vdd, spec, stored):
     data = [(0, stored * vdd), (moved, stored * vdd), (moved + spec.ramp, (1 - stored) * vdd), (end, (1 - stored) * vdd)]
     lines = [f"vck ck 0 {_pwl(clock)}", f"vd d 0 {_pwl(data)}"]
     for latch, start in spec.starts().items():
-        # positive current leaves the node, which pulls a stored 1 down; a stored 0 is pushed up
+        # current leaves a node that holds 1 and enters one that holds 0
         amperes = spec.current if levels(stored)[latch] else -spec.current
         on = start + spec.disturb_start
         off = on + spec.disturb_edge + spec.disturb_length

@@ -224,8 +224,8 @@ def test_settings_missing_or_garbled_fail(tmp_path, old, new):
 # the intact and the opened latch in ngspice, at the typical corner
 @pytest.mark.parametrize("netlist, holds", [("dff_x1.spice", "1"), ("dff_x1_feedback_open.spice", "0")])
 def test_intact_latch_holds_and_opened_master_does_not(tmp_path, config, typical, spec, netlist, holds):
-    # pauses of 4 us with 3 us of disturbance keep the test short; the opened master flips about 1.2 us after the
-    # current starts at this corner
+    # pauses of 4 us with 3 us of disturbance keep the test short. The opened master flips about 1.2 us after the
+    # current starts at this corner.
     short = dataclasses.replace(spec, length=4e-6, disturb_start=0.5e-6, disturb_length=3e-6)
     context = bench.from_config(config.path, typical.name, [CASE / netlist], tmp_path)
     printed = retention.figures(context, ["dff_x1"], short)
