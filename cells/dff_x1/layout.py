@@ -39,8 +39,9 @@ Y1, Y2, Y3, Y4, Y5 = 1.02, 1.36, 1.70, 2.04, 2.38
 MASTER_BAR = (1.695, 1.825)
 CK_D_BAR_Y = 2.16
 SLAVE_PAIR_BAR = (1.58, 1.71)
-TGS_N_PAD_Y = 1.25
 SLAVE_BAR = (1.615, 1.745)
+# MN_TGS's gate contact, below y2 to keep Gat.b to the bar above it
+TGS_N_PAD_Y = 1.25
 # gate contacts moved off their gate towards a free column, so that they keep M1.b and Gat.b to both neighbours
 PAD_SHIFT = {"ckb_gate": 0.10, "ckd_gate": -0.10, "mf2_n": -0.085, "mf2_p": -0.10, "mf1_gate": 0.09, "m_gate": -0.10,
              "sf2_p": -0.10, "sf1_gate": 0.115, "s_gate": -0.10, "ck_d_bar": 0.15}
