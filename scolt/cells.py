@@ -7,6 +7,8 @@ from scolt import logic
 ROOT = Path(__file__).resolve().parent.parent
 GROUND = re.compile(r"VSS\w*|GND", re.I)
 ROLES = ("logic", "tap", "level_shifter")
+STATE = ("IQ", "IQN")
+FF_KEYS = ("clocked_on", "next_state", "nets")
 
 
 class CellError(ValueError):
@@ -42,6 +44,13 @@ def subcircuit_ports(netlist, name):
     return found.group(1).split(), text
 
 
+def _nets(text, name):
+    """Every net that an element line of the subcircuit touches."""
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    body = found.group(1) if found else ""
+    return {word for line in body.split("\n")[1:] if line[:1].isalpha() for word in line.split()[1:] if "=" not in word}
+
+
 def lef_area(lef, name):
     text = _read(lef, "LEF")
     found = re.search(rf"MACRO {re.escape(name)}\b.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.S | re.M)
@@ -67,6 +76,38 @@ def level_shifter(name, table):
     if (table["type"] == "LH") != (low_side[1] < high_side[0]):
         raise CellError(f"{name}: a {table['type']} shifter's input range {low_side} and output range {high_side} disagree")
     return {"type": table["type"], **ranges}
+
+
+def flip_flop(name, table, inputs, nets):
+    """{clocked_on, next_state, nets} of a cell.toml [ff] table, checked. nets gives the level of each storage net as
+    a function of the inputs and the stored state IQ, which sets the DC operating point of every state."""
+    if not isinstance(table, dict):
+        raise CellError(f"{name}: [ff] must be a table")
+    if unknown := sorted(set(table) - set(FF_KEYS)):
+        raise CellError(f"{name}: [ff] has unknown keys {', '.join(unknown)}")
+    clock = table.get("clocked_on")
+    if clock not in inputs:
+        raise CellError(f"{name}: ff.clocked_on must name an input, not {clock!r}")
+    try:
+        next_state = logic.Function(str(table["next_state"]))
+    except (KeyError, logic.FunctionError) as error:
+        raise CellError(f"{name}: ff.next_state needs a readable function ({error})") from None
+    if stranger := set(next_state.pins) - set(inputs) | set(next_state.pins) & {clock}:
+        raise CellError(f"{name}: ff.next_state names {' '.join(sorted(stranger))}, which are no data inputs")
+    storage = table.get("nets")
+    if not isinstance(storage, dict) or not storage:
+        raise CellError(f"{name}: ff.nets must give the level of each storage net, such as {{ master = \"D\" }}")
+    levels = {}
+    for net, text in storage.items():
+        if net not in nets:
+            raise CellError(f"{name}: the storage net {net} is not in the extracted netlist")
+        try:
+            levels[net] = logic.Function(str(text))
+        except logic.FunctionError as error:
+            raise CellError(f"{name}: ff.nets.{net}: {error}") from None
+        if stranger := set(levels[net].pins) - set(inputs) - {STATE[0]}:
+            raise CellError(f"{name}: ff.nets.{net} names {' '.join(sorted(stranger))}, which are no inputs or {STATE[0]}")
+    return {"clocked_on": clock, "next_state": next_state, "nets": levels}
 
 
 class Cell:
@@ -109,14 +150,18 @@ class Cell:
         if sorted(declared) != sorted(self.outputs):
             raise CellError(f"{name}: cell.toml gives functions of {' '.join(sorted(declared)) or 'no pin'}, "
                             f"and the outputs are {' '.join(self.outputs) or 'none'}")
+        self.ff = None
+        if "ff" in data:
+            self.ff = flip_flop(name, data["ff"], self.inputs, _nets(text, name))
         self.functions, self.related = {}, {}
         for pin in self.outputs:
             try:
                 self.functions[pin] = logic.Function(str(declared[pin]["function"]))
             except (KeyError, logic.FunctionError) as error:
                 raise CellError(f"{name}: output {pin} needs a readable function ({error})") from None
-            if unknown := set(self.functions[pin].pins) - set(self.inputs):
-                raise CellError(f"{name}: the function of {pin} names {' '.join(sorted(unknown))}, which are no inputs")
+            names, what = (STATE, "state variables IQ or IQN") if self.ff else (self.inputs, "inputs")
+            if unknown := set(self.functions[pin].pins) - set(names):
+                raise CellError(f"{name}: the function of {pin} names {' '.join(sorted(unknown))}, which are no {what}")
         for pin in self.inputs + self.outputs:
             table = declared.get(pin) or data.get("inputs", {}).get(pin, {})
             power = table.get("related_power", "VDD")
