@@ -108,3 +108,34 @@ def worst(values):
         raise MeasureError("nothing to choose from")
     key = max(values, key=lambda key: values[key])
     return key, values[key]
+
+
+def bracketed(run, judge, low, high, steps, floor=False):
+    """The least value in [low, high] that passes, to (high - low) / 2**steps, and (value, outcome, passed) of every
+    probe.
+
+    run(value) simulates one probe; judge(outcome, reference) says whether it passes, where the reference is the
+    outcome at high. The top of the bracket must pass and the bottom must fail, or the search raises. With floor, low
+    is the least value that can be made at all (a pulse that is all edge), so a pass there is the answer.
+    """
+    if not low < high:
+        raise MeasureError(f"the bracket {low:.4g} to {high:.4g} is empty")
+    reference = run(high)
+    probes = [(high, reference, judge(reference, reference))]
+    if not probes[-1][2]:
+        raise MeasureError(f"fails at the top of its bracket ({high:.4g})")
+    outcome = run(low)
+    probes.append((low, outcome, judge(outcome, reference)))
+    if probes[-1][2]:
+        if floor:
+            return low, probes
+        raise MeasureError(f"passes at the bottom of its bracket ({low:.4g})")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        outcome = run(middle)
+        probes.append((middle, outcome, judge(outcome, reference)))
+        if probes[-1][2]:
+            high = middle
+        else:
+            low = middle
+    return high, probes

@@ -121,6 +121,78 @@ def spiceinit(folder, config=None):
     return folder
 
 
+class Session:
+    """One ngspice process in pipe mode, fed commands one group at a time, so that a search can choose each
+    transient from the ones before it. Everything it prints goes to ngspice.log in its folder."""
+
+    def __init__(self, deck, folder, init_folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "deck.sp").write_text(deck)
+        environment = dict(os.environ, PDK=KIT, SPICE_USERINIT_DIR=str(Path(init_folder).resolve()), OMP_NUM_THREADS="1")
+        self.log = open(self.folder / "ngspice.log", "w")
+        self.count = 0
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, env=environment, text=True, bufsize=1,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            self.log.close()
+            raise SpiceError("ngspice is not on the PATH") from None
+        try:
+            self.command("echo loaded")
+        except SpiceError:
+            self.close()
+            raise
+
+    def command(self, *lines):
+        """What ngspice prints while it runs the lines; an error line or an early exit raises."""
+        self.count += 1
+        mark = f"@@scolt_done_{self.count}"
+        try:
+            self.process.stdin.write("\n".join([*lines, f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SpiceError(f"ngspice in {self.folder} stopped before {lines[0]!r}") from None
+        printed = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(printed))
+                raise SpiceError(f"ngspice in {self.folder} stopped during {lines[0]!r}")
+            if line.strip() == mark:
+                break
+            printed.append(line)
+        text = "".join(printed)
+        self.log.write(text)
+        self.log.flush()
+        if found := ERRORS.search(text):
+            raise SpiceError(f"ngspice failed in {self.folder}: {found.group(0).strip()}")
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+        try:
+            self.log.write(self.process.stdout.read())
+        except (OSError, ValueError):
+            pass
+        code = self.process.wait()
+        self.log.close()
+        return code
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        code = self.close()
+        if kind is None and code:
+            raise SpiceError(f"ngspice in {self.folder} exited with code {code}")
+
+
 def run(deck, folder, init_folder):
     """Run one deck in batch mode in its own folder; any error line in the log raises."""
     folder = Path(folder)

@@ -145,3 +145,65 @@ def test_worst_is_the_greatest_in_either_order(values):
 def test_worst_of_nothing_fails():
     with pytest.raises(measure.MeasureError):
         measure.worst({})
+
+
+STEPS = 6
+
+
+def search(limit, low=-1.0, high=1.0, floor=False):
+    """A search whose probes pass at limit and above; the outcome of a probe is its own value."""
+    seen = []
+
+    def run(value):
+        seen.append(value)
+        return value
+
+    value, probes = measure.bracketed(run, lambda outcome, reference: outcome >= limit, low, high, STEPS, floor)
+    return value, probes, seen
+
+
+@pytest.mark.parametrize("limit", [-0.999, -0.3, 0.25, 0.999])
+def test_search_finds_a_limit_inside_its_bracket_on_the_passing_side(limit):
+    value, probes, seen = search(limit)
+    assert limit <= value <= limit + 2.0 / 2 ** STEPS
+    assert len(seen) == 2 + STEPS and seen[:2] == [1.0, -1.0]
+    assert all(passed == (at >= limit) for at, _, passed in probes)
+
+
+def test_search_just_past_the_top_of_its_bracket_fails():
+    with pytest.raises(measure.MeasureError, match="fails at the top"):
+        search(1.001)
+
+
+def test_search_just_below_the_bottom_of_its_bracket_fails():
+    with pytest.raises(measure.MeasureError, match="passes at the bottom"):
+        search(-1.001)
+
+
+def test_search_that_never_passes_fails_instead_of_returning_an_edge():
+    def run(value):
+        return np.inf
+
+    with pytest.raises(measure.MeasureError, match="fails at the top"):
+        measure.bracketed(run, lambda outcome, reference: outcome < np.inf, 0.0, 1.0, STEPS)
+
+
+def test_search_with_a_floor_returns_the_floor_when_it_passes():
+    value, probes, seen = search(-1.5, floor=True)
+    assert value == -1.0 and seen == [1.0, -1.0]
+
+
+def test_search_judges_every_probe_against_the_top():
+    references = []
+
+    def judge(outcome, reference):
+        references.append(reference)
+        return outcome >= 0.1
+
+    measure.bracketed(lambda value: value * 10, judge, 0.0, 1.0, STEPS)
+    assert references == [10.0] * (2 + STEPS)
+
+
+def test_empty_bracket_fails():
+    with pytest.raises(measure.MeasureError, match="empty"):
+        measure.bracketed(lambda value: value, lambda outcome, reference: True, 1.0, 1.0, STEPS)
