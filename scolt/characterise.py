@@ -40,11 +40,15 @@ class Settings:
             self.leakage_options = str(data["leakage"]["options"])
             self.verilog_slew = float(data["verilog"]["slew_ns"]) * 1e-9
             self.verilog_load = float(data["verilog"]["load_pf"]) * 1e-12
+            self.constraints = Constraints(data["constraints"]) if "constraints" in data else None
         except OSError as error:
             raise CharError(f"cannot read {path}: {error.strerror}") from None
         except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
             raise CharError(f"{path}: {error!r}") from None
-        for name, index in (("slews", self.slews), ("loads", self.loads)):
+        indices = [("slews", self.slews), ("loads", self.loads)]
+        if self.constraints:
+            indices.append(("constraints.slews_ns", self.constraints.slews))
+        for name, index in indices:
             if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])) or index[0] <= 0:
                 raise CharError(f"{path}: {name} must rise from above zero")
         if not self.thresholds["slew_lower"] < self.thresholds["input"] < self.thresholds["slew_upper"]:
@@ -74,6 +78,24 @@ class Settings:
         return (first - half - guard, second - half - guard), (second - half - guard, end)
 
 
+class Constraints:
+    """The [constraints] table: the slew grid of flip-flop setup, hold and pulse-width tables and their searches."""
+
+    def __init__(self, table):
+        self.slews = [float(value) * 1e-9 for value in table["slews_ns"]]
+        self.pushout = float(table["pushout"]) / 100
+        self.glitch = float(table["glitch"]) / 100
+        self.steps = int(table["steps"])
+        self.margin = float(table["margin_ns"]) * 1e-9
+        self.pulse = float(table["pulse_ns"]) * 1e-9
+        self.settle = float(table["settle_ns"]) * 1e-9
+        self.data_slew = float(table["data_slew_ns"]) * 1e-9
+        if not (0 < self.pushout < 1 and 0 < self.glitch < 0.5 and 1 <= self.steps <= 6 and self.margin > 0 and self.pulse > 0
+                and self.settle > 0 and self.data_slew > 0):
+            raise ValueError("constraints: pushout and glitch must be shares above 0 (glitch below 50), steps 1 to 6, "
+                             "and the times above zero")
+
+
 @dataclasses.dataclass
 class Job:
     name: str
@@ -81,6 +103,7 @@ class Job:
     deck: str
     parse: object
     transients: int
+    session: object = None
 
 
 def node(port):
@@ -216,11 +239,14 @@ def run_jobs(jobs, workers, init_folder):
 
     def one(job):
         start = time.monotonic()
+        if job.session:
+            return job.session(init_folder), time.monotonic() - start
         spice.run(job.deck, job.folder, init_folder)
         return job.parse(job.folder), time.monotonic() - start
 
+    # searches run longest, so they start first
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(one, job): job for job in jobs}
+        futures = {pool.submit(one, job): job for job in sorted(jobs, key=lambda job: job.session is None)}
         for future in concurrent.futures.as_completed(futures):
             job = futures[future]
             try:
@@ -250,6 +276,8 @@ def plan(cell, corner, config, settings, folder):
     """The jobs of one cell at one corner, and a function that turns their results into its Liberty data."""
     shifter_ranges(cell, corner, config)
     folder = Path(folder) / corner.name / cell.name
+    if cell.ff:
+        return flop_plan(cell, corner, config, settings, folder)
     jobs, arcs = [], []
     for out in cell.outputs:
         for pin, sense, sides in logic.arcs(cell.functions[out], cell.inputs):
@@ -345,6 +373,434 @@ def arc_tables(cell, corner, config, settings, results, prefix, pin, out, sense,
             **{key: value.tolist() for key, value in tables.items()},
             "internal": {key: value.tolist() for key, value in energy.items()},
             "supplied": {key: value.tolist() for key, value in supplied.items()}}
+
+
+# flip-flops
+
+STATES = ("IQ", "IQN")
+
+
+def flop_pins(cell):
+    """(clock, data) of a flip-flop whose next state is one data pin, as the characteriser handles."""
+    clock, next_state = cell.ff["clocked_on"], cell.ff["next_state"]
+    if next_state.tree[0] != "pin" or len(cell.inputs) != 2:
+        raise CharError(f"{cell.name}: the characteriser handles a flip-flop with a clock and one data pin as its next state, "
+                        f"not next_state {next_state.text!r} with inputs {' '.join(cell.inputs)}")
+    return clock, next_state.tree[1]
+
+
+def out_level(cell, out, stored):
+    return cell.functions[out]({STATES[0]: stored, STATES[1]: 1 - stored})
+
+
+def levels(start, edges, ramp, low, high):
+    """PWL points of a pin that starts at level start (0 or 1) and makes each edge (time of its middle, level after) as
+    a straight ramp. Edges that meet, as in a pulse no longer than its own ramps, share their corner."""
+    points, level = [(0.0, start)], start
+    for at, after in edges:
+        for time_point, value in ((at - ramp / 2, level), (at + ramp / 2, after)):
+            if abs(time_point - points[-1][0]) < 1e-15 and value == points[-1][1]:
+                continue
+            if time_point <= points[-1][0]:
+                raise CharError(f"edges at {at:.4g} s overlap the one before, or start before zero")
+            points.append((time_point, value))
+        level = after
+    return " ".join(f"{at:.12e} {low + value * (high - low):.6g}" for at, value in points)
+
+
+def flop_copies(cell, corner, config, states, shared=(), own_supplies=False):
+    """Lines that place one copy of the cell for each state ({input: level, IQ: level}), each started there by
+    nodesets on its storage nets. Copy k's pins are named PINk, but for those in shared."""
+    lines = [spice.header(config, corner).rstrip(), f'.include "{cell.netlist.resolve()}"']
+    volts = supplies(cell, corner, config)
+    low, high = rails(cell, corner, config, cell.ff["clocked_on"])
+    for index, state in enumerate(states):
+        nodes = {port: node(port) if port in shared or (port in volts and not own_supplies) else f"{node(port)}{index}" for port in cell.ports}
+        lines.append(f"xdut{index} {' '.join(nodes[port] for port in cell.ports)} {cell.name}")
+        if own_supplies:
+            lines += [f"v{nodes[port]} {nodes[port]} 0 {value:.6g}" for port, value in volts.items()]
+        sets = [f"v(xdut{index}.{net})={low + function(state) * (high - low):.6g}" for net, function in cell.ff["nets"].items()]
+        lines.append(".nodeset " + " ".join(sets))
+    if not own_supplies:
+        lines += [f"v{node(port)} {node(port)} 0 {value:.6g}" for port, value in volts.items()]
+    return lines
+
+
+def clock_arc_times(settings, slew, load):
+    """Edges of one clock arc run: from state 0, D rises, CK rises and Q with it, CK falls, D falls, and CK rises
+    again and Q falls. Each Q edge is followed by its load's settling time, and D stands still half the settling time
+    between the end of its ramp and the start of the clock's."""
+    ramp, data_ramp = settings.ramp(slew), settings.ramp(settings.constraints.data_slew)
+    settle = settings.settle + settings.settle_per_farad * load
+    ample = (ramp + data_ramp) / 2 + settings.settle / 2
+    guard = settings.lead / 2
+    data_up = settings.lead + data_ramp / 2
+    first = data_up + ample
+    fall = first + ramp + settle
+    data_down = fall + (ramp + data_ramp) / 2 + guard
+    second = data_down + ample
+    end = second + ramp / 2 + settle
+    return {"clock": [(first, 1), (fall, 0), (second, 1)], "data": [(data_up, 1), (data_down, 0)], "end": end,
+            "windows": [(first - ramp / 2 - guard, fall - ramp / 2 - guard), (second - ramp / 2 - guard, end)]}
+
+
+def clock_arc_job(cell, corner, config, settings, folder, slew_index):
+    """Runs of CK to the outputs at one CK slew, one per load."""
+    clock, data = flop_pins(cell)
+    slew = settings.slews[slew_index]
+    lines = flop_copies(cell, corner, config, [{data: 0, clock: 0, STATES[0]: 0}], shared=cell.ports)
+    low, high = rails(cell, corner, config, clock)
+    data_low, data_high = rails(cell, corner, config, data)
+    lines += [f"v{node(pin)} {node(pin)} 0 pwl(0 0)" for pin in (clock, data)]
+    lines += [f"cload_{node(out)} {node(out)} 0 {settings.loads[0]:.6e}" for out in cell.outputs]
+    probes = [f"v({node(clock)})"] + [f"v({node(out)})" for out in cell.outputs] + [f"i(v{node(port)})" for port in cell.used]
+    runs = []
+    for index, load in enumerate(settings.loads):
+        times = clock_arc_times(settings, slew, load)
+        runs += [f"alter cload_{node(out)} = {load:.6e}" for out in cell.outputs]
+        runs += [f"alter @v{node(clock)}[pwl] = [ {levels(0, times['clock'], settings.ramp(slew), low, high)} ]",
+                 f"alter @v{node(data)}[pwl] = [ {levels(0, times['data'], settings.ramp(settings.constraints.data_slew), data_low, data_high)} ]",
+                 f"tran {settings.max_step:.3e} {times['end']:.12e} 0 {settings.max_step:.3e}",
+                 f"wrdata run{index}.txt {' '.join(probes)}", "destroy all"]
+    label = f"{clock}_arcs_slew{slew_index}"
+    deck = _deck(f"{cell.name} {label} at {corner.name}", lines, settings, runs)
+
+    def parse(path):
+        return [measure.read_waves(path / f"run{index}.txt", probes) for index in range(len(settings.loads))]
+
+    return Job(label, folder / label, deck, parse, len(settings.loads))
+
+
+def clock_arc_points(cell, corner, config, settings, waves, slew, out, load):
+    """{output edge: {delay, slew, energy, internal}} of one clock arc run."""
+    clock, _ = flop_pins(cell)
+    times = clock_arc_times(settings, slew, load)
+    low, high = rails(cell, corner, config, clock)
+    out_low, out_high = rails(cell, corner, config, out)
+    volts = supplies(cell, corner, config)
+    found = {}
+    for (start, end), stored in zip(times["windows"], (1, 0)):
+        t_in, _ = measure.transition(waves["time"], waves[f"v({node(clock)})"], low, high, True, start, end,
+                                     settings.marks("input"), settings.settled)
+        output_rises = bool(out_level(cell, out, stored))
+        t_out, out_slew = measure.transition(waves["time"], waves[f"v({node(out)})"], out_low, out_high, output_rises, start, end,
+                                             settings.marks("output"), settings.settled)
+        energy = {port: volts[port] * measure.charge(waves["time"], -waves[f"i(v{node(port)})"], start, end) for port in cell.used}
+        internal = dict(energy)
+        if output_rises:
+            power = cell.related[out][0]
+            internal[power] = internal.get(power, 0.0) - load * volts[power] * (out_high - out_low)
+        found[EDGES[output_rises]] = {"delay": t_out - t_in, "slew": out_slew, "energy": energy, "internal": internal}
+    if set(found) != set(EDGES):
+        raise CharError(f"{cell.name}: {out} does not make both edges as the state flips")
+    return found
+
+
+def held_job(cell, corner, config, settings, folder, pin, held, label):
+    """Runs that move pin up and down once with the other inputs and the state held, one per table slew and one at the
+    capacitance slew. The outputs must stand still."""
+    slews = settings.slews + [settings.capacitance_slew]
+    low, high = rails(cell, corner, config, pin)
+    lines = flop_copies(cell, corner, config, [held | {pin: 0}], shared=cell.ports)
+    lines.append(f"v{node(pin)} {node(pin)} 0 pwl(0 0)")
+    for other in cell.inputs:
+        if other != pin:
+            lines.append(f"v{node(other)} {node(other)} 0 {rails(cell, corner, config, other)[held[other]]:.6g}")
+    lines += [f"cload_{node(out)} {node(out)} 0 {settings.loads[0]:.6e}" for out in cell.outputs]
+    probes = _probes(cell, pin, cell.used)
+    runs = []
+    for index, slew in enumerate(slews):
+        first, second, end = held_times(settings, slew)
+        runs += [f"alter @v{node(pin)}[pwl] = [ {levels(0, [(first, 1), (second, 0)], settings.ramp(slew), low, high)} ]",
+                 f"tran {settings.max_step:.3e} {end:.12e} 0 {settings.max_step:.3e}",
+                 f"wrdata run{index}.txt {' '.join(probes)}", "destroy all"]
+    deck = _deck(f"{cell.name} {label} at {corner.name}", lines, settings, runs)
+
+    def parse(path):
+        return [measure.read_waves(path / f"run{index}.txt", probes) for index in range(len(slews))]
+
+    return Job(label, folder / label, deck, parse, len(slews))
+
+
+def held_times(settings, slew):
+    ramp = settings.ramp(slew)
+    first = settings.lead + ramp / 2
+    second = first + ramp + settings.settle
+    return first, second, second + ramp / 2 + settings.settle
+
+
+def held_windows(settings, slew):
+    first, second, end = held_times(settings, slew)
+    guard, half = settings.lead / 2, settings.ramp(slew) / 2
+    return (first - half - guard, second - half - guard), (second - half - guard, end)
+
+
+def held_points(cell, corner, config, settings, waves, pin, slew, stored):
+    """{edge of pin: {energy by supply, capacitance}} of one held run; an output that moves raises."""
+    volts = supplies(cell, corner, config)
+    limit = settings.constraints.glitch
+    for out in cell.outputs:
+        out_low, out_high = rails(cell, corner, config, out)
+        rail = out_low + out_level(cell, out, stored) * (out_high - out_low)
+        moved = np.abs(waves[f"v({node(out)})"] - rail).max() / (out_high - out_low)
+        if moved >= limit:
+            raise measure.MeasureError(f"{cell.name}/{out} moved by {moved:.0%} of its swing while {pin} moved alone")
+    windows = held_windows(settings, slew)
+    capacitance = capacitance_points(cell, corner, config, windows, waves, pin)
+    found = {}
+    for (start, end), rises in zip(windows, (True, False)):
+        energy = {port: volts[port] * measure.charge(waves["time"], -waves[f"i(v{node(port)})"], start, end) for port in cell.used}
+        found[EDGES[rises]] = {"energy": energy, "capacitance": capacitance[EDGES[rises]]}
+    return found
+
+
+def flop_leakage_job(cell, corner, config, settings, folder):
+    """DC operating points of every state of the inputs and of IQ, each in its own copy of the cell."""
+    vectors = [vector | {STATES[0]: stored} for vector in logic.states(cell.inputs) for stored in (0, 1)]
+    lines = flop_copies(cell, corner, config, vectors, own_supplies=True)
+    for index, vector in enumerate(vectors):
+        lines += [f"v{node(pin)}{index} {node(pin)}{index} 0 {rails(cell, corner, config, pin)[vector[pin]]:.6g}" for pin in cell.inputs]
+        lines += [f"cload_{node(out)}{index} {node(out)}{index} 0 {settings.loads[0]:.6e}" for out in cell.outputs]
+    runs, names = ["op"], []
+    for index in range(len(vectors)):
+        for port in cell.used + cell.inputs:
+            names.append(f"leak{index}_{node(port)}")
+            runs += [f"let {names[-1]} = -i(v{node(port)}{index})", f"print {names[-1]}"]
+        for out in cell.outputs:
+            names.append(f"level{index}_{node(out)}")
+            runs += [f"let {names[-1]} = v({node(out)}{index})", f"print {names[-1]}"]
+    deck = _deck(f"{cell.name} leakage at {corner.name}", lines + [f".option {settings.leakage_options}"], settings, runs)
+
+    def parse(path):
+        printed = measure.read_printed((path / "ngspice.log").read_text(), names)
+        found = []
+        for index, vector in enumerate(vectors):
+            for out in cell.outputs:
+                out_low, out_high = rails(cell, corner, config, out)
+                wanted = out_low + out_level(cell, out, vector[STATES[0]]) * (out_high - out_low)
+                if abs(printed[f"level{index}_{node(out)}"] - wanted) > settings.constraints.glitch * (out_high - out_low):
+                    raise measure.MeasureError(f"the operating point of {logic.condition(vector)} lost its state: {out} stands at "
+                                               f"{printed[f'level{index}_{node(out)}']:.4g} V")
+            found.append({port: printed[f"leak{index}_{node(port)}"] for port in cell.used + cell.inputs})
+        return found
+
+    return Job("leakage", folder / "leakage", deck, parse, 0), vectors
+
+
+# setup, hold and pulse width
+
+def constraint_copies(kind, edge, clock, data):
+    """[(start state, whether Q must switch)] of the copies that every probe of a table runs side by side; a probe
+    passes only if all of them do, so that the table holds the worst of them."""
+    if kind == "setup":
+        return [({data: 1 - edge, clock: 0, STATES[0]: 1 - edge}, True), ({data: 1 - edge, clock: 0, STATES[0]: edge}, False)]
+    if kind == "hold":
+        return [({data: 1 - edge, clock: 0, STATES[0]: edge}, True), ({data: 1 - edge, clock: 0, STATES[0]: 1 - edge}, False)]
+    return [({data: level, clock: 1 - edge, STATES[0]: 1 - level}, True) for level in (1, 0)]
+
+
+def constraint_bracket(settings, kind, clock_slew, data_slew):
+    """(bottom, top, whether the bottom is a floor) of one entry's search."""
+    limits = settings.constraints
+    ramp = settings.ramp(clock_slew)
+    if kind == "pulse":
+        return ramp, ramp + limits.pulse, True
+    half = (ramp + settings.ramp(data_slew)) / 2 + limits.margin
+    return -half, half, False
+
+
+def constraint_probe(settings, kind, edge, clock_slew, data_slew, value):
+    """Edges of one probe: {"clock": (start level, edges), "data": edges, "end": time}. value is the time from the
+    data edge to the clock edge (setup), from the clock edge to the data edge (hold), or the pulse width, each
+    between the middles of the edges."""
+    limits = settings.constraints
+    ramp, data_ramp = settings.ramp(clock_slew), settings.ramp(data_slew)
+    bottom, top, _ = constraint_bracket(settings, kind, clock_slew, data_slew)
+    if kind == "setup":
+        at = settings.lead + top + data_ramp / 2
+        data, last = [(at - value, edge)], max(at + ramp / 2, at - value + data_ramp / 2)
+        clock = (0, [(at, 1)])
+    elif kind == "hold":
+        at = settings.lead + max(ramp / 2, -bottom + data_ramp / 2)
+        data, last = [(at + value, edge)], max(at + ramp / 2, at + value + data_ramp / 2)
+        clock = (0, [(at, 1)])
+    else:
+        at = settings.lead + ramp / 2
+        data, last = [], at + value + ramp / 2
+        clock = (1 - edge, [(at, edge), (at + value, 1 - edge)])
+    return {"clock": clock, "data": data, "end": last + limits.settle}
+
+
+def probe_outcome(cell, corner, config, settings, waves, copies, start_levels):
+    """Per copy: (the delay from the last rising clock edge to the output's last crossing of its middle towards its
+    final level, whether it ends within the glitch limit of that level, and its largest move away from the start
+    level as a share of its swing). A copy that does not start in its state raises."""
+    clock, _ = flop_pins(cell)
+    low, high = rails(cell, corner, config, clock)
+    edges = measure.crossings(waves["time"], waves[f"v({node(clock)})"], low + settings.thresholds["input"] * (high - low), True)
+    if not len(edges):
+        raise measure.MeasureError(f"{cell.name}: the clock never rises in the probe")
+    out = cell.outputs[0]
+    out_low, out_high = rails(cell, corner, config, out)
+    swing = out_high - out_low
+    found = []
+    for index, ((state, switches), start) in enumerate(zip(copies, start_levels)):
+        volts = waves[f"v({node(out)}{index})"]
+        begin = out_low + out_level(cell, out, start) * swing
+        if abs(volts[0] - begin) > settings.constraints.glitch * swing:
+            raise measure.MeasureError(f"{cell.name}: copy {index} starts at {volts[0]:.4g} V, not in its state {state}")
+        final = out_level(cell, out, state[STATES[0]] if not switches else 1 - state[STATES[0]])
+        rail = out_low + final * swing
+        ends = abs(volts[-1] - rail) < settings.constraints.glitch * swing
+        crossed = measure.crossings(waves["time"], volts, out_low + settings.thresholds["output"] * swing, bool(final))
+        delay = crossed[-1] - edges[-1] if len(crossed) else np.inf
+        found.append((delay, ends, float(np.abs(volts - begin).max() / swing)))
+    return found
+
+
+def probe_passes(outcome, reference, copies, limits):
+    """Whether every copy works: a switching one ends right no more than the pushout later than at the reference, and
+    a standing one moves by less than the glitch limit."""
+    for (delay, ends, moved), (reference_delay, _, _), (_, switches) in zip(outcome, reference, copies):
+        if switches and not (ends and delay <= (1 + limits.pushout) * reference_delay):
+            return False
+        if not switches and not (ends and moved < limits.glitch):
+            return False
+    return True
+
+
+def constraint_job(cell, corner, config, settings, folder, kind, edge):
+    """One table of setup, hold or pulse width, every entry searched in one ngspice session."""
+    limits = settings.constraints
+    clock, data = flop_pins(cell)
+    copies = constraint_copies(kind, edge, clock, data)
+    for state, switches in copies:
+        if kind == "pulse" and out_level(cell, cell.outputs[0], state[data]) == out_level(cell, cell.outputs[0], state[STATES[0]]):
+            raise CharError(f"{cell.name}: a pulse-width copy must switch its output")
+    low, high = rails(cell, corner, config, clock)
+    data_low, data_high = rails(cell, corner, config, data)
+    lines = flop_copies(cell, corner, config, [state for state, _ in copies], shared=[clock])
+    lines.append(f"v{node(clock)} {node(clock)} 0 pwl(0 0)")
+    lines += [f"v{node(data)}{index} {node(data)}{index} 0 pwl(0 0)" for index in range(len(copies))]
+    lines += [f"cload_{node(out)}{index} {node(out)}{index} 0 {settings.loads[0]:.6e}" for index in range(len(copies)) for out in cell.outputs]
+    lines.append(f".option noinit {settings.options}")
+    probes = [f"v({node(clock)})"] + [f"v({node(out)}{index})" for index in range(len(copies)) for out in cell.outputs]
+    entries = [(data_slew, clock_slew) for data_slew in limits.slews for clock_slew in limits.slews] if kind != "pulse" else \
+        [(limits.data_slew, clock_slew) for clock_slew in limits.slews]
+    label = f"{kind}_{EDGES[edge]}"
+    job = Job(label, folder / label, "", None, 0)
+
+    def session(init_folder):
+        table, record = [], []
+        with spice.Session("\n".join([f"* {cell.name} {label} at {corner.name}", *lines, ".end", ""]), job.folder, init_folder) as ngspice:
+            ngspice.command("set wr_singlescale", "set wr_vecnames")
+            for data_slew, clock_slew in entries:
+
+                def run(value):
+                    probe = constraint_probe(settings, kind, edge, clock_slew, data_slew, value)
+                    job.transients += 1
+                    name = f"probe{job.transients}.txt"
+                    commands = [f"alter @v{node(clock)}[pwl] = [ {levels(*probe['clock'], settings.ramp(clock_slew), low, high)} ]"]
+                    for index, (state, _) in enumerate(copies):
+                        commands.append(f"alter @v{node(data)}{index}[pwl] = "
+                                        f"[ {levels(state[data], probe['data'], settings.ramp(data_slew), data_low, data_high)} ]")
+                    ngspice.command(*commands, f"tran {settings.max_step:.3e} {probe['end']:.12e} 0 {settings.max_step:.3e}",
+                                    f"wrdata {name} {' '.join(probes)}", "destroy all")
+                    waves = measure.read_waves(job.folder / name, probes)
+                    return probe_outcome(cell, corner, config, settings, waves, copies, [state[STATES[0]] for state, _ in copies])
+
+                bottom, top, floor = constraint_bracket(settings, kind, clock_slew, data_slew)
+                try:
+                    value, probes_made = measure.bracketed(run, lambda outcome, reference: probe_passes(outcome, reference, copies, limits),
+                                                           bottom, top, limits.steps, floor)
+                except measure.MeasureError as error:
+                    raise measure.MeasureError(f"{label} at {data} slew {data_slew * 1e9:g} ns, {clock} slew {clock_slew * 1e9:g} ns: {error}") from None
+                table.append(value)
+                record.append([(probe_value, passed) for probe_value, _, passed in probes_made])
+        shape = (len(limits.slews), len(limits.slews)) if kind != "pulse" else (len(limits.slews),)
+        return {"values": np.array(table).reshape(shape).tolist(), "probes": record}
+
+    job.session = session
+    return job
+
+
+def flop_plan(cell, corner, config, settings, folder):
+    if settings.constraints is None:
+        raise CharError(f"{cell.name} is a flip-flop, and the settings have no [constraints] table")
+    clock, data = flop_pins(cell)
+    jobs = [constraint_job(cell, corner, config, settings, folder, kind, edge) for kind in ("setup", "hold", "pulse") for edge in (1, 0)]
+    jobs += [clock_arc_job(cell, corner, config, settings, folder, index) for index in range(len(settings.slews))]
+    for level in (0, 1):
+        jobs.append(held_job(cell, corner, config, settings, folder, clock, {data: level, STATES[0]: level}, f"{clock}_held_{data}{level}"))
+        jobs.append(held_job(cell, corner, config, settings, folder, data, {clock: level, STATES[0]: 0}, f"{data}_held_{clock}{level}"))
+    leakage, vectors = flop_leakage_job(cell, corner, config, settings, folder)
+    jobs.append(leakage)
+    for job in jobs:
+        job.name = f"{corner.name}/{cell.name}/{job.name}"
+
+    def assemble(results):
+        return flop_collect(cell, corner, config, settings, results, vectors)
+
+    return jobs, assemble
+
+
+def flop_collect(cell, corner, config, settings, results, vectors):
+    prefix = f"{corner.name}/{cell.name}"
+    clock, data = flop_pins(cell)
+    limits = settings.constraints
+    volts = supplies(cell, corner, config)
+    found = {"cell": cell.name, "corner": corner.name, "role": cell.role, "footprint": cell.footprint, "area": cell.area,
+             "level_shifter": None, "ff": {"clocked_on": clock, "next_state": cell.ff["next_state"].text},
+             "supplies": {port: {"volts": value, "ground": port in cell.grounds, "used": port in cell.used} for port, value in volts.items()},
+             "slews": settings.slews, "loads": settings.loads, "constraint_slews": limits.slews, "inputs": {}, "outputs": {}, "leakage": []}
+
+    # input pins: capacitance and energy with the other held, and with the state equal to D while CK moves
+    for pin in cell.inputs:
+        other = data if pin == clock else clock
+        by_side, internal = {}, []
+        for level in (0, 1):
+            runs = results[f"{prefix}/{pin}_held_{other}{level}"]
+            state = level if pin == clock else 0
+            points = [held_points(cell, corner, config, settings, waves, pin, slew, state)
+                      for waves, slew in zip(runs, settings.slews + [settings.capacitance_slew])]
+            by_side[level] = {edge: points[-1][edge]["capacitance"] for edge in EDGES}
+            internal.append({"when": other if level else f"!{other}",
+                             **{f"{edge}_{port}": [point[edge]["energy"][port] for point in points[:-1]] for edge in EDGES for port in cell.used}})
+        entry = input_capacitance(by_side) | {"related": cell.related[pin], "max_transition": settings.slews[-1], "internal": internal}
+        found["inputs"][pin] = entry
+    found["inputs"][clock]["clock"] = True
+    found["inputs"][clock]["min_pulse_width"] = {EDGES[edge]: results[f"{prefix}/pulse_{EDGES[edge]}"]["values"] for edge in (1, 0)}
+    found["inputs"][data]["constraints"] = {f"{kind}_rising": {EDGES[edge]: results[f"{prefix}/{kind}_{EDGES[edge]}"]["values"] for edge in (1, 0)}
+                                            for kind in ("setup", "hold")}
+
+    # the clock arcs
+    for out in cell.outputs:
+        shape = (len(settings.slews), len(settings.loads))
+        tables = {f"{kind}_{edge}": np.zeros(shape) for kind in ("cell", "transition") for edge in EDGES}
+        energy = {f"{edge}_{port}": np.zeros(shape) for edge in EDGES for port in cell.used}
+        supplied = {f"{edge}_{port}": np.zeros(shape) for edge in EDGES for port in cell.used}
+        for slew_index, slew in enumerate(settings.slews):
+            runs = results[f"{prefix}/{clock}_arcs_slew{slew_index}"]
+            for load_index, load in enumerate(settings.loads):
+                points = clock_arc_points(cell, corner, config, settings, runs[load_index], slew, out, load)
+                for edge in EDGES:
+                    tables[f"cell_{edge}"][slew_index, load_index] = points[edge]["delay"]
+                    tables[f"transition_{edge}"][slew_index, load_index] = points[edge]["slew"]
+                    for port in cell.used:
+                        energy[f"{edge}_{port}"][slew_index, load_index] = points[edge]["internal"][port]
+                        supplied[f"{edge}_{port}"][slew_index, load_index] = points[edge]["energy"][port]
+        arc = {"related": clock, "type": "rising_edge", **{key: value.tolist() for key, value in tables.items()},
+               "internal": {key: value.tolist() for key, value in energy.items()},
+               "supplied": {key: value.tolist() for key, value in supplied.items()}}
+        found["outputs"][out] = {"function": cell.functions[out].text, "related": cell.related[out],
+                                 "max_capacitance": settings.loads[-1], "arcs": [], "clock_arcs": [arc]}
+
+    # leakage by the inputs and the stored state, named by the outputs that show it
+    for vector, amperes in zip(vectors, results[f"{prefix}/leakage"]):
+        shown = {pin: vector[pin] for pin in cell.inputs} | {out: out_level(cell, out, vector[STATES[0]]) for out in cell.outputs}
+        state = standby(cell, corner, config, {pin: vector[pin] for pin in cell.inputs}, amperes, volts)
+        found["leakage"].append(state | {"when": logic.condition(shown)})
+    return found
 
 
 def main(argv=None):

@@ -25,3 +25,13 @@ options = "abstol=1e-15 vntol=1e-9 gmin=1e-15"
 [verilog]
 slew_ns = 0.05
 load_pf = 0.01
+
+[constraints]
+slews_ns = [0.01, 0.02]
+pushout = 10
+glitch = 10
+steps = 6
+margin_ns = 0.15
+pulse_ns = 1.0
+settle_ns = 1.5
+data_slew_ns = 0.05
