@@ -65,6 +65,44 @@ def _leakage(cell):
     return [f"    cell_leakage_power : {_number(mean / POWER)};"] + [line for line in lines if line is not None]
 
 
+def _flop_pin(cell, pin, entry):
+    """Constraint timing groups and internal energy of a flip-flop's input pin."""
+    clock = cell["ff"]["clocked_on"]
+    lines = ["      clock : true;"] * bool(entry.get("clock")) + ["      nextstate_type : data;"] * ("constraints" in entry)
+    if "min_pulse_width" in entry:
+        lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
+        for edge in ("rise", "fall"):
+            lines += _table(f"{edge}_constraint", "pulse_template", [entry["min_pulse_width"][edge]], TIME, 8)
+        lines.append("      }")
+    for kind, tables in entry.get("constraints", {}).items():
+        lines += ["      timing () {", f'        related_pin : "{clock}";', f"        timing_type : {kind};"]
+        for edge in ("rise", "fall"):
+            lines += _table(f"{edge}_constraint", "constraint_template", tables[edge], TIME, 8)
+        lines.append("      }")
+    for group in entry.get("internal", []):
+        ports = sorted({key.split("_", 1)[1] for key in group if key != "when"})
+        for port in ports:
+            lines += ["      internal_power () {", f'        when : "{group["when"]}";', f"        related_pg_pin : {port};"]
+            for edge in ("rise", "fall"):
+                lines += _table(f"{edge}_power", "passive_energy_template", [group[f"{edge}_{port}"]], ENERGY, 8)
+            lines.append("      }")
+    return lines
+
+
+def _clock_arc(arc):
+    """A flip-flop output's timing and internal energy from its clock edge."""
+    lines = ["      timing () {", f'        related_pin : "{arc["related"]}";', f"        timing_type : {arc['type']};"]
+    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        lines += _table(kind, "delay_template", arc[kind if kind.startswith("cell") else f"transition_{kind.split('_')[0]}"], TIME, 8)
+    lines.append("      }")
+    for port in sorted({key.split("_", 1)[1] for key in arc["internal"]}):
+        lines += ["      internal_power () {", f'        related_pin : "{arc["related"]}";', f"        related_pg_pin : {port};"]
+        for edge in ("rise", "fall"):
+            lines += _table(f"{edge}_power", "energy_template", arc["internal"][f"{edge}_{port}"], ENERGY, 8)
+        lines.append("      }")
+    return lines
+
+
 def _cell(cell):
     lines = [f"  cell ({cell['cell']}) {{", f"    area : {_number(cell['area'])};", f'    cell_footprint : "{cell["footprint"]}";']
     if cell["role"] == "tap":
@@ -86,7 +124,8 @@ def _cell(cell):
                   f"      capacitance : {_number(entry['capacitance'] / CAPACITANCE)};",
                   f"      rise_capacitance : {_number(entry['rise_capacitance'] / CAPACITANCE)};",
                   f"      fall_capacitance : {_number(entry['fall_capacitance'] / CAPACITANCE)};",
-                  f"      max_transition : {_number(entry['max_transition'] / TIME)};", "    }"]
+                  f"      max_transition : {_number(entry['max_transition'] / TIME)};"]
+        lines += (_flop_pin(cell, pin, entry) if cell.get("ff") else []) + ["    }"]
     for pin, entry in cell["outputs"].items():
         power, ground = entry["related"]
         lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{entry["function"]}";',
@@ -106,7 +145,11 @@ def _cell(cell):
                 for edge in ("rise", "fall"):
                     lines += _table(f"{edge}_power", "energy_template", arc["internal"][f"{edge}_{port}"], ENERGY, 8)
                 lines.append("      }")
+        for arc in entry.get("clock_arcs", []):
+            lines += _clock_arc(arc)
         lines.append("    }")
+    if flop := cell.get("ff"):
+        lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{flop["clocked_on"]}";', f'      next_state : "{flop["next_state"]}";', "    }"]
     lines.append("  }")
     return lines
 
@@ -139,6 +182,17 @@ def library(corner, cells, settings):
                               ("power_lut_template", "energy_template", "input_transition_time")):
         lines += [f"  {kind} ({name}) {{", f"    variable_1 : {first};", "    variable_2 : total_output_net_capacitance;",
                   f"    index_1 ({_index(settings.slews, TIME)});", f"    index_2 ({_index(settings.loads, CAPACITANCE)});", "  }"]
+    flops = [cell for cell in cells if cell.get("ff")]
+    if flops:
+        grids = {tuple(cell["constraint_slews"]) for cell in flops}
+        if len(grids) != 1:
+            raise LibertyError(f"the flip-flops at {corner.name} have {len(grids)} constraint grids, and one template serves them")
+        grid = list(grids.pop())
+        lines += ["  power_lut_template (passive_energy_template) {", "    variable_1 : input_transition_time;",
+                  f"    index_1 ({_index(settings.slews, TIME)});", "  }",
+                  "  lu_table_template (constraint_template) {", "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;", f"    index_1 ({_index(grid, TIME)});", f"    index_2 ({_index(grid, TIME)});", "  }",
+                  "  lu_table_template (pulse_template) {", "    variable_1 : constrained_pin_transition;", f"    index_1 ({_index(grid, TIME)});", "  }"]
     for cell in sorted(cells, key=lambda cell: cell["cell"]):
         lines += _cell(cell)
     lines.append("}")

@@ -114,3 +114,69 @@ def test_each_table_is_written_under_its_own_name():
     for kind, first in (("cell_rise", "0.1"), ("rise_transition", "0.2"), ("cell_fall", "0.3"), ("fall_transition", "0.4")):
         assert text.count(f"        {kind} (delay_template) {{") == 1
         assert f'        {kind} (delay_template) {{\n          values ( \\\n            "{first}, {float(first) + 0.001:g}", \\' in text
+
+
+def flop(**changes):
+    """A flip-flop on the two by two grid with two constraint slews, every table distinct."""
+    def grid(base):
+        return [[base, base + 1e-12], [base + 2e-12, base + 3e-12]]
+
+    clock_arc = arc(related="CK", supplies=("VDD",)) | {"type": "rising_edge"}
+    del clock_arc["sense"]
+    internal = {"rise_VDD": [1e-15, 2e-15], "fall_VDD": [3e-15, 4e-15]}
+    cell = inverter(cell="flop_case", footprint="dff", ff={"clocked_on": "CK", "next_state": "D"}, constraint_slews=[0.01e-9, 0.5e-9],
+                    inputs={"D": {"related": ("VDD", "VSS"), "capacitance": 3e-15, "rise_capacitance": 3e-15, "fall_capacitance": 3e-15,
+                                  "max_transition": 1.2e-9,
+                                  "internal": [{"when": "!CK", **internal}, {"when": "CK", **internal}],
+                                  "constraints": {"setup_rising": {"rise": grid(10e-12), "fall": grid(20e-12)},
+                                                  "hold_rising": {"rise": grid(30e-12), "fall": grid(40e-12)}}},
+                            "CK": {"related": ("VDD", "VSS"), "capacitance": 1e-15, "rise_capacitance": 1e-15, "fall_capacitance": 1e-15,
+                                   "max_transition": 1.2e-9, "clock": True,
+                                   "internal": [{"when": "!D", **internal}, {"when": "D", **internal}],
+                                   "min_pulse_width": {"rise": [150e-12, 250e-12], "fall": [110e-12, 210e-12]}}},
+                    outputs={"Q": {"function": "IQ", "related": ("VDD", "VSS"), "max_capacitance": 0.03e-12, "arcs": [],
+                                   "clock_arcs": [clock_arc]}},
+                    leakage=[{"when": "!D&!CK&!Q", "power": {"VDD": 100e-12}}, {"when": "D&CK&Q", "power": {"VDD": 200e-12}}])
+    return cell | changes
+
+
+def test_flip_flop_has_its_state_clock_and_edge_arc():
+    text = libwrite.library(CORNER, [flop()], characterise.Settings(SMALL))
+    assert '    ff (IQ, IQN) {\n      clocked_on : "CK";\n      next_state : "D";\n    }\n  }' in text
+    assert "      max_transition : 1.2;\n      clock : true;\n" in text and text.count("clock : true") == 1
+    assert "      nextstate_type : data;" in text
+    assert '      function : "IQ";' in text
+    assert '      timing () {\n        related_pin : "CK";\n        timing_type : rising_edge;\n        cell_rise (delay_template) {' in text
+    assert "timing_sense" not in text
+    assert '      when : "D&CK&Q";\n      related_pg_pin : VDD;\n      value : 200;' in text
+
+
+def test_flip_flop_constraints_are_written_under_their_own_names():
+    text = libwrite.library(CORNER, [flop()], characterise.Settings(SMALL))
+    for kind, first in (("setup_rising", 0.01), ("hold_rising", 0.03)):
+        group = text.split(f"timing_type : {kind};\n")[1].split("\n      }\n")[0]
+        assert text.count(f"timing_type : {kind};") == 1
+        assert f'rise_constraint (constraint_template) {{\n          values ( \\\n            "{first:g}, {first + 0.001:g}", \\' in group
+        assert f'fall_constraint (constraint_template) {{\n          values ( \\\n            "{first + 0.01:g}, {first + 0.011:g}", \\' in group
+    pulse = text.split("timing_type : min_pulse_width;\n")[1].split("\n      }\n")[0]
+    assert '        related_pin : "CK";\n' in text.split("timing_type : min_pulse_width;")[0][-40:]
+    assert 'rise_constraint (pulse_template) {\n          values ( \\\n            "0.15, 0.25" \\' in pulse
+    assert 'fall_constraint (pulse_template) {\n          values ( \\\n            "0.11, 0.21" \\' in pulse
+
+
+def test_flip_flop_templates_follow_its_grid_and_only_come_with_it():
+    text = libwrite.library(CORNER, [flop()], characterise.Settings(SMALL))
+    assert ("  lu_table_template (constraint_template) {\n    variable_1 : constrained_pin_transition;\n"
+            "    variable_2 : related_pin_transition;\n    index_1 (\"0.01, 0.5\");\n    index_2 (\"0.01, 0.5\");\n  }") in text
+    assert "  lu_table_template (pulse_template) {\n    variable_1 : constrained_pin_transition;\n    index_1 (\"0.01, 0.5\");\n  }" in text
+    assert "  power_lut_template (passive_energy_template) {\n    variable_1 : input_transition_time;\n    index_1 (\"0.02, 0.1\");\n  }" in text
+    assert '        when : "!D";\n        related_pg_pin : VDD;\n        rise_power (passive_energy_template) {\n          values ( \\\n' \
+           '            "0.001, 0.002" \\' in text
+    plain = libwrite.library(CORNER, [inverter()], characterise.Settings(SMALL))
+    assert "constraint_template" not in plain and "pulse_template" not in plain and "passive_energy_template" not in plain
+
+
+def test_flip_flops_on_two_constraint_grids_fail():
+    other = flop(cell="flop_other", constraint_slews=[0.01e-9, 0.6e-9])
+    with pytest.raises(libwrite.LibertyError, match="constraint grids"):
+        libwrite.library(CORNER, [flop(), other], characterise.Settings(SMALL))
