@@ -56,9 +56,119 @@ def interpolate(group, template, slew, load):
     return float(np.interp(slew, first, along))
 
 
+AXES = {"input_net_transition": "slew", "constrained_pin_transition": "slew", "related_pin_transition": "slew",
+        "total_output_net_capacitance": "load"}
+
+# Q takes D on a rising clock edge and holds on a falling one or a data edge. Every other clock edge, including one to
+# or from x or z (which a UDP reads as x), and a rising edge with D unknown, leave the table and so give x.
+STATE_TABLE = """  table
+    // D  CK   : state : next
+       0  (01) : ?     : 0;
+       1  (01) : ?     : 1;
+       ?  (?0) : ?     : -;
+      (??) ?   : ?     : -;
+  endtable"""
+
+
+def lookup(group, templates, point):
+    """A table's value at point ({"slew": .., "load": ..} in library units), by linear interpolation inside its grid."""
+    template = templates.get(_text(group.args[0]))
+    if template is None:
+        raise VerilogError(f"there is no template {_text(group.args[0])}")
+    if group["values"] is None:
+        raise VerilogError(f"a {group.group_name} table has no values")
+    values = np.array(group.get_array("values"), float)
+    axes = []
+    for at in (1, 2):
+        variable = template[f"variable_{at}"]
+        if variable is None:
+            break
+        if _text(variable) not in AXES:
+            raise VerilogError(f"the template {_text(group.args[0])} has the unknown variable {_text(variable)}")
+        axes.append((AXES[_text(variable)], np.array(template.get_array(f"index_{at}"), float).ravel()))
+    if len(axes) == 1:
+        values = values.reshape(-1, 1)
+        axes.append(("none", np.array([0.0])))
+    if values.shape != tuple(len(index) for _, index in axes):
+        raise VerilogError(f"a table of shape {values.shape} does not fit its template {_text(group.args[0])}")
+    (first_name, first), (second_name, second) = axes
+    at = point.get(first_name, 0.0), point.get(second_name, 0.0)
+    if not (first[0] <= at[0] <= first[-1] and second[0] <= at[1] <= second[-1]):
+        raise VerilogError(f"the point ({at[0]:g}, {at[1]:g}) lies outside the table")
+    along = np.array([np.interp(at[1], second, row) for row in values])
+    return float(np.interp(at[0], first, along))
+
+
+def flop_module(cell, library, slew, load, to_ns):
+    """A flip-flop as a UDP and a buffer, with its clock-to-output delays, setup, hold and width checks."""
+    name = _text(cell.args[0])
+    groups = cell.get_groups("ff")
+    if len(groups) != 1 or len(groups[0].args) != 2:
+        raise VerilogError(f"{name} needs one ff group with two state names")
+    state, inverse = (_text(arg) for arg in groups[0].args)
+    clock, data = (_text(groups[0][key]) if groups[0][key] is not None else "" for key in ("clocked_on", "next_state"))
+    templates = {_text(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    pins = {_text(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    inputs = [pin for pin, group in pins.items() if _text(group["direction"]) == "input"]
+    outputs = [pin for pin, group in pins.items() if _text(group["direction"]) == "output"]
+    if sorted(inputs) != sorted([clock, data]) or not outputs:
+        raise VerilogError(f"{name}: the model takes a flip-flop whose inputs are its clock and its one data pin, "
+                           f"not clocked_on {clock!r} and next_state {data!r} with inputs {' '.join(inputs)}")
+    point = {"slew": slew, "load": load}
+    lines = [f"primitive {name}_state ({state}, {data}, {clock});", f"  output {state};", f"  input {data}, {clock};",
+             f"  reg {state};", "", STATE_TABLE, "endprimitive", "", f"module {name} ({', '.join(inputs + outputs)});"]
+    lines += [f"  input {pin};" for pin in inputs] + [f"  output {pin};" for pin in outputs] + ["", f"  wire {state};", ""]
+    lines.append(f"  {name}_state next ({state}, {data}, {clock});")
+    paths = []
+    for pin in outputs:
+        function = _text(pins[pin]["function"]) if pins[pin]["function"] is not None else ""
+        if function == state:
+            lines.append(f"  buf ({pin}, {state});")
+        elif function in (inverse, f"!{state}"):
+            lines.append(f"  not ({pin}, {state});")
+        else:
+            raise VerilogError(f"{name}/{pin} has the function {function!r}, and a flip-flop's output is {state} or {inverse}")
+        for timing in pins[pin].get_groups("timing"):
+            if _text(timing["timing_type"]) != "rising_edge" or _text(timing["related_pin"]) != clock:
+                raise VerilogError(f"{name}/{pin} has a timing group other than rising_edge from {clock}")
+            delays = []
+            for kind in ("cell_rise", "cell_fall"):
+                if not timing.get_groups(kind):
+                    raise VerilogError(f"{name}: {clock} to {pin} has no {kind}")
+                delays.append(lookup(timing.get_groups(kind)[0], templates, point) * to_ns)
+            polarity = "+" if function == state else "-"
+            paths.append(f"    (posedge {clock} => ({pin} {polarity}: {data})) = ({delays[0]:.4f}, {delays[1]:.4f});")
+    limits = {}
+    for pin, kinds in ((data, ("setup_rising", "hold_rising")), (clock, ("min_pulse_width",))):
+        for timing in pins[pin].get_groups("timing"):
+            kind = _text(timing["timing_type"])
+            if kind not in kinds:
+                raise VerilogError(f"{name}/{pin} has a {kind} timing group, which the model does not take")
+            for edge in ("rise", "fall"):
+                if not timing.get_groups(f"{edge}_constraint"):
+                    raise VerilogError(f"{name}/{pin}: {kind} has no {edge}_constraint")
+                limits[kind, edge] = lookup(timing.get_groups(f"{edge}_constraint")[0], templates, point) * to_ns
+    missing = [f"{kind} {edge}" for kind in ("setup_rising", "hold_rising", "min_pulse_width") for edge in ("rise", "fall") if (kind, edge) not in limits]
+    if missing:
+        raise VerilogError(f"{name} has no {', '.join(missing)}")
+    for edge, word in (("rise", "posedge"), ("fall", "negedge")):
+        setup, hold = limits["setup_rising", edge], limits["hold_rising", edge]
+        # $setup and $hold take no negative limit, and $setuphold does
+        if min(setup, hold) < 0:
+            paths.append(f"    $setuphold(posedge {clock}, {word} {data}, {setup:.4f}, {hold:.4f});")
+        else:
+            paths += [f"    $setup({word} {data}, posedge {clock}, {setup:.4f});", f"    $hold(posedge {clock}, {word} {data}, {hold:.4f});"]
+    paths += [f"    $width(posedge {clock}, {limits['min_pulse_width', 'rise']:.4f});",
+              f"    $width(negedge {clock}, {limits['min_pulse_width', 'fall']:.4f});"]
+    lines += ["", "  specify", *paths, "  endspecify", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
 def module(cell, library, slew, load, to_ns=1.0):
     """The Verilog text of one Liberty cell, with path delays in ns at (slew, load) in library units."""
     name = _text(cell.args[0])
+    if cell.get_groups("ff"):
+        return flop_module(cell, library, slew, load, to_ns)
     templates = {_text(group.args[0]): group for group in library.get_groups("lu_table_template")}
     inputs, outputs = [], {}
     for pin in cell.get_groups("pin"):
@@ -128,7 +238,10 @@ def main(argv=None):
                 raise VerilogError(f"{source} has no cell {name}")
             text = module(found[name], library, settings.verilog_slew / time_unit, settings.verilog_load / load_unit, time_unit / 1e-9)
             header = (f"// written by scolt/verilog.py; path delays from the typical Liberty at "
-                      f"{settings.verilog_slew * 1e12:g} ps input slew and {settings.verilog_load * 1e15:g} fF load\n")
+                      f"{settings.verilog_slew * 1e12:g} ps input slew and {settings.verilog_load * 1e15:g} fF load")
+            if found[name].get_groups("ff"):
+                header += f", and timing checks at {settings.verilog_slew * 1e12:g} ps on every pin"
+            header += "\n"
             (out / f"{name}.v").write_text(header + "`timescale 1ns/1ps\n\n" + text)
     except (VerilogError, characterise.CharError, spice.SpiceError) as error:
         print(f"verilog: {error}", file=sys.stderr)

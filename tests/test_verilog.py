@@ -92,3 +92,42 @@ def test_main_fails_on_a_missing_configuration_cell_or_unit(tmp_path, capsys, ch
 def test_a_buffer_is_a_gate_primitive(library):
     text = verilog.module(cell(library, "buf_case"), library, 0.05, 0.01)
     assert "  buf (X, A);\n" in text and "assign" not in text
+
+
+def test_flip_flop_is_a_state_table_with_its_edge_path_and_checks(library):
+    text = verilog.module(cell(library, "flop_case"), library, 0.05, 0.01)
+    assert text.startswith("primitive flop_case_state (IQ, D, CK);\n")
+    assert "  flop_case_state next (IQ, D, CK);\n  buf (Q, IQ);\n" in text
+    assert "module flop_case (D, CK, Q);" in text
+    assert "    (posedge CK => (Q +: D)) = (0.1300, 0.2300);" in text
+    assert "    $setup(posedge D, posedge CK, 0.0400);\n    $hold(posedge CK, posedge D, 0.0200);" in text
+    assert "    $width(posedge CK, 0.1500);\n    $width(negedge CK, 0.1200);" in text
+
+
+def test_a_negative_limit_goes_into_setuphold(library):
+    text = verilog.module(cell(library, "flop_case"), library, 0.05, 0.01)
+    assert "    $setuphold(posedge CK, negedge D, 0.0500, -0.0250);" in text
+    assert "$setup(negedge D" not in text and "$hold(posedge CK, negedge D" not in text
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("timing_type : hold_rising;", "timing_type : hold_falling;", "hold_falling timing group"),
+    ('values ("0.080, 0.160");', "", "has no values"),
+    ('values ("0.080, 0.160");', 'values ("0.080, 0.160, 0.2");', "does not fit"),
+    ('next_state : "D";', 'next_state : "!D";', "one data pin"),
+    ('function : "IQ";', 'function : "D";', "function 'D'"),
+    ("timing_type : rising_edge;", "timing_type : falling_edge;", "other than rising_edge"),
+])
+def test_a_flip_flop_the_model_cannot_take_fails(tmp_path, old, new, message):
+    path = tmp_path / "case.lib"
+    text = CASE.read_text()
+    head, flop = text.split("  cell (flop_case) {")
+    path.write_text(head + "  cell (flop_case) {" + flop.replace(old, new, 1))
+    library = verilog.read(path)
+    with pytest.raises(verilog.VerilogError, match=message):
+        verilog.module(cell(library, "flop_case"), library, 0.05, 0.01)
+
+
+def test_flip_flop_checks_outside_the_table_fail(library):
+    with pytest.raises(verilog.VerilogError, match="outside"):
+        verilog.module(cell(library, "flop_case"), library, 0.0901, 0.01)

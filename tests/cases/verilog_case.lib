@@ -9,6 +9,16 @@ library (verilog_case) {
     index_1 ("0.01, 0.09");
     index_2 ("0.002, 0.018");
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.01, 0.09");
+    index_2 ("0.01, 0.09");
+  }
+  lu_table_template (pulse_template) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.01, 0.09");
+  }
   cell (nand_case) {
     area : 2;
     pin (A) {
@@ -67,5 +77,65 @@ library (verilog_case) {
   }
   cell (fill_case) {
     area : 1;
+  }
+  cell (flop_case) {
+    area : 6;
+    pin (D) {
+      direction : input;
+      capacitance : 0.003;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template) {
+          values ("0.010, 0.030", "0.050, 0.070");
+        }
+        fall_constraint (constraint_template) {
+          values ("0.020, 0.040", "0.060, 0.080");
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template) {
+          values ("0.005, 0.015", "0.025, 0.035");
+        }
+        fall_constraint (constraint_template) {
+          values ("-0.040, -0.030", "-0.020, -0.010");
+        }
+      }
+    }
+    pin (CK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.001;
+      timing () {
+        related_pin : "CK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_template) {
+          values ("0.100, 0.200");
+        }
+        fall_constraint (pulse_template) {
+          values ("0.080, 0.160");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ("0.100, 0.140", "0.120, 0.160");
+        }
+        cell_fall (delay_template) {
+          values ("0.200, 0.240", "0.220, 0.260");
+        }
+      }
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      next_state : "D";
+    }
   }
 }
