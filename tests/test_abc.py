@@ -7,13 +7,14 @@ from pathlib import Path
 import pytest
 
 from scolt import characterise, libwrite, spice
-from test_libwrite import CORNER, SMALL, inverter, shifter
+from test_libwrite import CORNER, SMALL, flop, inverter, shifter
 
 ROOT = Path(__file__).resolve().parent.parent
 CONVERTERS = ("lsup_x1", "lsdcvs_x1")
 CELL_ROW = re.compile(r"^\s*\d+\s*:\s*(\S+)\s+\d+\s+A\s*=", re.M)
 LIBRARY_LINE = re.compile(r'^Library "(\S+)" from .* has \d+ cells', re.M)
-
+MAPPED = re.compile(r"^\s*\\?(\S+) _DFF_P_ \(", re.M)
+REGISTER = "module reg1 (input clk, input d, output reg q);\n  always @(posedge clk) q <= d;\nendmodule\n"
 
 
 def kit_library():
@@ -71,3 +72,40 @@ def test_written_level_shifter_is_not_usable(tmp_path):
 def test_output_without_both_libraries_or_classes_fails(output):
     with pytest.raises(AssertionError):
         usable_cells(output, ["kit", "ours"])
+
+
+def dff_mapping(library, folder):
+    """The cell that Yosys's dfflibmap puts in place of $_DFF_P_, after reading the library with read_liberty -lib;
+    None where it finds none and stops."""
+    if shutil.which("yosys") is None:
+        raise AssertionError("yosys is not on the PATH")
+    (folder / "reg1.v").write_text(REGISTER)
+    script = f"read_liberty -lib {library}; read_verilog {folder / 'reg1.v'}; synth -top reg1; dfflibmap -liberty {library}; stat"
+    done = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, timeout=120)
+    if "cannot be legalized" in done.stderr:
+        return None
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr
+    found = MAPPED.findall(done.stdout)
+    assert len(found) <= 1, f"dfflibmap names {found}"
+    return found[0] if found else None
+
+
+def test_committed_typical_library_maps_a_rising_edge_register_onto_dff_x1(tmp_path):
+    typical = next(corner for corner in spice.Config(ROOT / "signoff" / "central.toml", ROOT).corners if corner.process == "tt")
+    assert dff_mapping(ROOT / "lib" / f"scolt_{typical.name}.lib", tmp_path) == "dff_x1"
+
+
+def test_written_flip_flop_maps_and_a_library_without_one_does_not(tmp_path):
+    path = tmp_path / "written.lib"
+    path.write_text(libwrite.library(CORNER, [flop(), inverter()], characterise.Settings(SMALL)))
+    assert dff_mapping(path, tmp_path) == "flop_case"
+    path.write_text(libwrite.library(CORNER, [inverter()], characterise.Settings(SMALL)))
+    assert dff_mapping(path, tmp_path) is None
+
+
+def test_written_flip_flop_is_read_by_abc_as_a_sequential_cell(tmp_path):
+    path = tmp_path / "written.lib"
+    path.write_text(libwrite.library(CORNER, [flop(), inverter()], characterise.Settings(SMALL)))
+    output = print_lib(kit_library(), path)
+    assert "inv_case" in usable_cells(output, ["sg13g2_stdcell_typ_1p20V_25C", f"scolt_{CORNER.name}"])
+    assert 'skipped sequential cell "flop_case"' in output

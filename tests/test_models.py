@@ -12,16 +12,28 @@ from scolt import logic, spice, verilog
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ("0", "1", "x", "z")
 SETTLE_NS = 10
+UNCHECKED = re.compile(r"^\S+:\d+: warning: Timing checks are not supported\.\s*$")
 
 
 def cell_names():
     return sorted(path.parent.name for path in (ROOT / "cells").glob("*/cell.toml"))
 
 
-def functions(name):
+def cell_data(name):
     with open(ROOT / "cells" / name / "cell.toml", "rb") as stream:
-        data = tomllib.load(stream)
-    return {pin: logic.Function(str(entry["function"])) for pin, entry in data.get("outputs", {}).items()}
+        return tomllib.load(stream)
+
+
+def combinational_names():
+    return [name for name in cell_names() if "ff" not in cell_data(name)]
+
+
+def flop_names():
+    return [name for name in cell_names() if "ff" in cell_data(name)]
+
+
+def functions(name):
+    return {pin: logic.Function(str(entry["function"])) for pin, entry in cell_data(name).get("outputs", {}).items()}
 
 
 def ports(path, name):
@@ -68,7 +80,9 @@ def simulate(folder, files, specify):
     options = ["-gspecify"] if specify else []
     compiled = subprocess.run(["iverilog", *options, "-o", str(folder / "models.vvp"), *map(str, files)],
                               capture_output=True, text=True)
-    assert compiled.returncode == 0 and not compiled.stderr.strip(), compiled.stderr
+    # Icarus parses $setup, $hold and $width and says that it does not run them; nothing else may be said
+    said = [line for line in compiled.stderr.splitlines() if line.strip() and not UNCHECKED.search(line)]
+    assert compiled.returncode == 0 and not said, compiled.stderr
     run = subprocess.run(["vvp", "-n", str(folder / "models.vvp")], capture_output=True, text=True, cwd=folder)
     assert run.returncode == 0, run.stderr
     return run.stdout
@@ -108,7 +122,7 @@ def written_models(folder):
 @pytest.mark.parametrize("source", ["committed", "written"])
 def test_every_model_drives_x_for_x_and_z_inputs(tmp_path, source, specify):
     folder = ROOT / "verilog" if source == "committed" else written_models(tmp_path / "build")
-    names = cell_names()
+    names = combinational_names()
     assert names, "no cells/*/cell.toml found"
     files = [folder / f"{name}.v" for name in names]
     missing = [str(path) for path in files if not path.exists()]
@@ -152,3 +166,79 @@ def test_missing_or_repeated_vectors_fail():
         judge("\n".join(lines + lines[:1] + ["done"]), models, known)
     with pytest.raises(AssertionError, match="did not finish"):
         judge("\n".join(lines), models, known)
+
+
+# flip-flops: the model's state against a reference that reads z as x, as a UDP does
+
+def flop_steps():
+    """[(pin, level)] from a stored 0 and a stored 1, through every change of the clock between 0, 1, x and z with each
+    level of D set while the clock stands at the first."""
+    steps = []
+    for stored in "01":
+        for before, after in itertools.permutations(LEVELS, 2):
+            for data in LEVELS:
+                steps += [("CK", "0"), ("D", stored), ("CK", "1"), ("CK", "0"), ("CK", before), ("D", data), ("CK", after)]
+    return steps
+
+
+def flop_expected(steps, clock="CK", data="D"):
+    """Q after each step: a rising clock edge takes D (x for an unknown D), a falling one or a data change holds, and
+    any other clock change gives x."""
+    levels, stored, found = {clock: "x", data: "x"}, "x", []
+    for pin, level in steps:
+        old = levels[pin]
+        levels[pin] = level
+        if pin == clock:
+            old, new = ("x" if value == "z" else value for value in (old, level))
+            if old != new and new != "0":
+                stored = levels[data] if (old, new) == ("0", "1") and levels[data] in "01" else "x"
+        found.append(stored)
+    return found
+
+
+def flop_bench(name, steps, clock="CK", data="D", output="Q"):
+    lines = ["`timescale 1ns/1ps", "module flop_tb;", f"  reg {clock}, {data};", f"  wire {output};",
+             f"  {name} dut (.{data}({data}), .{clock}({clock}), .{output}({output}));", "  initial begin"]
+    for index, (pin, level) in enumerate(steps):
+        lines += [f"    {pin} = 1'b{level};", f'    #{SETTLE_NS} $display("step {index} {pin}={level} Q=%b", {output});']
+    return "\n".join(lines + ['    $display("done");', "    $finish;", "  end", "endmodule", ""])
+
+
+def flop_judge(output, steps):
+    lines = [line.split() for line in output.splitlines() if line.startswith("step ")]
+    assert "done" in output.splitlines(), "the testbench did not finish"
+    assert [int(words[1]) for words in lines] == list(range(len(steps))), "steps are missing or repeated"
+    wrong = [f"step {words[1]} {words[2]}: {words[3]}, expected Q={want}" for words, want in zip(lines, flop_expected(steps))
+             if words[3].split("=")[1].lower() != want]
+    assert not wrong, "\n".join(wrong[:10])
+
+
+@pytest.mark.parametrize("specify", [False, True], ids=["zero_delay", "specify"])
+@pytest.mark.parametrize("source", ["committed", "written"])
+def test_every_flip_flop_model_follows_x_and_z_on_each_input(tmp_path, source, specify):
+    folder = ROOT / "verilog" if source == "committed" else written_models(tmp_path / "build")
+    names = flop_names()
+    assert names, "no flip-flop in cells/*/cell.toml"
+    for name in names:
+        data = cell_data(name)
+        assert (data["ff"]["clocked_on"], data["ff"]["next_state"]) == ("CK", "D"), f"{name}: the bench drives CK and D"
+        assert ports(folder / f"{name}.v", name) == (["D", "CK"], ["Q"])
+        steps = flop_steps()
+        (tmp_path / "tb.v").write_text(flop_bench(name, steps))
+        flop_judge(simulate(tmp_path, [tmp_path / "tb.v", folder / f"{name}.v"], specify), steps)
+
+
+def test_flop_reference_reads_the_clock_and_data():
+    steps = [("CK", "0"), ("D", "1"), ("CK", "1"), ("D", "0"), ("CK", "0"), ("CK", "z"), ("CK", "0"), ("CK", "1"), ("D", "z"),
+             ("CK", "0"), ("CK", "1")]
+    assert flop_expected(steps) == ["x", "x", "1", "1", "1", "x", "x", "0", "0", "0", "x"]
+
+
+def test_a_flip_flop_model_that_keeps_its_state_on_an_unknown_clock_fails(tmp_path):
+    (tmp_path / "keep_case.v").write_text("`timescale 1ns/1ps\nmodule keep_case (D, CK, Q);\n  input D, CK;\n  output reg Q;\n"
+                                          "  always @(posedge CK) Q <= D;\nendmodule\n")
+    steps = flop_steps()
+    (tmp_path / "tb.v").write_text(flop_bench("keep_case", steps))
+    output = simulate(tmp_path, [tmp_path / "tb.v", tmp_path / "keep_case.v"], False)
+    with pytest.raises(AssertionError, match="expected Q=x"):
+        flop_judge(output, steps)
