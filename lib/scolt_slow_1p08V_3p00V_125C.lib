@@ -40,6 +40,289 @@ library (scolt_slow_1p08V_3p00V_125C) {
     index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
     index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.12");
   }
+  power_lut_template (passive_energy_template) {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
+  }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.01, 0.15, 1.2");
+    index_2 ("0.01, 0.15, 1.2");
+  }
+  lu_table_template (pulse_template) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.01, 0.15, 1.2");
+  }
+  cell (dff_x1) {
+    area : 83.8656;
+    cell_footprint : "dff";
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 891.36;
+    leakage_power () {
+      when : "!D&!CK&!Q";
+      related_pg_pin : VDD;
+      value : 932.106;
+    }
+    leakage_power () {
+      when : "!D&!CK&Q";
+      related_pg_pin : VDD;
+      value : 784.889;
+    }
+    leakage_power () {
+      when : "!D&CK&!Q";
+      related_pg_pin : VDD;
+      value : 996.875;
+    }
+    leakage_power () {
+      when : "!D&CK&Q";
+      related_pg_pin : VDD;
+      value : 815.683;
+    }
+    leakage_power () {
+      when : "D&!CK&!Q";
+      related_pg_pin : VDD;
+      value : 1110.7;
+    }
+    leakage_power () {
+      when : "D&!CK&Q";
+      related_pg_pin : VDD;
+      value : 737.752;
+    }
+    leakage_power () {
+      when : "D&CK&!Q";
+      related_pg_pin : VDD;
+      value : 1079.89;
+    }
+    leakage_power () {
+      when : "D&CK&Q";
+      related_pg_pin : VDD;
+      value : 672.984;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00465386;
+      rise_capacitance : 0.00465466;
+      fall_capacitance : 0.00465306;
+      max_transition : 1.2;
+      nextstate_type : data;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template) {
+          values ( \
+            "-0.015625, -0.0796875, -0.325781", \
+            "0.0265625, -0.0375, -0.31875", \
+            "0.434375, 0.358594, 0.0671875" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          values ( \
+            "0.0520833, 0, -0.144792", \
+            "0.115104, 0.0625, -0.0796875", \
+            "0.542969, 0.478125, 0.335938" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template) {
+          values ( \
+            "0.09375, 0.159375, 0.470573", \
+            "0.0796875, 0.1375, 0.398437", \
+            "0.398177, 0.398437, 0.335938" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          values ( \
+            "0, 0.053125, 0.217188", \
+            "-0.0442708, 0, 0.159375", \
+            "-0.108594, -0.0796875, 0" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CK";
+        related_pg_pin : VDD;
+        rise_power (passive_energy_template) {
+          values ( \
+            "-0.000395439, -0.000411677, -0.000440683, -0.000456884, -0.000430022, -0.000312259, -2.45752e-05" \
+          );
+        }
+        fall_power (passive_energy_template) {
+          values ( \
+            "0.00452472, 0.00451211, 0.00448912, 0.0044691, 0.00448834, 0.00458169, 0.00482919" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CK";
+        related_pg_pin : VDD;
+        rise_power (passive_energy_template) {
+          values ( \
+            "-0.000913798, -0.000914512, -0.000915705, -0.000915967, -0.000915934, -0.000915879, -0.000915975" \
+          );
+        }
+        fall_power (passive_energy_template) {
+          values ( \
+            "0.00091416, 0.000915121, 0.000915841, 0.000916072, 0.000915983, 0.000916031, 0.000916015" \
+          );
+        }
+      }
+    }
+    pin (CK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00183138;
+      rise_capacitance : 0.00183078;
+      fall_capacitance : 0.00183198;
+      max_transition : 1.2;
+      clock : true;
+      timing () {
+        related_pin : "CK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_template) {
+          values ( \
+            "0.235417, 0.28125, 2" \
+          );
+        }
+        fall_constraint (pulse_template) {
+          values ( \
+            "0.251042, 0.3125, 2" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D";
+        related_pg_pin : VDD;
+        rise_power (passive_energy_template) {
+          values ( \
+            "0.00552907, 0.00549494, 0.00543453, 0.00533587, 0.00523899, 0.00520299, 0.00528612" \
+          );
+        }
+        fall_power (passive_energy_template) {
+          values ( \
+            "0.0073801, 0.0073242, 0.00725231, 0.00717244, 0.00709967, 0.00707038, 0.0071557" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D";
+        related_pg_pin : VDD;
+        rise_power (passive_energy_template) {
+          values ( \
+            "0.00526699, 0.00523418, 0.00517697, 0.00508279, 0.00498732, 0.00496876, 0.00508452" \
+          );
+        }
+        fall_power (passive_energy_template) {
+          values ( \
+            "0.00706446, 0.00700796, 0.00693471, 0.00684656, 0.00674714, 0.00668244, 0.00673965" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      power_down_function : "!VDD + VSS";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ( \
+            "0.355279, 0.373504, 0.401989, 0.448287, 0.521754, 0.652579, 0.907902", \
+            "0.364253, 0.382428, 0.410963, 0.457286, 0.530711, 0.661544, 0.916865", \
+            "0.382412, 0.400583, 0.429107, 0.475411, 0.54888, 0.679706, 0.93504", \
+            "0.419358, 0.43754, 0.466066, 0.512361, 0.585842, 0.716649, 0.971983", \
+            "0.487045, 0.50521, 0.533735, 0.580046, 0.653528, 0.78434, 1.03967", \
+            "0.597391, 0.615578, 0.644109, 0.690429, 0.763909, 0.894718, 1.15003", \
+            "0.755492, 0.773682, 0.802236, 0.848569, 0.922052, 1.05284, 1.30813" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.0527611, 0.0662057, 0.0911237, 0.138167, 0.22109, 0.392423, 0.750931", \
+            "0.0527349, 0.0661965, 0.0911223, 0.138186, 0.221082, 0.392423, 0.750931", \
+            "0.0527303, 0.0662631, 0.0911665, 0.138077, 0.221091, 0.392424, 0.750922", \
+            "0.0527077, 0.0662194, 0.0911118, 0.138144, 0.221088, 0.392434, 0.750931", \
+            "0.0526854, 0.0662434, 0.0911564, 0.138133, 0.221034, 0.392417, 0.750919", \
+            "0.0526854, 0.0662265, 0.0911481, 0.138053, 0.221091, 0.392417, 0.750923", \
+            "0.0527469, 0.0662769, 0.0911748, 0.138108, 0.221089, 0.392452, 0.750905" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.289411, 0.310355, 0.343405, 0.3948, 0.464625, 0.574997, 0.776078", \
+            "0.298442, 0.319399, 0.352447, 0.403819, 0.473654, 0.584013, 0.785107", \
+            "0.316729, 0.337682, 0.37072, 0.422105, 0.49195, 0.602337, 0.803404", \
+            "0.353962, 0.3749, 0.407949, 0.459337, 0.529188, 0.639582, 0.840656", \
+            "0.42163, 0.442618, 0.475655, 0.527034, 0.596881, 0.70728, 0.908363", \
+            "0.531197, 0.552162, 0.585178, 0.636526, 0.706379, 0.816785, 1.01788", \
+            "0.688961, 0.710187, 0.743412, 0.794863, 0.864779, 0.975257, 1.17644" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.0632339, 0.0789183, 0.105344, 0.144008, 0.20039, 0.313748, 0.562876", \
+            "0.0632295, 0.078989, 0.105345, 0.144006, 0.200455, 0.31375, 0.562867", \
+            "0.0632325, 0.0789354, 0.105326, 0.14401, 0.200409, 0.313744, 0.562878", \
+            "0.0633032, 0.0790431, 0.105379, 0.144044, 0.20041, 0.313757, 0.562877", \
+            "0.0633856, 0.0790776, 0.105481, 0.144099, 0.200475, 0.313771, 0.562881", \
+            "0.0637728, 0.0794075, 0.105613, 0.144184, 0.200544, 0.313754, 0.56288", \
+            "0.0655538, 0.0810379, 0.106964, 0.145072, 0.200984, 0.314047, 0.563017" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        related_pg_pin : VDD;
+        rise_power (energy_template) {
+          values ( \
+            "0.0121972, 0.0122037, 0.0122148, 0.0122643, 0.0123289, 0.012404, 0.0124763", \
+            "0.0121623, 0.0121675, 0.0121797, 0.0122304, 0.012294, 0.0123688, 0.0124412", \
+            "0.0120994, 0.0121047, 0.012116, 0.0121669, 0.0122314, 0.0123066, 0.0123789", \
+            "0.0119969, 0.0120028, 0.0120147, 0.0120649, 0.0121306, 0.0122056, 0.0122776", \
+            "0.0119115, 0.0119175, 0.0119292, 0.011981, 0.0120468, 0.0121217, 0.0121923", \
+            "0.0119445, 0.0119521, 0.0119647, 0.0120171, 0.0120822, 0.0121559, 0.0122265", \
+            "0.0121462, 0.012153, 0.0121661, 0.0122224, 0.012282, 0.0123537, 0.012423" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.011802, 0.0117991, 0.0118361, 0.0119063, 0.0119796, 0.0120378, 0.0120784", \
+            "0.0117695, 0.0117663, 0.0118032, 0.0118729, 0.0119464, 0.0120049, 0.0120458", \
+            "0.0117077, 0.0117043, 0.0117405, 0.0118107, 0.0118841, 0.011943, 0.0119838", \
+            "0.0115947, 0.0115906, 0.0116269, 0.0116963, 0.0117701, 0.0118294, 0.0118704", \
+            "0.0114736, 0.0114693, 0.0115034, 0.0115714, 0.011644, 0.0117046, 0.0117466", \
+            "0.0114147, 0.0114062, 0.011435, 0.0114972, 0.0115688, 0.0116328, 0.0116794", \
+            "0.0114909, 0.0114727, 0.0114895, 0.01154, 0.0116079, 0.011676, 0.011729" \
+          );
+        }
+      }
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      next_state : "D";
+    }
+  }
   cell (inv_x1) {
     area : 15.7248;
     cell_footprint : "inv";

@@ -40,6 +40,289 @@ library (scolt_typ_1p20V_3p30V_25C) {
     index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
     index_2 ("0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.12");
   }
+  power_lut_template (passive_energy_template) {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.2");
+  }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.01, 0.15, 1.2");
+    index_2 ("0.01, 0.15, 1.2");
+  }
+  lu_table_template (pulse_template) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.01, 0.15, 1.2");
+  }
+  cell (dff_x1) {
+    area : 83.8656;
+    cell_footprint : "dff";
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 173.728;
+    leakage_power () {
+      when : "!D&!CK&!Q";
+      related_pg_pin : VDD;
+      value : 178.038;
+    }
+    leakage_power () {
+      when : "!D&!CK&Q";
+      related_pg_pin : VDD;
+      value : 158.222;
+    }
+    leakage_power () {
+      when : "!D&CK&!Q";
+      related_pg_pin : VDD;
+      value : 183.117;
+    }
+    leakage_power () {
+      when : "!D&CK&Q";
+      related_pg_pin : VDD;
+      value : 164.277;
+    }
+    leakage_power () {
+      when : "D&!CK&!Q";
+      related_pg_pin : VDD;
+      value : 210.686;
+    }
+    leakage_power () {
+      when : "D&!CK&Q";
+      related_pg_pin : VDD;
+      value : 147.965;
+    }
+    leakage_power () {
+      when : "D&CK&!Q";
+      related_pg_pin : VDD;
+      value : 204.631;
+    }
+    leakage_power () {
+      when : "D&CK&Q";
+      related_pg_pin : VDD;
+      value : 142.886;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00466408;
+      rise_capacitance : 0.00466428;
+      fall_capacitance : 0.00466389;
+      max_transition : 1.2;
+      nextstate_type : data;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template) {
+          values ( \
+            "-0.0104167, -0.0619792, -0.253385", \
+            "0.0442708, -0.0125, -0.199219", \
+            "0.325781, 0.278906, 0.134375" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          values ( \
+            "0.03125, -0.00885417, -0.0723958", \
+            "0.0973958, 0.05, -0.0398437", \
+            "0.434375, 0.358594, 0.26875" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template) {
+          values ( \
+            "0.0572917, 0.115104, 0.325781", \
+            "0.053125, 0.1, 0.278906", \
+            "0.325781, 0.278906, 0.201562" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          values ( \
+            "0, 0.0442708, 0.144792", \
+            "-0.0265625, 0, 0.0796875", \
+            "-0.0361979, 0, 0" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CK";
+        related_pg_pin : VDD;
+        rise_power (passive_energy_template) {
+          values ( \
+            "-0.000531123, -0.000567025, -0.000594343, -0.000554468, -0.000400472, -2.31355e-05, 0.00082566" \
+          );
+        }
+        fall_power (passive_energy_template) {
+          values ( \
+            "0.00557147, 0.00554838, 0.00552032, 0.00554474, 0.00566704, 0.00598744, 0.00675181" \
+          );
+        }
+      }
+      internal_power () {
+        when : "CK";
+        related_pg_pin : VDD;
+        rise_power (passive_energy_template) {
+          values ( \
+            "-0.00110291, -0.00110472, -0.00110642, -0.00110652, -0.00110663, -0.00110655, -0.00110668" \
+          );
+        }
+        fall_power (passive_energy_template) {
+          values ( \
+            "0.00110349, 0.00110507, 0.00110678, 0.00110688, 0.00110676, 0.00110685, 0.00110671" \
+          );
+        }
+      }
+    }
+    pin (CK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00187225;
+      rise_capacitance : 0.00187193;
+      fall_capacitance : 0.00187257;
+      max_transition : 1.2;
+      clock : true;
+      timing () {
+        related_pin : "CK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_template) {
+          values ( \
+            "0.141667, 0.25, 2" \
+          );
+        }
+        fall_constraint (pulse_template) {
+          values ( \
+            "0.157292, 0.25, 2" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D";
+        related_pg_pin : VDD;
+        rise_power (passive_energy_template) {
+          values ( \
+            "0.00682042, 0.0067526, 0.00663973, 0.00650342, 0.00645494, 0.00657038, 0.00701757" \
+          );
+        }
+        fall_power (passive_energy_template) {
+          values ( \
+            "0.00916133, 0.00906061, 0.00895556, 0.00885942, 0.00883385, 0.00896861, 0.00942857" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D";
+        related_pg_pin : VDD;
+        rise_power (passive_energy_template) {
+          values ( \
+            "0.00652824, 0.0064629, 0.00635482, 0.00622067, 0.0061887, 0.00633537, 0.00683114" \
+          );
+        }
+        fall_power (passive_energy_template) {
+          values ( \
+            "0.00874965, 0.00864779, 0.00853546, 0.00841257, 0.00834494, 0.00844587, 0.00888626" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      power_down_function : "!VDD + VSS";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ( \
+            "0.212616, 0.223959, 0.241809, 0.270857, 0.317237, 0.400577, 0.563473", \
+            "0.221192, 0.232551, 0.250399, 0.279452, 0.325824, 0.409172, 0.572051", \
+            "0.238649, 0.249978, 0.267815, 0.296879, 0.34327, 0.426612, 0.589503", \
+            "0.272958, 0.284286, 0.30213, 0.331185, 0.377558, 0.460897, 0.62379", \
+            "0.325963, 0.337318, 0.355176, 0.384228, 0.430599, 0.513941, 0.676828", \
+            "0.400666, 0.412024, 0.429883, 0.458941, 0.505318, 0.588624, 0.7515", \
+            "0.499664, 0.511025, 0.528916, 0.557993, 0.604384, 0.687704, 0.850565" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.0323701, 0.0410542, 0.0569147, 0.0871097, 0.141021, 0.252459, 0.484791", \
+            "0.0323646, 0.0410531, 0.0569053, 0.0871043, 0.141014, 0.252462, 0.48479", \
+            "0.0323489, 0.0410247, 0.0569156, 0.0871095, 0.141101, 0.252464, 0.484782", \
+            "0.0323372, 0.0410341, 0.0568885, 0.0871048, 0.141018, 0.252464, 0.484792", \
+            "0.0323409, 0.041019, 0.0569035, 0.0870863, 0.141006, 0.252514, 0.484792", \
+            "0.0323197, 0.0410309, 0.0569041, 0.0869879, 0.141075, 0.252451, 0.4848", \
+            "0.0324413, 0.0411299, 0.0570085, 0.0871887, 0.141116, 0.252533, 0.484767" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.177966, 0.191073, 0.211802, 0.243779, 0.286592, 0.353999, 0.475315", \
+            "0.186615, 0.199725, 0.22044, 0.252417, 0.29523, 0.362644, 0.48397", \
+            "0.204146, 0.217255, 0.23798, 0.269961, 0.312764, 0.380174, 0.501495", \
+            "0.238498, 0.251631, 0.272323, 0.304294, 0.347101, 0.414531, 0.535861", \
+            "0.291148, 0.304249, 0.324947, 0.356869, 0.399653, 0.467089, 0.588423", \
+            "0.365808, 0.378974, 0.399736, 0.431703, 0.474539, 0.54199, 0.663375", \
+            "0.465911, 0.479357, 0.500387, 0.532548, 0.575434, 0.642943, 0.764342" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.0391171, 0.0490152, 0.0654853, 0.0889211, 0.123379, 0.191951, 0.341684", \
+            "0.0391139, 0.0490057, 0.0654673, 0.0889228, 0.123406, 0.19196, 0.341685", \
+            "0.0391344, 0.0490337, 0.0655141, 0.0889307, 0.123349, 0.191955, 0.341707", \
+            "0.0391707, 0.0490637, 0.0655089, 0.0889542, 0.123432, 0.191948, 0.341698", \
+            "0.039217, 0.049093, 0.0655089, 0.088937, 0.123456, 0.191948, 0.341689", \
+            "0.0399636, 0.0497745, 0.0660865, 0.0893455, 0.123563, 0.192036, 0.341773", \
+            "0.0421834, 0.0517867, 0.0677417, 0.0903815, 0.124218, 0.19225, 0.341852" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        related_pg_pin : VDD;
+        rise_power (energy_template) {
+          values ( \
+            "0.0152115, 0.0152007, 0.0151953, 0.0152301, 0.0153249, 0.0154286, 0.0155228", \
+            "0.0151405, 0.0151318, 0.0151249, 0.0151601, 0.0152544, 0.0153588, 0.0154514", \
+            "0.0150214, 0.0150113, 0.0150053, 0.0150405, 0.0151361, 0.01524, 0.0153341", \
+            "0.0148923, 0.0148821, 0.0148771, 0.0149128, 0.0150086, 0.0151112, 0.0152049", \
+            "0.0149139, 0.0149055, 0.0149021, 0.0149386, 0.0150345, 0.0151361, 0.0152266", \
+            "0.0151497, 0.0151425, 0.0151429, 0.0151726, 0.0152687, 0.0153674, 0.0154569", \
+            "0.0157736, 0.015764, 0.0157615, 0.0157969, 0.0158907, 0.0159875, 0.016074" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.0147049, 0.0146626, 0.0146886, 0.0147703, 0.0148596, 0.0149305, 0.0149772", \
+            "0.014638, 0.0145963, 0.0146211, 0.0147034, 0.0147927, 0.014862, 0.0149096", \
+            "0.0145129, 0.0144706, 0.0144958, 0.0145774, 0.0146663, 0.0147362, 0.0147842", \
+            "0.0143459, 0.0143032, 0.0143264, 0.0144053, 0.0144937, 0.014566, 0.0146153", \
+            "0.0142728, 0.0142263, 0.0142441, 0.0143162, 0.0144037, 0.0144781, 0.0145316", \
+            "0.0143821, 0.0143252, 0.0143287, 0.014388, 0.0144715, 0.0145512, 0.014611", \
+            "0.0148824, 0.0148004, 0.0147793, 0.0148157, 0.0148872, 0.0149676, 0.0150352" \
+          );
+        }
+      }
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      next_state : "D";
+    }
+  }
   cell (inv_x1) {
     area : 15.7248;
     cell_footprint : "inv";
