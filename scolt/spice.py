@@ -172,7 +172,7 @@ class Session:
     def close(self):
         if self.process.poll() is None:
             try:
-                self.process.stdin.write("quit\n")
+                self.process.stdin.write("set noaskquit\nquit\n")
                 self.process.stdin.close()
             except (BrokenPipeError, OSError):
                 pass
