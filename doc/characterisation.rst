@@ -184,6 +184,62 @@ and the table look-up, but not the time-step error. Run at the same commit with 
 ``characterisation.toml`` with ``max_step_ns = 0.001`` and ``reltol=1e-5``, it gave -0.6585 fJ for inv_x1 and
 -0.6714 fJ for lsup_x1, within 0.11 % and 0.23 % of the table entries.
 
+Flip-flops
+----------
+
+A flip-flop's ``cell.toml`` has an ``[ff]`` table in place of input functions. dff_x1 gives ``clocked_on = "CK"``,
+``next_state = "D"`` and Q's function ``IQ``, the Liberty state variable. Its ``nets`` key gives the level of each
+storage net in every state (``master = "!CK & D | CK & IQ"``, ``slave = "!IQ"``), which the characteriser sets as
+node sets so that every run starts in a known stored state without clocking it in. ``scolt/cells.py`` refuses a
+table with unknown keys, a clock that is no input, a next state that names the clock or is unreadable, a storage net
+that the extracted netlist lacks, and an output function that names anything but IQ or IQN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty group
+     - grid
+     - how it is found
+   * - ``rising_edge`` CK to Q, delay, slew and energy
+     - 7 by 7, CK slew by Q load
+     - one run per load, both edges of Q, as for combinational arcs
+   * - ``setup_rising``, ``hold_rising`` on D
+     - 3 by 3, D slew by CK slew, rise and fall
+     - bracketed search of 6 halvings
+   * - ``min_pulse_width`` on CK, high and low
+     - 3, CK slew
+     - bracketed search of 6 halvings
+   * - CK and D capacitance and internal energy
+     - 7, own slew
+     - the other input held at each level
+   * - leakage
+     - 8 states
+     - operating point in every state of D, CK and the stored value
+
+A constraint entry is the least time, between 50 % points, at which the flip-flop still works. It works when Q
+reaches its new level no more than 10 % later than with ample time (CK to Q push-out) and ends within 10 % of its
+rail, and when a second copy of the cell in the other stored state moves its Q by less than 10 % of the swing. Every
+probe runs both copies side by side, so an entry is the worse of the two stored states. The search starts from a
+bracket whose top must pass and whose bottom must fail, or the table fails, and halves it six times. The passing end
+is written, so an entry errs on the safe side by at most one step (5.2 ps at 10 ps slews, 67 ps at 1.2 ns). All
+probes of one table run in one ngspice session. A pulse-width table has one axis, because both edges of the pulse
+are CK's own. Where a pulse whose edges meet at the rail already works, the entry is that pulse's ramp, as in the
+kit's tables. The grid and limits are in the ``[constraints]`` table of ``characterisation.toml``.
+
+The ``signoff`` arcs check simulates each constraint table at one grid point, and requires the cell to work at the
+written value and to be disturbed 30 % short of it. The 10 % push-out criterion leaves the cell well disturbed at
+that point.
+
+CK's internal energy is measured with D held, so Q stands at D's level, and its conditions are ``!D&!Q`` and ``D&Q``.
+A power report therefore counts it only on cycles in which Q holds, and counts the ``rising_edge`` arc's energy, which
+contains the clock's own share, on cycles in which Q switches. D's energy is measured with CK held at each level.
+
+The Verilog model of a flip-flop is a UDP that takes D on a rising CK edge and gives x on any CK edge to or from x or
+z and on a rising edge while D is x or z. Its specify block has the CK to Q path delays, ``$setup`` and ``$hold`` for
+each D edge and ``$width`` for both CK levels, all from the typical Liberty at 50 ps. A negative limit, such as the
+setup of a rising D, is written in ``$setuphold``, which takes negative values. Icarus Verilog prints "Timing checks
+are not supported" and does not run these checks, so no simulation in the tests exercises them.
+
 Power intent
 ------------
 

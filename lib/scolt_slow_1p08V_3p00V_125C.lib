@@ -208,7 +208,7 @@ library (scolt_slow_1p08V_3p00V_125C) {
         }
       }
       internal_power () {
-        when : "!D";
+        when : "!D&!Q";
         related_pg_pin : VDD;
         rise_power (passive_energy_template) {
           values ( \
@@ -222,7 +222,7 @@ library (scolt_slow_1p08V_3p00V_125C) {
         }
       }
       internal_power () {
-        when : "D";
+        when : "D&Q";
         related_pg_pin : VDD;
         rise_power (passive_energy_template) {
           values ( \

@@ -208,7 +208,7 @@ library (scolt_typ_1p20V_3p30V_25C) {
         }
       }
       internal_power () {
-        when : "!D";
+        when : "!D&!Q";
         related_pg_pin : VDD;
         rise_power (passive_energy_template) {
           values ( \
@@ -222,7 +222,7 @@ library (scolt_typ_1p20V_3p30V_25C) {
         }
       }
       internal_power () {
-        when : "D";
+        when : "D&Q";
         related_pg_pin : VDD;
         rise_power (passive_energy_template) {
           values ( \

@@ -744,6 +744,18 @@ def flop_plan(cell, corner, config, settings, folder):
     return jobs, assemble
 
 
+def held_condition(cell, pin, level):
+    """The when of an input's energy while the other input is held at level. The clock moves with D held and the
+    stored state equal to D, so its condition also names the outputs at that state's levels. Without them a power
+    report would add the clock's energy to that of a CK to Q arc on every cycle in which Q switches."""
+    clock, data = flop_pins(cell)
+    other = data if pin == clock else clock
+    terms = [other if level else f"!{other}"]
+    if pin == clock:
+        terms += [out if out_level(cell, out, level) else f"!{out}" for out in cell.outputs]
+    return "&".join(terms)
+
+
 def flop_collect(cell, corner, config, settings, results, vectors):
     prefix = f"{corner.name}/{cell.name}"
     clock, data = flop_pins(cell)
@@ -764,7 +776,7 @@ def flop_collect(cell, corner, config, settings, results, vectors):
             points = [held_points(cell, corner, config, settings, waves, pin, slew, state)
                       for waves, slew in zip(runs, settings.slews + [settings.capacitance_slew])]
             by_side[level] = {edge: points[-1][edge]["capacitance"] for edge in EDGES}
-            internal.append({"when": other if level else f"!{other}",
+            internal.append({"when": held_condition(cell, pin, level),
                              **{f"{edge}_{port}": [point[edge]["energy"][port] for point in points[:-1]] for edge in EDGES for port in cell.used}})
         entry = input_capacitance(by_side) | {"related": cell.related[pin], "max_transition": settings.slews[-1], "internal": internal}
         found["inputs"][pin] = entry

@@ -200,3 +200,44 @@ def test_missing_section_of_the_run_fails(run, part, says):
         shutil.rmtree(folder)
     with pytest.raises(datasheet.DatasheetError, match=says):
         write(run)
+
+
+def test_flip_flop_rows_carry_the_bench_figures(run):
+    text = write(run)
+    assert rows_of(text, "typ", "Flip-flop dff_x1")[:5] == ["dff_x1", "18.34", "17.63", "17.98", "0.695"]
+    assert rows_of(text, "slow", "Flip-flop dff_x1")[:5] == ["dff_x1", "14.84", "14.26", "14.55", "0.698"]
+
+
+@pytest.mark.parametrize("first, second, shown", [(5.0, 12.1, "12.10"), (12.1, 5.0, "12.10")])
+def test_retention_takes_the_greater_droop_in_either_order(run, first, second, shown):
+    path = run / "spec" / "retention" / "typ" / "command.txt"
+    text = path.read_text()
+    text = text.replace("master_stored0_droop_uv = 5.0", f"master_stored0_droop_uv = {first}")
+    text = text.replace("master_stored1_droop_uv = 12.1", f"master_stored1_droop_uv = {second}")
+    path.write_text(text)
+    cells = rows_of(write(run), "typ", "The retention bench stores each value, pauses the clock for 10 us in each phase with D "
+                    "opposed, and draws 1 nA out of (or into) the storage node of the holding latch for 6 us. The excursions "
+                    "are the greatest over both stored values.")
+    assert cells[:2] == ["yes", "0.05"] and cells[2] == shown
+
+
+def test_retention_that_fails_is_shown_as_no(run):
+    path = run / "spec" / "retention" / "slow" / "command.txt"
+    path.write_text(path.read_text().replace("dff_x1_holds = 1", "dff_x1_holds = 0"))
+    text = write(run)
+    after = [line for line in text.split("\n") if line.startswith("The retention bench")][0]
+    assert rows_of(text, "slow", after)[0] == "no"
+
+
+@pytest.mark.parametrize("part, says", [("flop_clock/slow", "was not written"), ("retention/typ", "was not written")])
+def test_missing_flip_flop_bench_fails(run, part, says):
+    shutil.rmtree(run / "spec" / part)
+    with pytest.raises(datasheet.DatasheetError, match=says):
+        write(run)
+
+
+def test_flip_flop_figure_missing_fails(run):
+    path = run / "spec" / "flop_clock" / "typ" / "command.txt"
+    path.write_text(path.read_text().replace("dff_x1_vs_kit = 0.695\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="flop_clock at typ printed no dff_x1_vs_kit"):
+        write(run)

@@ -155,3 +155,11 @@ def test_constraint_settings_out_of_range_or_missing_fail(tmp_path, old, new):
     path.write_text(head + "[constraints]" + tail.replace(old, new, 1))
     with pytest.raises(characterise.CharError):
         characterise.Settings(path)
+
+
+# energy conditions
+
+@pytest.mark.parametrize("pin, level, when", [("CK", 0, "!D&!Q"), ("CK", 1, "D&Q"), ("D", 0, "!CK"), ("D", 1, "CK")])
+def test_clock_energy_names_the_standing_output_and_data_energy_does_not(pin, level, when):
+    cell = cells.Cell("swff_x1", FLOP, root=FLOP)
+    assert characterise.held_condition(cell, pin, level) == when

@@ -21,6 +21,7 @@ committed.
 | lsdcvs_x1 | X = A, 1.2 V in, 3.3 V out | VDD, VDDH | drawn, LEF, Liberty, Verilog, benches ([doc/converters.rst](doc/converters.rst), [doc/datasheet.rst](doc/datasheet.rst)) |
 | inv_x1 | Y = !A | VDD | drawn, LEF, Liberty, Verilog |
 | tap_x1 | well and substrate ties | VDD, VDDH | drawn, LEF, Liberty, Verilog |
+| dff_x1 | Q = D on CK rising | VDD | drawn, LEF, Liberty, Verilog, retention and clock-energy benches ([doc/flipflop.rst](doc/flipflop.rst)) |
 
 Every cell has the pins VDD, VDDH and VSS, because the rails and wells run through every cell. Cells, benches and
 faults of the specification that are not built yet are listed in `signoff/pending`.
@@ -64,6 +65,7 @@ OpenROAD and fails on any router violation or pin without access. After a change
 the characteriser, `make update-views` copies the rebuilt LEF, Liberty and Verilog files and the template table into
 the committed tree, and `signoff run` compares them with fresh builds.
 
-The converter benches (convert, kit_compare and flip_margin, [doc/benches.rst](doc/benches.rst)) are Python command
-benches that `signoff run` calls on the extracted netlists. After a `signoff run`, `make datasheet RUN="..."` writes
+The converter benches (convert, kit_compare and flip_margin, [doc/benches.rst](doc/benches.rst)) and the flip-flop
+benches (retention and flop_clock, [doc/flipflop.rst](doc/flipflop.rst)) are Python command benches that `signoff run`
+calls on the extracted netlists. After a `signoff run`, `make datasheet RUN="..."` writes
 [doc/datasheet.rst](doc/datasheet.rst) from that run's figures, with RUN naming the run in the datasheet.
