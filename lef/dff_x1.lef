@@ -7,16 +7,16 @@ MACRO dff_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dff_x1 0 0 ;
-  SIZE 7.680 BY 10.920 ;
+  SIZE 8.640 BY 10.920 ;
   SYMMETRY X Y ;
   SITE ScoltSite ;
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.2550 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.2040 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.840 0.500 2.000 3.085 ;
+        RECT 2.320 1.020 2.480 1.800 ;
     END
   END D
   PIN CK
@@ -26,7 +26,7 @@ MACRO dff_x1
       ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.665 1.340 1.065 2.200 ;
+        RECT 0.640 1.410 1.065 1.970 ;
     END
   END CK
   PIN Q
@@ -35,7 +35,7 @@ MACRO dff_x1
     ANTENNADIFFAREA 0.6664 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 7.165 0.590 7.325 3.100 ;
+        RECT 8.080 0.590 8.240 3.100 ;
     END
   END Q
   PIN VDD
@@ -44,7 +44,7 @@ MACRO dff_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 7.680 4.000 ;
+        RECT 0.000 3.560 8.640 4.000 ;
     END
   END VDD
   PIN VDDH
@@ -53,7 +53,7 @@ MACRO dff_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 6.080 7.680 6.520 ;
+        RECT 0.000 6.080 8.640 6.520 ;
     END
   END VDDH
   PIN VSS
@@ -62,55 +62,59 @@ MACRO dff_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 7.680 0.220 ;
-        RECT 0.000 10.700 7.680 11.140 ;
+        RECT 0.000 -0.220 8.640 0.220 ;
+        RECT 0.000 10.700 8.640 11.140 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.310 0.500 0.470 0.940 ;
-      RECT 0.310 0.940 0.975 1.100 ;
-      RECT 0.310 1.100 0.470 2.900 ;
-      RECT 0.770 0.550 1.030 0.710 ;
-      RECT 0.770 2.690 1.030 2.850 ;
-      RECT 0.820 0.220 0.980 0.550 ;
-      RECT 0.820 2.850 0.980 3.560 ;
-      RECT 0.975 0.890 1.135 1.150 ;
-      RECT 1.330 0.500 1.490 2.900 ;
-      RECT 1.490 2.030 1.640 2.290 ;
-      RECT 2.180 1.280 4.970 1.440 ;
-      RECT 2.180 1.440 2.340 2.290 ;
-      RECT 2.520 0.500 2.680 1.100 ;
-      RECT 2.520 2.300 2.680 2.900 ;
-      RECT 2.625 1.960 4.685 2.120 ;
-      RECT 2.680 0.940 3.705 1.100 ;
-      RECT 2.680 2.300 3.705 2.460 ;
-      RECT 3.125 1.620 4.205 1.780 ;
-      RECT 3.290 0.550 3.550 0.710 ;
-      RECT 3.290 2.690 3.550 2.850 ;
-      RECT 3.340 0.220 3.500 0.550 ;
-      RECT 3.340 2.850 3.500 3.560 ;
-      RECT 3.945 0.940 4.205 1.100 ;
-      RECT 3.945 2.300 4.205 2.460 ;
-      RECT 3.995 0.500 4.155 0.940 ;
-      RECT 3.995 2.460 4.155 2.900 ;
-      RECT 4.475 1.120 4.635 1.280 ;
-      RECT 4.815 0.500 4.975 0.940 ;
-      RECT 4.815 0.940 5.790 1.100 ;
-      RECT 4.815 2.300 5.790 2.460 ;
-      RECT 4.815 2.460 4.975 2.900 ;
-      RECT 4.920 1.960 5.180 2.120 ;
-      RECT 4.970 1.280 5.130 1.960 ;
-      RECT 5.445 1.620 6.145 1.780 ;
-      RECT 5.585 0.550 5.845 0.710 ;
-      RECT 5.585 2.690 5.845 2.850 ;
-      RECT 5.635 0.220 5.795 0.550 ;
-      RECT 5.635 2.850 5.795 3.560 ;
-      RECT 5.790 0.890 5.950 1.150 ;
-      RECT 5.790 2.250 5.950 2.510 ;
-      RECT 6.145 0.500 6.305 2.900 ;
-      RECT 6.655 0.220 6.815 1.190 ;
-      RECT 6.655 2.160 6.815 3.560 ;
+      RECT 0.235 0.410 0.495 0.570 ;
+      RECT 0.285 0.570 0.445 2.360 ;
+      RECT 0.745 1.070 1.005 1.230 ;
+      RECT 0.745 2.150 1.005 2.310 ;
+      RECT 0.795 0.220 0.955 1.070 ;
+      RECT 0.795 2.310 0.955 3.560 ;
+      RECT 1.255 3.065 1.515 3.225 ;
+      RECT 1.305 1.020 1.465 3.065 ;
+      RECT 1.790 2.150 2.050 2.310 ;
+      RECT 1.840 2.310 2.000 3.560 ;
+      RECT 2.180 2.490 2.340 2.540 ;
+      RECT 2.180 2.540 2.340 2.750 ;
+      RECT 2.295 1.655 2.320 1.800 ;
+      RECT 2.295 1.800 2.480 1.945 ;
+      RECT 2.340 2.540 3.850 2.700 ;
+      RECT 2.480 1.655 2.505 1.945 ;
+      RECT 2.830 1.020 2.990 2.360 ;
+      RECT 2.990 1.440 4.315 1.600 ;
+      RECT 3.200 2.125 3.640 2.335 ;
+      RECT 3.430 1.780 4.775 1.940 ;
+      RECT 3.800 1.070 4.060 1.230 ;
+      RECT 3.850 0.220 4.010 1.070 ;
+      RECT 3.850 1.940 4.010 2.700 ;
+      RECT 4.310 2.150 4.570 2.310 ;
+      RECT 4.360 2.310 4.520 3.560 ;
+      RECT 4.700 2.490 4.860 2.540 ;
+      RECT 4.700 2.540 4.860 2.750 ;
+      RECT 4.775 1.755 5.065 1.965 ;
+      RECT 4.840 1.020 5.000 1.755 ;
+      RECT 4.860 2.540 6.470 2.700 ;
+      RECT 5.350 1.020 5.510 2.360 ;
+      RECT 5.510 1.440 6.785 1.600 ;
+      RECT 5.720 2.125 6.160 2.335 ;
+      RECT 5.950 1.780 6.980 1.940 ;
+      RECT 6.320 1.070 6.580 1.230 ;
+      RECT 6.370 0.220 6.530 1.070 ;
+      RECT 6.470 1.940 6.630 2.700 ;
+      RECT 6.930 2.150 7.190 2.310 ;
+      RECT 6.980 1.020 7.140 1.940 ;
+      RECT 6.980 2.310 7.140 3.560 ;
+      RECT 7.570 0.220 7.730 1.190 ;
+      RECT 7.570 2.160 7.730 3.560 ;
+    LAYER Metal2 ;
+      RECT 2.300 1.655 2.500 2.330 ;
+      RECT 2.500 2.130 3.565 2.330 ;
+      RECT 4.775 1.760 5.065 2.330 ;
+      RECT 5.065 2.130 6.085 2.330 ;
   END
 END dff_x1
 

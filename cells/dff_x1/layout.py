@@ -5,67 +5,73 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from scolt import draw
 from scolt.draw import ACTIV_ENCLOSES_CONT, CONT, GATE_ENDCAP, METAL1_ENDCAP, snap
 
-SITES = 16
+SITES = 18
 GATE = 0.13
-NARROW = 0.30
 MP_M_WIDTH = 0.45
 HALF_CONT = CONT / 2
 HALF_GATE = GATE / 2
-PAD = 0.15
-# contact to gate centre, the closest that Cnt.f allows
-PITCH = 0.255
-# gates that share an uncontacted diffusion node, at Gat.b
-SERIES = 0.31
 # Act.c, diffusion past a gate
 GATE_OVERLAP = 0.23
+# Via1 cut, and its Metal1 and Metal2 enclosures (narrow, endcap)
+VIA = 0.19
+VIA_METAL1 = (0.01, 0.05)
+VIA_METAL2 = (0.005, 0.05)
+# a lying Via1 pad on a PMOS drain is widened to M1.d
+PAD_REACH = 0.075
 
-# (column, distance from the previous one), left to right over three diffusion strips; a column is a contact column
-# or a gate, and distances above PITCH keep a gate contact clear of its neighbours
-COLUMNS = [
-    ("ck_b", 0.0), ("ckb_gate", PITCH), ("clock_rail", PITCH), ("ckd_gate", PITCH), ("ck_d", PITCH),
-    ("d", 2 * PITCH), ("tgm_gate", 0.34), ("master", 0.34), ("mf2_gate", PITCH), ("mf1_gate", SERIES),
-    ("master_rail", PITCH), ("m_gate", PITCH), ("master_b", 0.40), ("tgs_gate", 0.48), ("slave", 0.34),
-    ("sf2_gate", PITCH), ("sf1_gate", SERIES), ("slave_rail", PITCH), ("s_gate", PITCH), ("slave_b", PITCH),
-    ("q_rail", 2 * PITCH), ("q_gate", PITCH), ("q", PITCH),
-]
-# puts D on the Metal2 track at x = 1.92
-FIRST_COLUMN = 0.39
-NARROW_STRIPS = [("ck_b", "ck_d"), ("d", "slave_b")]
-OUTPUT_STRIP = ("q_rail", "q")
+# The NMOS row sits at the top of its zone and the PMOS row 0.02 um into its own, which leaves room for two Metal1
+# levels in the gap. The PMOS row is mirrored about master and about slave, so that each transmission gate pair takes
+# its clocks on two straight poly columns (TGM_N with MP_MF2 on ck_b, MN_MF2 with TGM_P on ck_d, and TGS and SF2
+# alike). ck_b runs as a poly trunk under the NMOS row and ck_d as one over the PMOS row, so that neither clock has a
+# Metal1 line beside the other or beside a storage node. The price is that D and master_b cross a drain riser, which
+# they do on Metal2, and that MP_MF1 and MP_SF1 are contacted over the PMOS row.
+N_ROW = (1.00, 1.30)
+P_ROW = (2.08, 2.38)
+LOW, HIGH = 1.52, 1.86
+ABOVE = 2.62
+CK_B_TRUNK = 0.49
+CK_D_TRUNK = 3.145
 
-# Metal1 lines between the rows: master and slave on y1 and y5, ck_d on y2, ck_b on y4, master_b and slave_b on y3
-Y1, Y2, Y3, Y4, Y5 = 1.02, 1.36, 1.70, 2.04, 2.38
-# poly bars
-MASTER_BAR = (1.695, 1.825)
-CK_D_BAR_Y = 2.16
-SLAVE_PAIR_BAR = (1.58, 1.71)
-SLAVE_BAR = (1.615, 1.745)
-# MN_TGS's gate contact, below y2 to keep Gat.b to the bar above it
-TGS_N_PAD_Y = 1.25
-# gate contacts moved off their gate towards a free column, so that they keep M1.b and Gat.b to both neighbours
-PAD_SHIFT = {"ckb_gate": 0.10, "ckd_gate": -0.10, "mf2_n": -0.085, "mf2_p": -0.10, "mf1_gate": 0.09, "m_gate": -0.10,
-             "sf2_p": -0.10, "sf1_gate": 0.115, "s_gate": -0.10, "ck_d_bar": 0.15}
+# column centres, left to right; a contact is 0.255 from its gate (Cnt.f), series gates are 0.31 apart (Gat.b), and
+# MP_MF1 and MP_SF1 sit 0.425 from their rail contact, which keeps their poly pad Gat.b from the next gate and their
+# Metal1 M1.b from the rail strap
+X = {
+    # local clock inverters, both rows
+    "ck_b": 0.365, "ckb_gate": 0.62, "clock_rail": 0.875, "ckd_gate": 1.13, "ck_d": 1.385,
+    # master; d_n puts D on the Metal2 track at x = 2.40
+    "vdd_master": 1.92, "mf1_p": 2.345, "d_n": 2.40, "ck_b_master": 2.655, "master": 2.91, "ck_d_master": 3.165,
+    "d_p": 3.42, "mf1_n": 3.475, "vss_master": 3.93, "master_b_m": 3.93, "m_gate": 4.185, "vdd_m": 4.44,
+    # slave
+    "sf1_p": 4.865, "master_b_n": 4.92, "ck_d_slave": 5.175, "slave": 5.43, "ck_b_slave": 5.685, "master_b_p": 5.94,
+    "sf1_n": 5.995, "vss_slave": 6.45, "slave_b_p": 6.55, "s_gate": 6.805, "slave_b_n": 7.06, "vdd_s": 7.06,
+    # output stage, Q on the Metal2 track at x = 8.16
+    "q_rail": 7.65, "q_gate": 7.905, "q": 8.16,
+}
+# diffusion strips, (first column, last column)
+N_STRIPS = [("ck_b", "ck_d"), ("d_n", "slave_b_n")]
+P_STRIPS = [("ck_b", "ck_d"), ("vdd_master", "d_p"), ("master_b_m", "master_b_p"), ("slave_b_p", "vdd_s")]
+# gate contacts moved off their gate towards free room
+PAD_SHIFT = {"ckb_gate": 0.10, "mf1_n": 0.085, "sf1_n": 0.085, "mf1_p": -0.085, "sf1_p": -0.085, "s_gate": -0.15}
 # CK from its gate contact to the Metal2 track at x = 0.96
-CK_PIN = (0.665, 1.34, 1.065, 2.20)
+CK_PIN = (0.64, 1.41, 1.065, 1.97)
+# S and Q share a poly bar across the gap
+SLAVE_BAR = (1.80, 1.93)
+# D's Via1, high enough to keep M2.b from a router's landing on track 3
+D_VIA_Y = 1.80
 
 
 def build(template):
     cell = draw.CellDrawing("dff_x1", SITES, template)
     cell.frame()
     t = template
-    x = columns()
-    n_low, n_wide_high = t.span("lv.nmos_active")
-    p_wide_low, p_high = t.span("lv.pmos_active")
-    n_row = (n_low, snap(n_low + NARROW))
-    # the PMOS row sits as low as M1.b between y5 and the rail straps allows, which keeps gates and risers short
-    p_low = snap(Y5 + HALF_CONT + METAL1_ENDCAP + t.rules["metal1_space"] - ACTIV_ENCLOSES_CONT)
-    p_row = (p_low, snap(p_low + NARROW))
-    n_contact = snap(n_low + NARROW / 2)
-    p_contact = snap(p_low + NARROW / 2)
+    x = X
+    n_contact = snap(sum(N_ROW) / 2)
+    p_contact = snap(sum(P_ROW) / 2)
     vss_top = t.rail("VSS")[1]
     vdd_low = t.rail("VDD")[0]
-    gate_low = snap(n_low - GATE_ENDCAP)
-    gate_high = snap(p_row[1] + GATE_ENDCAP)
+    gate_low = snap(N_ROW[0] - GATE_ENDCAP)
+    gate_high = snap(P_ROW[1] + GATE_ENDCAP)
+    p_gap_end = snap(P_ROW[0] - GATE_ENDCAP)
 
     def contact(cx, cy):
         cell.rect("Cont", cx - HALF_CONT, cy - HALF_CONT, cx + HALF_CONT, cy + HALF_CONT)
@@ -79,154 +85,172 @@ def build(template):
     def riser(cx, y_from, y_to):
         metal(cx - HALF_CONT, y_from, cx + HALF_CONT, y_to)
 
-    def gate_contact(cx, cy, endcaps="across"):
-        """A poly pad and its contact; endcaps "across" puts the Metal1 endcaps left and right, "along" above and
-        below, and "none" leaves them to the wires that meet the contact."""
-        cell.poly_contact(cx, cy)
-        if endcaps == "across":
-            metal(cx - HALF_CONT - METAL1_ENDCAP, cy - HALF_CONT, cx + HALF_CONT + METAL1_ENDCAP, cy + HALF_CONT)
-        elif endcaps == "along":
-            metal(cx - HALF_CONT, cy - HALF_CONT - METAL1_ENDCAP, cx + HALF_CONT, cy + HALF_CONT + METAL1_ENDCAP)
-
     def poly(x1, y1, x2, y2):
         cell.rect("GatPoly", x1, y1, x2, y2)
 
     def column_poly(name, y_from, y_to):
         poly(x[name] - HALF_GATE, y_from, x[name] + HALF_GATE, y_to)
 
-    def to_rails(name):
-        """The column's sources, each contacted once and strapped to its rail."""
-        cx = x[name]
-        for cy in (n_contact, p_contact):
-            contact(cx, cy)
+    def gate_contact(cx, cy, endcaps="across"):
+        """A poly pad and its contact; endcaps "across" puts the Metal1 endcaps left and right, "along" above and
+        below."""
+        cell.poly_contact(cx, cy)
+        if endcaps == "across":
             metal(cx - HALF_CONT - METAL1_ENDCAP, cy - HALF_CONT, cx + HALF_CONT + METAL1_ENDCAP, cy + HALF_CONT)
-        riser(cx, vss_top - METAL1_ENDCAP, n_contact + HALF_CONT)
-        riser(cx, p_contact - HALF_CONT, vdd_low + METAL1_ENDCAP)
+        else:
+            metal(cx - HALF_CONT, cy - HALF_CONT - METAL1_ENDCAP, cx + HALF_CONT, cy + HALF_CONT + METAL1_ENDCAP)
 
-    def drains(name):
+    def pad(name):
+        return snap(x[name] + PAD_SHIFT.get(name, 0.0))
+
+    def via(cx, cy, lying, metal1_reach=0.0):
+        """A Via1 cut with its Metal1 and Metal2 pads, long side across when lying; metal1_reach widens the
+        Metal1 pad on both sides, for M1.d."""
+        half = VIA / 2
+        for layer, (narrow, wide) in (("Metal1", VIA_METAL1), ("Metal2", VIA_METAL2)):
+            dx, dy = (half + wide, half + narrow) if lying else (half + narrow, half + wide)
+            if layer == "Metal1":
+                dx += metal1_reach
+            cell.rect(layer, cx - dx, cy - dy, cx + dx, cy + dy)
+        cell.rect("Via1", cx - half, cy - half, cx + half, cy + half)
+
+    def jumper(x_from, y_from, x_to, y_to, lying):
+        """Metal2 up from (x_from, y_from) and across to (x_to, y_to), both Via1 centres; the riser is as wide as
+        the lower pad, which leaves no notch under the bar."""
+        half = VIA / 2 + VIA_METAL2[0]
+        riser_half = VIA / 2 + VIA_METAL2[1] if lying else half
+        cell.rect("Metal2", x_from - riser_half, y_from, x_from + riser_half, y_to + half)
+        cell.rect("Metal2", x_from - riser_half, y_to - half, x_to + half, y_to + half)
+
+    # rail straps take their contact's endcaps across, to keep M1.b to the lines in the gap
+    def n_to_rail(name):
         contact(x[name], n_contact)
-        contact(x[name], p_contact)
+        line(n_contact, x[name] - HALF_CONT - METAL1_ENDCAP, x[name] + HALF_CONT + METAL1_ENDCAP)
+        riser(x[name], vss_top - METAL1_ENDCAP, n_contact)
 
-    n_strap_low = n_contact - HALF_CONT - METAL1_ENDCAP
-    p_strap_high = p_contact + HALF_CONT + METAL1_ENDCAP
+    def p_to_rail(name):
+        contact(x[name], p_contact)
+        line(p_contact, x[name] - HALF_CONT - METAL1_ENDCAP, x[name] + HALF_CONT + METAL1_ENDCAP)
+        riser(x[name], p_contact, vdd_low + METAL1_ENDCAP)
+
+    n_pad = (snap(n_contact - HALF_CONT - METAL1_ENDCAP), snap(n_contact + HALF_CONT + METAL1_ENDCAP))
+    p_pad = (snap(p_contact - HALF_CONT - METAL1_ENDCAP), snap(p_contact + HALF_CONT + METAL1_ENDCAP))
 
     # diffusion
-    def strip(first, last, n_span, p_span):
-        left = snap(x[first] - HALF_CONT - ACTIV_ENCLOSES_CONT)
-        right = snap(x[last] + HALF_CONT + ACTIV_ENCLOSES_CONT)
-        cell.rect("Activ", left, n_span[0], right, n_span[1])
-        cell.rect("Activ", left, p_span[0], right, p_span[1])
+    def strip(first, last, row):
+        cell.rect("Activ", snap(x[first] - HALF_CONT - ACTIV_ENCLOSES_CONT), row[0],
+                  snap(x[last] + HALF_CONT + ACTIV_ENCLOSES_CONT), row[1])
 
-    for first, last in NARROW_STRIPS:
-        strip(first, last, n_row, p_row)
-    cell.rect("Activ", snap(x["m_gate"] - HALF_GATE - GATE_OVERLAP), p_row[1], x["master_b"], snap(p_low + MP_M_WIDTH))
-    strip(*OUTPUT_STRIP, (n_low, n_wide_high), (p_wide_low, p_high))
-
-    # gates shared by both rows
-    for name in ("ckb_gate", "ckd_gate", "mf1_gate", "sf1_gate", "s_gate"):
-        column_poly(name, gate_low, gate_high)
-    column_poly("m_gate", gate_low, snap(p_low + MP_M_WIDTH + GATE_ENDCAP))
-    column_poly("q_gate", gate_low, snap(p_high + GATE_ENDCAP))
+    for first, last in N_STRIPS:
+        strip(first, last, N_ROW)
+    for first, last in P_STRIPS:
+        strip(first, last, P_ROW)
+    m_left = snap(x["m_gate"] - HALF_GATE - GATE_OVERLAP)
+    m_right = snap(x["m_gate"] + HALF_GATE + GATE_OVERLAP)
+    cell.rect("Activ", m_left, P_ROW[1], m_right, snap(P_ROW[0] + MP_M_WIDTH))
 
     # clock inverters
     for name in ("ck_b", "ck_d"):
-        drains(name)
-        riser(x[name], n_strap_low, p_strap_high)
-    to_rails("clock_rail")
-    ck = x["ckb_gate"] + PAD_SHIFT["ckb_gate"]
-    gate_contact(ck, Y3, "none")
+        contact(x[name], n_contact)
+        contact(x[name], p_contact)
+        riser(x[name], n_pad[0], p_pad[1])
+    n_to_rail("clock_rail")
+    p_to_rail("clock_rail")
+    column_poly("ckb_gate", gate_low, gate_high)
+    ck = pad("ckb_gate")
+    cell.poly_contact(ck, t.track_y(4))
     cell.pin("CK", *CK_PIN)
-    ck_b_pad = x["ckd_gate"] + PAD_SHIFT["ckd_gate"]
-    gate_contact(ck_b_pad, Y1, "along")
-    line(Y1, x["ck_b"] - HALF_CONT, ck_b_pad + HALF_CONT)
 
-    # D, up to a second landing on the top pin track
-    drains("d")
-    d_top = snap(t.track_y(t.pins["lv_tracks"][1]) + t.via1_pads()[0][1])
-    cell.pin("D", x["d"] - HALF_CONT, n_strap_low, x["d"] + HALF_CONT, d_top)
+    # ck_b: a poly trunk under the NMOS row, fed from the inverter's drain, into every ck_b column
+    trunk = (snap(CK_B_TRUNK - HALF_GATE), snap(CK_B_TRUNK + HALF_GATE))
+    poly(x["ck_b"], trunk[0], x["ck_b_slave"] + HALF_GATE, trunk[1])
+    gate_contact(x["ck_b"], CK_B_TRUNK)
+    riser(x["ck_b"], CK_B_TRUNK, n_contact)
+    for name in ("ckd_gate", "ck_b_master", "ck_b_slave"):
+        column_poly(name, trunk[0], gate_high)
 
-    # master pair, whose clocks cross: ck_b runs on poly from CKD's gate under ck_d and D, up MN_TGM and over to
-    # MP_MF2, and ck_d reaches MP_TGM on poly under D and drops from there on Metal1 to MN_MF2 and y2
-    poly(x["ckd_gate"] - HALF_GATE, MASTER_BAR[0], x["mf2_gate"] + HALF_GATE, MASTER_BAR[1])
-    column_poly("tgm_gate", gate_low, MASTER_BAR[1])
-    riser_x = x["ck_d"] + PAD_SHIFT["ck_d_bar"]
-    cell.poly_contact(riser_x, CK_D_BAR_Y)
-    metal(x["ck_d"] - HALF_CONT, CK_D_BAR_Y - HALF_CONT - METAL1_ENDCAP, riser_x + HALF_CONT,
-          CK_D_BAR_Y + HALF_CONT + METAL1_ENDCAP)
-    poly(riser_x, CK_D_BAR_Y - HALF_GATE, x["tgm_gate"], CK_D_BAR_Y + HALF_GATE)
-    column_poly("tgm_gate", CK_D_BAR_Y - PAD, gate_high)
-    gate_contact(x["tgm_gate"], CK_D_BAR_Y, "along")
-    riser(x["tgm_gate"], Y2 - HALF_CONT, CK_D_BAR_Y)
-    mf2_n = x["mf2_gate"] + PAD_SHIFT["mf2_n"]
-    column_poly("mf2_gate", gate_low, Y2)
-    gate_contact(mf2_n, Y2, "none")
-    mf2_p = x["mf2_gate"] + PAD_SHIFT["mf2_p"]
-    column_poly("mf2_gate", MASTER_BAR[0], gate_high)
-    gate_contact(mf2_p, Y4, "none")
-    # the pad reaches down to the bar, which would otherwise leave a poly notch under it
-    poly(mf2_p - PAD, MASTER_BAR[0], mf2_p + PAD, Y4)
+    # ck_d: the same over the PMOS row
+    trunk = (snap(CK_D_TRUNK - HALF_GATE), snap(CK_D_TRUNK + HALF_GATE))
+    poly(x["ck_d"], trunk[0], x["ck_d_slave"] + HALF_GATE, trunk[1])
+    gate_contact(x["ck_d"], CK_D_TRUNK)
+    riser(x["ck_d"], p_contact, CK_D_TRUNK)
+    for name in ("ck_d_master", "ck_d_slave"):
+        column_poly(name, gate_low, trunk[1])
 
-    # master: its two drains meet only through M's gate, so that the clock wires pass between them
-    drains("master")
-    riser(x["master"], n_strap_low, Y1)
-    riser(x["master"], Y5, p_strap_high)
-    m_pad = x["m_gate"] + PAD_SHIFT["m_gate"]
-    for y in (Y1, Y5):
-        gate_contact(m_pad, y, "none")
-        line(y, x["master"] - HALF_CONT, m_pad + HALF_CONT + METAL1_ENDCAP)
-    cell.label("Metal1", "master", x["mf1_gate"], Y1)
+    # D: Metal2 over master's riser from the NMOS drain to the PMOS one
+    contact(x["d_n"], n_contact)
+    cell.pin("D", x["d_n"] - HALF_CONT, n_pad[0], x["d_n"] + HALF_CONT, D_VIA_Y)
+    via(x["d_n"], D_VIA_Y, lying=False)
+    contact(x["d_p"], p_contact)
+    via(x["d_p"], p_contact, lying=True, metal1_reach=PAD_REACH)
+    jumper(x["d_n"], D_VIA_Y, x["d_p"], p_contact, lying=False)
 
-    # master_b: its two drains meet on a poly riser under the clock wires
-    to_rails("master_rail")
-    drains("master_b")
-    riser(x["master_b"], n_strap_low, Y1)
-    riser(x["master_b"], Y5, p_strap_high)
-    for y in (Y1, Y3, Y5):
-        gate_contact(x["master_b"], y, "across")
-    column_poly("master_b", Y1, Y5)
-    mf1 = x["mf1_gate"] + PAD_SHIFT["mf1_gate"]
-    gate_contact(mf1, Y3, "none")
-    line(Y3, mf1 - HALF_CONT - METAL1_ENDCAP, x["master_b"])
+    # master: its drains meet on a riser, and a line on the low level takes it to M's gate
+    contact(x["master"], n_contact)
+    contact(x["master"], p_contact)
+    riser(x["master"], n_pad[0], p_pad[1])
+    cell.label("Metal1", "master", x["master"], (LOW + HIGH) / 2)
+    column_poly("m_gate", gate_low, snap(P_ROW[0] + MP_M_WIDTH + GATE_ENDCAP))
+    gate_contact(x["m_gate"], LOW)
+    line(LOW, x["master"] - HALF_CONT, x["m_gate"])
 
-    # clock wires to the slave pair
-    line(Y2, x["tgm_gate"] - HALF_CONT, x["sf2_gate"] + PAD_SHIFT["sf2_p"] + HALF_CONT)
-    line(Y4, mf2_p - HALF_CONT - METAL1_ENDCAP, x["tgs_gate"] + HALF_CONT + METAL1_ENDCAP)
-
-    # slave pair: ck_b runs on poly down MP_TGS and over to MN_SF2, and ck_d rises on Metal1 from MN_TGS to MP_SF2
-    column_poly("tgs_gate", gate_low, TGS_N_PAD_Y)
-    gate_contact(x["tgs_gate"], TGS_N_PAD_Y, "along")
-    column_poly("tgs_gate", SLAVE_PAIR_BAR[0], gate_high)
-    gate_contact(x["tgs_gate"], Y4, "none")
-    poly(x["tgs_gate"] - HALF_GATE, SLAVE_PAIR_BAR[0], x["sf2_gate"] + HALF_GATE, SLAVE_PAIR_BAR[1])
-    poly(x["tgs_gate"], SLAVE_PAIR_BAR[0], x["tgs_gate"] + PAD, Y4)  # no notch between pad and bar
-    column_poly("sf2_gate", gate_low, SLAVE_PAIR_BAR[1])
-    sf2_p = x["sf2_gate"] + PAD_SHIFT["sf2_p"]
-    column_poly("sf2_gate", Y4 - PAD, gate_high)
-    gate_contact(sf2_p, Y4, "across")
-    riser(sf2_p, Y2 - HALF_CONT, Y4)
+    # master_b: MN_MF1's gate, MN_TGS's source and MP_M's drain meet on the high level, MP_MF1's gate is reached
+    # over the PMOS row, and MP_TGS's source over slave's riser on Metal2
+    n_to_rail("vss_master")
+    p_to_rail("vdd_master")
+    p_to_rail("vdd_m")
+    column_poly("mf1_n", gate_low, HIGH)
+    mf1_n = pad("mf1_n")
+    gate_contact(mf1_n, HIGH)
+    contact(x["master_b_n"], n_contact)
+    riser(x["master_b_n"], n_pad[0], HIGH)
+    line(HIGH, mf1_n - HALF_CONT - METAL1_ENDCAP, x["master_b_n"])
+    contact(x["master_b_m"], p_contact)
+    riser(x["master_b_m"], HIGH, ABOVE + HALF_CONT)
+    column_poly("mf1_p", p_gap_end, ABOVE)
+    mf1_p = pad("mf1_p")
+    gate_contact(mf1_p, ABOVE, "along")
+    line(ABOVE, mf1_p - HALF_CONT, x["master_b_m"] + HALF_CONT)
+    via(x["master_b_n"], HIGH, lying=True)
+    contact(x["master_b_p"], p_contact)
+    via(x["master_b_p"], p_contact, lying=True, metal1_reach=PAD_REACH)
+    jumper(x["master_b_n"], HIGH, x["master_b_p"], p_contact, lying=True)
 
     # slave: as master, through S's gate, whose poly goes on to the output stage
-    drains("slave")
-    riser(x["slave"], n_strap_low, Y1)
-    riser(x["slave"], Y5, p_strap_high)
-    s_pad = x["s_gate"] + PAD_SHIFT["s_gate"]
-    for y in (Y1, Y5):
-        gate_contact(s_pad, y, "along")
-        line(y, x["slave"] - HALF_CONT, s_pad)
-    cell.label("Metal1", "slave", x["sf1_gate"], Y1)
+    contact(x["slave"], n_contact)
+    contact(x["slave"], p_contact)
+    riser(x["slave"], n_pad[0], p_pad[1])
+    cell.label("Metal1", "slave", x["slave"], (LOW + HIGH) / 2)
+    column_poly("s_gate", gate_low, gate_high)
+    s_pad = pad("s_gate")
+    gate_contact(s_pad, LOW)
+    line(LOW, x["slave"] - HALF_CONT, s_pad)
     poly(x["s_gate"] - HALF_GATE, SLAVE_BAR[0], x["q_gate"] + HALF_GATE, SLAVE_BAR[1])
 
-    # slave_b
-    to_rails("slave_rail")
-    drains("slave_b")
-    riser(x["slave_b"], n_strap_low, p_strap_high)
-    sf1 = x["sf1_gate"] + PAD_SHIFT["sf1_gate"]
-    gate_contact(sf1, Y3, "none")
-    line(Y3, sf1 - HALF_CONT - METAL1_ENDCAP, x["slave_b"])
+    # slave_b: MN_SF1's gate and both drains meet on the high level, and MP_SF1's gate is reached over the PMOS row
+    n_to_rail("vss_slave")
+    p_to_rail("vdd_s")
+    column_poly("sf1_n", gate_low, HIGH)
+    sf1_n = pad("sf1_n")
+    gate_contact(sf1_n, HIGH)
+    contact(x["slave_b_n"], n_contact)
+    riser(x["slave_b_n"], n_pad[0], HIGH + HALF_CONT)
+    line(HIGH, sf1_n - HALF_CONT - METAL1_ENDCAP, x["slave_b_n"] + HALF_CONT)
+    contact(x["slave_b_p"], p_contact)
+    riser(x["slave_b_p"], HIGH, ABOVE + HALF_CONT)
+    column_poly("sf1_p", p_gap_end, ABOVE)
+    sf1_p = pad("sf1_p")
+    gate_contact(sf1_p, ABOVE, "along")
+    line(ABOVE, sf1_p - HALF_CONT, x["slave_b_p"] + HALF_CONT)
 
     # output stage
+    n_low, n_wide_high = t.span("lv.nmos_active")
+    p_wide_low, p_high = t.span("lv.pmos_active")
     rail_x, q_x = x["q_rail"], x["q"]
     edge = ACTIV_ENCLOSES_CONT
+    cell.rect("Activ", snap(rail_x - HALF_CONT - edge), n_low, snap(q_x + HALF_CONT + edge), n_wide_high)
+    cell.rect("Activ", snap(rail_x - HALF_CONT - edge), p_wide_low, snap(q_x + HALF_CONT + edge), p_high)
+    column_poly("q_gate", snap(n_low - GATE_ENDCAP), snap(p_high + GATE_ENDCAP))
     n_source = cell.diffusion_contacts(rail_x, n_low + edge, n_wide_high - edge)
     riser(rail_x, vss_top - METAL1_ENDCAP, n_source[1])
     p_source = cell.diffusion_contacts(rail_x, p_wide_low + edge, p_high - edge)
@@ -235,15 +259,6 @@ def build(template):
     p_drain = cell.diffusion_contacts(q_x, p_wide_low + edge, p_high - edge)
     cell.pin("Q", q_x - HALF_CONT, n_drain[0], q_x + HALF_CONT, p_drain[1])
     return cell
-
-
-def columns():
-    """{column: x}, every distance snapped."""
-    found, position = {}, FIRST_COLUMN
-    for name, step in COLUMNS:
-        position = snap(position + step)
-        found[name] = position
-    return found
 
 
 if __name__ == "__main__":
