@@ -7,7 +7,8 @@ and the cells' extracted netlists, and at 30 seeds of the typical corner for the
 The bench writes its own ngspice decks around those two files, runs them one thread each, and prints its figures as
 ``name = value`` lines, which the specification rows of ``signoff/central.limits.toml`` judge. A bench that cannot
 read a file or a wave, or whose ngspice run reports an error, exits with status 1, and ``signoff`` counts the run
-as failed.
+as failed. The flip-flop's benches (retention and flop_clock) work the same way and are described in
+``doc/flipflop.rst``.
 
 Outside ``signoff``, each bench takes the configuration, a corner and the netlists on its command line:
 

@@ -55,7 +55,8 @@ landing, which is a Via1 cut centred on a Metal2 track and on a usable pin track
 whole multiples of the Metal2 pitch from the cell's origin, and every flip keeps them there because cells are whole
 sites wide. The cut's Metal1 pad takes the kit's Via1 enclosure, narrow on two opposite sides and wide on the other
 two, either upright or lying. A landing counts only if its pad keeps M1.b from every other Metal1 shape of the cell,
-leaves no notch narrower than M1.b in the pin's own metal, and stays half of M1.b inside the cell's sides. Every cell
+leaves no notch narrower than M1.b in the pin's own metal, and stays half of M1.b inside the cell's sides. The
+same pad on Metal2 must keep M2.b (0.21 um) from the cell's own Metal2, which the LEF declares as obstruction. Every cell
 keeps its Metal1 off the rails half of M1.b inside its sides as well, so that a pad keeps M1.b from an abutting cell's
 pads and shapes. A pad on a track beside a rail would stand closer than M1.b to the rail, so those tracks are
 unusable.
@@ -73,9 +74,9 @@ cell with a signal pin that offers no landing, naming the cell and the pin, and 
 within half of M1.b of a side. It prints the number of landings of each pin. An input should offer two landings where
 the cell has room. inv_x1 offers three on A (tracks 3 to 5) and six on Y (tracks 2 to 7). The first inv_x1 had none on
 A, because its Y stood 0.18 um from A and the pad on the Metal2 track reached within 0.155 um of Y (finding 20 of
-``doc/design_review.rst``). The converters offer three on A and seven on X. The landing check does not yet look at
-the cell's own Metal2, because no cell draws Metal2. The first cell that does must bring the Metal2 side of the check
-with it.
+``doc/design_review.rst``). The converters offer three on A and seven on X. dff_x1 is the first cell with Metal2 (two
+short jumpers), and one of D's two Metal1 landings stands 0.025 um from D's own jumper, so D offers one landing (track
+3).
 
 A cell never draws Metal1 across the VDD or VDDH rail. A signal that must cross a rail crosses it on GatPoly or on a
 Metal2 jumper that the LEF declares as an obstruction. Both converters cross on GatPoly (``doc/converters.rst``).

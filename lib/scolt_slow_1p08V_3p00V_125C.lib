@@ -55,7 +55,7 @@ library (scolt_slow_1p08V_3p00V_125C) {
     index_1 ("0.01, 0.15, 1.2");
   }
   cell (dff_x1) {
-    area : 83.8656;
+    area : 94.3488;
     cell_footprint : "dff";
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -69,54 +69,54 @@ library (scolt_slow_1p08V_3p00V_125C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 891.36;
+    cell_leakage_power : 891.34;
     leakage_power () {
       when : "!D&!CK&!Q";
       related_pg_pin : VDD;
-      value : 932.106;
+      value : 932.11;
     }
     leakage_power () {
       when : "!D&!CK&Q";
       related_pg_pin : VDD;
-      value : 784.889;
+      value : 784.914;
     }
     leakage_power () {
       when : "!D&CK&!Q";
       related_pg_pin : VDD;
-      value : 996.875;
+      value : 996.879;
     }
     leakage_power () {
       when : "!D&CK&Q";
       related_pg_pin : VDD;
-      value : 815.683;
+      value : 815.659;
     }
     leakage_power () {
       when : "D&!CK&!Q";
       related_pg_pin : VDD;
-      value : 1110.7;
+      value : 1110.63;
     }
     leakage_power () {
       when : "D&!CK&Q";
       related_pg_pin : VDD;
-      value : 737.752;
+      value : 737.708;
     }
     leakage_power () {
       when : "D&CK&!Q";
       related_pg_pin : VDD;
-      value : 1079.89;
+      value : 1079.88;
     }
     leakage_power () {
       when : "D&CK&Q";
       related_pg_pin : VDD;
-      value : 672.984;
+      value : 672.94;
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00465386;
-      rise_capacitance : 0.00465466;
-      fall_capacitance : 0.00465306;
+      capacitance : 0.0040367;
+      rise_capacitance : 0.0040372;
+      fall_capacitance : 0.0040362;
       max_transition : 1.2;
       nextstate_type : data;
       timing () {
@@ -124,15 +124,15 @@ library (scolt_slow_1p08V_3p00V_125C) {
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.015625, -0.0796875, -0.325781", \
-            "0.0265625, -0.0375, -0.31875", \
-            "0.434375, 0.358594, 0.0671875" \
+            "0, -0.0619792, -0.325781", \
+            "0.0619792, 0, -0.278906", \
+            "0.470573, 0.398437, 0.134375" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.0520833, 0, -0.144792", \
-            "0.115104, 0.0625, -0.0796875", \
+            "0.0572917, 0.00885417, -0.108594", \
+            "0.123958, 0.0625, -0.0398437", \
             "0.542969, 0.478125, 0.335938" \
           );
         }
@@ -142,16 +142,16 @@ library (scolt_slow_1p08V_3p00V_125C) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.09375, 0.159375, 0.470573", \
-            "0.0796875, 0.1375, 0.398437", \
-            "0.398177, 0.398437, 0.335938" \
+            "0.078125, 0.141667, 0.434375", \
+            "0.0708333, 0.1125, 0.358594", \
+            "0.398177, 0.358594, 0.26875" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0, 0.053125, 0.217188", \
-            "-0.0442708, 0, 0.159375", \
-            "-0.108594, -0.0796875, 0" \
+            "0, 0.0442708, 0.18099", \
+            "-0.0442708, 0, 0.119531", \
+            "-0.108594, -0.0796875, -0.0671875" \
           );
         }
       }
@@ -160,12 +160,12 @@ library (scolt_slow_1p08V_3p00V_125C) {
         related_pg_pin : VDD;
         rise_power (passive_energy_template) {
           values ( \
-            "-0.000395439, -0.000411677, -0.000440683, -0.000456884, -0.000430022, -0.000312259, -2.45752e-05" \
+            "-1.2875e-07, -3.73306e-05, -9.90697e-05, -0.000142324, -0.00012735, -1.90864e-05, 0.000261856" \
           );
         }
         fall_power (passive_energy_template) {
           values ( \
-            "0.00452472, 0.00451211, 0.00448912, 0.0044691, 0.00448834, 0.00458169, 0.00482919" \
+            "0.00449072, 0.00444756, 0.00439354, 0.00436007, 0.00437116, 0.00446476, 0.00470954" \
           );
         }
       }
@@ -174,12 +174,12 @@ library (scolt_slow_1p08V_3p00V_125C) {
         related_pg_pin : VDD;
         rise_power (passive_energy_template) {
           values ( \
-            "-0.000913798, -0.000914512, -0.000915705, -0.000915967, -0.000915934, -0.000915879, -0.000915975" \
+            "-0.000609891, -0.000609829, -0.000610229, -0.000610413, -0.000610281, -0.000610171, -0.000610082" \
           );
         }
         fall_power (passive_energy_template) {
           values ( \
-            "0.00091416, 0.000915121, 0.000915841, 0.000916072, 0.000915983, 0.000916031, 0.000916015" \
+            "0.000609666, 0.000610062, 0.00061027, 0.000610362, 0.000610251, 0.000610241, 0.000610562" \
           );
         }
       }
@@ -188,9 +188,9 @@ library (scolt_slow_1p08V_3p00V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00183138;
-      rise_capacitance : 0.00183078;
-      fall_capacitance : 0.00183198;
+      capacitance : 0.00148182;
+      rise_capacitance : 0.00148122;
+      fall_capacitance : 0.00148243;
       max_transition : 1.2;
       clock : true;
       timing () {
@@ -198,12 +198,12 @@ library (scolt_slow_1p08V_3p00V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (pulse_template) {
           values ( \
-            "0.235417, 0.28125, 2" \
+            "0.235417, 0.265625, 2" \
           );
         }
         fall_constraint (pulse_template) {
           values ( \
-            "0.251042, 0.3125, 2" \
+            "0.204167, 0.265625, 2" \
           );
         }
       }
@@ -212,12 +212,12 @@ library (scolt_slow_1p08V_3p00V_125C) {
         related_pg_pin : VDD;
         rise_power (passive_energy_template) {
           values ( \
-            "0.00552907, 0.00549494, 0.00543453, 0.00533587, 0.00523899, 0.00520299, 0.00528612" \
+            "0.00301623, 0.00298927, 0.002939, 0.00286698, 0.00281816, 0.00282777, 0.00295496" \
           );
         }
         fall_power (passive_energy_template) {
           values ( \
-            "0.0073801, 0.0073242, 0.00725231, 0.00717244, 0.00709967, 0.00707038, 0.0071557" \
+            "0.00638333, 0.00633789, 0.00628184, 0.00622369, 0.00618462, 0.00620118, 0.00632727" \
           );
         }
       }
@@ -226,12 +226,12 @@ library (scolt_slow_1p08V_3p00V_125C) {
         related_pg_pin : VDD;
         rise_power (passive_energy_template) {
           values ( \
-            "0.00526699, 0.00523418, 0.00517697, 0.00508279, 0.00498732, 0.00496876, 0.00508452" \
+            "0.00292137, 0.00289428, 0.00284706, 0.00277667, 0.00273105, 0.00275358, 0.00290169" \
           );
         }
         fall_power (passive_energy_template) {
           values ( \
-            "0.00706446, 0.00700796, 0.00693471, 0.00684656, 0.00674714, 0.00668244, 0.00673965" \
+            "0.00618139, 0.00613664, 0.00607868, 0.00601179, 0.00595285, 0.00594899, 0.00605947" \
           );
         }
       }
@@ -248,46 +248,46 @@ library (scolt_slow_1p08V_3p00V_125C) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "0.355279, 0.373504, 0.401989, 0.448287, 0.521754, 0.652579, 0.907902", \
-            "0.364253, 0.382428, 0.410963, 0.457286, 0.530711, 0.661544, 0.916865", \
-            "0.382412, 0.400583, 0.429107, 0.475411, 0.54888, 0.679706, 0.93504", \
-            "0.419358, 0.43754, 0.466066, 0.512361, 0.585842, 0.716649, 0.971983", \
-            "0.487045, 0.50521, 0.533735, 0.580046, 0.653528, 0.78434, 1.03967", \
-            "0.597391, 0.615578, 0.644109, 0.690429, 0.763909, 0.894718, 1.15003", \
-            "0.755492, 0.773682, 0.802236, 0.848569, 0.922052, 1.05284, 1.30813" \
+            "0.284718, 0.302148, 0.330012, 0.376143, 0.450337, 0.581565, 0.836835", \
+            "0.293766, 0.311255, 0.339087, 0.385194, 0.459393, 0.590615, 0.845873", \
+            "0.312125, 0.32962, 0.357459, 0.40358, 0.477771, 0.608997, 0.864256", \
+            "0.349475, 0.366959, 0.394806, 0.440929, 0.515128, 0.646346, 0.901603", \
+            "0.414433, 0.431922, 0.459768, 0.505903, 0.580098, 0.711307, 0.966578", \
+            "0.512859, 0.530323, 0.558169, 0.604268, 0.678456, 0.809656, 1.06492", \
+            "0.649991, 0.667486, 0.695359, 0.741494, 0.815674, 0.946872, 1.20212" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0527611, 0.0662057, 0.0911237, 0.138167, 0.22109, 0.392423, 0.750931", \
-            "0.0527349, 0.0661965, 0.0911223, 0.138186, 0.221082, 0.392423, 0.750931", \
-            "0.0527303, 0.0662631, 0.0911665, 0.138077, 0.221091, 0.392424, 0.750922", \
-            "0.0527077, 0.0662194, 0.0911118, 0.138144, 0.221088, 0.392434, 0.750931", \
-            "0.0526854, 0.0662434, 0.0911564, 0.138133, 0.221034, 0.392417, 0.750919", \
-            "0.0526854, 0.0662265, 0.0911481, 0.138053, 0.221091, 0.392417, 0.750923", \
-            "0.0527469, 0.0662769, 0.0911748, 0.138108, 0.221089, 0.392452, 0.750905" \
+            "0.0496859, 0.0634141, 0.089086, 0.137643, 0.221987, 0.39325, 0.750947", \
+            "0.0496899, 0.0633846, 0.089115, 0.137741, 0.221991, 0.393273, 0.750943", \
+            "0.0496867, 0.0633837, 0.0891292, 0.137749, 0.221991, 0.393237, 0.750946", \
+            "0.0496959, 0.0633878, 0.0890941, 0.137708, 0.221987, 0.393239, 0.750946", \
+            "0.0496887, 0.0633779, 0.0891269, 0.137721, 0.221923, 0.393279, 0.750956", \
+            "0.0496106, 0.0632874, 0.0890703, 0.13777, 0.222008, 0.393262, 0.750948", \
+            "0.0497325, 0.0633721, 0.0891683, 0.137656, 0.222011, 0.393273, 0.750935" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.289411, 0.310355, 0.343405, 0.3948, 0.464625, 0.574997, 0.776078", \
-            "0.298442, 0.319399, 0.352447, 0.403819, 0.473654, 0.584013, 0.785107", \
-            "0.316729, 0.337682, 0.37072, 0.422105, 0.49195, 0.602337, 0.803404", \
-            "0.353962, 0.3749, 0.407949, 0.459337, 0.529188, 0.639582, 0.840656", \
-            "0.42163, 0.442618, 0.475655, 0.527034, 0.596881, 0.70728, 0.908363", \
-            "0.531197, 0.552162, 0.585178, 0.636526, 0.706379, 0.816785, 1.01788", \
-            "0.688961, 0.710187, 0.743412, 0.794863, 0.864779, 0.975257, 1.17644" \
+            "0.269678, 0.29087, 0.324176, 0.376135, 0.447241, 0.557426, 0.758013", \
+            "0.278782, 0.299965, 0.333228, 0.385206, 0.456305, 0.566519, 0.7671", \
+            "0.297085, 0.318299, 0.351585, 0.403534, 0.474614, 0.584819, 0.785381", \
+            "0.334233, 0.355417, 0.388707, 0.440637, 0.511764, 0.621942, 0.82254", \
+            "0.398546, 0.419721, 0.452995, 0.504911, 0.576015, 0.686204, 0.886805", \
+            "0.497126, 0.51829, 0.551566, 0.603458, 0.674565, 0.784767, 0.98538", \
+            "0.636455, 0.657693, 0.690943, 0.742809, 0.813903, 0.924149, 1.12482" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0632339, 0.0789183, 0.105344, 0.144008, 0.20039, 0.313748, 0.562876", \
-            "0.0632295, 0.078989, 0.105345, 0.144006, 0.200455, 0.31375, 0.562867", \
-            "0.0632325, 0.0789354, 0.105326, 0.14401, 0.200409, 0.313744, 0.562878", \
-            "0.0633032, 0.0790431, 0.105379, 0.144044, 0.20041, 0.313757, 0.562877", \
-            "0.0633856, 0.0790776, 0.105481, 0.144099, 0.200475, 0.313771, 0.562881", \
-            "0.0637728, 0.0794075, 0.105613, 0.144184, 0.200544, 0.313754, 0.56288", \
-            "0.0655538, 0.0810379, 0.106964, 0.145072, 0.200984, 0.314047, 0.563017" \
+            "0.0652994, 0.0808096, 0.106904, 0.146533, 0.202493, 0.313984, 0.562342", \
+            "0.0653004, 0.0808031, 0.106903, 0.146528, 0.202482, 0.313987, 0.562326", \
+            "0.0653019, 0.0807419, 0.106938, 0.146544, 0.202502, 0.313984, 0.562329", \
+            "0.065327, 0.0808105, 0.106926, 0.146606, 0.202512, 0.314016, 0.562339", \
+            "0.065324, 0.0807655, 0.107003, 0.146601, 0.202551, 0.314029, 0.562327", \
+            "0.0655154, 0.0809653, 0.10713, 0.146733, 0.202577, 0.314001, 0.562337", \
+            "0.0664165, 0.0817365, 0.107713, 0.147018, 0.202712, 0.314092, 0.562395" \
           );
         }
       }
@@ -296,24 +296,24 @@ library (scolt_slow_1p08V_3p00V_125C) {
         related_pg_pin : VDD;
         rise_power (energy_template) {
           values ( \
-            "0.0121972, 0.0122037, 0.0122148, 0.0122643, 0.0123289, 0.012404, 0.0124763", \
-            "0.0121623, 0.0121675, 0.0121797, 0.0122304, 0.012294, 0.0123688, 0.0124412", \
-            "0.0120994, 0.0121047, 0.012116, 0.0121669, 0.0122314, 0.0123066, 0.0123789", \
-            "0.0119969, 0.0120028, 0.0120147, 0.0120649, 0.0121306, 0.0122056, 0.0122776", \
-            "0.0119115, 0.0119175, 0.0119292, 0.011981, 0.0120468, 0.0121217, 0.0121923", \
-            "0.0119445, 0.0119521, 0.0119647, 0.0120171, 0.0120822, 0.0121559, 0.0122265", \
-            "0.0121462, 0.012153, 0.0121661, 0.0122224, 0.012282, 0.0123537, 0.012423" \
+            "0.00940334, 0.00942012, 0.00944877, 0.00951067, 0.00958534, 0.00966212, 0.00972786", \
+            "0.00937397, 0.00939184, 0.00941962, 0.00948111, 0.00955585, 0.00963234, 0.00969791", \
+            "0.00932177, 0.0093397, 0.00936777, 0.00942995, 0.00950423, 0.00958119, 0.0096461", \
+            "0.00925307, 0.00927092, 0.00929955, 0.00936167, 0.00943735, 0.00951348, 0.00957815", \
+            "0.00923393, 0.00925207, 0.00928123, 0.00934445, 0.00941924, 0.00949427, 0.00955925", \
+            "0.00930785, 0.00932614, 0.00935474, 0.0094141, 0.0094884, 0.00956195, 0.0096268", \
+            "0.00953246, 0.00955076, 0.00958109, 0.00964363, 0.00971673, 0.00978655, 0.00985052" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.011802, 0.0117991, 0.0118361, 0.0119063, 0.0119796, 0.0120378, 0.0120784", \
-            "0.0117695, 0.0117663, 0.0118032, 0.0118729, 0.0119464, 0.0120049, 0.0120458", \
-            "0.0117077, 0.0117043, 0.0117405, 0.0118107, 0.0118841, 0.011943, 0.0119838", \
-            "0.0115947, 0.0115906, 0.0116269, 0.0116963, 0.0117701, 0.0118294, 0.0118704", \
-            "0.0114736, 0.0114693, 0.0115034, 0.0115714, 0.011644, 0.0117046, 0.0117466", \
-            "0.0114147, 0.0114062, 0.011435, 0.0114972, 0.0115688, 0.0116328, 0.0116794", \
-            "0.0114909, 0.0114727, 0.0114895, 0.01154, 0.0116079, 0.011676, 0.011729" \
+            "0.00966652, 0.00966012, 0.00969498, 0.00976379, 0.00983509, 0.00989233, 0.00993181", \
+            "0.00963983, 0.00963259, 0.00966729, 0.00973626, 0.00980757, 0.00986541, 0.00990484", \
+            "0.00958491, 0.00957769, 0.00961257, 0.00968105, 0.0097521, 0.00980962, 0.00984853", \
+            "0.00949371, 0.00948675, 0.00952106, 0.00958898, 0.00966097, 0.00971836, 0.00975874", \
+            "0.00941934, 0.00941107, 0.00944378, 0.00950986, 0.00958071, 0.00964016, 0.00968165", \
+            "0.00940295, 0.00939125, 0.00941827, 0.00947886, 0.00954948, 0.00961202, 0.00965777", \
+            "0.00951529, 0.00949656, 0.0095125, 0.00956382, 0.00963185, 0.00969833, 0.00974996" \
           );
         }
       }

@@ -55,7 +55,7 @@ library (scolt_typ_1p20V_3p30V_25C) {
     index_1 ("0.01, 0.15, 1.2");
   }
   cell (dff_x1) {
-    area : 83.8656;
+    area : 94.3488;
     cell_footprint : "dff";
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -114,9 +114,9 @@ library (scolt_typ_1p20V_3p30V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00466408;
-      rise_capacitance : 0.00466428;
-      fall_capacitance : 0.00466389;
+      capacitance : 0.00406082;
+      rise_capacitance : 0.00406118;
+      fall_capacitance : 0.00406046;
       max_transition : 1.2;
       nextstate_type : data;
       timing () {
@@ -124,16 +124,16 @@ library (scolt_typ_1p20V_3p30V_25C) {
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "-0.0104167, -0.0619792, -0.253385", \
-            "0.0442708, -0.0125, -0.199219", \
-            "0.325781, 0.278906, 0.134375" \
+            "0, -0.053125, -0.217188", \
+            "0.0619792, 0, -0.159375", \
+            "0.361979, 0.278906, 0.134375" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.03125, -0.00885417, -0.0723958", \
-            "0.0973958, 0.05, -0.0398437", \
-            "0.434375, 0.358594, 0.26875" \
+            "0.0364583, -0.00885417, -0.0723958", \
+            "0.0973958, 0.05, 0", \
+            "0.434375, 0.358594, 0.335938" \
           );
         }
       }
@@ -142,16 +142,16 @@ library (scolt_typ_1p20V_3p30V_25C) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.0572917, 0.115104, 0.325781", \
-            "0.053125, 0.1, 0.278906", \
-            "0.325781, 0.278906, 0.201562" \
+            "0.046875, 0.10625, 0.289583", \
+            "0.0442708, 0.0875, 0.239062", \
+            "0.325781, 0.239062, 0.134375" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0, 0.0442708, 0.144792", \
-            "-0.0265625, 0, 0.0796875", \
-            "-0.0361979, 0, 0" \
+            "0, 0.0354167, 0.108594", \
+            "-0.0265625, -0.0125, 0.0796875", \
+            "-0.0361979, -0.0398437, -0.0671875" \
           );
         }
       }
@@ -160,12 +160,12 @@ library (scolt_typ_1p20V_3p30V_25C) {
         related_pg_pin : VDD;
         rise_power (passive_energy_template) {
           values ( \
-            "-0.000531123, -0.000567025, -0.000594343, -0.000554468, -0.000400472, -2.31355e-05, 0.00082566" \
+            "-5.18902e-05, -0.000126768, -0.000194675, -0.000179609, -4.00526e-05, 0.00032547, 0.00116687" \
           );
         }
         fall_power (passive_energy_template) {
           values ( \
-            "0.00557147, 0.00554838, 0.00552032, 0.00554474, 0.00566704, 0.00598744, 0.00675181" \
+            "0.00551526, 0.00544505, 0.00539097, 0.00540303, 0.00552295, 0.0058439, 0.00661411" \
           );
         }
       }
@@ -174,12 +174,12 @@ library (scolt_typ_1p20V_3p30V_25C) {
         related_pg_pin : VDD;
         rise_power (passive_energy_template) {
           values ( \
-            "-0.00110291, -0.00110472, -0.00110642, -0.00110652, -0.00110663, -0.00110655, -0.00110668" \
+            "-0.000733065, -0.000733263, -0.000733838, -0.000733979, -0.000734116, -0.00073393, -0.000733787" \
           );
         }
         fall_power (passive_energy_template) {
           values ( \
-            "0.00110349, 0.00110507, 0.00110678, 0.00110688, 0.00110676, 0.00110685, 0.00110671" \
+            "0.000733359, 0.000733756, 0.000733856, 0.000734212, 0.000734166, 0.00073396, 0.000734336" \
           );
         }
       }
@@ -188,9 +188,9 @@ library (scolt_typ_1p20V_3p30V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00187225;
-      rise_capacitance : 0.00187193;
-      fall_capacitance : 0.00187257;
+      capacitance : 0.00152234;
+      rise_capacitance : 0.001522;
+      fall_capacitance : 0.00152267;
       max_transition : 1.2;
       clock : true;
       timing () {
@@ -203,7 +203,7 @@ library (scolt_typ_1p20V_3p30V_25C) {
         }
         fall_constraint (pulse_template) {
           values ( \
-            "0.157292, 0.25, 2" \
+            "0.126042, 0.25, 2" \
           );
         }
       }
@@ -212,12 +212,12 @@ library (scolt_typ_1p20V_3p30V_25C) {
         related_pg_pin : VDD;
         rise_power (passive_energy_template) {
           values ( \
-            "0.00682042, 0.0067526, 0.00663973, 0.00650342, 0.00645494, 0.00657038, 0.00701757" \
+            "0.00373767, 0.0036821, 0.00359453, 0.0035187, 0.00353132, 0.00370104, 0.00420767" \
           );
         }
         fall_power (passive_energy_template) {
           values ( \
-            "0.00916133, 0.00906061, 0.00895556, 0.00885942, 0.00883385, 0.00896861, 0.00942857" \
+            "0.00794604, 0.00786543, 0.00778721, 0.00773467, 0.00776318, 0.00794819, 0.00846295" \
           );
         }
       }
@@ -226,12 +226,12 @@ library (scolt_typ_1p20V_3p30V_25C) {
         related_pg_pin : VDD;
         rise_power (passive_energy_template) {
           values ( \
-            "0.00652824, 0.0064629, 0.00635482, 0.00622067, 0.0061887, 0.00633537, 0.00683114" \
+            "0.00363714, 0.00358331, 0.00349851, 0.00342617, 0.00345157, 0.00364243, 0.00417622" \
           );
         }
         fall_power (passive_energy_template) {
           values ( \
-            "0.00874965, 0.00864779, 0.00853546, 0.00841257, 0.00834494, 0.00844587, 0.00888626" \
+            "0.00768096, 0.00759884, 0.00751445, 0.0074388, 0.00744194, 0.00760749, 0.00811085" \
           );
         }
       }
@@ -248,46 +248,46 @@ library (scolt_typ_1p20V_3p30V_25C) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "0.212616, 0.223959, 0.241809, 0.270857, 0.317237, 0.400577, 0.563473", \
-            "0.221192, 0.232551, 0.250399, 0.279452, 0.325824, 0.409172, 0.572051", \
-            "0.238649, 0.249978, 0.267815, 0.296879, 0.34327, 0.426612, 0.589503", \
-            "0.272958, 0.284286, 0.30213, 0.331185, 0.377558, 0.460897, 0.62379", \
-            "0.325963, 0.337318, 0.355176, 0.384228, 0.430599, 0.513941, 0.676828", \
-            "0.400666, 0.412024, 0.429883, 0.458941, 0.505318, 0.588624, 0.7515", \
-            "0.499664, 0.511025, 0.528916, 0.557993, 0.604384, 0.687704, 0.850565" \
+            "0.171293, 0.182198, 0.199631, 0.228539, 0.27531, 0.358863, 0.521707", \
+            "0.179977, 0.190885, 0.208326, 0.237228, 0.283996, 0.367551, 0.53039", \
+            "0.19764, 0.208539, 0.225981, 0.254878, 0.301666, 0.385215, 0.548067", \
+            "0.230937, 0.241848, 0.25929, 0.288164, 0.334937, 0.41849, 0.581333", \
+            "0.278158, 0.289072, 0.306513, 0.335429, 0.382178, 0.465736, 0.628579", \
+            "0.342636, 0.353547, 0.371009, 0.399916, 0.446681, 0.530193, 0.693055", \
+            "0.425039, 0.435963, 0.453414, 0.482343, 0.529103, 0.612642, 0.775479" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0323701, 0.0410542, 0.0569147, 0.0871097, 0.141021, 0.252459, 0.484791", \
-            "0.0323646, 0.0410531, 0.0569053, 0.0871043, 0.141014, 0.252462, 0.48479", \
-            "0.0323489, 0.0410247, 0.0569156, 0.0871095, 0.141101, 0.252464, 0.484782", \
-            "0.0323372, 0.0410341, 0.0568885, 0.0871048, 0.141018, 0.252464, 0.484792", \
-            "0.0323409, 0.041019, 0.0569035, 0.0870863, 0.141006, 0.252514, 0.484792", \
-            "0.0323197, 0.0410309, 0.0569041, 0.0869879, 0.141075, 0.252451, 0.4848", \
-            "0.0324413, 0.0411299, 0.0570085, 0.0871887, 0.141116, 0.252533, 0.484767" \
+            "0.0304212, 0.0392118, 0.0555587, 0.0866833, 0.141401, 0.252897, 0.484802", \
+            "0.0304338, 0.0392009, 0.0555782, 0.0866755, 0.141419, 0.252907, 0.484806", \
+            "0.0304381, 0.0392077, 0.0555605, 0.0866753, 0.14138, 0.25288, 0.484802", \
+            "0.0304328, 0.0392404, 0.0555744, 0.0866849, 0.141471, 0.252901, 0.484801", \
+            "0.0304073, 0.0392247, 0.055561, 0.0866408, 0.141495, 0.252886, 0.484807", \
+            "0.030437, 0.0392292, 0.0555769, 0.0867008, 0.141348, 0.252909, 0.484775", \
+            "0.0305068, 0.0392905, 0.0556556, 0.0867503, 0.141519, 0.252932, 0.484784" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.177966, 0.191073, 0.211802, 0.243779, 0.286592, 0.353999, 0.475315", \
-            "0.186615, 0.199725, 0.22044, 0.252417, 0.29523, 0.362644, 0.48397", \
-            "0.204146, 0.217255, 0.23798, 0.269961, 0.312764, 0.380174, 0.501495", \
-            "0.238498, 0.251631, 0.272323, 0.304294, 0.347101, 0.414531, 0.535861", \
-            "0.291148, 0.304249, 0.324947, 0.356869, 0.399653, 0.467089, 0.588423", \
-            "0.365808, 0.378974, 0.399736, 0.431703, 0.474539, 0.54199, 0.663375", \
-            "0.465911, 0.479357, 0.500387, 0.532548, 0.575434, 0.642943, 0.764342" \
+            "0.166478, 0.179766, 0.200703, 0.233148, 0.276712, 0.343992, 0.464971", \
+            "0.175159, 0.188435, 0.209378, 0.241822, 0.285384, 0.352662, 0.473647", \
+            "0.192675, 0.205952, 0.226886, 0.259329, 0.302889, 0.370172, 0.491152", \
+            "0.22557, 0.238845, 0.259766, 0.292197, 0.335759, 0.403042, 0.524024", \
+            "0.272966, 0.28623, 0.307134, 0.339536, 0.383096, 0.450381, 0.571386", \
+            "0.338556, 0.351794, 0.372674, 0.405062, 0.44863, 0.515928, 0.636967", \
+            "0.425017, 0.438388, 0.45936, 0.491755, 0.535304, 0.602626, 0.723657" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0391171, 0.0490152, 0.0654853, 0.0889211, 0.123379, 0.191951, 0.341684", \
-            "0.0391139, 0.0490057, 0.0654673, 0.0889228, 0.123406, 0.19196, 0.341685", \
-            "0.0391344, 0.0490337, 0.0655141, 0.0889307, 0.123349, 0.191955, 0.341707", \
-            "0.0391707, 0.0490637, 0.0655089, 0.0889542, 0.123432, 0.191948, 0.341698", \
-            "0.039217, 0.049093, 0.0655089, 0.088937, 0.123456, 0.191948, 0.341689", \
-            "0.0399636, 0.0497745, 0.0660865, 0.0893455, 0.123563, 0.192036, 0.341773", \
-            "0.0421834, 0.0517867, 0.0677417, 0.0903815, 0.124218, 0.19225, 0.341852" \
+            "0.0404568, 0.0502842, 0.0667371, 0.0906953, 0.124808, 0.192058, 0.341321", \
+            "0.0404643, 0.0502683, 0.0667206, 0.0906937, 0.124773, 0.192057, 0.341271", \
+            "0.0404622, 0.0502929, 0.0667085, 0.0906983, 0.124808, 0.192057, 0.34127", \
+            "0.0404513, 0.0502543, 0.0667052, 0.0907031, 0.124795, 0.19206, 0.341282", \
+            "0.0405301, 0.050338, 0.0667386, 0.0907186, 0.124804, 0.192054, 0.341319", \
+            "0.0408301, 0.0506111, 0.0669592, 0.0908904, 0.1248, 0.192115, 0.34133", \
+            "0.0421514, 0.051727, 0.0678683, 0.0913556, 0.125095, 0.192177, 0.341355" \
           );
         }
       }
@@ -296,24 +296,24 @@ library (scolt_typ_1p20V_3p30V_25C) {
         related_pg_pin : VDD;
         rise_power (energy_template) {
           values ( \
-            "0.0152115, 0.0152007, 0.0151953, 0.0152301, 0.0153249, 0.0154286, 0.0155228", \
-            "0.0151405, 0.0151318, 0.0151249, 0.0151601, 0.0152544, 0.0153588, 0.0154514", \
-            "0.0150214, 0.0150113, 0.0150053, 0.0150405, 0.0151361, 0.01524, 0.0153341", \
-            "0.0148923, 0.0148821, 0.0148771, 0.0149128, 0.0150086, 0.0151112, 0.0152049", \
-            "0.0149139, 0.0149055, 0.0149021, 0.0149386, 0.0150345, 0.0151361, 0.0152266", \
-            "0.0151497, 0.0151425, 0.0151429, 0.0151726, 0.0152687, 0.0153674, 0.0154569", \
-            "0.0157736, 0.015764, 0.0157615, 0.0157969, 0.0158907, 0.0159875, 0.016074" \
+            "0.011754, 0.0117632, 0.0117801, 0.0118321, 0.0119407, 0.0120484, 0.0121343", \
+            "0.0116954, 0.0117042, 0.011722, 0.011774, 0.0118831, 0.01199, 0.0120759", \
+            "0.0116071, 0.0116151, 0.0116335, 0.0116856, 0.0117949, 0.0119023, 0.0119886", \
+            "0.011561, 0.0115712, 0.0115905, 0.0116417, 0.011751, 0.0118559, 0.0119409", \
+            "0.0116424, 0.0116531, 0.0116719, 0.0117255, 0.0118328, 0.0119365, 0.0120212", \
+            "0.0119138, 0.0119241, 0.0119459, 0.0120092, 0.0120966, 0.0122008, 0.0122849", \
+            "0.0125592, 0.0125685, 0.0125872, 0.0126416, 0.0127419, 0.0128414, 0.0129235" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.0147049, 0.0146626, 0.0146886, 0.0147703, 0.0148596, 0.0149305, 0.0149772", \
-            "0.014638, 0.0145963, 0.0146211, 0.0147034, 0.0147927, 0.014862, 0.0149096", \
-            "0.0145129, 0.0144706, 0.0144958, 0.0145774, 0.0146663, 0.0147362, 0.0147842", \
-            "0.0143459, 0.0143032, 0.0143264, 0.0144053, 0.0144937, 0.014566, 0.0146153", \
-            "0.0142728, 0.0142263, 0.0142441, 0.0143162, 0.0144037, 0.0144781, 0.0145316", \
-            "0.0143821, 0.0143252, 0.0143287, 0.014388, 0.0144715, 0.0145512, 0.014611", \
-            "0.0148824, 0.0148004, 0.0147793, 0.0148157, 0.0148872, 0.0149676, 0.0150352" \
+            "0.0121071, 0.0120571, 0.012079, 0.0121571, 0.0122436, 0.0123109, 0.0123572", \
+            "0.0120486, 0.0119989, 0.012021, 0.0120987, 0.0121852, 0.0122524, 0.0122986", \
+            "0.0119425, 0.0118917, 0.0119132, 0.0119909, 0.0120771, 0.0121451, 0.0121916", \
+            "0.0118311, 0.0117805, 0.0118004, 0.011876, 0.0119619, 0.0120313, 0.0120791", \
+            "0.0118137, 0.01176, 0.0117743, 0.0118448, 0.0119303, 0.0120028, 0.012054", \
+            "0.0119682, 0.0119049, 0.0119074, 0.0119658, 0.0120489, 0.0121269, 0.012185", \
+            "0.0125007, 0.0124216, 0.0124003, 0.0124384, 0.0125127, 0.0125931, 0.0126591" \
           );
         }
       }

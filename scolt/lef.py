@@ -102,7 +102,7 @@ def macro(gds, cell_name, netlist, template, landings=None):
         raise LefError(str(error)) from None
     antenna_lines = {}
     for name in signals:
-        found = access.landings(region("Metal1"), pins[name].get("Metal1", db.Region()), width, template)
+        found = access.landings(region("Metal1"), pins[name].get("Metal1", db.Region()), width, template, region("Metal2"))
         if not found:
             raise LefError(f"{cell_name}: pin {name} has no Via1 landing on a Metal2 track with M1.b kept")
         if landings is not None:

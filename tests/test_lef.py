@@ -321,3 +321,12 @@ def test_main_with_a_broken_drawing_fails(tmp_path, rules, capsys):
     assert lef.main(arguments) == 1
     assert "without pins ['Y']" in capsys.readouterr().err
     assert not out.exists()
+
+
+@pytest.mark.parametrize("gap, tracks", [(0.21, [1260, 1680, 2100]), (0.205, [1260, 1680])])
+def test_pad_near_the_cells_own_metal2_lands_only_at_m2b(gap, tracks):
+    pin = db.Region(db.Box(400, 1260, 560, 2100))
+    # the upright pad at track 5 (y 2.10) reaches y 2.245, the lying one y 2.205
+    edge = access.nm(2.205 + gap)
+    metal2 = db.Region(db.Box(0, edge, 960, edge + 200))
+    assert [y for _, y, _ in access.landings(pin, pin, 960, template.load(), metal2)] == tracks

@@ -26,11 +26,12 @@ module dff_x1 (D, CK, Q);
   buf (Q, IQ);
 
   specify
-    (posedge CK => (Q +: D)) = (0.2700, 0.2412);
-    $setuphold(posedge CK, posedge D, -0.0099, 0.0717);
-    $setup(negedge D, posedge CK, 0.0381);
-    $hold(posedge CK, negedge D, 0.0036);
+    (posedge CK => (Q +: D)) = (0.2280, 0.2303);
+    $setup(posedge D, posedge CK, 0.0018);
+    $hold(posedge CK, posedge D, 0.0618);
+    $setup(negedge D, posedge CK, 0.0408);
+    $hold(posedge CK, negedge D, 0.0008);
     $width(posedge CK, 0.1726);
-    $width(negedge CK, 0.1838);
+    $width(negedge CK, 0.1615);
   endspecify
 endmodule
