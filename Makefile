@@ -10,6 +10,7 @@ LEF_DIR ?= build/lef
 BLOCK_DIR ?= build/block
 CHAIN_DIR = $(BLOCK_DIR)/chain
 CHAIN_STAGES ?= 40
+CHAIN_FLOPS ?= 8
 THREADS ?= $(shell nproc)
 
 CHAR_SOURCES := scolt/characterise.py scolt/cells.py scolt/logic.py scolt/measure.py scolt/spice.py scolt/libwrite.py \
@@ -90,11 +91,11 @@ build/doc/template_table.rst: scolt/template_doc.py scolt/template.py template.t
 $(BLOCK_DIR)/template.tcl: scolt/block_template.py scolt/template.py template.toml
 	$(PYTHON) scolt/block_template.py $@
 
-$(CHAIN_DIR)/chain.v: scolt/chain_netlist.py
-	$(PYTHON) scolt/chain_netlist.py --stages $(CHAIN_STAGES) $@
+$(CHAIN_DIR)/chain.v: scolt/chain_netlist.py Makefile
+	$(PYTHON) scolt/chain_netlist.py --stages $(CHAIN_STAGES) --flops $(CHAIN_FLOPS) $@
 
 # the check runs after a failed openroad run as well, so that it names what is missing
-chain: $(BLOCK_DIR)/template.tcl $(CHAIN_DIR)/chain.v $(LEF_DIR)/scolt_site.lef $(LEF_DIR)/inv_x1.lef $(LEF_DIR)/tap_x1.lef
+chain: $(BLOCK_DIR)/template.tcl $(CHAIN_DIR)/chain.v $(LEF_DIR)/scolt_site.lef $(LEF_DIR)/inv_x1.lef $(LEF_DIR)/tap_x1.lef $(LEF_DIR)/dff_x1.lef
 	@test -f $(TECH_LEF) || { echo "no tech LEF $(TECH_LEF)"; exit 1; }
 	rm -f $(CHAIN_DIR)/chain.odb $(CHAIN_DIR)/chain.def $(CHAIN_DIR)/drc.rpt $(CHAIN_DIR)/access.txt $(CHAIN_DIR)/openroad.log
 	@status=0; \

@@ -16,21 +16,21 @@ set_thread_count $env(SCOLT_THREADS)
 
 # views
 read_lef $env(SCOLT_TECH_LEF)
-foreach lef [list scolt_site inv_x1 $scolt_tap_cell] {
+foreach lef [list scolt_site inv_x1 dff_x1 $scolt_tap_cell] {
   read_lef [file join $env(SCOLT_LEF_DIR) $lef.lef]
 }
 read_verilog $env(SCOLT_NETLIST)
 link_design chain
 
 # floorplan
-scolt_floorplan 5 80
+scolt_floorplan 5 110
 scolt_tracks
 scolt_taps
 scolt_supplies
 place_pins -hor_layers Metal3 -ver_layers Metal2
 
 # placement
-# optimize_mirroring flips cells, so that every orientation of inv_x1 is placed and routed
+# optimize_mirroring flips cells, so that every orientation of inv_x1 and dff_x1 is placed and routed
 global_placement
 detailed_placement
 optimize_mirroring

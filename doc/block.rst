@@ -2,9 +2,10 @@ Block flow
 ==========
 
 Blocks are placed and routed by OpenROAD from structural netlists, so that every cell that a block lists is used as
-drawn. The first block, ``block/chain``, is a chain of 40 inv_x1 from input port A to output port Y. It shows that
-inv_x1 and tap_x1 place legally on ScoltSite rows, that the router reaches every signal pin of inv_x1 in all four
-orientations, and that the routed chain is free of the router's DRC violations. Abutment in the kit's DRC is judged by
+drawn. The first block, ``block/chain``, is a chain of 40 inv_x1 from input port A to output port Y, followed by a
+shift register of 8 dff_x1 from Y to output port Q on clock port CK. It shows that inv_x1, dff_x1 and tap_x1 place
+legally on ScoltSite rows, that the router reaches every signal pin of inv_x1 and dff_x1 in all four orientations,
+and that the routed chain is free of the router's DRC violations. Abutment in the kit's DRC is judged by
 ``signoff``, not by the chain. The central block will reuse its floorplan, track and tap steps.
 
 ``make chain`` writes the netlist (``scolt/chain_netlist.py``) and the template settings
@@ -36,7 +37,7 @@ every number from ``template.toml``.
    * - ``scolt_supplies``
      - global connections of VDD, VDDH and VSS.
 
-The chain is placed on five rows of 80 sites, with ``global_placement``, ``detailed_placement`` and
+The chain is placed on five rows of 110 sites, with ``global_placement``, ``detailed_placement`` and
 ``optimize_mirroring``, and ``check_placement`` must pass. It is routed on Metal2 to Metal5 with ``global_route``
 and ``detailed_route -or_seed 42``. No power grid is laid and no fill cell is placed yet, so the empty sites between
 cells would fail the kit's DRC (design review, finding 21), and the kit's DRC is not run on the chain.
@@ -56,20 +57,27 @@ in the block's list of access points. A pin that has several classes in one orie
 Results
 -------
 
-Figures of ``make chain`` on 8 threads, run in the working tree of the commit that added this page. The CI stage
-``chain`` of a clean clone of the same work took 2 s.
+Figures of ``make chain`` with 2 threads, run in the working tree of the commit that added the shift register. The
+first version of the chain (40 inv_x1 alone, 80 sites per row) gave the same access points for inv_x1 and took 2 s
+in the CI stage.
 
 =====================  ==================================
 figure                 value
 =====================  ==================================
-instances              57 (40 inv_x1, 17 tap_x1), 5 rows
+instances              67 (40 inv_x1, 8 dff_x1, 19 tap_x1), 5 rows
 router violations      0
 access points, A       3 in each of N, FN, S and FS
 access points, Y       6 in each of N, FN, S and FS
-wire                   119 um of Metal2, 55 um of Metal3
-wall time              1.5 s
+access points, D       2 in each of N, FN, S and FS
+access points, CK      4 in each of N, FN, S and FS
+access points, Q       6 in each of N, FN, S and FS
+wire                   168 um of Metal2, 195 um of Metal3
+wall time              4.8 s
 =====================  ==================================
 
-The access points agree with the Via1 landings that the LEF writer counts (three on A, six on Y). With the first
+The access points of inv_x1 agree with the Via1 landings that the LEF writer counts (three on A, six on Y), and so
+do those of dff_x1's Q (six). On D and CK the router finds two and four access points where the LEF writer counts
+one landing each. The LEF writer counts only cuts on a Metal2 track and a template pin track, and the router's
+points were not compared with them one by one. With the first
 inv_x1, whose A had no landing, ``detailed_route`` stopped with DRT-0073 for inv_x1/A in all four orientations and
 the stage failed (design review, finding 20).

@@ -30,3 +30,24 @@ def test_chain_of_40_inverters_runs_from_a_to_y():
 def test_odd_or_empty_chain_fails(stages):
     with pytest.raises(ValueError, match="even number"):
         chain_netlist.netlist(stages)
+
+
+def test_shift_register_follows_the_chain():
+    lines = [line.strip() for line in chain_netlist.netlist(4, flops=3).splitlines()]
+    assert "module chain (A, Y, CK, Q);" in lines
+    assert [line for line in lines if line.startswith("dff_x1 ")] == [
+        "dff_x1 bit0 (.D(Y), .CK(CK), .Q(q1));", "dff_x1 bit1 (.D(q1), .CK(CK), .Q(q2));", "dff_x1 bit2 (.D(q2), .CK(CK), .Q(Q));"]
+
+
+def test_single_flip_flop_runs_from_y_to_q():
+    lines = [line.strip() for line in chain_netlist.netlist(2, flops=1).splitlines()]
+    assert [line for line in lines if line.startswith("dff_x1 ")] == ["dff_x1 bit0 (.D(Y), .CK(CK), .Q(Q));"]
+
+
+def test_chain_without_flip_flops_has_no_clock():
+    assert "CK" not in chain_netlist.netlist(2)
+
+
+def test_negative_flip_flop_count_fails():
+    with pytest.raises(ValueError, match="-1 flip-flops"):
+        chain_netlist.netlist(2, flops=-1)
