@@ -228,7 +228,10 @@ kit's tables. The grid and limits are in the ``[constraints]`` table of ``charac
 
 The ``signoff`` arcs check simulates each constraint table at one grid point, and requires the cell to work at the
 written value and to be disturbed 30 % short of it. The 10 % push-out criterion leaves the cell well disturbed at
-that point.
+that point. The other entries rest on the search itself, which ``tests/test_sequential.py`` runs on an ideal
+flip-flop of ngspice switches and capacitors (``tests/cases/swff_x1``). Its setup follows from the master's RC
+(2.582 RC for a rising D and 3.071 RC for a falling one), and the search must find it within one step, which fails on
+a factor of 2 and on swapped edges.
 
 CK's internal energy is measured with D held, so Q stands at D's level, and its conditions are ``!D&!Q`` and ``D&Q``.
 A power report therefore counts it only on cycles in which Q holds, and counts the ``rising_edge`` arc's energy, which
@@ -324,6 +327,15 @@ every ``signoff run`` applies it to a copy and expects the named test to fail.
    * - ``measure_infinite_accepted``
      - a wave value that overflows to infinity (``1e999``) read as a number
      - ``test_garbled_waves_fail``
+   * - ``char_standing_copy_ignored``
+     - a constraint probe judged by the switching copy alone
+     - ``test_a_probe_fails_when_either_copy_fails_in_either_order``
+   * - ``measure_search_failing_end``
+     - a bracketed search that returns the failing end of its last bracket
+     - ``test_search_finds_a_limit_inside_its_bracket_on_the_passing_side``
+   * - ``libwrite_constraint_edges_swapped``
+     - rise and fall constraint tables written under each other's names
+     - ``test_flip_flop_constraints_are_written_under_their_own_names``
 
 ``tests/test_abc.py`` reads the committed typical Liberty together with the kit's
 ``sg13g2_stdcell_typ_1p20V_25C.lib`` in yosys-abc (``read_lib``, then ``print_lib``). It fails when either converter
@@ -417,11 +429,10 @@ ngspice time and 35 s of wall time. The converters' 200 transients therefore cos
 three times the inverter's cost per transient. In the clean-clone run at commit 926c50f, the same characterisation
 and the four runs of ``scolt/returned_charge.py`` took 49 s of wall time for the stage.
 
-For dff_x1, the last cell of the central set, the estimate is about 700 transients (CK to Q tables for both edges of
-Q, four 3 by 3 setup and hold tables and two pulse-width rows of searches of six steps, at two corners) at twice the
-inverter's cost per transient, or about 420 s. The central set then comes to about 670 s of ngspice time: about 90 s
-of wall time on 8 workers and about 6 minutes on 2, within the 10-minute budget of the build and characterisation
-stage.
+In the clean-clone run at commit be85219, which added dff_x1, the five cells took 90 jobs with 1098 transients,
+800.7 s of ngspice time and 105 s of wall time in ``scolt/characterise.py``, and the stage took 126 s against its
+budget of 480 s. dff_x1 alone added 36 jobs, 798 transients and about 550 s of ngspice time, against the
+700 transients and 420 s estimated before it was built. On 2 workers the same work would take about 7 minutes.
 
 Against the kit
 ---------------

@@ -5,7 +5,8 @@ The plan was reviewed before design work began. Its findings are listed below wi
 and the test or run that covers each. Findings 11 to 16 came from the first ``signoff run`` of the drawn template,
 findings 17 and 18 from a second reading of the plan, finding 19 from the planted errors of the characteriser, and
 findings 20 and 21 from the review after the first landing, which routed a first chain of inv_x1, finding 22
-from the first build of the converters, and findings 23 to 25 from the review after the converters landed, and finding 26 from the converter benches. Finding 20 was
+from the first build of the converters, and findings 23 to 25 from the review after the converters landed, finding 26 from the converter benches, and findings
+27 to 29 from the build of dff_x1. Finding 20 was
 reproduced here with the first inv_x1's LEF in ``make chain``. Where the covering test or run does not exist yet, the
 row says so, and the item stands in ``signoff/pending``.
 
@@ -53,7 +54,9 @@ row says so, and the item stands in ``signoff/pending``.
      - high
      - Constraint tables of 3 by 3, searches of at most six steps, one ngspice session per table. CI prints each
        stage's wall time and fails a stage that takes more than twice its budget.
-     - Stage timings of ``scripts/check``. The characterisation stage does not exist yet.
+     - Stage timings of ``scripts/check``. In the clean-clone CI run at commit be85219, the five central cells with
+       dff_x1 took 1098 transients and the characterisation stage 126 s against its budget of 480 s
+       (``doc/characterisation.rst``).
    * - 7
      - ``signoff extract`` and ``signoff sim`` cannot resolve sg13g2_LevelUp from the kit's I/O library.
      - medium
@@ -68,7 +71,8 @@ row says so, and the item stands in ``signoff/pending``.
      - A dynamic master latch held its value through a 10 us pause with a capacitive disturbance.
      - high
      - The retention bench draws 1 nA DC from the labelled storage node with CK held and D opposed.
-     - The dff_master_feedback_open fault and the retention row. Neither exists yet.
+     - The row dff_x1_retention, met at both corners, and the dff_master_feedback_open fault, which it catches
+       (``doc/flipflop.rst``).
    * - 10
      - A DCVS with a 1.0 um pull-down never switches at sf, -40 C, VDD 1.08 V, VDDH 3.6 V.
      - medium
@@ -209,3 +213,25 @@ row says so, and the item stands in ``signoff/pending``.
        copy. No deck of the design has ``rshunt`` or such a path.
      - The lsup_mp2_gate_cut fault, caught by the row lsup_static_vddh_low (32.6 uA from VDDH with A low at the
        typical corner in the clean-clone CI run at commit b88a9b5, ``doc/benches.rst``).
+   * - 27
+     - The first layout of dff_x1 (16 sites) held five Metal1 lines between device rows 1.84 um apart, so the
+       clocked gates' poly was long and ``ck_b`` and ``ck_d`` ran beside each other. Each clock net carried about
+       2.7 fF of wiring, and the clock energy rose from 0.41 of sg13g2_dfrbp_1's on the schematic to 0.695.
+     - medium
+     - The cell was redrawn in 18 sites with the rows 0.78 um apart, each clock on a poly trunk outside the rows and
+       no clock line beside the other clock or a storage net. The wiring fell to 1.70 fF and 1.49 fF.
+     - The stretch row dff_x1_clock_energy_vs_kit, printed on every run (0.5155 at typ in the clean-clone CI run at be85219).
+   * - 28
+     - The LEF writer counted Via1 landings against Metal1 alone. dff_x1 is the first cell with Metal2, and one of
+       D's two landings stood 0.025 um from D's own Metal2 jumper, which the LEF declares as obstruction, so a
+       router could not use it.
+     - low
+     - A landing's pad must also keep M2.b (0.21 um) from the cell's own Metal2. D offers one landing.
+     - ``tests/test_lef.py::test_pad_near_the_cells_own_metal2_lands_only_at_m2b`` and the fault
+       ``lef_landing_metal2_space_ignored``.
+   * - 29
+     - CK's internal energy was written with the conditions ``!D`` and ``D`` alone. The CK to Q arc's energy also
+       holds the clock's share, so a power report counted that share twice on every cycle in which Q switches.
+     - low
+     - The conditions are ``!D&!Q`` and ``D&Q``, the states in which the energy was measured.
+     - ``tests/test_sequential.py::test_clock_energy_names_the_standing_output_and_data_energy_does_not``.
