@@ -239,9 +239,10 @@ contains the clock's own share, on cycles in which Q switches. D's energy is mea
 
 The Verilog model of a flip-flop is a UDP that takes D on a rising CK edge and gives x on any CK edge to or from x or
 z and on a rising edge while D is x or z. Its specify block has the CK to Q path delays, ``$setup`` and ``$hold`` for
-each D edge and ``$width`` for both CK levels, all from the typical Liberty at 50 ps. A negative limit, such as the
-setup of a rising D, is written in ``$setuphold``, which takes negative values. Icarus Verilog prints "Timing checks
-are not supported" and does not run these checks, so no simulation in the tests exercises them.
+each D edge and ``$width`` for both CK levels, all from the typical Liberty at 50 ps. A negative limit is written
+in ``$setuphold``, because ``$setup`` and ``$hold`` take no negative value. Icarus Verilog prints "Timing checks
+are not supported" and does not run these checks, so no simulation in the tests exercises them. A test that expects
+a setup violation to be reported is kept as an expected failure under the pending row ``char:verilog_timing_checks``.
 
 Power intent
 ------------

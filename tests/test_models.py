@@ -242,3 +242,20 @@ def test_a_flip_flop_model_that_keeps_its_state_on_an_unknown_clock_fails(tmp_pa
     output = simulate(tmp_path, [tmp_path / "tb.v", tmp_path / "keep_case.v"], False)
     with pytest.raises(AssertionError, match="expected Q=x"):
         flop_judge(output, steps)
+
+
+@pytest.mark.xfail(strict=True, reason="Icarus Verilog 13 parses $setup, $hold and $width but does not run them "
+                                       "(pending row char:verilog_timing_checks)")
+def test_setup_violation_of_the_flip_flop_model_is_reported(tmp_path):
+    bench = tmp_path / "violation_tb.v"
+    # D falls 1 ps before CK rises, inside the 41 ps setup that the model gives a falling D
+    bench.write_text("\n".join(["`timescale 1ns/1ps", "module violation_tb;", "  reg D = 1, CK = 0;", "  wire Q;",
+                                "  dff_x1 flop (.D(D), .CK(CK), .Q(Q));",
+                                "  initial begin", "    #5 CK = 1;", "    #5 CK = 0;", "    #4.999 D = 0;", "    #0.001 CK = 1;",
+                                "    #5 $display(\"done\");", "    $finish;", "  end", "endmodule", ""]))
+    compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "tb.vvp"), str(bench),
+                               str(ROOT / "verilog" / "dff_x1.v")], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True, cwd=tmp_path)
+    assert "done" in run.stdout
+    assert re.search(r"\b(setup|timing) violation", run.stdout + run.stderr, re.I), run.stdout

@@ -21,7 +21,7 @@ committed.
 | lsdcvs_x1 | X = A, 1.2 V in, 3.3 V out | VDD, VDDH | drawn, LEF, Liberty, Verilog, benches ([doc/converters.rst](doc/converters.rst), [doc/datasheet.rst](doc/datasheet.rst)) |
 | inv_x1 | Y = !A | VDD | drawn, LEF, Liberty, Verilog |
 | tap_x1 | well and substrate ties | VDD, VDDH | drawn, LEF, Liberty, Verilog |
-| dff_x1 | Q = D on CK rising | VDD | drawn, LEF, Liberty, Verilog, retention and clock-energy benches ([doc/flipflop.rst](doc/flipflop.rst)) |
+| dff_x1 | Q = D on CK rising | VDD | drawn, LEF, Liberty, Verilog, retention and clock-energy benches ([doc/flipflop.rst](doc/flipflop.rst), [doc/datasheet.rst](doc/datasheet.rst)) |
 
 Every cell has the pins VDD, VDDH and VSS, because the rails and wells run through every cell. Cells, benches and
 faults of the specification that are not built yet are listed in `signoff/pending`.
