@@ -57,7 +57,7 @@ in the block's list of access points. A pin that has several classes in one orie
 Results
 -------
 
-Figures of ``make chain`` with 2 threads, run in the working tree of the commit that added the shift register. The
+Figures of ``make chain`` with 2 threads, run in the working tree of commit be85219, which added the shift register. The
 first version of the chain (40 inv_x1 alone, 80 sites per row) gave the same access points for inv_x1 and took 2 s
 in the CI stage.
 

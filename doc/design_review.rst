@@ -216,7 +216,8 @@ row says so, and the item stands in ``signoff/pending``.
    * - 27
      - The first layout of dff_x1 (16 sites) held five Metal1 lines between device rows 1.84 um apart, so the
        clocked gates' poly was long and ``ck_b`` and ``ck_d`` ran beside each other. Each clock net carried about
-       2.7 fF of wiring, and the clock energy rose from 0.41 of sg13g2_dfrbp_1's on the schematic to 0.695.
+       2.7 fF of wiring, and the clock energy rose from about 0.41 of sg13g2_dfrbp_1's on the schematic (a run kept
+       in no file) to 0.695 (``signoff sim signoff/central.toml flop_clock`` on the layout of commit 476ce28).
      - medium
      - The cell was redrawn in 18 sites with the rows 0.78 um apart, each clock on a poly trunk outside the rows and
        no clock line beside the other clock or a storage net. The wiring fell to 1.70 fF and 1.49 fF.
