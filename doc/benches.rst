@@ -152,6 +152,11 @@ hand calculation or a second simulation.
      - ``tests/cases/convert_check/lsup_x1_standby.sp``, a deck of two copies of lsup_x1 written by hand, one per
        input state, with no options, within 2 % or 1 fA
      - ``make characterise``
+   * - exit status of ``scolt/convert_check.py``
+     - ``tests/cases/convert_check/switch_shifter.spice``, ideal switches that draw charge from both supplies on
+       both edges, characterised as lsup_x1 on the two by two grid. ``main()`` must exit 0 against that Liberty and 1
+       once its rise delay table is scaled by 1.03, naming delay_rise alone
+     - ``tests/test_convert.py``
    * - flip mark
      - waves with X passing its mark 4.99 ns and 5.01 ns after A, on each edge
      - ``tests/test_convert.py``

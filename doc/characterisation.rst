@@ -233,6 +233,42 @@ flip-flop of ngspice switches and capacitors (``tests/cases/swff_x1``). Its setu
 (2.582 RC for a rising D and 3.071 RC for a falling one), and the search must find it within one step, which fails on
 a factor of 2 and on swapped edges.
 
+The same test file runs every job that ``flop_plan`` makes for the ideal flip-flop, on a grid of three slews and three
+loads (``tests/cases/characterisation_three_slews.toml``), so that the last entry of an axis differs from the second.
+The decks are read back for their edges, levels, loads and run counts, and ``flop_collect`` turns the results into
+figures that are known by hand:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - hand value
+     - within
+   * - CK and D capacitance
+     - 1 fF, and 2 fF plus the master's 20 fF while CK is low
+     - 2 %
+   * - CK to Q delay, rise and fall
+     - the slave's RC (100 ps) times ln(1.2/0.84) and ln(1.2/0.36), as Q turns where the slave passes 0.36 V
+     - 2 %
+   * - Q transition, rise and fall
+     - the slave's RC times the logarithm between the slave levels at which Q passes 20 % and 80 %
+     - 2 %
+   * - internal energy of a rising Q
+     - minus the load's C V\ :sup:`2`, because Q is an ideal source and VDD delivers nothing
+     - 1 ppm
+   * - high pulse width
+     - 119.1 ps, where a falling slave left to its keeper (1 ns) still brings Q down within 10 % of its delay
+     - one step of the search
+   * - low pulse width
+     - 3.071 times the master's RC, as for setup
+     - one step of the search
+   * - hold
+     - above 0 and at most half of D's ramp, because the master shuts at the middle of the clock edge
+     - one step of the search
+   * - max_transition
+     - the last table slew
+     - exact
+
 CK's internal energy is measured with D held, so Q stands at D's level, and its conditions are ``!D&!Q`` and ``D&Q``.
 A power report therefore counts it only on cycles in which Q holds, and counts the ``rising_edge`` arc's energy, which
 contains the clock's own share, on cycles in which Q switches. D's energy is measured with CK held at each level.
@@ -418,6 +454,74 @@ status on a missing configuration. ``characterise.py`` takes ``--settings`` and 
      - ``test_main_writes_the_cell_and_the_site``
 
 The draw is a score, not a gate. A fresh draw with another seed at each review shows how far the tests reach.
+
+Two further draws of 45 mutants at commit 5862174 (seed 5120 over fifteen modules, the benches and checks included,
+and seed 7331 over nine older modules) left thirteen survivors that change behaviour. Twelve now fail a named test
+and stand as ``[[fault]]`` patches in ``signoff/central.toml``, which ``signoff run`` applies to a copy on every run.
+Six of them showed that the flip-flop paths of ``characterise.py`` ran in no unit test, which the tests of
+``flop_plan`` and ``flop_collect`` above now cover.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line at 5862174
+     - mutation
+     - test that fails
+     - fault
+   * - ``convert_check.py:139``
+     - ``main`` returns 0 when a pair disagrees
+     - ``test_main_fails_when_a_liberty_delay_lies_past_the_tolerance``
+     - ``convert_check_mismatch_exits_zero``
+   * - ``chain_check.py:117``
+     - the error on an access line of the wrong length becomes ``pass``
+     - ``test_access_line_with_too_few_or_too_many_fields_fails``
+     - ``chain_check_unparsed_access_line_passed``
+   * - ``libwrite.py:125``
+     - ``rise_capacitance`` multiplied by the unit
+     - ``test_pin_capacitances_read_back_in_the_library_unit``
+     - ``libwrite_rise_capacitance_times_unit``
+   * - ``characterise.py:94``
+     - a constraint ``settle_ns`` of 0 accepted
+     - ``test_constraint_times_at_zero_fail_and_just_above_pass``
+     - ``char_constraint_settle_zero_accepted``
+   * - ``characterise.py:438``
+     - the clock-arc deck raises CK before D
+     - ``test_clock_arc_decks_move_data_before_each_clock_edge``
+     - ``char_clock_arc_data_after_clock``
+   * - ``characterise.py:514``
+     - a held run moves its pin high to low first
+     - ``test_held_decks_raise_the_moving_pin_first_and_hold_the_other``
+     - ``char_held_pin_inverted``
+   * - ``characterise.py:630``
+     - the pulse-width probe starts the clock at ``2 - edge``
+     - ``test_pulse_probe_starts_the_clock_at_the_level_that_the_pulse_leaves``
+     - ``char_pulse_clock_start_off_rail``
+   * - ``characterise.py:731``
+     - ``flop_plan`` plans the rising constraint edge twice
+     - ``test_flop_plan_makes_every_job_once``
+     - ``char_constraint_edge_planned_twice``
+   * - ``characterise.py:763``
+     - ``supplies()`` given the corner and configuration swapped
+     - ``test_collected_clock_arcs_follow_from_the_slave_rc``
+     - ``char_flop_supplies_arguments_swapped``
+   * - ``characterise.py:781``
+     - ``max_transition`` taken from the second slew
+     - ``test_collected_pin_capacitance_and_max_transition``
+     - ``char_flop_max_transition_second_slew``
+   * - ``characterise.py:784``
+     - the pulse-width lookup indexes past ``EDGES``
+     - ``test_collected_pulse_widths_follow_from_the_rc``
+     - ``char_pulse_width_edge_past_edges``
+   * - ``returned_charge.py:354``
+     - the grid guard tests the load index on both axes
+     - ``test_table_point_just_past_the_grid_fails``
+     - ``returned_charge_grid_guard_load_axis``
+
+The thirteenth, ``characterise.py:455``, declares the clock-arc deck's load capacitor at ``loads[1]`` instead of
+``loads[0]``. It is equivalent, because every run of that deck alters the capacitor to its own load before its
+transient, so the declared value never reaches a simulation. The clock arcs of the extracted dff_x1 at the typical
+corner, at the fourth slew and all seven loads, came out identical with and without the mutation, so it has no test
+and no fault.
 
 Run time
 --------

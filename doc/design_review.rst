@@ -5,8 +5,8 @@ The plan was reviewed before design work began. Its findings are listed below wi
 and the test or run that covers each. Findings 11 to 16 came from the first ``signoff run`` of the drawn template,
 findings 17 and 18 from a second reading of the plan, finding 19 from the planted errors of the characteriser, and
 findings 20 and 21 from the review after the first landing, which routed a first chain of inv_x1, finding 22
-from the first build of the converters, and findings 23 to 25 from the review after the converters landed, finding 26 from the converter benches, and findings
-27 to 29 from the build of dff_x1. Finding 20 was
+from the first build of the converters, and findings 23 to 25 from the review after the converters landed, finding 26 from the converter benches, findings
+27 to 29 from the build of dff_x1, and finding 30 from two mutation draws after it. Finding 20 was
 reproduced here with the first inv_x1's LEF in ``make chain``. Where the covering test or run does not exist yet, the
 row says so, and the item stands in ``signoff/pending``.
 
@@ -236,3 +236,13 @@ row says so, and the item stands in ``signoff/pending``.
      - low
      - The conditions are ``!D&!Q`` and ``D&Q``, the states in which the energy was measured.
      - ``tests/test_sequential.py::test_clock_energy_names_the_standing_output_and_data_energy_does_not``.
+   * - 30
+     - Two draws of 45 single-point mutants at commit 5862174 (seeds 5120 and 7331) left thirteen survivors that
+       change behaviour. ``scolt/convert_check.py`` exited 0 on a failed comparison, ``scolt/chain_check.py`` let an
+       access line of the wrong length through, and the flip-flop paths of ``characterise.py`` (``flop_plan``, the
+       clock-arc, held, constraint and pulse decks, ``flop_collect``) ran in no unit test.
+     - medium
+     - The whole ``flop_plan`` runs on the ideal flip-flop on a three-slew grid, and ``flop_collect``'s figures are
+       compared with hand values. One survivor, the clock-arc deck's declared load, is equivalent.
+     - Twelve ``[[fault]]`` patches in ``signoff/central.toml``, each failing a named test
+       (``doc/characterisation.rst``, "Mutation draw").

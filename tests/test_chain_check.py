@@ -72,3 +72,12 @@ def test_placement_listed_twice_fails(tmp_path):
     path = write_access(tmp_path, "inv_x1 FN 9\n", "inv_x1 FN 4\ninv_x1 FN 5\n")
     with pytest.raises(chain_check.ChainCheckError, match="inv_x1 in FN is listed twice"):
         chain_check.read_access(path)
+
+
+@pytest.mark.parametrize("line", ["inv_x1 A N 1", "inv_x1 A N 1 3 3"], ids=["four_fields", "six_fields"])
+def test_access_line_with_too_few_or_too_many_fields_fails(tmp_path, capsys, line):
+    path = write_access(tmp_path, "inv_x1 A N 1 3\n", f"{line}\n")
+    _, problems = chain_check.check(CASES / "drc_clean.rpt", path, CASES / "log_clean.txt")
+    assert problems == [f"{path}:19: cannot parse {line!r}"]
+    assert chain_check.main(["--drc", str(CASES / "drc_clean.rpt"), "--access", str(path), "--log", str(CASES / "log_clean.txt")]) == 1
+    assert f"chain: FAIL {path}:19: cannot parse" in capsys.readouterr().out

@@ -1,11 +1,13 @@
+import copy
 import dataclasses
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from scolt import bench, convert, convert_check, kit_compare, measure, spice, verilog
+from scolt import bench, cells, characterise, convert, convert_check, kit_compare, libwrite, measure, spice, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "convert"
@@ -331,6 +333,43 @@ def test_check_takes_the_load_off_the_rising_vddh_energy_only(monkeypatch, tmp_p
     assert failed == [] and len(lines) == 10
     monkeypatch.setattr(convert_check, "liberty_point", lambda *arguments: {"delay_rise": 3e-10, "delay_fall": 1e-10, **energies})
     assert convert_check.check(context, "lsup_x1", None, None, spec)[1] == ["delay_rise", "delay_fall"]
+
+
+@pytest.fixture(scope="module")
+def switch_shifter(config, typical, tmp_path_factory):
+    """tests/cases/convert_check/switch_shifter.spice characterised as lsup_x1, with lsup_x1's cell.toml, at the
+    typical corner on the two by two grid. Its switches turn at 0.6 V, half of VDD there, so its delay does not depend
+    on the slew and grows in step with the load, and a bilinear read of its tables is close at the bench's point."""
+    folder = tmp_path_factory.mktemp("switch_shifter")
+    for part in ("cells/lsup_x1", "extracted", "netlist", "lef"):
+        (folder / part).mkdir(parents=True)
+    shutil.copy(ROOT / "cells" / "lsup_x1" / "cell.toml", folder / "cells" / "lsup_x1")
+    shutil.copy(ROOT / "tests" / "cases" / "convert_check" / "switch_shifter.spice", folder / "extracted" / "lsup_x1.spice")
+    (folder / "netlist" / "lsup_x1.spice").write_text(".subckt lsup_x1 A X VDD VDDH VSS\n*.PININFO A:I X:O VDD:B VDDH:B VSS:B\n.ends\n")
+    (folder / "lef" / "lsup_x1.lef").write_text("MACRO lsup_x1\n  SIZE 2.880 BY 10.920 ;\nEND lsup_x1\n")
+    cell = cells.Cell("lsup_x1", folder, root=folder)
+    settings = characterise.Settings(ROOT / "tests" / "cases" / "characterisation_small.toml")
+    jobs, assemble = characterise.plan(cell, typical, config, settings, folder / "runs")
+    results, _ = characterise.run_jobs(jobs, 2, spice.spiceinit(folder / "spice"))
+    return assemble(results), settings, folder
+
+
+@pytest.mark.parametrize("scale, status", [(1.0, 0), (1.03, 1)])
+def test_main_fails_when_a_liberty_delay_lies_past_the_tolerance(switch_shifter, typical, tmp_path, capsys, scale, status):
+    data, settings, folder = switch_shifter
+    data = copy.deepcopy(data)
+    arc, = data["outputs"]["X"]["arcs"]
+    arc["cell_rise"] = (np.array(arc["cell_rise"]) * scale).tolist()
+    library = tmp_path / "switch_shifter.lib"
+    library.write_text(libwrite.library(typical, [data], settings))
+    arguments = ["--config", str(ROOT / "signoff" / "central.toml"), "--corner", typical.name, "--cell", "lsup_x1",
+                 "--lib", str(library), "--deck", str(ROOT / "tests" / "cases" / "convert_check" / "lsup_x1_standby.sp"),
+                 "--extracted", str(folder / "extracted" / "lsup_x1.spice"), "--out", str(tmp_path / "bench")]
+    assert convert_check.main(arguments) == status
+    out, err = capsys.readouterr()
+    delay = next(line for line in out.splitlines() if line.startswith("delay_rise: "))
+    assert float(delay.split(", ")[2].rstrip("%")) == pytest.approx(100 / scale - 100, abs=0.5)
+    assert err == ("convert_check: delay_rise differ by more than 2% and their floor\n" if status else "")
 
 
 @pytest.mark.xfail(strict=True, reason="the converters share hv gate area on A, not input capacitance (pending row "

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from scolt import characterise, libwrite
+from scolt import characterise, libwrite, verilog
 
 SMALL = Path(__file__).resolve().parent / "cases" / "characterisation_small.toml"
 
@@ -180,3 +180,14 @@ def test_flip_flops_on_two_constraint_grids_fail():
     other = flop(cell="flop_other", constraint_slews=[0.01e-9, 0.6e-9])
     with pytest.raises(libwrite.LibertyError, match="constraint grids"):
         libwrite.library(CORNER, [flop(), other], characterise.Settings(SMALL))
+
+
+def test_pin_capacitances_read_back_in_the_library_unit(tmp_path):
+    """Three different values, so that one written in another's place or in farads shows."""
+    pin = {"related": ("VDD", "VSS"), "capacitance": 3e-15, "rise_capacitance": 2e-15, "fall_capacitance": 4e-15, "max_transition": 0.1e-9}
+    path = tmp_path / "case.lib"
+    path.write_text(libwrite.library(CORNER, [shifter(inputs={"A": pin})], characterise.Settings(SMALL)))
+    library = verilog.read(path)
+    assert verilog.unit(library, "capacitive_load_unit") == 1e-12
+    group = next(group for group in library.get_groups("cell")[0].get_groups("pin") if verilog._text(group.args[0]) == "A")
+    assert [float(group[name]) for name in ("capacitance", "rise_capacitance", "fall_capacitance")] == [0.003, 0.002, 0.004]

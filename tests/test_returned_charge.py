@@ -236,3 +236,11 @@ def test_run_without_a_build_fails(tmp_path, capsys):
     status = returned_charge.main(["--config", str(ROOT / "signoff" / "central.toml"), "--build", str(tmp_path), "--cell", "inv_x1"])
     assert status == 1
     assert capsys.readouterr().err.startswith("returned_charge: ")
+
+
+@pytest.mark.parametrize("at", [(2, 0), (0, 2), (-1, 0), (0, -1)], ids=["slew_past", "load_past", "slew_below", "load_below"])
+def test_table_point_just_past_the_grid_fails(tmp_path, config, typical, at):
+    cell = cells.Cell("probe_x1", CASE / "probe_x1", root=CASE / "probe_x1")
+    with pytest.raises(returned_charge.ChargeError, match="outside the 2 by 2 grid"):
+        returned_charge.simulate(cell, typical, config, characterise.Settings(SMALL), tmp_path / "run",
+                                 spice.spiceinit(tmp_path / "spice", config), "A", "Y", "VDD", "rise", at)

@@ -15,6 +15,9 @@ s_keep k s VSS CK keep_below_half
 b_keep k VSS v = v(VDD) / 2 * (1 + tanh(40 * (v(s) - 0.5 * v(VDD))))
 * Q turns over where s passes 0.36 V, a share of 0.3 of VDD at 1.2 V, so that rising and falling setup times differ
 b_out Q VSS v = v(VDD) / 2 * (1 + tanh(40 * (v(s) - 0.3 * v(VDD))))
+* input loads, so that a held run reads a capacitance: 1 fF on CK, 2 fF on D and, while CK is low, the master's 20 fF
+c_ck CK VSS 1f
+c_d D VSS 2f
 r_vdd VDD VSS 1meg
 .model below_half sw vt=-0.6 vh=0.001 ron=1k roff=1e15
 .model above_half sw vt=0.6 vh=0.001 ron=10k roff=1e15
