@@ -519,9 +519,12 @@ Six of them showed that the flip-flop paths of ``characterise.py`` ran in no uni
 
 The thirteenth, ``characterise.py:455``, declares the clock-arc deck's load capacitor at ``loads[1]`` instead of
 ``loads[0]``. It is equivalent, because every run of that deck alters the capacitor to its own load before its
-transient, so the declared value never reaches a simulation. The clock arcs of the extracted dff_x1 at the typical
-corner, at the fourth slew and all seven loads, came out identical with and without the mutation, so it has no test
-and no fault.
+transient, so the declared value never reaches a simulation. A run of ``clock_arc_job`` on the extracted dff_x1 of
+commit 5862174, at the typical corner, the fourth slew and all seven loads, gave identical figures with and without
+the mutation, so it has no test and no fault.
+
+In the clean-clone CI run at commit 5687b3e, ``signoff run signoff/central.toml`` passed 41 of 41 faults, the twelve
+above among them, in 223 s.
 
 Run time
 --------
