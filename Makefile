@@ -20,7 +20,7 @@ THREADS ?= $(shell nproc)
 CHAR_SOURCES := scolt/characterise.py scolt/cells.py scolt/logic.py scolt/measure.py scolt/spice.py scolt/libwrite.py \
 	characterisation.toml signoff/central.toml
 
-.PHONY: all setup central characterise views chain block update-views datasheet test check signoff clean
+.PHONY: all setup central characterise views chain block block-sim update-views datasheet test check signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -111,20 +111,23 @@ chain: $(BLOCK_DIR)/template.tcl $(CHAIN_DIR)/chain.v $(LEF_DIR)/scolt_site.lef 
 	  --log $(CHAIN_DIR)/openroad.log && [ $$status -eq 0 ]
 
 # the central block: placed, routed and streamed to GDS, with timing at both corners
-block: $(CENTRAL_DIR)/central.gds $(CENTRAL_DIR)/nets.txt $(CENTRAL_DIR)/gate_sim.txt $(CENTRAL_DIR)/repeat/central.def
+block: $(CENTRAL_DIR)/central.gds $(CENTRAL_DIR)/nets.txt $(CENTRAL_DIR)/gate_sim.txt $(CENTRAL_DIR)/repeat/central.def \
+	$(CENTRAL_DIR)/extracted/central.spice
 
 CENTRAL_INPUTS := block/flow.tcl block/floorplan.tcl block/central.v $(BLOCK_DIR)/template.tcl \
-	$(CENTRAL_CELLS:%=$(LEF_DIR)/%.lef) $(LEF_DIR)/scolt_site.lef $(CORNERS:%=build/lib/scolt_%.lib)
+	$(CENTRAL_CELLS:%=$(LEF_DIR)/%.lef) $(LEF_DIR)/scolt_site.lef $(CORNERS:%=build/lib/scolt_%.lib) \
+	characterisation.toml scolt/block_sim.py
 
 # central_flow OUT THREADS
 define central_flow
 	@test -f $(TECH_LEF) || { echo "no tech LEF $(TECH_LEF)"; exit 1; }
 	@mkdir -p $(1)
 	SCOLT_TEMPLATE_TCL=$(BLOCK_DIR)/template.tcl SCOLT_TECH_LEF=$(TECH_LEF) SCOLT_LEF_DIR=$(LEF_DIR) \
-	SCOLT_CELLS="$(CENTRAL_CELLS)" SCOLT_LIB_TYP=build/lib/scolt_typ_1p20V_3p30V_25C.lib \
-	SCOLT_LIB_SLOW=build/lib/scolt_slow_1p08V_3p00V_125C.lib SCOLT_NETLIST=block/central.v SCOLT_DESIGN=central \
-	SCOLT_ROWS=3 SCOLT_SITES=150 SCOLT_PERIOD_NS=10 SCOLT_LOAD_PF=0.01 SCOLT_RCX_RULES=$(RCX_RULES) \
-	SCOLT_OUT=$(1) SCOLT_THREADS=$(2) \
+	SCOLT_CELLS="$(CENTRAL_CELLS)" SCOLT_CORNERS="$(CORNERS)" SCOLT_LIB_DIR=build/lib \
+	SCOLT_NETLIST=block/central.v SCOLT_DESIGN=central SCOLT_ROWS=3 SCOLT_SITES=150 SCOLT_PERIOD_NS=10 \
+	SCOLT_INPUT_SLEW_NS=0.05 SCOLT_LOAD_PF=0.01 SCOLT_RCX_RULES=$(RCX_RULES) SCOLT_OUT=$(1) SCOLT_THREADS=$(2) \
+	SCOLT_DATA_ACTIVITY=$$(set -- $$($(PYTHON) scolt/block_sim.py --activity) && echo $$1) \
+	SCOLT_DATA_DUTY=$$(set -- $$($(PYTHON) scolt/block_sim.py --activity) && echo $$2) \
 	  openroad -exit -no_init block/flow.tcl > $(1)/openroad.log 2>&1 || { tail -n 30 $(1)/openroad.log; exit 1; }
 endef
 
@@ -138,6 +141,28 @@ $(CENTRAL_DIR)/central.odb: $(CENTRAL_INPUTS)
 $(CENTRAL_DIR)/repeat/central.def: $(CENTRAL_DIR)/central.odb
 	$(call central_flow,$(@D),1)
 	cmp $(CENTRAL_DIR)/central.def $@
+
+# the routed GDS extracted by Magic into one flat netlist with parasitic capacitance, for the block bench; every
+# MOSFET gets pre_layout=0, as in the netlists of signoff extract
+$(CENTRAL_DIR)/extracted/central.spice: $(CENTRAL_DIR)/central.gds block/extract.tcl scolt/block_netlist.py
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && SCOLT_GDS=$(abspath $<) SCOLT_TOP=central magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(abspath block/extract.tcl) \
+	  > extract_log.txt 2>&1 || { tail -n 20 extract_log.txt; exit 1; }
+	$(PYTHON) scolt/block_netlist.py $(@D)/central.raw.spice $@
+
+# the block bench at each corner, outside signoff, judged by the locked rows block_sequence and block_delay_vs_sta;
+# signoff runs the same bench as the command bench block, but refuses its figures (signoff/pending)
+block-sim: $(CORNERS:%=$(CENTRAL_DIR)/sim/%.txt)
+	$(PYTHON) scolt/block_sim.py --judge signoff/central.limits.toml $^
+
+$(CENTRAL_DIR)/sim/%.txt: $(CENTRAL_DIR)/extracted/central.spice $(CENTRAL_DIR)/central.odb scolt/block_sim.py \
+	scolt/bench.py characterisation.toml signoff/central.toml
+	@mkdir -p $(@D)
+	$(PYTHON) scolt/block_sim.py --config signoff/central.toml --corner $* --netlist $< --block $(CENTRAL_DIR) \
+	  --out $(@D) > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+	@cat $@
 
 # wire length and net capacitance by the supply that drives each net
 $(CENTRAL_DIR)/nets.txt: $(CENTRAL_DIR)/central.odb scolt/block_nets.py build/lib/scolt_typ_1p20V_3p30V_25C.lib

@@ -1,25 +1,32 @@
-foreach name {SCOLT_TEMPLATE_TCL SCOLT_TECH_LEF SCOLT_LEF_DIR SCOLT_CELLS SCOLT_LIB_TYP SCOLT_LIB_SLOW SCOLT_NETLIST
-  SCOLT_DESIGN SCOLT_ROWS SCOLT_SITES SCOLT_PERIOD_NS SCOLT_LOAD_PF SCOLT_RCX_RULES SCOLT_OUT SCOLT_THREADS} {
+foreach name {SCOLT_TEMPLATE_TCL SCOLT_TECH_LEF SCOLT_LEF_DIR SCOLT_CELLS SCOLT_CORNERS SCOLT_LIB_DIR SCOLT_NETLIST
+  SCOLT_DESIGN SCOLT_ROWS SCOLT_SITES SCOLT_PERIOD_NS SCOLT_INPUT_SLEW_NS SCOLT_LOAD_PF SCOLT_RCX_RULES SCOLT_OUT
+  SCOLT_THREADS SCOLT_DATA_ACTIVITY SCOLT_DATA_DUTY} {
   if {![info exists env($name)] || $env($name) eq ""} {
     error "environment variable $name is not set"
   }
 }
 set design $env(SCOLT_DESIGN)
 set out $env(SCOLT_OUT)
+set corners $env(SCOLT_CORNERS)
+set typical [lindex $corners 0]
 file mkdir $out
-foreach name [list $design.odb $design.def $design.v $design.spef drc.rpt nets.rpt sta_typ.rpt sta_slow.rpt \
+foreach name [list $design.odb $design.def $design.v $design.spef drc.rpt nets.rpt constraints.txt \
   power_grid_VSS.rpt power_grid_VDD.rpt power_grid_VDDH.rpt] {
   file delete [file join $out $name]
+}
+foreach name [glob -nocomplain -directory $out sta_*.rpt power_*.rpt] {
+  file delete $name
 }
 
 source $env(SCOLT_TEMPLATE_TCL)
 source [file join [file dirname [info script]] floorplan.tcl]
 set_thread_count $env(SCOLT_THREADS)
 
-# views
-define_corners typ slow
-read_liberty -corner typ $env(SCOLT_LIB_TYP)
-read_liberty -corner slow $env(SCOLT_LIB_SLOW)
+# views; the first corner is the typical one
+define_corners {*}$corners
+foreach corner $corners {
+  read_liberty -corner $corner [file join $env(SCOLT_LIB_DIR) scolt_$corner.lib]
+}
 read_lef $env(SCOLT_TECH_LEF)
 read_lef [file join $env(SCOLT_LEF_DIR) scolt_site.lef]
 foreach cell $env(SCOLT_CELLS) {
@@ -32,6 +39,7 @@ create_clock -name CK -period $env(SCOLT_PERIOD_NS) [get_ports CK]
 set_input_delay [expr {$env(SCOLT_PERIOD_NS) / 5.0}] -clock CK [delete_from_list [all_inputs] [get_ports CK]]
 set_output_delay 0 -clock CK [all_outputs]
 set_load $env(SCOLT_LOAD_PF) [all_outputs]
+set_input_transition $env(SCOLT_INPUT_SLEW_NS) [all_inputs]
 
 # floorplan
 scolt_floorplan $env(SCOLT_ROWS) $env(SCOLT_SITES)
@@ -90,17 +98,41 @@ define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $env(SCOLT_RCX_RULES)
 write_spef [file join $out $design.spef]
 set_propagated_clock [all_clocks]
-foreach corner {typ slow} {
+foreach corner $corners {
   read_spef -corner $corner [file join $out $design.spef]
 }
 foreach net [lsort [lmap found [get_nets *] {get_full_name $found}]] {
   if {$net ni {VDD VDDH VSS}} {
-    report_net -scene typ -digits 6 $net >> [file join $out nets.rpt]
+    report_net -scene $typical -digits 6 $net >> [file join $out nets.rpt]
   }
 }
-foreach corner {typ slow} {
+
+# the data input's activity, in transitions per clock cycle, and its share of time at 1 are those of the block
+# bench's pattern; OpenSTA carries them through the inverter and the bits to every output
+set_power_activity -input_ports [delete_from_list [all_inputs] [get_ports CK]] -activity $env(SCOLT_DATA_ACTIVITY) \
+  -duty $env(SCOLT_DATA_DUTY)
+
+foreach corner $corners {
   report_checks -scenes $corner -path_delay max -fields {slew cap input_pin} -digits 3 -group_path_count 20 \
     > [file join $out sta_$corner.rpt]
   report_checks -scenes $corner -path_delay min -fields {slew cap input_pin} -digits 3 -group_path_count 20 \
     >> [file join $out sta_$corner.rpt]
+  # one path to each output and edge, for the block bench
+  foreach port [lmap found [all_outputs] {get_full_name $found}] {
+    foreach edge {rise fall} {
+      report_checks -scenes $corner -path_delay max -${edge}_to [get_ports $port] -fields {slew cap} -digits 4 \
+        > [file join $out sta_${port}_${edge}_$corner.rpt]
+    }
+  }
+  report_power -scene $corner -digits 6 > [file join $out power_$corner.rpt]
 }
+
+# the constraints of this run, which the block bench applies to its own deck
+set stream [open [file join $out constraints.txt] w]
+puts $stream "period_ns = $env(SCOLT_PERIOD_NS)"
+puts $stream "input_delay_ns = [expr {$env(SCOLT_PERIOD_NS) / 5.0}]"
+puts $stream "input_slew_ns = $env(SCOLT_INPUT_SLEW_NS)"
+puts $stream "load_pf = $env(SCOLT_LOAD_PF)"
+puts $stream "data_activity = $env(SCOLT_DATA_ACTIVITY)"
+puts $stream "data_duty = $env(SCOLT_DATA_DUTY)"
+close $stream

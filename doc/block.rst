@@ -57,7 +57,12 @@ reads the kit's ``sg13g2_tech.lef``, the project's LEF of the seven central cell
 #. writes ODB, DEF and the routed Verilog netlist, and then extracts parasitics with the ORFS IHP SG13G2 rules
    (``extract_parasitics`` must follow ``write_def``, because it drops the router's Metal2 patches);
 #. times the block with OpenSTA at both corners on the extracted parasitics and a propagated clock, with a 10 ns
-   clock on CK, D arriving 2 ns after the clock edge, no output delay and 10 fF on every output.
+   clock on CK, D arriving 2 ns after the clock edge, a 50 ps input transition on D and CK, no output delay and 10 fF
+   on every output. Besides the worst paths (``sta_CORNER.rpt``) it reports one path to each output and edge
+   (``sta_PORT_EDGE_CORNER.rpt``);
+#. reports power at both corners (``power_CORNER.rpt``) with D's activity and share of time at 1 set to those of the
+   block bench's pattern, which OpenSTA carries through inv_x1 and the bits to every output, and writes the
+   constraints of the run to ``constraints.txt`` for the block bench.
 
 GDS is streamed by ``$FLOW_HOME/util/def2stream.py``, run where it lies in KLayout with the kit's ``sg13g2.lyt`` and
 ``sg13g2.map``, from the DEF and the cells' GDS. Offsets, pitches, rail widths, the tap cell and spacing, the fill
@@ -118,6 +123,112 @@ D to bit 0, hold slack              1.981       1.965
 The CK to output paths through lsup_x1 are the longest at both corners, because its falling edge is its slow one.
 Hold between neighbouring bits rests on the flip-flop's own clock to Q delay, since the clock has no tree and its
 wire delays differ by picoseconds.
+
+After extraction
+----------------
+
+The routed central block is also simulated in ngspice on a netlist extracted from its GDS, so that the register is
+seen to shift a pattern through every converter with the wiring as drawn, and one path's delay is compared with
+OpenSTA's.
+
+Extraction
+~~~~~~~~~~
+
+``signoff extract`` takes only cells of the configuration's library and of the kit. For the routed block it stops
+with ``central is not in library.cells and has no [[cell]] entry``, and listing the block as a ``[[cell]]`` would
+make ``signoff run`` judge it as a library cell in every group. ``make block`` therefore runs ``block/extract.tcl``
+in Magic with the kit's ``ihp-sg13g2.magicrc`` on ``build/block/central/central.gds``. It uses the extraction
+settings of the netlists that ``signoff extract`` writes for the cells: capacitance to ground and between nets, no
+resistance, no capacitance threshold, and a flat netlist (``ext2spice hierarchy off``) in which the nets inside a
+cell keep the cell's instance name, such as ``dff_x1_0/master``. Magic reports two warnings for each cell on its own,
+a VSS label on two unconnected nodes, which are the cell's two VSS rails. The block joins them, and Magic reports
+nothing for the top cell.
+
+``scolt/block_netlist.py`` then gives every MOSFET line ``pre_layout=0``, as the netlists of ``signoff extract``
+carry it. Without it the kit's models add their own overlap and fringe capacitance to what Magic has extracted
+(design review, finding 31). The rewrite refuses a netlist with anything but the kit's four MOSFETs and
+capacitors, a second subcircuit, a MOSFET that already sets ``pre_layout``, or no MOSFET
+(``tests/test_block_netlist.py``). The netlist, ``build/block/central/extracted/central.spice``, is never committed.
+
+The block bench
+~~~~~~~~~~~~~~~
+
+``scolt/block_sim.py`` writes one ngspice deck around the extracted netlist at a corner, with the header of
+``signoff`` (the kit's cornerMOSlv and cornerMOShv sections, temperature and supplies) and one thread. Its settings
+are ``[block]`` in ``characterisation.toml``. The clock period, D's delay after the clock edge, the input transition
+and the output load come from the flow's ``constraints.txt``, so that ngspice and OpenSTA see the same block.
+
+* The 8-bit pattern 11010001 enters D one bit per clock at 100 MHz, changing 2 ns after each rising edge. Clock and
+  data edges are straight ramps of 50 ps from 20 % to 80 %, and each output carries 10 fF.
+* The register holds a bit of the pattern in every flip-flop after the sixth clock edge. From there on, each of the
+  six outputs is sampled once per cycle, 9.5 ns after the rising edge, over two whole periods of the pattern
+  (16 cycles, 96 samples, 21 clock edges in all). ``block.outputs_match`` is 1 only if every sample lies above 90 %
+  of VDDH where the pattern says 1 and below 10 % where it says 0. Output i holds the inverse of the bit that D had
+  i clocks before the cycle's edge.
+* Energy per clock cycle is the charge drawn from VDD and from VDDH over the 16 sampled cycles, from 1 ns before the
+  first sampled edge, times the supply's voltage, divided by 16. The mean current over the last 1 ns before each
+  clock edge of those cycles is taken off as leakage. That current also holds the tails of the edges before it, which
+  decay over nanoseconds, so the figure is an upper bound of the leakage. Its energy per cycle is below 0.2 % of
+  each supply's energy at both corners.
+* The delay from CK's middle crossing (50 % of VDD) to X0's (50 % of VDDH) is measured at every sampled edge at which
+  X0 changes, and the greatest of each edge, rising and falling, is compared with OpenSTA's arrival time at X0 for
+  that edge at the same corner, from the same flow run (``sta_X0_rise_CORNER.rpt``, ``sta_X0_fall_CORNER.rpt``).
+  ``block.delay_error_pct`` is the greater magnitude of the two differences, in percent of OpenSTA's figure. X0 is
+  driven by lsup_x1 from bit 0.
+* The energy is compared with OpenROAD's estimate of the same run: the total internal and switching power of
+  ``report_power`` times the period. OpenSTA takes the internal energy from the Liberty and the switching energy from
+  the wire and pin capacitance that OpenROAD extracts, with the activity of the pattern. ``block.energy_over_openroad``
+  is ngspice's energy from both supplies over that estimate. It is printed, not judged.
+
+The bench fails (exit 1) when ngspice fails or writes no readable waves, when a file of the flow is missing or holds
+a line it cannot read, and when the flow ran with another activity than the pattern's. An output that never switches
+gives ``block.outputs_match = 0`` and the delay figures ``failed``.
+
+Sign-off
+~~~~~~~~
+
+``signoff/central.toml`` lists the bench as the command bench ``block``, but ``signoff`` 1.6c gives it no value:
+``the command of bench block never read $SIGNOFF_NETLIST, so its figures are not this circuit's``. That netlist holds
+the library's cells, and the block bench simulates the block's own extraction. The rows block_sequence and
+block_delay_vs_sta of ``signoff/central.limits.toml`` therefore stay in ``signoff/pending`` with reasons that start
+with ``tool:``. ``make block-sim`` stands in: it runs the bench at both corners outside ``signoff`` with the same
+header (``--config signoff/central.toml --corner CORNER``), writes ``build/block/central/sim/CORNER.txt``, and fails
+unless each corner meets both rows' bounds as the locked file states them. A figure that is missing or printed as
+``failed`` does not pass. CI runs it as the stage ``block-sim`` after ``block``, with a budget of 120 s.
+
+The fault ``tests/faults/block_outputs_swapped.patch`` swaps X0 and X1 in ``block/central.v``. The block still
+routes and passes DRC and LVS against its own netlist, and ``signoff``'s faults check requires ``make block-sim`` to
+fail on it with ``FAIL block_sequence at typ_1p20V_3p30V_25C``.
+
+Checks of the bench
+~~~~~~~~~~~~~~~~~~~
+
+``signoff`` simulates none of the bench's figures again, so ``tests/test_block_sim.py`` compares each kind with a hand
+calculation:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - compared with
+   * - energy by supply, leakage, delay of each edge, the difference from OpenSTA, the OpenROAD ratio, the sequence
+     - ``tests/cases/block_sim/standin.spice``, a stand-in of ideal elements run through the whole bench: 100 fF
+       charged from VDD once a cycle (144 fJ) and 100 fF from VDDH at each of D's 0.25 rises a cycle (272.25 fJ),
+       within 1 %; 12 Mohm and 33 Mohm from the supplies (100 nA each), within 0.1 %; X0 as D inverted and moved on
+       by 8.5 ns on a matched line (500 ps after CK), within 1 ps, against hand-written OpenSTA reports of 550 ps and
+       450 ps (-9.1 % and +11.1 %); the same stand-in without the inversion (16 wrong samples) and with X0 held low
+       (no delay)
+   * - energy per cycle and leakage
+     - a current of 100 nA and a known charge per cycle from each supply, within 2 % and 0.0001 %
+   * - delay of each edge
+     - an output that rises 0.4 ns and falls 0.7 ns after CK, within 1 ps
+   * - greatest difference from OpenSTA
+     - both edges in both orders, and a missing delay
+   * - samples
+     - one wrong sample, and levels 0.05 % of VDDH inside and outside each threshold
+
+The tests also feed it missing and garbled ngspice output, constraints, path reports, power reports, settings and
+results, each of which must fail, and judge results at and just past each row's bound.
 
 Chain
 -----

@@ -6,7 +6,8 @@ and the test or run that covers each. Findings 11 to 16 came from the first ``si
 findings 17 and 18 from a second reading of the plan, finding 19 from the planted errors of the characteriser, and
 findings 20 and 21 from the review after the first landing, which routed a first chain of inv_x1, finding 22
 from the first build of the converters, and findings 23 to 25 from the review after the converters landed, finding 26 from the converter benches, findings
-27 to 29 from the build of dff_x1, and finding 30 from two mutation draws after it. Finding 20 was
+27 to 29 from the build of dff_x1, finding 30 from two mutation draws after it, and findings 31 and 32 from the
+review of the block's simulation after extraction. Finding 20 was
 reproduced here with the first inv_x1's LEF in ``make chain``. Where the covering test or run does not exist yet, the
 row says so, and the item stands in ``signoff/pending``.
 
@@ -127,8 +128,8 @@ row says so, and the item stands in ``signoff/pending``.
        clocks loads a known state, and the block's test compares the outputs with the shifted pattern.
      - The central block is a shift register from port D through inv_x1, not a counter. ``make block`` simulates
        its routed netlist in Icarus Verilog and compares every output with the shifted pattern, and x before its
-       bit is loaded (``tests/test_gate_sim.py`` plants crossed, early and uninverted bits). The extracted block's
-       ngspice run is the pending row central:spec:block_sequence.
+       bit is loaded (``tests/test_gate_sim.py`` plants crossed, early and uninverted bits). ``make block-sim`` runs
+       the extracted block in ngspice at both corners and compares every output with the shifted pattern (row 32).
    * - 18
      - flip_margin covers process, temperature and VDDH but no mismatch, and the mismatch rows run only at the two
        signed-off corners, where contention is much weaker. A trim that puts the nominal minimum VDD at 0.95 V passes
@@ -253,3 +254,22 @@ row says so, and the item stands in ``signoff/pending``.
        compared with hand values. One survivor, the clock-arc deck's declared load, is equivalent.
      - Twelve ``[[fault]]`` patches in ``signoff/central.toml``, each failing a named test
        (``doc/characterisation.rst``, "Mutation draw").
+   * - 31
+     - Magic with the kit's magicrc writes MOSFET lines without ``pre_layout=0``, so the kit's models add their own
+       overlap and fringe capacitance to Magic's. In a trial, dff_x1 into lsup_x1 at the typical corner read CK to X
+       fall 1325 ps against 1091 ps with the flag, and 22 % more VDDH charge, so the block would disagree with
+       OpenSTA by about 21 % on a correct layout.
+     - high
+     - Every MOSFET line of the block's netlist carries ``pre_layout=0``, as the netlists of ``signoff extract`` do.
+     - ``scolt/block_netlist.py`` and ``tests/test_block_netlist.py``, and the row block_delay_vs_sta judged by
+       ``make block-sim`` (``doc/block.rst``, "After extraction"). ``signoff run`` gives the block bench no value yet,
+       so the row stands in ``signoff/pending`` with a ``tool:`` reason.
+   * - 32
+     - No cell has a reset or multiplexer, so a counter closed through inv_x1 cannot be loaded. A 6-bit ring of
+       extracted dff_x1 started at 101000 (tt) and 001011 (ss), both on a 12-state loop outside the intended
+       sequence, with three outputs switching per clock instead of one.
+     - high
+     - The block is a shift register fed from a data input port through inv_x1. A fixed pattern is shifted in, the
+       outputs are compared after the register has filled, and energy is averaged over whole periods of the pattern.
+     - The row block_sequence at both corners, judged by ``make block-sim``, and the gate-level simulation of the
+       routed block in ``make block``. The fault ``block_outputs_swapped`` must fail ``make block-sim``.

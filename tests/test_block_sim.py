@@ -1,0 +1,442 @@
+import dataclasses
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from scolt import bench, block_sim, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "block_sim"
+HEADER = ROOT / "tests" / "cases" / "convert" / "header.spice"
+LIMITS = ROOT / "signoff" / "central.limits.toml"
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return block_sim.settings()
+
+
+@pytest.fixture(scope="module")
+def one_output(spec):
+    """The bench's settings for a block of one output, X0, one clock behind D."""
+    return dataclasses.replace(spec, outputs=("X0",), delay_output="X0")
+
+
+@pytest.fixture(scope="module")
+def constraints():
+    return block_sim.read_constraints(CASE / "constraints.txt")
+
+
+def context(folder, netlist=CASE / "standin.spice"):
+    return bench.Context(HEADER, netlist, folder, folder, "hand", 1.2, 3.3, 25.0)
+
+
+# settings and the flow's files
+
+def test_settings_of_the_block_bench(spec):
+    assert spec.pattern == (1, 1, 0, 1, 0, 0, 0, 1)
+    assert spec.outputs == ("X0", "X1", "X2", "X3", "X4", "X5")
+    assert spec.inverted and spec.delay_output == "X0" and spec.periods == 2
+    assert (spec.low, spec.high) == (pytest.approx(0.1), pytest.approx(0.9))
+    assert spec.quiet == pytest.approx(1e-9) and spec.step == pytest.approx(0.1e-9)
+
+
+@pytest.mark.parametrize("change, words", [
+    ('pattern = "11111111"', "holds both"),
+    ('pattern = "1102"', "holds both"),
+    ("periods = 1", "at least 2"),
+    ('outputs = ["X0", "X0"]', "distinct"),
+    ('delay_output = "X9"', "one of the outputs"),
+    ("high = 5", "low below high"),
+    ("sample_at = 0.4", "low phase"),
+    ("quiet_ns = 0", "must be positive"),
+    ('lead_ns = "5"', "no number"),
+])
+def test_settings_out_of_range_fail(tmp_path, change, words):
+    text = (ROOT / "characterisation.toml").read_text()
+    key = change.split(" = ")[0]
+    start = text.index("[block]")
+    lines = text[start:].split("\n")
+    replaced = [change if line.startswith(f"{key} = ") else line for line in lines]
+    assert replaced != lines
+    path = tmp_path / "characterisation.toml"
+    path.write_text(text[:start] + "\n".join(replaced))
+    with pytest.raises(bench.BenchError, match=words):
+        block_sim.settings(path)
+
+
+def test_settings_without_their_section_fail(tmp_path):
+    path = tmp_path / "characterisation.toml"
+    path.write_text("[thresholds]\nslew_lower = 20\nslew_upper = 80\n")
+    with pytest.raises(bench.BenchError, match="block"):
+        block_sim.settings(path)
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        block_sim.settings(tmp_path / "missing.toml")
+
+
+@pytest.mark.parametrize("pattern, expected", [
+    ((1, 1, 0, 1, 0, 0, 0, 1), (0.5, 0.5)),
+    ((1, 0, 0, 0), (0.5, 0.25)),
+    ((1, 1, 1, 0), (0.5, 0.75)),
+    ((1, 0), (1.0, 0.5)),
+])
+def test_activity_counts_the_change_from_the_last_bit_to_the_first(pattern, expected):
+    assert block_sim.activity(pattern) == pytest.approx(expected)
+
+
+def test_constraints_of_the_flow(constraints):
+    assert constraints.period == pytest.approx(10e-9)
+    assert constraints.input_delay == pytest.approx(2e-9)
+    assert constraints.input_slew == pytest.approx(50e-12)
+    assert constraints.load == pytest.approx(10e-15)
+    assert (constraints.data_activity, constraints.data_duty) == (0.5, 0.5)
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda text: text.replace("load_pf = 0.01\n", ""), "does not give load_pf"),
+    (lambda text: text + "load_pf = 0.02\n", "cannot read"),
+    (lambda text: text.replace("period_ns = 10", "period_ns = ten"), "cannot read"),
+    (lambda text: text + "corner = 3\n", "cannot read"),
+    (lambda text: text.replace("input_delay_ns = 2.0", "input_delay_ns = 5.0"), "out of range"),
+    (lambda text: text.replace("data_duty = 0.5", "data_duty = 1.5"), "out of range"),
+])
+def test_garbled_constraints_fail(tmp_path, edit, words):
+    path = tmp_path / "constraints.txt"
+    path.write_text(edit((CASE / "constraints.txt").read_text()))
+    with pytest.raises(bench.BenchError, match=words):
+        block_sim.read_constraints(path)
+
+
+def test_missing_constraints_fail(tmp_path):
+    with pytest.raises(bench.BenchError, match="cannot read the constraints"):
+        block_sim.read_constraints(tmp_path / "constraints.txt")
+
+
+def test_arrival_of_each_edge_from_the_path_reports():
+    assert block_sim.read_arrival(CASE / "sta_X0_rise_hand.rpt", "X0", "rise", "hand") == pytest.approx(0.55e-9)
+    assert block_sim.read_arrival(CASE / "sta_X0_fall_hand.rpt", "X0", "fall", "hand") == pytest.approx(0.45e-9)
+
+
+@pytest.mark.parametrize("path, output, edge, corner, words", [
+    ("sta_X0_rise_hand.rpt", "X0", "fall", "hand", "other edge"),
+    ("sta_X0_fall_hand.rpt", "X0", "rise", "hand", "other edge"),
+    ("sta_X0_rise_hand.rpt", "X0", "rise", "typ", "no report of the corner typ"),
+    ("sta_X0_rise_hand.rpt", "X1", "rise", "hand", "no path to the output X1"),
+    ("missing.rpt", "X0", "rise", "hand", "cannot read the path report"),
+])
+def test_a_path_report_of_another_edge_corner_or_output_fails(path, output, edge, corner, words):
+    with pytest.raises(bench.BenchError, match=words):
+        block_sim.read_arrival(CASE / path, output, edge, corner)
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda text: text.replace("   data arrival time", "   arrival"), "no data arrival time"),
+    (lambda text: text.replace("0.5500   data arrival time", "0.5600   data arrival time"), "no data arrival time"),
+    (lambda text: text.replace(" ^ X0 (out)", " ^ X0 (out)\n   0.0100    0.0500    0.5500    0.5500 ^ X0 (out)"),
+     "2 times"),
+])
+def test_a_garbled_path_report_fails(tmp_path, edit, words):
+    path = tmp_path / "sta_X0_rise_hand.rpt"
+    path.write_text(edit((CASE / "sta_X0_rise_hand.rpt").read_text()))
+    with pytest.raises(bench.BenchError, match=words):
+        block_sim.read_arrival(path, "X0", "rise", "hand")
+
+
+def test_power_report_gives_internal_and_switching_power():
+    assert block_sim.read_power(CASE / "power_hand.rpt") == pytest.approx(4.1625e-5)
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda text: text.replace("Total  ", "Sum    "), "0 Total rows"),
+    (lambda text: text.replace("4.162600e-05", "5.162600e-05"), "does not add up"),
+    (lambda text: text.replace("1.162500e-05", "1.l62500e-05"), "0 Total rows"),
+])
+def test_a_garbled_power_report_fails(tmp_path, edit, words):
+    path = tmp_path / "power.rpt"
+    path.write_text(edit((CASE / "power_hand.rpt").read_text()))
+    with pytest.raises(bench.BenchError, match=words):
+        block_sim.read_power(path)
+
+
+# the plan of a run
+
+def test_plan_fills_the_register_and_then_samples_two_whole_periods(spec, constraints):
+    plan = block_sim.Plan(spec, constraints)
+    plan.check()
+    assert plan.first == 5
+    assert list(plan.cycles) == list(range(5, 21))
+    assert plan.end == pytest.approx(5e-9 + 21 * 10e-9)
+    start, end = plan.energy_window()
+    assert (start, end) == (pytest.approx(54e-9), pytest.approx(214e-9))
+    # D enters through an inverter: X0 holds the inverse of the bit that the same edge stored, X5 of five edges before
+    assert [plan.expected("X0", cycle) for cycle in range(5, 13)] == [1, 1, 0, 0, 0, 1, 0, 1]
+    assert [plan.expected("X5", cycle) for cycle in range(5, 13)] == [0, 0, 1, 0, 1, 1, 1, 0]
+    assert plan.expected("X5", 4) is None and plan.expected("X0", 0) == 0
+
+
+def test_quiet_windows_end_before_every_edge(spec, constraints):
+    plan = block_sim.Plan(spec, constraints)
+    windows = plan.quiet_windows()
+    assert len(windows) == 2 * len(plan.cycles)
+    half = plan.ramp / 2
+    assert windows[0] == (pytest.approx(60e-9 - half - 1e-9), pytest.approx(60e-9 - half))
+    assert windows[1] == (pytest.approx(65e-9 - half - 1e-9), pytest.approx(65e-9 - half))
+
+
+def test_a_quiet_window_that_reaches_the_input_delay_fails(spec, constraints):
+    plan = block_sim.Plan(dataclasses.replace(spec, quiet=3.0e-9), constraints)
+    with pytest.raises(bench.BenchError, match="do not fit"):
+        plan.check()
+    block_sim.Plan(dataclasses.replace(spec, quiet=2.9e-9), constraints).check()
+
+
+# the judgements on waves
+
+def square(plan, output, vddh, levels=None, step=0.05e-9):
+    """Waves of CK and one output that moves to each cycle's level as a 100 ps ramp, rising 0.4 ns and falling 0.7 ns
+    after the middle of the clock edge."""
+    time_ = np.arange(0, plan.end + step / 2, step)
+    clock = np.zeros_like(time_)
+    volts = np.zeros_like(time_)
+    for cycle in range(plan.cycles[-1] + 1):
+        edge = plan.edge(cycle)
+        clock += np.interp(time_, [edge - plan.ramp / 2, edge + plan.ramp / 2], [0, 1.2]) - \
+            np.interp(time_, [edge + 5e-9 - plan.ramp / 2, edge + 5e-9 + plan.ramp / 2], [0, 1.2])
+    previous = 0
+    for cycle in range(plan.cycles[-1] + 1):
+        level = plan.expected(output, cycle) if levels is None else levels(cycle)
+        level = 0 if level is None else level
+        at = plan.edge(cycle) + (0.4e-9 if level > previous else 0.7e-9)
+        volts += np.interp(time_, [at - 50e-12, at + 50e-12], [0, (level - previous) * vddh])
+        previous = level
+    return time_, clock, volts
+
+
+def test_sequence_with_one_wrong_sample_fails(one_output, constraints):
+    plan = block_sim.Plan(one_output, constraints)
+    time_, _, volts = square(plan, "X0", 3.3)
+    waves = {"time": time_, "v(x0)": volts}
+    count, wrong = block_sim.sequence(waves, plan, 3.3)
+    assert (count, wrong) == (16, [])
+    at = plan.sample(9)
+    bent = volts.copy()
+    bent[np.abs(time_ - at) < 0.2e-9] = 3.3 - bent[np.abs(time_ - at) < 0.2e-9]
+    count, wrong = block_sim.sequence({"time": time_, "v(x0)": bent}, plan, 3.3)
+    assert count == 16 and [(name, cycle) for name, cycle, _, _ in wrong] == [("X0", 9)]
+
+
+@pytest.mark.parametrize("share, passes_high, passes_low", [
+    (0.9005, True, False),
+    (0.8995, False, False),
+    (0.1005, False, False),
+    (0.0995, False, True),
+])
+def test_samples_just_inside_and_just_outside_each_threshold(one_output, constraints, share, passes_high, passes_low):
+    plan = block_sim.Plan(one_output, constraints)
+    time_ = np.array([0, plan.end])
+    waves = {"time": time_, "v(x0)": np.full(2, share * 3.3)}
+    _, wrong = block_sim.sequence(waves, plan, 3.3)
+    highs = [cycle for cycle in plan.cycles if plan.expected("X0", cycle) == 1]
+    lows = [cycle for cycle in plan.cycles if plan.expected("X0", cycle) == 0]
+    wrong_cycles = {cycle for _, cycle, _, _ in wrong}
+    assert (not wrong_cycles & set(highs)) == passes_high
+    assert (not wrong_cycles & set(lows)) == passes_low
+
+
+def test_delays_of_each_edge_from_the_middle_of_ck(one_output, constraints):
+    plan = block_sim.Plan(one_output, constraints)
+    time_, clock, volts = square(plan, "X0", 3.3)
+    found = block_sim.delays({"time": time_, "v(ck)": clock, "v(x0)": volts}, plan, 1.2, 3.3)
+    # the pattern changes four times in each of its two periods, two rises and two falls of X0 each
+    assert len(found["rise"]) == 4 and len(found["fall"]) == 4
+    assert all(value == pytest.approx(0.4e-9, abs=1e-12) for value in found["rise"])
+    assert all(value == pytest.approx(0.7e-9, abs=1e-12) for value in found["fall"])
+
+
+def test_an_output_that_never_switches_has_no_delay(one_output, constraints):
+    plan = block_sim.Plan(one_output, constraints)
+    time_, clock, volts = square(plan, "X0", 3.3, levels=lambda cycle: 0)
+    found = block_sim.delays({"time": time_, "v(ck)": clock, "v(x0)": volts}, plan, 1.2, 3.3)
+    assert found["rise"] and all(value is None for value in found["rise"] + found["fall"])
+    assert block_sim.slowest(found["rise"]) is None
+    _, wrong = block_sim.sequence({"time": time_, "v(x0)": volts}, plan, 3.3)
+    assert len(wrong) == 8
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([1e-9, 2e-9], 2e-9),
+    ([2e-9, 1e-9], 2e-9),
+    ([1e-9, None], None),
+    ([], None),
+])
+def test_the_slowest_delay_of_an_edge(values, expected):
+    assert block_sim.slowest(values) == expected
+
+
+@pytest.mark.parametrize("simulated, timed, percents, worst", [
+    ({"rise": 1.1e-9, "fall": 2.0e-9}, {"rise": 1.0e-9, "fall": 2.1e-9}, {"rise": 10.0, "fall": -100 / 21}, 10.0),
+    ({"rise": 1.0e-9, "fall": 2.2e-9}, {"rise": 1.05e-9, "fall": 2.0e-9}, {"rise": -100 / 21, "fall": 10.0}, 10.0),
+    ({"rise": 0.9e-9, "fall": 2.0e-9}, {"rise": 1.0e-9, "fall": 2.0e-9}, {"rise": -10.0, "fall": 0.0}, 10.0),
+])
+def test_the_greater_error_of_the_two_edges_in_either_order(simulated, timed, percents, worst):
+    found, greatest = block_sim.errors(simulated, timed)
+    assert found == {edge: pytest.approx(value) for edge, value in percents.items()}
+    assert greatest == pytest.approx(worst)
+
+
+def test_a_missing_delay_gives_no_error():
+    found, greatest = block_sim.errors({"rise": None, "fall": 1e-9}, {"rise": 1e-9, "fall": 1e-9})
+    assert found["rise"] is None and greatest is None
+
+
+def test_energy_per_cycle_less_the_quiet_current_by_hand(one_output, constraints):
+    # a steady 100 nA from each supply, and 1 pC a cycle from VDD and 0.5 pC from VDDH in 100 ps pulses mid-cycle
+    plan = block_sim.Plan(one_output, constraints)
+    time_ = np.arange(0, plan.end + 1e-12, 10e-12)
+    vdd_current = np.full_like(time_, 100e-9)
+    vddh_current = np.full_like(time_, 100e-9)
+    for cycle in range(plan.cycles[-1] + 1):
+        pulse = (time_ > plan.edge(cycle) + 2.95e-9) & (time_ < plan.edge(cycle) + 3.05e-9)
+        vdd_current[pulse] += 1e-12 / 100e-12
+        vddh_current[pulse] += 0.5e-12 / 100e-12
+    waves = {"time": time_, "i(vvdd)": -vdd_current, "i(vvddh)": -vddh_current}
+    found = block_sim.energy(waves, plan, {"vdd": ("i(vvdd)", 1.2), "vddh": ("i(vvddh)", 3.3)})
+    assert found["vdd"][0] == pytest.approx(1.2e-12, rel=0.02)
+    assert found["vddh"][0] == pytest.approx(1.65e-12, rel=0.02)
+    assert found["vdd"][1] == pytest.approx(100e-9, rel=1e-6)
+    assert found["vddh"][1] == pytest.approx(100e-9, rel=1e-6)
+
+
+# the whole bench on a stand-in of ideal elements
+
+def run_standin(tmp_path, spec, netlist=CASE / "standin.spice"):
+    # a step of 20 ps resolves the 0.1 ns charging of c1 and c2
+    spec = dataclasses.replace(spec, step=20e-12)
+    block = tmp_path / "block"
+    shutil.copytree(CASE, block)
+    return block_sim.measure_block(context(tmp_path, netlist), netlist, block, spec)
+
+
+def test_standin_block_by_hand(tmp_path, one_output):
+    figures = run_standin(tmp_path, one_output)
+    number = {name: float(value) for name, value in figures.items() if value != "failed"}
+    assert figures["block.outputs_match"] == "1"
+    assert number["block.samples"] == 16 and number["block.wrong_samples"] == 0
+    # c1 = 100 fF charged from 1.2 V once a cycle; c2 = 100 fF charged from 3.3 V on each of 0.25 rises of D a cycle
+    assert number["block.energy_vdd_fj"] == pytest.approx(144.0, rel=0.01)
+    assert number["block.energy_vddh_fj"] == pytest.approx(0.25 * 100 * 3.3 ** 2, rel=0.01)
+    # 1.2 V over 12 Mohm and 3.3 V over 33 Mohm
+    assert number["block.leakage_vdd_na"] == pytest.approx(100.0, rel=0.001)
+    assert number["block.leakage_vddh_na"] == pytest.approx(100.0, rel=0.001)
+    # X0 follows D 8.5 ns later, 0.5 ns after the middle of CK, on each edge
+    assert number["block.ck_to_x0_rise_ps"] == pytest.approx(500.0, abs=1.0)
+    assert number["block.ck_to_x0_fall_ps"] == pytest.approx(500.0, abs=1.0)
+    # OpenSTA's figures of the hand-written reports lie above (rise) and below (fall) ngspice's
+    assert number["block.sta_ck_to_x0_rise_ps"] == pytest.approx(550.0)
+    assert number["block.delay_error_rise_pct"] == pytest.approx(-100 / 11, abs=0.2)
+    assert number["block.delay_error_fall_pct"] == pytest.approx(100 / 9, abs=0.25)
+    assert number["block.delay_error_pct"] == pytest.approx(100 / 9, abs=0.25)
+    assert number["block.energy_openroad_fj"] == pytest.approx(416.25)
+    assert number["block.energy_over_openroad"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_standin_that_does_not_invert_fails_every_sample(tmp_path, one_output):
+    netlist = tmp_path / "upright.spice"
+    netlist.write_text((CASE / "standin.spice").read_text().replace("(1 - v(D) / v(VDD))", "v(D) / v(VDD)"))
+    figures = run_standin(tmp_path, one_output, netlist)
+    assert figures["block.outputs_match"] == "0" and figures["block.wrong_samples"] == "16"
+    assert figures["block.delay_error_pct"] == "failed"
+
+
+def test_standin_whose_output_never_switches_fails(tmp_path, one_output):
+    netlist = tmp_path / "stuck.spice"
+    netlist.write_text((CASE / "standin.spice").read_text().replace("v = 2 * v(far)", "v = 0"))
+    figures = run_standin(tmp_path, one_output, netlist)
+    assert figures["block.outputs_match"] == "0"
+    assert figures["block.ck_to_x0_rise_ps"] == "failed" and figures["block.delay_error_pct"] == "failed"
+
+
+def test_the_flow_run_with_another_activity_fails(tmp_path, one_output):
+    block = tmp_path / "block"
+    shutil.copytree(CASE, block)
+    path = block / "constraints.txt"
+    path.write_text(path.read_text().replace("data_activity = 0.5", "data_activity = 0.25"))
+    with pytest.raises(bench.BenchError, match="run make block again"):
+        block_sim.measure_block(context(tmp_path), CASE / "standin.spice", block, one_output)
+
+
+class Written:
+    """A context whose run writes block.txt in place of ngspice."""
+
+    def __init__(self, folder, text):
+        self.folder, self.text, self.corner, self.vdd, self.vddh = Path(folder), text, "hand", 1.2, 3.3
+
+    def run(self, name, title, lines, control):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        if self.text is not None:
+            (folder / "block.txt").write_text(self.text)
+        return folder
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "was not written"),
+    ("time v(ck) v(d) v(x0) i(vvdd) i(vvddh)\n0 0 0 0 0 0\n1e-9 0 0 nan 0 0\n", "cannot read"),
+    ("time v(ck) v(x0) i(vvdd) i(vvddh)\n0 0 0 0 0\n1e-9 0 0 0 0\n", "columns"),
+    ("time v(ck) v(d) v(x0) i(vvdd) i(vvddh)\n0 0 0 0 0 0\n1e-9 0 0 0 0 0\n", "outside the run"),
+])
+def test_missing_or_garbled_ngspice_output_fails(tmp_path, one_output, text, words):
+    block = tmp_path / "block"
+    shutil.copytree(CASE, block)
+    with pytest.raises(measure.MeasureError, match=words):
+        block_sim.measure_block(Written(tmp_path, text), CASE / "standin.spice", block, one_output)
+
+
+def test_main_fails_without_its_files(tmp_path, capsys):
+    assert block_sim.main(["--netlist", str(tmp_path / "none.spice"), "--block", str(tmp_path),
+                           "--config", str(ROOT / "signoff" / "central.toml"), "--corner", "typ_1p20V_3p30V_25C",
+                           "--out", str(tmp_path / "out")]) == 1
+    assert "cannot read a netlist" in capsys.readouterr().err
+
+
+# the stand-in judgement of the locked rows
+
+def results(tmp_path, corner, text):
+    path = tmp_path / f"{corner}.txt"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("match, error, passes", [
+    ("1", "10", True),
+    ("0", "3", False),
+    ("1", "10.001", False),
+    ("1", "failed", False),
+])
+def test_judge_at_and_just_past_each_limit(tmp_path, capsys, match, error, passes):
+    path = results(tmp_path, "typ", f"block.outputs_match = {match}\nblock.delay_error_pct = {error}\n")
+    assert block_sim.main(["--judge", str(LIMITS), str(path)]) == (0 if passes else 1)
+    assert len(capsys.readouterr().out.strip().split("\n")) == 2
+
+
+def test_judge_fails_a_corner_that_misses_a_figure(tmp_path, capsys):
+    good = results(tmp_path, "typ", "block.outputs_match = 1\nblock.delay_error_pct = 2\n")
+    short = results(tmp_path, "slow", "block.outputs_match = 1\n")
+    assert block_sim.main(["--judge", str(LIMITS), str(good), str(short)]) == 1
+    assert "FAIL block_delay_vs_sta at slow: block.delay_error_pct = failed" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", ["", "block.outputs_match = one\n", "block.outputs_match = 1\nblock.outputs_match = 1\n"])
+def test_judge_fails_garbled_results(tmp_path, capsys, text):
+    assert block_sim.main(["--judge", str(LIMITS), str(results(tmp_path, "typ", text))]) == 1
+    assert "block_sim:" in capsys.readouterr().err
+
+
+def test_judge_fails_limits_without_the_block_rows(tmp_path, capsys):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "block_sequence"\nfigure = "block.outputs_match"\nmin = 1\n')
+    path = results(tmp_path, "typ", "block.outputs_match = 1\nblock.delay_error_pct = 2\n")
+    assert block_sim.main(["--judge", str(limits), str(path)]) == 1
+    assert "no row block_delay_vs_sta" in capsys.readouterr().err
