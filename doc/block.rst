@@ -107,18 +107,21 @@ wall time                      7 s for the stage ``block`` without the repeat ru
 =============================  ==================================================================================
 
 Wires make 35.2 fF of the 156.4 fF on the 1.2 V nets (22 %), 3.9 fF per net. Most of the rest is the converters'
-inputs (13.6 fF on lsdcvs_x1's A and 14.5 fF on lsup_x1's in the typical Liberty of that commit). Timing on the
-routed block, in ns, from OpenSTA:
+inputs (13.6 fF on lsdcvs_x1's A and 14.5 fF on lsup_x1's in the typical Liberty of that commit).
 
-==================================  ==========  ==========
-path                                typ         slow
-==================================  ==========  ==========
-CK to X0 (lsup_x1), arrival         1.178       2.008
-CK to X1 (lsdcvs_x1), arrival       1.092       1.841
-worst setup slack (to X0)           8.822       7.992
-worst hold slack (bit 1 to bit 2)   0.200       0.325
-D to bit 0, hold slack              1.981       1.965
-==================================  ==========  ==========
+Timing on the routed block, in ns, from OpenSTA in the clean-clone CI run at commit 2272e82, which gave D and CK
+a 50 ps input transition (the run at 97ebe54 had none, and read 1.178 ns and 2.008 ns from CK to X0):
+
+=========================================  ==========  ==========
+path                                       typ         slow
+=========================================  ==========  ==========
+CK to X0 (lsup_x1), arrival                1.200       2.031
+CK to X1 (lsdcvs_x1), arrival              1.114       1.864
+worst setup slack, D to bit 0              7.933       7.895
+worst setup slack to an output, X0         8.800       7.969
+worst hold slack, bit 1 to bit 2           0.205       0.333
+D to bit 0, hold slack                     1.981       1.966
+=========================================  ==========  ==========
 
 The CK to output paths through lsup_x1 are the longest at both corners, because its falling edge is its slow one.
 Hold between neighbouring bits rests on the flip-flop's own clock to Q delay, since the clock has no tree and its
@@ -168,8 +171,8 @@ and the output load come from the flow's ``constraints.txt``, so that ngspice an
 * Energy per clock cycle is the charge drawn from VDD and from VDDH over the 16 sampled cycles, from 1 ns before the
   first sampled edge, times the supply's voltage, divided by 16. The mean current over the last 1 ns before each
   clock edge of those cycles is taken off as leakage. That current also holds the tails of the edges before it, which
-  decay over nanoseconds, so the figure is an upper bound of the leakage. Its energy per cycle is below 0.2 % of
-  each supply's energy at both corners.
+  decay over nanoseconds, so the figure is an upper bound of the leakage. Its energy per cycle is at most 0.21 % of
+  a supply's energy (VDDH at the slow corner) in the run below.
 * The delay from CK's middle crossing (50 % of VDD) to X0's (50 % of VDDH) is measured at every sampled edge at which
   X0 changes, and the greatest of each edge, rising and falling, is compared with OpenSTA's arrival time at X0 for
   that edge at the same corner, from the same flow run (``sta_X0_rise_CORNER.rpt``, ``sta_X0_fall_CORNER.rpt``).
@@ -177,8 +180,15 @@ and the output load come from the flow's ``constraints.txt``, so that ngspice an
   driven by lsup_x1 from bit 0.
 * The energy is compared with OpenROAD's estimate of the same run: the total internal and switching power of
   ``report_power`` times the period. OpenSTA takes the internal energy from the Liberty and the switching energy from
-  the wire and pin capacitance that OpenROAD extracts, with the activity of the pattern. ``block.energy_over_openroad``
-  is ngspice's energy from both supplies over that estimate. It is printed, not judged.
+  the wire and pin capacitance that OpenROAD extracts, with the activity of the pattern.
+  ``block.energy_over_openroad`` is ngspice's energy from both supplies over that estimate. It is printed, not
+  judged.
+
+``tran`` runs with a print step of 0.1 ns, which also bounds its internal step, and ngspice's default truncation
+error tolerance. In trial runs of a hand-written deck like the bench's on the routed block of commit 63bd381 at the
+typical corner (not kept), a 10 ps step with the characteriser's ``trtol=0.15`` gave 189.36 fJ from VDD and
+683.46 fJ from VDDH against 189.03 fJ and 683.62 fJ with the bench's settings, and CK to X0 delays within 2 ps,
+while the run took 200 s against 52 s.
 
 The bench fails (exit 1) when ngspice fails or writes no readable waves, when a file of the flow is missing or holds
 a line it cannot read, and when the flow ran with another activity than the pattern's. An output that never switches
@@ -212,12 +222,12 @@ calculation:
    * - figure
      - compared with
    * - energy by supply, leakage, delay of each edge, the difference from OpenSTA, the OpenROAD ratio, the sequence
-     - ``tests/cases/block_sim/standin.spice``, a stand-in of ideal elements run through the whole bench: 100 fF
-       charged from VDD once a cycle (144 fJ) and 100 fF from VDDH at each of D's 0.25 rises a cycle (272.25 fJ),
-       within 1 %; 12 Mohm and 33 Mohm from the supplies (100 nA each), within 0.1 %; X0 as D inverted and moved on
-       by 8.5 ns on a matched line (500 ps after CK), within 1 ps, against hand-written OpenSTA reports of 550 ps and
-       450 ps (-9.1 % and +11.1 %); the same stand-in without the inversion (16 wrong samples) and with X0 held low
-       (no delay)
+     - ``tests/cases/block_sim/standin.spice``, a stand-in of ideal elements run through the whole bench with a 20 ps
+       step: 100 fF charged from VDD once a cycle (144 fJ) and 100 fF from VDDH at each of D's 0.25 rises a cycle
+       (272.25 fJ), within 1 %; 1.2 Mohm and 3.3 Mohm from the supplies (1 uA each, whose 12 fJ and 33 fJ a cycle the
+       energies leave out), within 0.1 %; X0 as D inverted and moved on by 8.5 ns on a matched line (500 ps after CK),
+       within 1 ps, against hand-written OpenSTA reports of 550 ps and 450 ps (-9.1 % and +11.1 %); the same stand-in
+       without the inversion (16 wrong samples) and with X0 held low (no delay)
    * - energy per cycle and leakage
      - a current of 100 nA and a known charge per cycle from each supply, within 2 % and 0.0001 %
    * - delay of each edge
@@ -225,10 +235,44 @@ calculation:
    * - greatest difference from OpenSTA
      - both edges in both orders, and a missing delay
    * - samples
-     - one wrong sample, and levels 0.05 % of VDDH inside and outside each threshold
+     - one wrong sample; levels at each threshold and 0.05 % of VDDH inside and outside it; outputs that settle
+       9.0 ns and 9.7 ns after the clock edge, before and after the sample
 
-The tests also feed it missing and garbled ngspice output, constraints, path reports, power reports, settings and
-results, each of which must fail, and judge results at and just past each row's bound.
+The tests also feed it missing and garbled ngspice output, constraints, path reports, power reports, settings,
+results and block netlists without the bench's ports, each of which must fail, and judge results at and just past
+each row's bound.
+
+Results
+~~~~~~~
+
+Figures of ``make block-sim`` in the clean-clone CI run at commit 2272e82 (stage ``block-sim``: 59 s with both corners
+run at once, against a budget of 120 s). OpenSTA's delays and OpenROAD's power come from the flow run of the same
+CI run.
+
+=====================================  ===============  ===============
+figure                                 typ              slow
+=====================================  ===============  ===============
+outputs correct (block_sequence)       1: 96 of 96      1: 96 of 96
+energy per cycle from VDD              188.9 fJ         151.5 fJ
+energy per cycle from VDDH             683.6 fJ         572.2 fJ
+quiet current from VDD                 13.7 nA          23.0 nA
+quiet current from VDDH                0.04 nA          39.1 nA
+OpenROAD's estimate, both supplies     785.7 fJ         650.6 fJ
+ngspice over OpenROAD                  1.110            1.112
+CK to X0 rising, ngspice               612.5 ps         1091.9 ps
+CK to X0 rising, OpenSTA               589.9 ps         1036.5 ps
+CK to X0 falling, ngspice              1227.2 ps        2091.4 ps
+CK to X0 falling, OpenSTA              1199.6 ps        2031.1 ps
+block_delay_vs_sta (greater edge)      3.83 %           5.35 %
+bench wall time                        57.1 s           52.6 s
+=====================================  ===============  ===============
+
+Both rows pass at both corners in ``make block-sim``. ngspice is slower than OpenSTA on both edges at both corners, by
+2.3 % to 5.3 %. The two differ in their parasitics (Magic's extraction of the whole GDS against OpenROAD's of the
+routed wires) and in their cell models (ngspice runs the block's own devices, OpenSTA the Liberty tables of the
+netlists of ``signoff extract``). VDDH draws 78 % of the energy at the typical corner and 79 % at the slow one.
+OpenROAD's estimate lies 10 % below ngspice's energy at both corners, close enough to rule out a factor of 2 in
+either.
 
 Chain
 -----

@@ -1,15 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before design work began. Its findings are listed below with the fix that the design carries
-and the test or run that covers each. Findings 11 to 16 came from the first ``signoff run`` of the drawn template,
+The plan was reviewed before design work began. Its findings are listed below with the fix that the design carries and
+the test or run that covers each. Findings 11 to 16 came from the first ``signoff run`` of the drawn template,
 findings 17 and 18 from a second reading of the plan, finding 19 from the planted errors of the characteriser, and
-findings 20 and 21 from the review after the first landing, which routed a first chain of inv_x1, finding 22
-from the first build of the converters, and findings 23 to 25 from the review after the converters landed, finding 26 from the converter benches, findings
-27 to 29 from the build of dff_x1, finding 30 from two mutation draws after it, and findings 31 and 32 from the
-review of the block's simulation after extraction. Finding 20 was
-reproduced here with the first inv_x1's LEF in ``make chain``. Where the covering test or run does not exist yet, the
-row says so, and the item stands in ``signoff/pending``.
+findings 20 and 21 from the review after the first landing, which routed a first chain of inv_x1, finding 22 from the
+first build of the converters, and findings 23 to 25 from the review after the converters landed, finding 26 from the
+converter benches, findings 27 to 29 from the build of dff_x1, finding 30 from two mutation draws after it, and
+findings 31 and 32 from the review of the block's simulation after extraction. Finding 20 was reproduced here with the
+first inv_x1's LEF in ``make chain``. Where the covering test or run does not exist yet, the row says so, and the item
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -194,8 +194,8 @@ def test_a_quiet_window_that_reaches_the_input_delay_fails(spec, constraints):
 
 # the judgements on waves
 
-def square(plan, output, vddh, levels=None, step=0.05e-9):
-    """Waves of CK and one output that moves to each cycle's level as a 100 ps ramp, rising 0.4 ns and falling 0.7 ns
+def square(plan, output, vddh, levels=None, step=0.05e-9, rise=0.4e-9, fall=0.7e-9):
+    """Waves of CK and one output that moves to each cycle's level as a 100 ps ramp, rising rise and falling fall
     after the middle of the clock edge."""
     time_ = np.arange(0, plan.end + step / 2, step)
     clock = np.zeros_like(time_)
@@ -208,7 +208,7 @@ def square(plan, output, vddh, levels=None, step=0.05e-9):
     for cycle in range(plan.cycles[-1] + 1):
         level = plan.expected(output, cycle) if levels is None else levels(cycle)
         level = 0 if level is None else level
-        at = plan.edge(cycle) + (0.4e-9 if level > previous else 0.7e-9)
+        at = plan.edge(cycle) + (rise if level > previous else fall)
         volts += np.interp(time_, [at - 50e-12, at + 50e-12], [0, (level - previous) * vddh])
         previous = level
     return time_, clock, volts
@@ -227,7 +227,18 @@ def test_sequence_with_one_wrong_sample_fails(one_output, constraints):
     assert count == 16 and [(name, cycle) for name, cycle, _, _ in wrong] == [("X0", 9)]
 
 
+@pytest.mark.parametrize("late, wrong", [(9.0e-9, 0), (9.7e-9, 8)])
+def test_outputs_are_sampled_late_in_the_cycle(one_output, constraints, late, wrong):
+    # an output that settles 9.0 ns after the edge is sampled after it, one that settles at 9.7 ns before it
+    plan = block_sim.Plan(one_output, constraints)
+    time_, _, volts = square(plan, "X0", 3.3, rise=late, fall=late)
+    count, found = block_sim.sequence({"time": time_, "v(x0)": volts}, plan, 3.3)
+    assert count == 16 and len(found) == wrong
+
+
 @pytest.mark.parametrize("share, passes_high, passes_low", [
+    (0.9, False, False),
+    (0.1, False, False),
     (0.9005, True, False),
     (0.8995, False, False),
     (0.1005, False, False),
@@ -327,9 +338,9 @@ def test_standin_block_by_hand(tmp_path, one_output):
     # c1 = 100 fF charged from 1.2 V once a cycle; c2 = 100 fF charged from 3.3 V on each of 0.25 rises of D a cycle
     assert number["block.energy_vdd_fj"] == pytest.approx(144.0, rel=0.01)
     assert number["block.energy_vddh_fj"] == pytest.approx(0.25 * 100 * 3.3 ** 2, rel=0.01)
-    # 1.2 V over 12 Mohm and 3.3 V over 33 Mohm
-    assert number["block.leakage_vdd_na"] == pytest.approx(100.0, rel=0.001)
-    assert number["block.leakage_vddh_na"] == pytest.approx(100.0, rel=0.001)
+    # 1.2 V over 1.2 Mohm and 3.3 V over 3.3 Mohm, 12 fJ and 33 fJ a cycle that the energies above leave out
+    assert number["block.leakage_vdd_na"] == pytest.approx(1000.0, rel=0.001)
+    assert number["block.leakage_vddh_na"] == pytest.approx(1000.0, rel=0.001)
     # X0 follows D 8.5 ns later, 0.5 ns after the middle of CK, on each edge
     assert number["block.ck_to_x0_rise_ps"] == pytest.approx(500.0, abs=1.0)
     assert number["block.ck_to_x0_fall_ps"] == pytest.approx(500.0, abs=1.0)
@@ -440,3 +451,19 @@ def test_judge_fails_limits_without_the_block_rows(tmp_path, capsys):
     path = results(tmp_path, "typ", "block.outputs_match = 1\nblock.delay_error_pct = 2\n")
     assert block_sim.main(["--judge", str(limits), str(path)]) == 1
     assert "no row block_delay_vs_sta" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda text: text.replace(".subckt standin CK D X0 VDD VDDH VSS", ".subckt standin CK D X1 VDD VDDH VSS"),
+     "has no port X0"),
+    (lambda text: text.replace(".subckt standin CK D X0 VDD VDDH VSS", ".subckt standin CK D E X0 VDD VDDH VSS"),
+     "expected one data input"),
+    (lambda text: text.replace(".subckt standin CK D X0 VDD VDDH VSS", ".subckt standin CK X0 VDD VDDH VSS"),
+     "expected one data input"),
+    (lambda text: text + ".subckt other A B\n.ends\n", "2 subcircuits"),
+])
+def test_a_block_netlist_without_the_bench_s_ports_fails(tmp_path, one_output, constraints, edit, words):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(edit((CASE / "standin.spice").read_text()))
+    with pytest.raises(bench.BenchError, match=words):
+        block_sim.deck(block_sim.Plan(one_output, constraints), context(tmp_path, netlist), netlist)

@@ -11,8 +11,8 @@ c1 n1 VSS 100f
 s3 VDDH n2 D VSS closes
 s4 n2 VSS VSS D opens
 c2 n2 VSS 100f
-r1 VDD VSS 12meg
-r2 VDDH VSS 33meg
+r1 VDD VSS 1.2meg
+r2 VDDH VSS 3.3meg
 bx xin VSS v = v(VDDH) * (1 - v(D) / v(VDD))
 rs xin line 50
 t1 line VSS far VSS z0=50 td=8.5n
