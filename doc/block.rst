@@ -272,7 +272,10 @@ Both rows pass at both corners in ``make block-sim``. ngspice is slower than Ope
 routed wires) and in their cell models (ngspice runs the block's own devices, OpenSTA the Liberty tables of the
 netlists of ``signoff extract``). VDDH draws 78 % of the energy at the typical corner and 79 % at the slow one.
 OpenROAD's estimate lies 10 % below ngspice's energy at both corners, close enough to rule out a factor of 2 in
-either.
+either. Of its 785.7 fJ at the typical corner, 263.5 fJ is the switching energy of the routed nets' capacitance and
+522.2 fJ the cells' internal energy from the Liberty (215.9 fJ and 434.7 fJ at the slow corner). The switched
+capacitance alone would fall short of ngspice's energy by a factor of 3.3 at both corners, so the estimate takes both
+parts.
 
 Chain
 -----
