@@ -231,7 +231,8 @@ calculation:
    * - energy per cycle and leakage
      - a current of 100 nA and a known charge per cycle from each supply, within 2 % and 0.0001 %
    * - delay of each edge
-     - an output that rises 0.4 ns and falls 0.7 ns after CK, within 1 ps
+     - an output that rises 0.4 ns and falls 0.7 ns after CK, within 1 ps, and one that moves 0.5 ns before CK,
+       which has no delay
    * - greatest difference from OpenSTA
      - both edges in both orders, and a missing delay
    * - samples

@@ -276,6 +276,13 @@ def test_an_output_that_never_switches_has_no_delay(one_output, constraints):
     assert len(wrong) == 8
 
 
+def test_an_output_that_moves_before_its_clock_edge_has_no_delay(one_output, constraints):
+    plan = block_sim.Plan(one_output, constraints)
+    time_, clock, volts = square(plan, "X0", 3.3, rise=-0.5e-9, fall=-0.5e-9)
+    found = block_sim.delays({"time": time_, "v(ck)": clock, "v(x0)": volts}, plan, 1.2, 3.3)
+    assert found["rise"] and all(value is None for value in found["rise"] + found["fall"])
+
+
 @pytest.mark.parametrize("values, expected", [
     ([1e-9, 2e-9], 2e-9),
     ([2e-9, 1e-9], 2e-9),
