@@ -157,7 +157,7 @@ block-sim: $(CORNERS:%=$(CENTRAL_DIR)/sim/%.txt)
 	$(PYTHON) scolt/block_sim.py --judge signoff/central.limits.toml $^
 
 $(CENTRAL_DIR)/sim/%.txt: $(CENTRAL_DIR)/extracted/central.spice $(CENTRAL_DIR)/central.odb scolt/block_sim.py \
-	scolt/bench.py characterisation.toml signoff/central.toml
+	scolt/bench.py scolt/datasheet.py characterisation.toml signoff/central.toml
 	@mkdir -p $(@D)
 	$(PYTHON) scolt/block_sim.py --config signoff/central.toml --corner $* --netlist $< --block $(CENTRAL_DIR) \
 	  --out $(@D) > $@.part || { cat $@.part; exit 1; }

@@ -192,7 +192,8 @@ while the run took 200 s against 52 s.
 
 The bench fails (exit 1) when ngspice fails or writes no readable waves, when a file of the flow is missing or holds
 a line it cannot read, and when the flow ran with another activity than the pattern's. An output that never switches
-gives ``block.outputs_match = 0`` and the delay figures ``failed``.
+prints ``outputs_match = 0`` and the delay figures as ``failed``. The bench prints each figure without its own
+name, as ``signoff`` reads a command bench's lines, and the rows name them with it (``block.outputs_match``).
 
 Sign-off
 ~~~~~~~~

@@ -11,14 +11,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from scolt import bench, measure, spice
+from scolt import bench, datasheet, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = ("VDD", "VDDH", "VSS")
 CLOCK = "CK"
 EDGES = ("rise", "fall")
-# the rows of the locked limits that the block bench's figures answer
+# the rows of the locked limits that the block bench's figures answer, and the bench's name in their figures
 ROWS = ("block_sequence", "block_delay_vs_sta")
+BENCH = "block"
 CONSTRAINTS = ("period_ns", "input_delay_ns", "input_slew_ns", "load_pf", "data_activity", "data_duty")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -423,43 +424,37 @@ def measure_block(context, netlist, block_dir, spec=None):
 
     name = output.lower()
     figures = {
-        "block.outputs_match": "1" if not wrong else "0",
-        "block.samples": str(count),
-        "block.wrong_samples": str(len(wrong)),
-        "block.energy_vdd_fj": bench.figure(drawn["vdd"][0], 1e15),
-        "block.energy_vddh_fj": bench.figure(drawn["vddh"][0], 1e15),
-        "block.leakage_vdd_na": bench.figure(drawn["vdd"][1], 1e9),
-        "block.leakage_vddh_na": bench.figure(drawn["vddh"][1], 1e9),
-        "block.energy_openroad_fj": bench.figure(estimate, 1e15),
-        "block.energy_over_openroad": bench.figure(total / estimate if estimate > 0 else None),
+        "outputs_match": "1" if not wrong else "0",
+        "samples": str(count),
+        "wrong_samples": str(len(wrong)),
+        "energy_vdd_fj": bench.figure(drawn["vdd"][0], 1e15),
+        "energy_vddh_fj": bench.figure(drawn["vddh"][0], 1e15),
+        "leakage_vdd_na": bench.figure(drawn["vdd"][1], 1e9),
+        "leakage_vddh_na": bench.figure(drawn["vddh"][1], 1e9),
+        "energy_openroad_fj": bench.figure(estimate, 1e15),
+        "energy_over_openroad": bench.figure(total / estimate if estimate > 0 else None),
     }
     for edge in EDGES:
-        figures[f"block.ck_to_{name}_{edge}_ps"] = bench.figure(simulated[edge], 1e12)
-        figures[f"block.sta_ck_to_{name}_{edge}_ps"] = bench.figure(timed[edge], 1e12)
-        figures[f"block.delay_error_{edge}_pct"] = bench.figure(percents[edge])
-    figures["block.delay_error_pct"] = bench.figure(worst)
-    figures["block.wall_s"] = f"{wall:.1f}"
+        figures[f"ck_to_{name}_{edge}_ps"] = bench.figure(simulated[edge], 1e12)
+        figures[f"sta_ck_to_{name}_{edge}_ps"] = bench.figure(timed[edge], 1e12)
+        figures[f"delay_error_{edge}_pct"] = bench.figure(percents[edge])
+    figures["delay_error_pct"] = bench.figure(worst)
+    figures["wall_s"] = f"{wall:.1f}"
     return figures
 
 
 def read_results(path):
     """{figure: value or None where 'failed'} of one corner's printed figures."""
-    found = {}
-    for number, line in enumerate(_read(path, "bench results").splitlines(), 1):
-        if not line.strip():
-            continue
-        match = re.fullmatch(rf"\s*([\w.]+)\s*=\s*({NUMBER}|failed)\s*", line)
-        if not match or match.group(1) in found:
-            raise bench.BenchError(f"{path}:{number}: cannot read {line.strip()[:60]!r}")
-        found[match.group(1)] = None if match.group(2) == "failed" else float(match.group(2))
-    if not found:
-        raise bench.BenchError(f"{path} holds no figure")
-    return found
+    try:
+        return datasheet.read_figures(path)
+    except datasheet.DatasheetError as error:
+        raise bench.BenchError(str(error)) from None
 
 
 def judge(limits_path, results):
     """[(row, corner, figure, value, bounds, passed)] of the block bench's rows of the locked limits, for results
-    {corner: {figure: value}}. A figure that was not printed or printed as failed does not pass."""
+    {corner: {name: value}} as the bench prints them, without its name. A figure that was not printed or printed as
+    failed does not pass."""
     try:
         with open(limits_path, "rb") as stream:
             rows = tomllib.load(stream).get("spec", [])
@@ -473,6 +468,9 @@ def judge(limits_path, results):
         row = named.get(name)
         if row is None or not isinstance(row.get("figure"), str) or ("min" not in row and "max" not in row):
             raise bench.BenchError(f"{limits_path} holds no row {name} with a figure and a bound")
+        owner, _, printed = row["figure"].partition(".")
+        if owner != BENCH or not printed:
+            raise bench.BenchError(f"{limits_path}: row {name} judges {row['figure']}, which is no figure of the bench {BENCH}")
         low, high = row.get("min"), row.get("max")
         for bound in (low, high):
             if bound is not None and (isinstance(bound, bool) or not isinstance(bound, (int, float))):
@@ -480,7 +478,7 @@ def judge(limits_path, results):
         words = " and ".join(text for text in (f"at least {low:g}" if low is not None else "",
                                                f"at most {high:g}" if high is not None else "") if text)
         for corner, figures in results.items():
-            value = figures.get(row["figure"])
+            value = figures.get(printed)
             passed = value is not None and (low is None or value >= low) and (high is None or value <= high)
             verdicts.append((name, corner, row["figure"], value, words, passed))
     return verdicts

@@ -340,40 +340,40 @@ def run_standin(tmp_path, spec, netlist=CASE / "standin.spice"):
 def test_standin_block_by_hand(tmp_path, one_output):
     figures = run_standin(tmp_path, one_output)
     number = {name: float(value) for name, value in figures.items() if value != "failed"}
-    assert figures["block.outputs_match"] == "1"
-    assert number["block.samples"] == 16 and number["block.wrong_samples"] == 0
+    assert figures["outputs_match"] == "1"
+    assert number["samples"] == 16 and number["wrong_samples"] == 0
     # c1 = 100 fF charged from 1.2 V once a cycle; c2 = 100 fF charged from 3.3 V on each of 0.25 rises of D a cycle
-    assert number["block.energy_vdd_fj"] == pytest.approx(144.0, rel=0.01)
-    assert number["block.energy_vddh_fj"] == pytest.approx(0.25 * 100 * 3.3 ** 2, rel=0.01)
+    assert number["energy_vdd_fj"] == pytest.approx(144.0, rel=0.01)
+    assert number["energy_vddh_fj"] == pytest.approx(0.25 * 100 * 3.3 ** 2, rel=0.01)
     # 1.2 V over 1.2 Mohm and 3.3 V over 3.3 Mohm, 12 fJ and 33 fJ a cycle that the energies above leave out
-    assert number["block.leakage_vdd_na"] == pytest.approx(1000.0, rel=0.001)
-    assert number["block.leakage_vddh_na"] == pytest.approx(1000.0, rel=0.001)
+    assert number["leakage_vdd_na"] == pytest.approx(1000.0, rel=0.001)
+    assert number["leakage_vddh_na"] == pytest.approx(1000.0, rel=0.001)
     # X0 follows D 8.5 ns later, 0.5 ns after the middle of CK, on each edge
-    assert number["block.ck_to_x0_rise_ps"] == pytest.approx(500.0, abs=1.0)
-    assert number["block.ck_to_x0_fall_ps"] == pytest.approx(500.0, abs=1.0)
+    assert number["ck_to_x0_rise_ps"] == pytest.approx(500.0, abs=1.0)
+    assert number["ck_to_x0_fall_ps"] == pytest.approx(500.0, abs=1.0)
     # OpenSTA's figures of the hand-written reports lie above (rise) and below (fall) ngspice's
-    assert number["block.sta_ck_to_x0_rise_ps"] == pytest.approx(550.0)
-    assert number["block.delay_error_rise_pct"] == pytest.approx(-100 / 11, abs=0.2)
-    assert number["block.delay_error_fall_pct"] == pytest.approx(100 / 9, abs=0.25)
-    assert number["block.delay_error_pct"] == pytest.approx(100 / 9, abs=0.25)
-    assert number["block.energy_openroad_fj"] == pytest.approx(416.25)
-    assert number["block.energy_over_openroad"] == pytest.approx(1.0, rel=0.01)
+    assert number["sta_ck_to_x0_rise_ps"] == pytest.approx(550.0)
+    assert number["delay_error_rise_pct"] == pytest.approx(-100 / 11, abs=0.2)
+    assert number["delay_error_fall_pct"] == pytest.approx(100 / 9, abs=0.25)
+    assert number["delay_error_pct"] == pytest.approx(100 / 9, abs=0.25)
+    assert number["energy_openroad_fj"] == pytest.approx(416.25)
+    assert number["energy_over_openroad"] == pytest.approx(1.0, rel=0.01)
 
 
 def test_standin_that_does_not_invert_fails_every_sample(tmp_path, one_output):
     netlist = tmp_path / "upright.spice"
     netlist.write_text((CASE / "standin.spice").read_text().replace("(1 - v(D) / v(VDD))", "v(D) / v(VDD)"))
     figures = run_standin(tmp_path, one_output, netlist)
-    assert figures["block.outputs_match"] == "0" and figures["block.wrong_samples"] == "16"
-    assert figures["block.delay_error_pct"] == "failed"
+    assert figures["outputs_match"] == "0" and figures["wrong_samples"] == "16"
+    assert figures["delay_error_pct"] == "failed"
 
 
 def test_standin_whose_output_never_switches_fails(tmp_path, one_output):
     netlist = tmp_path / "stuck.spice"
     netlist.write_text((CASE / "standin.spice").read_text().replace("v = 2 * v(far)", "v = 0"))
     figures = run_standin(tmp_path, one_output, netlist)
-    assert figures["block.outputs_match"] == "0"
-    assert figures["block.ck_to_x0_rise_ps"] == "failed" and figures["block.delay_error_pct"] == "failed"
+    assert figures["outputs_match"] == "0"
+    assert figures["ck_to_x0_rise_ps"] == "failed" and figures["delay_error_pct"] == "failed"
 
 
 def test_the_flow_run_with_another_activity_fails(tmp_path, one_output):
@@ -434,19 +434,19 @@ def results(tmp_path, corner, text):
     ("1", "failed", False),
 ])
 def test_judge_at_and_just_past_each_limit(tmp_path, capsys, match, error, passes):
-    path = results(tmp_path, "typ", f"block.outputs_match = {match}\nblock.delay_error_pct = {error}\n")
+    path = results(tmp_path, "typ", f"outputs_match = {match}\ndelay_error_pct = {error}\n")
     assert block_sim.main(["--judge", str(LIMITS), str(path)]) == (0 if passes else 1)
     assert len(capsys.readouterr().out.strip().split("\n")) == 2
 
 
 def test_judge_fails_a_corner_that_misses_a_figure(tmp_path, capsys):
-    good = results(tmp_path, "typ", "block.outputs_match = 1\nblock.delay_error_pct = 2\n")
-    short = results(tmp_path, "slow", "block.outputs_match = 1\n")
+    good = results(tmp_path, "typ", "outputs_match = 1\ndelay_error_pct = 2\n")
+    short = results(tmp_path, "slow", "outputs_match = 1\n")
     assert block_sim.main(["--judge", str(LIMITS), str(good), str(short)]) == 1
     assert "FAIL block_delay_vs_sta at slow: block.delay_error_pct = failed" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("text", ["", "block.outputs_match = one\n", "block.outputs_match = 1\nblock.outputs_match = 1\n"])
+@pytest.mark.parametrize("text", ["", "outputs_match = one\n", "outputs_match = 1\noutputs_match = 1\n", "block.outputs_match = 1\n"])
 def test_judge_fails_garbled_results(tmp_path, capsys, text):
     assert block_sim.main(["--judge", str(LIMITS), str(results(tmp_path, "typ", text))]) == 1
     assert "block_sim:" in capsys.readouterr().err
@@ -455,9 +455,18 @@ def test_judge_fails_garbled_results(tmp_path, capsys, text):
 def test_judge_fails_limits_without_the_block_rows(tmp_path, capsys):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[spec]]\nname = "block_sequence"\nfigure = "block.outputs_match"\nmin = 1\n')
-    path = results(tmp_path, "typ", "block.outputs_match = 1\nblock.delay_error_pct = 2\n")
+    path = results(tmp_path, "typ", "outputs_match = 1\ndelay_error_pct = 2\n")
     assert block_sim.main(["--judge", str(limits), str(path)]) == 1
     assert "no row block_delay_vs_sta" in capsys.readouterr().err
+
+
+def test_judge_fails_a_row_that_judges_another_bench(tmp_path, capsys):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "block_sequence"\nfigure = "convert.outputs_match"\nmin = 1\n'
+                      '[[spec]]\nname = "block_delay_vs_sta"\nfigure = "block.delay_error_pct"\nmax = 10\n')
+    path = results(tmp_path, "typ", "outputs_match = 1\ndelay_error_pct = 2\n")
+    assert block_sim.main(["--judge", str(limits), str(path)]) == 1
+    assert "no figure of the bench block" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("edit, words", [
