@@ -232,6 +232,25 @@ def test_run_on_the_probe_cell(tmp_path, capsys, entry, good):
     assert (out.rstrip().endswith("check = pass") and not err) if good else err.startswith("returned_charge: the table entry")
 
 
+def test_report_names_the_output_and_the_supply_in_their_places(tmp_path, capsys, typical):
+    shutil.copytree(CASE / "probe_x1", tmp_path / "case")
+    status = returned_charge.main(["--config", str(ROOT / "signoff" / "central.toml"), "--build", str(tmp_path / "case"),
+                                   "--root", str(tmp_path / "case"), "--settings", str(SMALL), "--lib", str(CASE / "probe_typ.lib"),
+                                   "--cell", "probe_x1", "--slew-index", "1", "--load-index", "0"])
+    assert status == 0
+    printed = dict(line.split(" = ", 1) for line in capsys.readouterr().out.strip().split("\n"))
+    assert printed["table"] == "fall_power of Y, related_pin A, related_pg_pin VDD"
+    assert [name for name in printed if name.split()[0] in ("VDD", "A", "Y")] == [
+        "VDD charge", "VDD other devices", "VDD wiring to A", "VDD wiring to Y", "VDD parts left over", "VDD standing current",
+        "A charge", "A other devices", "A wiring to VDD", "A other wiring", "A parts left over"]
+    figures = {name: float(value.split()[0]) for name, value in printed.items() if name.split()[0] in ("VDD", "A")}
+    vdd = typical.vdd
+    assert figures["VDD wiring to A"] == close(-3 * vdd, rel=0.01)
+    assert figures["VDD wiring to Y"] == close(2 * vdd, rel=0.01)
+    assert figures["VDD standing current"] == close(vdd / 1e6 * 1e12, rel=1e-3)
+    assert figures["A wiring to VDD"] == close(3 * vdd, rel=0.01)
+
+
 def test_run_without_a_build_fails(tmp_path, capsys):
     status = returned_charge.main(["--config", str(ROOT / "signoff" / "central.toml"), "--build", str(tmp_path), "--cell", "inv_x1"])
     assert status == 1
