@@ -254,10 +254,15 @@ def test_comparison_just_inside_and_past_its_tolerance(measured, fails):
     assert bool(failed) == fails
 
 
-@pytest.mark.parametrize("measured, fails", [(0.99e-16 + 1e-15, False), (1.01e-16 + 1e-15, True)])
-def test_comparison_of_a_small_entry_passes_within_its_floor(measured, fails):
-    _, failed = convert_check.compare({"energy_vdd_rise": (measured, 1e-15)})
-    assert bool(failed) == fails
+# each pair lies about 10 % apart, past the tolerance, so only the floor can let it pass
+@pytest.mark.parametrize("share, fails", [(0.99, False), (1.01, True)], ids=["inside", "past"])
+@pytest.mark.parametrize("name, floor", [("delay_rise", 1e-12), ("energy_vdd_rise", 1e-16), ("standby_vddh_low", 1e-15)],
+                         ids=["delay", "energy", "standby"])
+def test_comparison_just_inside_and_past_each_floor(name, floor, share, fails):
+    reference = 10 * floor
+    for measured in (reference + share * floor, reference - share * floor):
+        _, failed = convert_check.compare({name: (measured, reference)})
+        assert failed == ([name] if fails else []), measured
 
 
 def test_comparison_with_a_missing_side_fails():
