@@ -1,4 +1,5 @@
 import json
+import math
 import re
 import shutil
 import time
@@ -169,6 +170,33 @@ def test_switch_cell_pin_capacitance(switch_cell):
     pin = data["inputs"]["A"]
     assert pin["rise_capacitance"] == close(2e-15, rel=0.02)
     assert pin["fall_capacitance"] == close(2e-15, rel=0.02)
+
+
+def test_held_side_input_stands_on_its_own_rail(tmp_path, config, typical):
+    """swnand2_x1 characterised at the typical corner: A swings to VDD and B to VDDH, so each moving input holds the
+    other at its own high rail. Y falls through 20 kohm and rises through 10 kohm onto 10 fF and the load."""
+    case = CASES / "swnand2_x1"
+    cell = cells.Cell("swnand2_x1", case, root=case)
+    settings = characterise.Settings(SMALL)
+    jobs, assemble = characterise.plan(cell, typical, config, settings, tmp_path / "runs")
+    vdd, vddh = typical.vdd, typical.param("vddh")
+    held = {"A": ("vb ", f"vb b 0 {vddh:.6g}"), "B": ("va ", f"va a 0 {vdd:.6g}")}
+    edges = [job for job in jobs if not job.name.endswith("/leakage")]
+    assert len(edges) == 6
+    for job in edges:
+        start, line = held[job.name.split("/")[-1].split("_")[0]]
+        assert [text for text in job.deck.split("\n") if text.startswith(start)] == [line], job.name
+
+    results, _ = characterise.run_jobs(jobs, 2, spice.spiceinit(tmp_path / "spice"))
+    data = assemble(results)
+    arcs = {arc["related"]: arc for arc in data["outputs"]["Y"]["arcs"]}
+    assert {pin: arc["sides"] for pin, arc in arcs.items()} == {"A": ["B"], "B": ["A"]}
+    for arc in arcs.values():
+        for edge, ohms in (("fall", 20e3), ("rise", 10e3)):
+            for row in arc[f"cell_{edge}"]:
+                assert row == [close(ohms * (10e-15 + load) * math.log(2), rel=0.02) for load in settings.loads]
+    assert data["inputs"]["A"]["capacitance"] == close(2e-15, rel=0.02)
+    assert data["inputs"]["B"]["capacitance"] == close(3e-15, rel=0.02)
 
 
 def test_a_failed_ngspice_job_fails_the_run(tmp_path, config, typical):
