@@ -1,7 +1,10 @@
 import copy
 import dataclasses
 import math
+import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -212,6 +215,36 @@ def test_main_exits_1_outside_signoff_without_a_configuration(monkeypatch, capsy
 
 def test_unmeasured_figure_prints_failed():
     assert bench.figure(None) == "failed" and bench.figure(math.nan) == "failed" and bench.figure(2.5e-10, 1e12) == "250"
+
+
+# script entries
+def run_script(name, tmp_path):
+    arguments = ["--config", str(ROOT / "signoff" / "central.toml"), "--corner", "typ_1p20V_3p30V_25C",
+                 "--netlist", str(CASE / "switch_converter.spice"), "--out", str(tmp_path), "lsup_x1"]
+    done = subprocess.run([sys.executable, str(ROOT / "scolt" / name), *arguments], cwd=ROOT, text=True, capture_output=True,
+                          env=dict(os.environ, PDK=spice.KIT))
+    assert done.returncode == 0, done.stderr
+    return dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+
+
+def test_convert_script_prints_the_switch_converter_figures(tmp_path):
+    printed = run_script("convert.py", tmp_path)
+    assert float(printed["lsup_tplh_ps"]) == close(100 * math.log(2), 0.02)
+    assert float(printed["lsup_tphl_ps"]) == close(100 * math.log(2), 0.02)
+    assert float(printed["lsup_evddh_rise_fj"]) == close(10 * 3.3 ** 2, 0.01)
+    assert float(printed["lsup_cin_ff"]) == close(5.0, 0.01)
+    assert float(printed["lsup_ivddh_low_na"]) == close(10.0, 0.001)
+    assert printed["lsup_flips"] == "1"
+
+
+def test_kit_compare_script_prints_the_switch_converter_over_the_kit(tmp_path):
+    printed = run_script("kit_compare.py", tmp_path)
+    figures = {name: float(value) for name, value in printed.items()}
+    assert min(figures.values()) > 0
+    kit_delay = (figures["kit_tplh_ps"] + figures["kit_tphl_ps"]) / 2
+    assert figures["lsup_delay_vs_kit"] * kit_delay == close(100 * math.log(2), 0.02)
+    assert figures["lsup_energy_vs_kit"] * figures["kit_energy_fj"] == close(10 * 3.3 ** 2, 0.01)
+    assert figures["lsup_cin_vs_kit"] * figures["kit_cin_ff"] == close(5.0, 0.01)
 
 
 # kit_compare

@@ -1,3 +1,6 @@
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -91,6 +94,18 @@ def test_switch_flops_by_hand(tmp_path, spec):
     assert float(printed["dff_x1_d0_vs_kit"]) == close(5 / 12, 0.01)
     assert float(printed["dff_x1_d1_vs_kit"]) == close(0.6, 0.01)
     assert float(printed["dff_x1_mean_vs_kit"]) == close(0.5, 0.01)
+    assert float(printed["dff_x1_vs_kit"]) == close(0.6, 0.01)
+
+
+def test_script_prints_the_switch_flop_figures(tmp_path):
+    arguments = ["--config", str(ROOT / "signoff" / "central.toml"), "--corner", "typ_1p20V_3p30V_25C",
+                 "--netlist", str(CASE / "switch_flops.spice"), "--out", str(tmp_path), "dff_x1"]
+    done = subprocess.run([sys.executable, str(ROOT / "scolt" / "flop_clock.py"), *arguments], cwd=ROOT, text=True,
+                          capture_output=True, env=dict(os.environ, PDK=spice.KIT))
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(printed["dff_x1_d0_fj"]) == close(5 * 1.44, 0.01)
+    assert float(printed["kit_d1_fj"]) == close(10 * 1.44, 0.01)
     assert float(printed["dff_x1_vs_kit"]) == close(0.6, 0.01)
 
 

@@ -1,4 +1,6 @@
 import dataclasses
+import runpy
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -197,6 +199,37 @@ def test_main_exits_1_on_garbled_waves(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(bench, "from_signoff", lambda: context)
     assert bench.main(retention.figures, "retention", ["dff_x1"]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+# the script entry, with ngspice's waves written by hand, since the full pauses take about 20 s
+def test_script_entry_judges_the_waves_of_each_stored_value(monkeypatch, tmp_path, capsys, config, typical, spec):
+    decks = []
+
+    def written(deck, folder, init):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        decks.append(deck)
+        stored = int(folder.name.removeprefix("dff_x1_stored"))
+        given = waves(spec, stored)
+        bump(given, "v(q)", middle(spec, "slave"), 0.01 if stored == 0 else 0.1)
+        columns = ["time", *retention.PROBES]
+        rows = np.column_stack([given[name] for name in columns])[::10]
+        np.savetxt(folder / "tran.txt", rows, header=" ".join(columns), comments="")
+        return ""
+
+    monkeypatch.setattr(spice, "run", written)
+    monkeypatch.setattr(sys, "path", list(sys.path))
+    monkeypatch.setattr(sys, "argv", ["retention.py", "--config", str(config.path), "--corner", typical.name,
+                                      "--netlist", str(CASE / "dff_x1.spice"), "--out", str(tmp_path), "dff_x1"])
+    with pytest.raises(SystemExit) as done:
+        runpy.run_path(str(ROOT / "scolt" / "retention.py"), run_name="__main__")
+    assert done.value.code == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert len(decks) == 2 and all(f"vvdd vdd 0 {typical.vdd:.6g}" in deck.split("\n") for deck in decks)
+    assert float(printed["dff_x1_slave_stored0_q_uv"]) == pytest.approx(1e4, rel=1e-6)
+    assert float(printed["dff_x1_slave_stored1_q_uv"]) == pytest.approx(1e5, rel=1e-6)
+    assert printed["dff_x1_slave_stored0_holds"] == "1" and printed["dff_x1_slave_stored1_holds"] == "0"
+    assert printed["dff_x1_holds"] == "0"
 
 
 # settings
