@@ -526,6 +526,40 @@ the mutation, so it has no test and no fault.
 In the clean-clone CI run at commit 5687b3e, ``signoff run signoff/central.toml`` passed 41 of 41 faults, the twelve
 above among them, in 223 s.
 
+A further draw at commit 798c958 left four survivors that change behaviour. Two of them sat in code that no unit
+test ran, the held side inputs of a cell with two inputs and the script entries of the command benches.
+``tests/cases/swnand2_x1`` is a NAND of ideal switches whose A swings to VDD and whose B swings to VDDH, so a side
+input held at the moving pin's rail leaves B's switches open. It is characterised at the typical corner on the two
+by two grid, with every delay within 2 % of R C ln 2 (20 kohm falling and 10 kohm rising, onto 10 fF and the load)
+and each pin capacitance within 2 % of its capacitor. The script entries of convert, kit_compare and flop_clock are
+run with ``--config`` on their switch stand-ins, as flip_margin's already was. The retention entry runs in the
+test's own process on waves written in place of ngspice's, because its full pauses take about 20 s. Each survivor is
+planted by a patch under ``tests/faults``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line at 798c958
+     - mutation
+     - test that fails
+     - fault
+   * - ``returned_charge.py:449``
+     - the report given the supply and the output pin in each other's place
+     - ``test_report_names_the_output_and_the_supply_in_their_places``
+     - ``returned_charge_report_pin_supply_swapped``
+   * - ``convert_check.py:11``
+     - the delay floor doubled to 2 ps
+     - ``test_comparison_just_inside_and_past_each_floor``
+     - ``convert_check_delay_floor_doubled``
+   * - ``characterise.py:153``
+     - ``rails()`` of a held side input given the configuration and the pin swapped
+     - ``test_held_side_input_stands_on_its_own_rail``
+     - ``char_side_rails_arguments_swapped``
+   * - ``convert.py:201``
+     - the arguments of ``bench.main`` swapped in the script entry
+     - ``test_convert_script_prints_the_switch_converter_figures``
+     - ``convert_entry_arguments_swapped``
+
 Run time
 --------
 
