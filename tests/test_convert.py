@@ -1,7 +1,10 @@
 import copy
 import dataclasses
 import math
+import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -214,6 +217,36 @@ def test_unmeasured_figure_prints_failed():
     assert bench.figure(None) == "failed" and bench.figure(math.nan) == "failed" and bench.figure(2.5e-10, 1e12) == "250"
 
 
+# script entries
+def run_script(name, tmp_path):
+    arguments = ["--config", str(ROOT / "signoff" / "central.toml"), "--corner", "typ_1p20V_3p30V_25C",
+                 "--netlist", str(CASE / "switch_converter.spice"), "--out", str(tmp_path), "lsup_x1"]
+    done = subprocess.run([sys.executable, str(ROOT / "scolt" / name), *arguments], cwd=ROOT, text=True, capture_output=True,
+                          env=dict(os.environ, PDK=spice.KIT))
+    assert done.returncode == 0, done.stderr
+    return dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+
+
+def test_convert_script_prints_the_switch_converter_figures(tmp_path):
+    printed = run_script("convert.py", tmp_path)
+    assert float(printed["lsup_tplh_ps"]) == close(100 * math.log(2), 0.02)
+    assert float(printed["lsup_tphl_ps"]) == close(100 * math.log(2), 0.02)
+    assert float(printed["lsup_evddh_rise_fj"]) == close(10 * 3.3 ** 2, 0.01)
+    assert float(printed["lsup_cin_ff"]) == close(5.0, 0.01)
+    assert float(printed["lsup_ivddh_low_na"]) == close(10.0, 0.001)
+    assert printed["lsup_flips"] == "1"
+
+
+def test_kit_compare_script_prints_the_switch_converter_over_the_kit(tmp_path):
+    printed = run_script("kit_compare.py", tmp_path)
+    figures = {name: float(value) for name, value in printed.items()}
+    assert min(figures.values()) > 0
+    kit_delay = (figures["kit_tplh_ps"] + figures["kit_tphl_ps"]) / 2
+    assert figures["lsup_delay_vs_kit"] * kit_delay == close(100 * math.log(2), 0.02)
+    assert figures["lsup_energy_vs_kit"] * figures["kit_energy_fj"] == close(10 * 3.3 ** 2, 0.01)
+    assert figures["lsup_cin_vs_kit"] * figures["kit_cin_ff"] == close(5.0, 0.01)
+
+
 # kit_compare
 def test_kit_instance_puts_its_pins_on_the_bench_nodes():
     assert kit_compare.kit_instance(CASE / "level_up_reordered.spi") == "xdut a x vss vddh vdd sg13g2_LevelUp"
@@ -254,10 +287,15 @@ def test_comparison_just_inside_and_past_its_tolerance(measured, fails):
     assert bool(failed) == fails
 
 
-@pytest.mark.parametrize("measured, fails", [(0.99e-16 + 1e-15, False), (1.01e-16 + 1e-15, True)])
-def test_comparison_of_a_small_entry_passes_within_its_floor(measured, fails):
-    _, failed = convert_check.compare({"energy_vdd_rise": (measured, 1e-15)})
-    assert bool(failed) == fails
+# each pair lies about 10 % apart, past the tolerance, so only the floor can let it pass
+@pytest.mark.parametrize("share, fails", [(0.99, False), (1.01, True)], ids=["inside", "past"])
+@pytest.mark.parametrize("name, floor", [("delay_rise", 1e-12), ("energy_vdd_rise", 1e-16), ("standby_vddh_low", 1e-15)],
+                         ids=["delay", "energy", "standby"])
+def test_comparison_just_inside_and_past_each_floor(name, floor, share, fails):
+    reference = 10 * floor
+    for measured in (reference + share * floor, reference - share * floor):
+        _, failed = convert_check.compare({name: (measured, reference)})
+        assert failed == ([name] if fails else []), measured
 
 
 def test_comparison_with_a_missing_side_fails():
