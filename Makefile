@@ -1,6 +1,7 @@
 CENTRAL_CELLS := inv_x1 tap_x1 fill_1 fill_4 lsdcvs_x1 lsup_x1 dff_x1
 CELLS := $(CENTRAL_CELLS)
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
+TYPICAL := $(firstword $(CORNERS))
 RETURNED_CHARGE_CELLS := inv_x1 lsup_x1
 PYTHON ?= python3
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -10,6 +11,7 @@ LEF_DIR ?= build/lef
 BLOCK_DIR ?= build/block
 CHAIN_DIR = $(BLOCK_DIR)/chain
 CENTRAL_DIR = $(BLOCK_DIR)/central
+SIGNOFF_RUN ?= build/signoff/central
 KIT_LYT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt
 KIT_MAP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
 RCX_RULES := $(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
@@ -151,16 +153,18 @@ $(CENTRAL_DIR)/extracted/central.spice: $(CENTRAL_DIR)/central.gds block/extract
 	  > extract_log.txt 2>&1 || { tail -n 20 extract_log.txt; exit 1; }
 	$(PYTHON) scolt/block_netlist.py $(@D)/central.raw.spice $@
 
-# the block bench at each corner, outside signoff, judged by the locked rows block_sequence and block_delay_vs_sta;
-# signoff runs the same bench as the command bench block, but refuses its figures (signoff/pending)
-block-sim: $(CORNERS:%=$(CENTRAL_DIR)/sim/%.txt)
-	$(PYTHON) scolt/block_sim.py --judge signoff/central.limits.toml $^
+# Magic's flat extraction run through the block bench at the typical corner, compared with the figures of signoff's
+# own run of the bench, which composes the block from its routed netlist, its SPEF and the cells' extracted netlists
+block-sim: $(CENTRAL_DIR)/sim/flat_$(TYPICAL).txt
+	@test $(SIGNOFF_RUN)/spec/block/$(TYPICAL)/command.log -nt $(CENTRAL_DIR)/central.spef || \
+	  { echo "no block bench figures under $(SIGNOFF_RUN) newer than the routed block; run signoff run signoff/central.toml"; exit 1; }
+	$(PYTHON) scolt/block_sim.py --compare $< $(SIGNOFF_RUN)/spec/block/$(TYPICAL)/command.log --pending signoff/pending
 
-$(CENTRAL_DIR)/sim/%.txt: $(CENTRAL_DIR)/extracted/central.spice $(CENTRAL_DIR)/central.odb scolt/block_sim.py \
-	scolt/bench.py scolt/datasheet.py characterisation.toml signoff/central.toml
+$(CENTRAL_DIR)/sim/flat_%.txt: $(CENTRAL_DIR)/extracted/central.spice $(CENTRAL_DIR)/central.odb scolt/block_sim.py \
+	scolt/bench.py characterisation.toml signoff/central.toml
 	@mkdir -p $(@D)
-	$(PYTHON) scolt/block_sim.py --config signoff/central.toml --corner $* --netlist $< --block $(CENTRAL_DIR) \
-	  --out $(@D) > $@.part || { cat $@.part; exit 1; }
+	$(PYTHON) scolt/block_sim.py --config signoff/central.toml --corner $* --flat $< --block $(CENTRAL_DIR) \
+	  --design central --out $(@D)/flat > $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@
 	@cat $@
 

@@ -1,5 +1,4 @@
 import argparse
-import copy
 import dataclasses
 import math
 import re
@@ -11,15 +10,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from scolt import bench, datasheet, measure, spice
+from scolt import bench, block_deck, datasheet, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = ("VDD", "VDDH", "VSS")
 CLOCK = "CK"
 EDGES = ("rise", "fall")
-# the rows of the locked limits that the block bench's figures answer, and the bench's name in their figures
-ROWS = ("block_sequence", "block_delay_vs_sta")
-BENCH = "block"
+# the pending list's rows of figures that the flat extraction does not repeat within flat_within_pct
+MISSES = "block:flat:"
 CONSTRAINTS = ("period_ns", "input_delay_ns", "input_slew_ns", "load_pf", "data_activity", "data_duty")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -37,8 +35,8 @@ class Settings:
     high: float
     low: float
     quiet: float
-    delay_output: str
     step: float
+    flat_within: float
     slew_lower: float
     slew_upper: float
     options: str
@@ -85,18 +83,17 @@ def settings(path=ROOT / "characterisation.toml"):
         raise bench.BenchError(f"{where}: outputs must be a list of distinct port names")
     if not isinstance(table.get("inverted"), bool):
         raise bench.BenchError(f"{where}: inverted must be true or false")
-    if table.get("delay_output") not in outputs:
-        raise bench.BenchError(f"{where}: delay_output must be one of the outputs")
     if not isinstance(table.get("options"), str):
         raise bench.BenchError(f"{where}: options must be a string")
     found = Settings(tuple(int(bit) for bit in pattern), periods, tuple(outputs), table["inverted"],
                      _number(table, "lead_ns", where) * 1e-9, _number(table, "sample_at", where),
                      _number(table, "high", where) / 100, _number(table, "low", where) / 100,
-                     _number(table, "quiet_ns", where) * 1e-9, table["delay_output"], _number(table, "step_ns", where) * 1e-9,
+                     _number(table, "quiet_ns", where) * 1e-9, _number(table, "step_ns", where) * 1e-9,
+                     _number(table, "flat_within_pct", where),
                      _number(limits, "slew_lower", f"{path} [thresholds]") / 100,
                      _number(limits, "slew_upper", f"{path} [thresholds]") / 100, table["options"])
-    if min(found.lead, found.quiet, found.step) <= 0:
-        raise bench.BenchError(f"{where}: lead_ns, quiet_ns and step_ns must be positive")
+    if min(found.lead, found.quiet, found.step, found.flat_within) <= 0:
+        raise bench.BenchError(f"{where}: lead_ns, quiet_ns, step_ns and flat_within_pct must be positive")
     if not 0 < found.low < found.high < 1:
         raise bench.BenchError(f"{where}: low and high must lie between 0 and 100 percent, low below high")
     if not 0.5 < found.sample_at < 1:
@@ -273,19 +270,31 @@ def ports(netlist):
     return found[0][0], found[0][1].split()
 
 
-def deck(plan, context, netlist):
-    """(deck lines, control lines, probes, data input) around the block netlist at the context's corner."""
-    top, names = ports(netlist)
+def composed(block_dir, design, cell_netlist):
+    """(name, ports, subcircuit lines) of the routed block built from its Verilog netlist and SPEF, with the cells of
+    cell_netlist, which the deck includes as it is."""
+    block_dir = Path(block_dir)
+    netlist = block_deck.read_verilog(block_dir / f"{design}.v")
+    if netlist.name != design:
+        raise bench.BenchError(f"{block_dir / f'{design}.v'} holds the module {netlist.name}, not {design}")
+    nets = block_deck.read_spef(block_dir / f"{design}.spef")
+    lines = block_deck.compose(netlist, nets, block_deck.subcircuits(cell_netlist), f"{design}: ")
+    return design, lines[0].split()[2:], lines
+
+
+def deck(plan, context, top, names, block=()):
+    """(deck lines, control lines, probes, data input) around the block subcircuit top with ports names, whose lines
+    (block) go into the deck where the subcircuit is not in the context's netlist."""
     upper = [name.upper() for name in names]
     missing = [name for name in (*SUPPLIES, CLOCK, *plan.spec.outputs) if name.upper() not in upper]
     if missing:
-        raise bench.BenchError(f"{netlist}: {top} has no port {', '.join(missing)}")
+        raise bench.BenchError(f"{top} has no port {', '.join(missing)}")
     inputs = [name for name in names if name.upper() not in {*SUPPLIES, CLOCK, *(o.upper() for o in plan.spec.outputs)}]
     if len(inputs) != 1:
-        raise bench.BenchError(f"{netlist}: {top} has the other ports {' '.join(inputs) or '(none)'}, expected one data input")
+        raise bench.BenchError(f"{top} has the other ports {' '.join(inputs) or '(none)'}, expected one data input")
     data = inputs[0].lower()
     outputs = [name.lower() for name in plan.spec.outputs]
-    lines = [f"xblock {' '.join(name.lower() for name in names)} {top}",
+    lines = [*block, f"xblock {' '.join(name.lower() for name in names)} {top}",
              f"vvdd vdd 0 {context.vdd:.6g}", f"vvddh vddh 0 {context.vddh:.6g}", "vvss vss 0 0",
              *stimulus(plan, context.vdd, data),
              *(f"cload_{name} {name} 0 {plan.constraints.load:.6g}" for name in outputs),
@@ -313,11 +322,10 @@ def sequence(waves, plan, vddh):
     return count, wrong
 
 
-def delays(waves, plan, vdd, vddh):
-    """{edge: [seconds from CK's middle crossing to the delay output's middle crossing]} over the sampled cycles
-    in which the delay output changes. A cycle in which it crosses its middle other than once, in the direction of
-    the change, gives None."""
-    output = plan.spec.delay_output
+def delays(waves, plan, vdd, vddh, output):
+    """{edge: [seconds from CK's middle crossing to the output's middle crossing]} over the sampled cycles in which
+    the output changes. A cycle in which it crosses its middle other than once, in the direction of the change, gives
+    None."""
     time_, clock, volts = waves["time"], waves[f"v({CLOCK.lower()})"], waves[f"v({output.lower()})"]
     found = {edge: [] for edge in EDGES}
     for cycle in plan.cycles:
@@ -348,16 +356,17 @@ def slowest(values):
 
 
 def errors(simulated, timed):
-    """({edge: percent of OpenSTA's delay by which ngspice's differs}, the greatest magnitude, first of equals)."""
+    """({path: percent of OpenSTA's delay by which ngspice's differs}, the greatest magnitude, first of equals), for
+    simulated and timed {path: seconds}; a missing delay gives no greatest."""
     percents = {}
-    for edge in EDGES:
-        if simulated.get(edge) is None:
-            percents[edge] = None
+    for path in timed:
+        if simulated.get(path) is None:
+            percents[path] = None
         else:
-            percents[edge] = (simulated[edge] - timed[edge]) / timed[edge] * 100
-    if any(value is None for value in percents.values()):
+            percents[path] = (simulated[path] - timed[path]) / timed[path] * 100
+    if not percents or any(value is None for value in percents.values()):
         return percents, None
-    worst = max(EDGES, key=lambda edge: abs(percents[edge]))
+    worst = max(percents, key=lambda path: abs(percents[path]))
     return percents, abs(percents[worst])
 
 
@@ -386,8 +395,9 @@ def energy(waves, plan, supplies):
     return found
 
 
-def measure_block(context, netlist, block_dir, spec=None):
-    """The block bench's figures at the context's corner."""
+def measure_block(context, block_dir, design, spec=None, flat=None):
+    """The block bench's figures at the context's corner: the block composed from the routed netlist, its SPEF and
+    the cells of the context's netlist, or with flat, the one subcircuit of that netlist (the context's own)."""
     spec = spec or settings()
     block_dir = Path(block_dir)
     constraints = read_constraints(block_dir / "constraints.txt")
@@ -399,16 +409,20 @@ def measure_block(context, netlist, block_dir, spec=None):
         raise bench.BenchError(f"{block_dir / 'constraints.txt'}: the flow ran with a data activity of "
                                f"{constraints.data_activity:g} and a duty of {constraints.data_duty:g}, but the pattern "
                                f"has {wanted_activity:g} and {wanted_duty:g}; run make block again")
-    output = spec.delay_output
-    timed = {edge: read_arrival(block_dir / f"sta_{output}_{edge}_{context.corner}.rpt", output, edge, context.corner)
-             for edge in EDGES}
+    timed = {(output, edge): read_arrival(block_dir / f"sta_{output}_{edge}_{context.corner}.rpt", output, edge,
+                                          context.corner)
+             for output in spec.outputs for edge in EDGES}
     estimate = read_power(block_dir / f"power_{context.corner}.rpt") * constraints.period
 
-    lines, control, probes, _ = deck(plan, context, netlist)
-    own = copy.copy(context)
-    own.netlist = Path(netlist)
+    if flat:
+        top, names = ports(flat)
+        block = ()
+    else:
+        top, names, block = composed(block_dir, design, context.netlist)
+    lines, control, probes, _ = deck(plan, context, top, names, block)
     started = time.monotonic()
-    folder = own.run("block", f"extracted block at {context.corner}", lines, control)
+    folder = context.run("block", f"{'flat extraction of the' if flat else 'composed'} block {top} at {context.corner}",
+                         lines, control)
     wall = time.monotonic() - started
     waves = measure.read_waves(folder / "block.txt", probes)
 
@@ -416,13 +430,15 @@ def measure_block(context, netlist, block_dir, spec=None):
     for name, cycle, wanted, value in wrong[:12]:
         print(f"block_sim: {name} after clock {cycle} stands at {value:.3f} V where the pattern says {wanted}",
               file=sys.stderr)
-    found = delays(waves, plan, context.vdd, context.vddh)
-    simulated = {edge: slowest(found[edge]) for edge in EDGES}
+    simulated = {}
+    for output in spec.outputs:
+        found = delays(waves, plan, context.vdd, context.vddh, output)
+        for edge in EDGES:
+            simulated[(output, edge)] = slowest(found[edge])
     percents, worst = errors(simulated, timed)
     drawn = energy(waves, plan, {"vdd": ("i(vvdd)", context.vdd), "vddh": ("i(vvddh)", context.vddh)})
     total = drawn["vdd"][0] + drawn["vddh"][0]
 
-    name = output.lower()
     figures = {
         "outputs_match": "1" if not wrong else "0",
         "samples": str(count),
@@ -434,93 +450,120 @@ def measure_block(context, netlist, block_dir, spec=None):
         "energy_openroad_fj": bench.figure(estimate, 1e15),
         "energy_over_openroad": bench.figure(total / estimate if estimate > 0 else None),
     }
-    for edge in EDGES:
-        figures[f"ck_to_{name}_{edge}_ps"] = bench.figure(simulated[edge], 1e12)
-        figures[f"sta_ck_to_{name}_{edge}_ps"] = bench.figure(timed[edge], 1e12)
-        figures[f"delay_error_{edge}_pct"] = bench.figure(percents[edge])
+    for output, edge in timed:
+        name = f"{output.lower()}_{edge}"
+        figures[f"ck_to_{name}_ps"] = bench.figure(simulated[(output, edge)], 1e12)
+        figures[f"sta_ck_to_{name}_ps"] = bench.figure(timed[(output, edge)], 1e12)
+        figures[f"delay_error_{name}_pct"] = bench.figure(percents[(output, edge)])
     figures["delay_error_pct"] = bench.figure(worst)
     figures["wall_s"] = f"{wall:.1f}"
     return figures
 
 
 def read_results(path):
-    """{figure: value or None where 'failed'} of one corner's printed figures."""
+    """{figure: value or None where 'failed'} of one run's printed figures."""
     try:
         return datasheet.read_figures(path)
     except datasheet.DatasheetError as error:
         raise bench.BenchError(str(error)) from None
 
 
-def judge(limits_path, results):
-    """[(row, corner, figure, value, bounds, passed)] of the block bench's rows of the locked limits, for results
-    {corner: {name: value}} as the bench prints them, without its name. A figure that was not printed or printed as
-    failed does not pass."""
-    try:
-        with open(limits_path, "rb") as stream:
-            rows = tomllib.load(stream).get("spec", [])
-    except OSError as error:
-        raise bench.BenchError(f"cannot read {limits_path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise bench.BenchError(f"{limits_path}: {error}") from None
-    named = {row.get("name"): row for row in rows if isinstance(row, dict)}
-    verdicts = []
-    for name in ROWS:
-        row = named.get(name)
-        if row is None or not isinstance(row.get("figure"), str) or ("min" not in row and "max" not in row):
-            raise bench.BenchError(f"{limits_path} holds no row {name} with a figure and a bound")
-        owner, _, printed = row["figure"].partition(".")
-        if owner != BENCH or not printed:
-            raise bench.BenchError(f"{limits_path}: row {name} judges {row['figure']}, which is no figure of the bench {BENCH}")
-        low, high = row.get("min"), row.get("max")
-        for bound in (low, high):
-            if bound is not None and (isinstance(bound, bool) or not isinstance(bound, (int, float))):
-                raise bench.BenchError(f"{limits_path}: row {name} has the bound {bound!r}, which is no number")
-        words = " and ".join(text for text in (f"at least {low:g}" if low is not None else "",
-                                               f"at most {high:g}" if high is not None else "") if text)
-        for corner, figures in results.items():
-            value = figures.get(printed)
-            passed = value is not None and (low is None or value >= low) and (high is None or value <= high)
-            verdicts.append((name, corner, row["figure"], value, words, passed))
-    return verdicts
+def compared(spec):
+    """The figures that the flat extraction must repeat: energy from each supply and every CK to output delay."""
+    return ["energy_vdd_fj", "energy_vddh_fj",
+            *(f"ck_to_{output.lower()}_{edge}_ps" for output in spec.outputs for edge in EDGES)]
+
+
+def compare(flat, reference, names, within):
+    """[(figure, flat value, reference value, percent of the reference, passed)] for results {name: value or None};
+    a figure missing or failed on either side does not pass."""
+    rows = []
+    for name in names:
+        ours, theirs = flat.get(name), reference.get(name)
+        if ours is None or theirs is None or theirs == 0:
+            rows.append((name, ours, theirs, None, False))
+            continue
+        percent = (ours - theirs) / abs(theirs) * 100
+        rows.append((name, ours, theirs, percent, abs(percent) <= within))
+    return rows
+
+
+def listed(path):
+    """The keys of the pending list's rows, each of which must give a reason."""
+    keys = set()
+    for number, line in enumerate(_read(path, "pending list").splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        parts = text.split(None, 1)
+        if len(parts) < 2:
+            raise bench.BenchError(f"{path}:{number}: the row {parts[0]} gives no reason")
+        keys.add(parts[0])
+    return keys
+
+
+def verdicts(rows, keys, within):
+    """[(verdict, line)] of each compared figure: 'pass', 'miss' where it fails and the pending list names it under
+    MISSES, and 'FAIL' where it fails unlisted or passes listed. A listed figure that is not compared fails too."""
+    found = []
+    for name, ours, theirs, percent, passed in rows:
+        key = MISSES + name
+        shown = "failed" if percent is None else f"{percent:+.2f} %"
+        line = (f"{name}: flat {'failed' if ours is None else f'{ours:g}'}, composed "
+                f"{'failed' if theirs is None else f'{theirs:g}'}, {shown} (at most {within:g} %)")
+        if passed:
+            found.append(("FAIL", f"{line}, but the pending list names {key}") if key in keys else ("pass", line))
+        else:
+            found.append(("miss", f"{line}, listed as {key}") if key in keys else ("FAIL", line))
+    names = {row[0] for row in rows}
+    for key in sorted(keys):
+        if key.startswith(MISSES) and key[len(MISSES):] not in names:
+            found.append(("FAIL", f"the pending list names {key}, which is no compared figure"))
+    return found
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the extracted routed block in ngspice and compare it with "
-                                                 "the pattern and with OpenSTA.")
-    parser.add_argument("--netlist", help="the block's extracted netlist (build/block/NAME/extracted)")
-    parser.add_argument("--block", help="the flow's folder: constraints.txt, sta_*.rpt, power_*.rpt")
+    parser = argparse.ArgumentParser(description="Run the routed block in ngspice and compare it with the pattern "
+                                                 "and with OpenSTA.")
+    parser.add_argument("--block", help="the flow's folder: DESIGN.v, DESIGN.spef, constraints.txt, sta_*.rpt, power_*.rpt")
+    parser.add_argument("--design", help="the routed design's name")
+    parser.add_argument("--flat", help="run this flat extraction of the block in place of the composed deck")
     parser.add_argument("--config", help="run outside signoff, with this configuration's corner")
     parser.add_argument("--corner")
+    parser.add_argument("--netlist", nargs="+", default=[], help="outside signoff, the cells' extracted netlists")
     parser.add_argument("--out", default="build/bench/block")
     parser.add_argument("--activity", action="store_true",
                         help="print the pattern's transitions per cycle and duty, for the flow, and stop")
-    parser.add_argument("--judge", metavar="LIMITS",
-                        help="judge the results, one CORNER.txt per corner, by the block rows of these limits")
-    parser.add_argument("results", nargs="*")
+    parser.add_argument("--compare", nargs=2, metavar=("FLAT", "REFERENCE"),
+                        help="compare the figures that a flat run printed with the composed bench's")
+    parser.add_argument("--pending", default="signoff/pending", help="with --compare, the list of known misses")
     args = parser.parse_args(argv)
     try:
-        if args.judge:
-            if not args.results:
-                raise bench.BenchError("--judge needs the results of at least one corner")
-            verdicts = judge(args.judge, {Path(path).stem: read_results(path) for path in args.results})
-            for name, corner, figure, value, words, passed in verdicts:
-                shown = "failed" if value is None else f"{value:g}"
-                print(f"{'pass' if passed else 'FAIL'} {name} at {corner}: {figure} = {shown}, {words}")
-            return 0 if all(verdict[-1] for verdict in verdicts) else 1
-        if args.results:
-            raise bench.BenchError("result files are read only with --judge")
+        if args.compare:
+            spec = settings()
+            rows = compare(read_results(args.compare[0]), read_results(args.compare[1]), compared(spec),
+                           spec.flat_within)
+            found = verdicts(rows, listed(args.pending), spec.flat_within)
+            for verdict, line in found:
+                print(f"{verdict} {line}")
+            return 0 if all(verdict != "FAIL" for verdict, _ in found) else 1
         if args.activity:
             print(" ".join(f"{value:g}" for value in activity(settings().pattern)))
             return 0
-        if not args.netlist or not args.block:
-            raise bench.BenchError("--netlist and --block are needed")
+        if not args.block or not args.design:
+            raise bench.BenchError("--block and --design are needed")
         if args.config:
             if not args.corner:
                 raise bench.BenchError("--config needs --corner")
-            context = bench.from_config(args.config, args.corner, [args.netlist], Path(args.out) / args.corner)
+            netlists = [args.flat] if args.flat else args.netlist
+            if not netlists:
+                raise bench.BenchError("--config needs --flat or the cells' --netlist")
+            context = bench.from_config(args.config, args.corner, netlists, Path(args.out) / args.corner)
         else:
+            if args.flat:
+                raise bench.BenchError("--flat runs outside signoff, with --config and --corner")
             context = bench.from_signoff()
-        figures = measure_block(context, args.netlist, args.block)
+        figures = measure_block(context, args.block, args.design, flat=context.netlist if args.flat else None)
     except (bench.BenchError, spice.SpiceError, measure.MeasureError) as error:
         print(f"block_sim: {error}", file=sys.stderr)
         return 1

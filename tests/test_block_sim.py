@@ -1,11 +1,12 @@
 import dataclasses
+import math
 import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from scolt import bench, block_sim, measure
+from scolt import bench, block_deck, block_sim, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "block_sim"
@@ -21,7 +22,7 @@ def spec():
 @pytest.fixture(scope="module")
 def one_output(spec):
     """The bench's settings for a block of one output, X0, one clock behind D."""
-    return dataclasses.replace(spec, outputs=("X0",), delay_output="X0")
+    return dataclasses.replace(spec, outputs=("X0",))
 
 
 @pytest.fixture(scope="module")
@@ -38,7 +39,7 @@ def context(folder, netlist=CASE / "standin.spice"):
 def test_settings_of_the_block_bench(spec):
     assert spec.pattern == (1, 1, 0, 1, 0, 0, 0, 1)
     assert spec.outputs == ("X0", "X1", "X2", "X3", "X4", "X5")
-    assert spec.inverted and spec.delay_output == "X0" and spec.periods == 2
+    assert spec.inverted and spec.periods == 2 and spec.flat_within == 5
     assert (spec.low, spec.high) == (pytest.approx(0.1), pytest.approx(0.9))
     assert spec.quiet == pytest.approx(1e-9) and spec.step == pytest.approx(0.1e-9)
 
@@ -48,7 +49,8 @@ def test_settings_of_the_block_bench(spec):
     ('pattern = "1102"', "holds both"),
     ("periods = 1", "at least 2"),
     ('outputs = ["X0", "X0"]', "distinct"),
-    ('delay_output = "X9"', "one of the outputs"),
+    ("flat_within_pct = 0", "must be positive"),
+    ('flat_within_pct = "5"', "no number"),
     ("high = 5", "low below high"),
     ("sample_at = 0.4", "low phase"),
     ("quiet_ns = 0", "must be positive"),
@@ -146,6 +148,12 @@ def test_a_garbled_path_report_fails(tmp_path, edit, words):
 
 def test_power_report_gives_internal_and_switching_power():
     assert block_sim.read_power(CASE / "power_hand.rpt") == pytest.approx(4.1625e-5)
+
+
+def test_power_report_with_no_leakage_is_read(tmp_path):
+    path = tmp_path / "power.rpt"
+    path.write_text((CASE / "power_hand.rpt").read_text().replace("1.000000e-09 4.162600e-05", "0.000000e+00 4.162500e-05"))
+    assert block_sim.read_power(path) == pytest.approx(4.1625e-5)
 
 
 @pytest.mark.parametrize("edit, words", [
@@ -259,7 +267,7 @@ def test_samples_just_inside_and_just_outside_each_threshold(one_output, constra
 def test_delays_of_each_edge_from_the_middle_of_ck(one_output, constraints):
     plan = block_sim.Plan(one_output, constraints)
     time_, clock, volts = square(plan, "X0", 3.3)
-    found = block_sim.delays({"time": time_, "v(ck)": clock, "v(x0)": volts}, plan, 1.2, 3.3)
+    found = block_sim.delays({"time": time_, "v(ck)": clock, "v(x0)": volts}, plan, 1.2, 3.3, "X0")
     # the pattern changes four times in each of its two periods, two rises and two falls of X0 each
     assert len(found["rise"]) == 4 and len(found["fall"]) == 4
     assert all(value == pytest.approx(0.4e-9, abs=1e-12) for value in found["rise"])
@@ -269,7 +277,7 @@ def test_delays_of_each_edge_from_the_middle_of_ck(one_output, constraints):
 def test_an_output_that_never_switches_has_no_delay(one_output, constraints):
     plan = block_sim.Plan(one_output, constraints)
     time_, clock, volts = square(plan, "X0", 3.3, levels=lambda cycle: 0)
-    found = block_sim.delays({"time": time_, "v(ck)": clock, "v(x0)": volts}, plan, 1.2, 3.3)
+    found = block_sim.delays({"time": time_, "v(ck)": clock, "v(x0)": volts}, plan, 1.2, 3.3, "X0")
     assert found["rise"] and all(value is None for value in found["rise"] + found["fall"])
     assert block_sim.slowest(found["rise"]) is None
     _, wrong = block_sim.sequence({"time": time_, "v(x0)": volts}, plan, 3.3)
@@ -279,7 +287,7 @@ def test_an_output_that_never_switches_has_no_delay(one_output, constraints):
 def test_an_output_that_moves_before_its_clock_edge_has_no_delay(one_output, constraints):
     plan = block_sim.Plan(one_output, constraints)
     time_, clock, volts = square(plan, "X0", 3.3, rise=-0.5e-9, fall=-0.5e-9)
-    found = block_sim.delays({"time": time_, "v(ck)": clock, "v(x0)": volts}, plan, 1.2, 3.3)
+    found = block_sim.delays({"time": time_, "v(ck)": clock, "v(x0)": volts}, plan, 1.2, 3.3, "X0")
     assert found["rise"] and all(value is None for value in found["rise"] + found["fall"])
 
 
@@ -293,20 +301,33 @@ def test_the_slowest_delay_of_an_edge(values, expected):
     assert block_sim.slowest(values) == expected
 
 
+def on(output, values):
+    return {(output, edge): value for edge, value in values.items()}
+
+
 @pytest.mark.parametrize("simulated, timed, percents, worst", [
     ({"rise": 1.1e-9, "fall": 2.0e-9}, {"rise": 1.0e-9, "fall": 2.1e-9}, {"rise": 10.0, "fall": -100 / 21}, 10.0),
     ({"rise": 1.0e-9, "fall": 2.2e-9}, {"rise": 1.05e-9, "fall": 2.0e-9}, {"rise": -100 / 21, "fall": 10.0}, 10.0),
     ({"rise": 0.9e-9, "fall": 2.0e-9}, {"rise": 1.0e-9, "fall": 2.0e-9}, {"rise": -10.0, "fall": 0.0}, 10.0),
 ])
 def test_the_greater_error_of_the_two_edges_in_either_order(simulated, timed, percents, worst):
-    found, greatest = block_sim.errors(simulated, timed)
-    assert found == {edge: pytest.approx(value) for edge, value in percents.items()}
+    found, greatest = block_sim.errors(on("X0", simulated), on("X0", timed))
+    assert found == {path: pytest.approx(value) for path, value in on("X0", percents).items()}
     assert greatest == pytest.approx(worst)
 
 
+@pytest.mark.parametrize("first, second, worst", [(1.02e-9, 1.08e-9, 8.0), (1.08e-9, 1.02e-9, 8.0)])
+def test_the_greatest_error_over_every_output_in_either_order(first, second, worst):
+    simulated = {**on("X0", {"rise": first, "fall": 2e-9}), **on("X1", {"rise": second, "fall": 2e-9})}
+    timed = {**on("X0", {"rise": 1e-9, "fall": 2e-9}), **on("X1", {"rise": 1e-9, "fall": 2e-9})}
+    found, greatest = block_sim.errors(simulated, timed)
+    assert len(found) == 4 and greatest == pytest.approx(worst)
+
+
 def test_a_missing_delay_gives_no_error():
-    found, greatest = block_sim.errors({"rise": None, "fall": 1e-9}, {"rise": 1e-9, "fall": 1e-9})
-    assert found["rise"] is None and greatest is None
+    found, greatest = block_sim.errors(on("X0", {"rise": None, "fall": 1e-9}), on("X0", {"rise": 1e-9, "fall": 1e-9}))
+    assert found[("X0", "rise")] is None and greatest is None
+    assert block_sim.errors({}, {}) == ({}, None)
 
 
 def test_energy_per_cycle_less_the_quiet_current_by_hand(one_output, constraints):
@@ -334,7 +355,7 @@ def run_standin(tmp_path, spec, netlist=CASE / "standin.spice"):
     spec = dataclasses.replace(spec, step=20e-12)
     block = tmp_path / "block"
     shutil.copytree(CASE, block)
-    return block_sim.measure_block(context(tmp_path, netlist), netlist, block, spec)
+    return block_sim.measure_block(context(tmp_path, netlist), block, "standin", spec, flat=netlist)
 
 
 def test_standin_block_by_hand(tmp_path, one_output):
@@ -353,8 +374,8 @@ def test_standin_block_by_hand(tmp_path, one_output):
     assert number["ck_to_x0_fall_ps"] == pytest.approx(500.0, abs=1.0)
     # OpenSTA's figures of the hand-written reports lie above (rise) and below (fall) ngspice's
     assert number["sta_ck_to_x0_rise_ps"] == pytest.approx(550.0)
-    assert number["delay_error_rise_pct"] == pytest.approx(-100 / 11, abs=0.2)
-    assert number["delay_error_fall_pct"] == pytest.approx(100 / 9, abs=0.25)
+    assert number["delay_error_x0_rise_pct"] == pytest.approx(-100 / 11, abs=0.2)
+    assert number["delay_error_x0_fall_pct"] == pytest.approx(100 / 9, abs=0.25)
     assert number["delay_error_pct"] == pytest.approx(100 / 9, abs=0.25)
     assert number["energy_openroad_fj"] == pytest.approx(416.25)
     assert number["energy_over_openroad"] == pytest.approx(1.0, rel=0.01)
@@ -382,7 +403,7 @@ def test_the_flow_run_with_another_activity_fails(tmp_path, one_output):
     path = block / "constraints.txt"
     path.write_text(path.read_text().replace("data_activity = 0.5", "data_activity = 0.25"))
     with pytest.raises(bench.BenchError, match="run make block again"):
-        block_sim.measure_block(context(tmp_path), CASE / "standin.spice", block, one_output)
+        block_sim.measure_block(context(tmp_path), block, "standin", one_output, flat=CASE / "standin.spice")
 
 
 class Written:
@@ -409,64 +430,175 @@ def test_missing_or_garbled_ngspice_output_fails(tmp_path, one_output, text, wor
     block = tmp_path / "block"
     shutil.copytree(CASE, block)
     with pytest.raises(measure.MeasureError, match=words):
-        block_sim.measure_block(Written(tmp_path, text), CASE / "standin.spice", block, one_output)
+        block_sim.measure_block(Written(tmp_path, text), block, "standin", one_output, flat=CASE / "standin.spice")
 
 
 def test_main_fails_without_its_files(tmp_path, capsys):
-    assert block_sim.main(["--netlist", str(tmp_path / "none.spice"), "--block", str(tmp_path),
+    assert block_sim.main(["--flat", str(tmp_path / "none.spice"), "--block", str(tmp_path), "--design", "central",
                            "--config", str(ROOT / "signoff" / "central.toml"), "--corner", "typ_1p20V_3p30V_25C",
                            "--out", str(tmp_path / "out")]) == 1
     assert "cannot read a netlist" in capsys.readouterr().err
 
 
-# the stand-in judgement of the locked rows
+# the comparison of the flat extraction with the composed bench
 
-def results(tmp_path, corner, text):
-    path = tmp_path / f"{corner}.txt"
+def results(tmp_path, name, text):
+    path = tmp_path / f"{name}.txt"
     path.write_text(text)
     return path
 
 
-@pytest.mark.parametrize("match, error, passes", [
-    ("1", "10", True),
-    ("0", "3", False),
-    ("1", "10.001", False),
-    ("1", "failed", False),
+def figures(**changed):
+    values = {"energy_vdd_fj": 100.0, "energy_vddh_fj": 600.0, "ck_to_x0_rise_ps": 500.0, "ck_to_x0_fall_ps": 1000.0}
+    values.update(changed)
+    return "".join(f"{name} = {value}\n" for name, value in values.items())
+
+
+@pytest.mark.parametrize("flat, passes", [
+    (105.0, True),
+    (95.0, True),
+    (105.01, False),
+    (94.99, False),
+    ("failed", False),
 ])
-def test_judge_at_and_just_past_each_limit(tmp_path, capsys, match, error, passes):
-    path = results(tmp_path, "typ", f"outputs_match = {match}\ndelay_error_pct = {error}\n")
-    assert block_sim.main(["--judge", str(LIMITS), str(path)]) == (0 if passes else 1)
-    assert len(capsys.readouterr().out.strip().split("\n")) == 2
+def test_flat_figures_just_inside_and_past_the_bound_in_either_direction(tmp_path, one_output, flat, passes):
+    rows = block_sim.compare(block_sim.read_results(results(tmp_path, "flat", figures(energy_vdd_fj=flat))),
+                             block_sim.read_results(results(tmp_path, "composed", figures())),
+                             block_sim.compared(one_output), 5)
+    assert [row[0] for row in rows] == ["energy_vdd_fj", "energy_vddh_fj", "ck_to_x0_rise_ps", "ck_to_x0_fall_ps"]
+    assert rows[0][-1] == passes and all(row[-1] for row in rows[1:])
 
 
-def test_judge_fails_a_corner_that_misses_a_figure(tmp_path, capsys):
-    good = results(tmp_path, "typ", "outputs_match = 1\ndelay_error_pct = 2\n")
-    short = results(tmp_path, "slow", "outputs_match = 1\n")
-    assert block_sim.main(["--judge", str(LIMITS), str(good), str(short)]) == 1
-    assert "FAIL block_delay_vs_sta at slow: block.delay_error_pct = failed" in capsys.readouterr().out
+def test_a_figure_missing_on_either_side_fails(one_output):
+    names = block_sim.compared(one_output)
+    full = {"energy_vdd_fj": 1.0, "energy_vddh_fj": 1.0, "ck_to_x0_rise_ps": 1.0, "ck_to_x0_fall_ps": 1.0}
+    short = {name: value for name, value in full.items() if name != "ck_to_x0_fall_ps"}
+    for flat, reference in ((full, short), (short, full)):
+        rows = block_sim.compare(flat, reference, names, 5)
+        assert [row[0] for row in rows if not row[-1]] == ["ck_to_x0_fall_ps"]
 
 
-@pytest.mark.parametrize("text", ["", "outputs_match = one\n", "outputs_match = 1\noutputs_match = 1\n", "block.outputs_match = 1\n"])
-def test_judge_fails_garbled_results(tmp_path, capsys, text):
-    assert block_sim.main(["--judge", str(LIMITS), str(results(tmp_path, "typ", text))]) == 1
+def test_every_output_and_edge_is_compared(spec):
+    names = block_sim.compared(spec)
+    assert len(names) == 2 + 12 and "ck_to_x5_fall_ps" in names and "ck_to_x1_rise_ps" in names
+
+
+@pytest.mark.parametrize("keys, flat, verdicts", [
+    (set(), 104.0, ["pass"]),
+    (set(), 106.0, ["FAIL"]),
+    ({"block:flat:energy_vdd_fj"}, 106.0, ["miss"]),
+    ({"block:flat:energy_vdd_fj"}, 104.0, ["FAIL"]),
+    ({"block:flat:energy_vdd_fj", "block:flat:ck_to_x9_rise_ps"}, 106.0, ["miss", "FAIL"]),
+    ({"char:energy_fast_edges"}, 104.0, ["pass"]),
+])
+def test_a_miss_passes_only_where_the_pending_list_names_it(keys, flat, verdicts):
+    rows = block_sim.compare({"energy_vdd_fj": flat}, {"energy_vdd_fj": 100.0}, ["energy_vdd_fj"], 5)
+    assert [verdict for verdict, _ in block_sim.verdicts(rows, keys, 5)] == verdicts
+
+
+def test_pending_rows_are_read_by_their_keys(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# comment\n\nblock:flat:energy_vdd_fj   7 % over\ncentral:spec:x  why\n")
+    assert block_sim.listed(path) == {"block:flat:energy_vdd_fj", "central:spec:x"}
+    path.write_text("block:flat:energy_vdd_fj\n")
+    with pytest.raises(bench.BenchError, match="gives no reason"):
+        block_sim.listed(path)
+    with pytest.raises(bench.BenchError, match="cannot read the pending list"):
+        block_sim.listed(tmp_path / "none")
+
+
+def test_compare_exits_on_an_unlisted_miss(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("# none\n")
+    flat = figures(energy_vdd_fj=110.0)
+    names = ["energy_vddh_fj", *(f"ck_to_x{index}_{edge}_ps" for index in range(1, 6) for edge in ("rise", "fall"))]
+    flat += "".join(f"{name} = 1\n" for name in names[1:])
+    composed = figures() + "".join(f"{name} = 1\n" for name in names[1:])
+    arguments = ["--compare", str(results(tmp_path, "flat", flat)), str(results(tmp_path, "composed", composed)),
+                 "--pending", str(pending)]
+    assert block_sim.main(arguments) == 1
+    printed = capsys.readouterr().out
+    assert "FAIL energy_vdd_fj: flat 110, composed 100, +10.00 % (at most 5 %)" in printed
+    pending.write_text("block:flat:energy_vdd_fj   10 % over\n")
+    assert block_sim.main(arguments) == 0
+    assert "miss energy_vdd_fj" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", ["", "energy_vdd_fj = one\n", "energy_vdd_fj = 1\nenergy_vdd_fj = 1\n"])
+def test_compare_fails_garbled_results(tmp_path, capsys, text):
+    good = results(tmp_path, "composed", figures())
+    assert block_sim.main(["--compare", str(results(tmp_path, "flat", text)), str(good)]) == 1
     assert "block_sim:" in capsys.readouterr().err
 
 
-def test_judge_fails_limits_without_the_block_rows(tmp_path, capsys):
-    limits = tmp_path / "limits.toml"
-    limits.write_text('[[spec]]\nname = "block_sequence"\nfigure = "block.outputs_match"\nmin = 1\n')
-    path = results(tmp_path, "typ", "outputs_match = 1\ndelay_error_pct = 2\n")
-    assert block_sim.main(["--judge", str(limits), str(path)]) == 1
-    assert "no row block_delay_vs_sta" in capsys.readouterr().err
+# the composed block on stand-in cells, and the same with X0's capacitance to ground doubled
+
+COMPOSED = ROOT / "tests" / "cases" / "block_deck"
 
 
-def test_judge_fails_a_row_that_judges_another_bench(tmp_path, capsys):
-    limits = tmp_path / "limits.toml"
-    limits.write_text('[[spec]]\nname = "block_sequence"\nfigure = "convert.outputs_match"\nmin = 1\n'
-                      '[[spec]]\nname = "block_delay_vs_sta"\nfigure = "block.delay_error_pct"\nmax = 10\n')
-    path = results(tmp_path, "typ", "outputs_match = 1\ndelay_error_pct = 2\n")
-    assert block_sim.main(["--judge", str(limits), str(path)]) == 1
-    assert "no figure of the bench block" in capsys.readouterr().err
+def run_composed(tmp_path, spec, spef=COMPOSED / "standin.spef"):
+    # the 55 ps charging of X0 needs a step of 5 ps for the energy to come within 1 % (1.3 % low at 20 ps)
+    spec = dataclasses.replace(spec, step=5e-12)
+    block = tmp_path / "block"
+    shutil.copytree(CASE, block)
+    shutil.copy(COMPOSED / "standin.v", block / "standin.v")
+    shutil.copy(spef, block / "standin.spef")
+    figures = block_sim.measure_block(context(tmp_path, COMPOSED / "cells.spice"), block, "standin", spec)
+    deck = (tmp_path / "block" / "deck.sp").read_text()
+    return {name: float(value) for name, value in figures.items()}, deck
+
+
+def test_composed_stand_in_by_hand(tmp_path, one_output):
+    number, deck = run_composed(tmp_path, one_output)
+    assert f'.include "{COMPOSED / "cells.spice"}"' in deck and "xout0 late X0 VDD VDDH VSS drive_x1" in deck
+    assert number["outputs_match"] == 1 and number["samples"] == 16
+    # clock_x1 charges 100 fF from 1.2 V once a cycle
+    assert number["energy_vdd_fj"] == pytest.approx(144.0, rel=0.01)
+    # X0 rises on 0.25 of the cycles and is charged from 3.3 V: 40 fF to ground, 5 fF to CK and the 10 fF load
+    assert number["energy_vddh_fj"] == pytest.approx(0.25 * 55 * 3.3 ** 2, rel=0.01)
+    # 0.5 ns, 3.5 ps until the switch's threshold on the 83 ps input ramp, and ln 2 of 1 kohm times 55 fF
+    assert number["ck_to_x0_rise_ps"] == pytest.approx(500 + 3.47 + 55 * math.log(2), abs=2)
+    assert number["ck_to_x0_fall_ps"] == pytest.approx(500 + 3.47 + 55 * math.log(2), abs=2)
+
+
+def test_doubled_capacitance_of_one_net_moves_the_figures(tmp_path, one_output):
+    text = (COMPOSED / "standin.spef").read_text()
+    doubled = text.replace("*D_NET *3 0.045", "*D_NET *3 0.085").replace("1 X0 0.015", "1 X0 0.030") \
+        .replace("2 *7:X 0.010", "2 *7:X 0.020").replace("3 *3:2 0.015", "3 *3:2 0.030")
+    assert doubled.count("0.030") == 2
+    path = tmp_path / "doubled.spef"
+    path.write_text(doubled)
+    number, _ = run_composed(tmp_path, one_output, path)
+    assert number["energy_vddh_fj"] == pytest.approx(0.25 * 95 * 3.3 ** 2, rel=0.01)
+    assert number["ck_to_x0_rise_ps"] == pytest.approx(500 + 3.47 + 95 * math.log(2), abs=2)
+    assert number["energy_vdd_fj"] == pytest.approx(144.0, rel=0.01)
+
+
+def test_composed_block_stops_on_a_spef_that_misses_a_net(tmp_path, one_output):
+    text = (COMPOSED / "standin.spef").read_text()
+    path = tmp_path / "short.spef"
+    path.write_text(text[:text.index("*D_NET *4")])
+    with pytest.raises(block_deck.DeckError, match="net late is not in the SPEF"):
+        run_composed(tmp_path, one_output, path)
+
+
+def test_composed_block_stops_on_a_cell_missing_from_the_cell_netlist(tmp_path, one_output):
+    cells = tmp_path / "cells.spice"
+    cells.write_text((COMPOSED / "cells.spice").read_text().replace("fill_2", "fill_3"))
+    block = tmp_path / "block"
+    shutil.copytree(CASE, block)
+    shutil.copy(COMPOSED / "standin.v", block / "standin.v")
+    shutil.copy(COMPOSED / "standin.spef", block / "standin.spef")
+    with pytest.raises(block_deck.DeckError, match="fill_2 of FILLER_0_0 is not in the cell netlist"):
+        block_sim.measure_block(context(tmp_path, cells), block, "standin", one_output)
+
+
+def test_a_routed_netlist_of_another_design_fails(tmp_path, one_output):
+    block = tmp_path / "block"
+    shutil.copytree(CASE, block)
+    shutil.copy(COMPOSED / "standin.v", block / "other.v")
+    with pytest.raises(bench.BenchError, match="holds the module standin, not other"):
+        block_sim.measure_block(context(tmp_path, COMPOSED / "cells.spice"), block, "other", one_output)
 
 
 @pytest.mark.parametrize("edit, words", [
@@ -482,4 +614,23 @@ def test_a_block_netlist_without_the_bench_s_ports_fails(tmp_path, one_output, c
     netlist = tmp_path / "block.spice"
     netlist.write_text(edit((CASE / "standin.spice").read_text()))
     with pytest.raises(bench.BenchError, match=words):
-        block_sim.deck(block_sim.Plan(one_output, constraints), context(tmp_path, netlist), netlist)
+        top, names = block_sim.ports(netlist)
+        block_sim.deck(block_sim.Plan(one_output, constraints), context(tmp_path, netlist), top, names)
+
+
+def test_entry_under_signoff_s_environment_prints_the_composed_figures(tmp_path, one_output, monkeypatch, capsys):
+    block = tmp_path / "block"
+    shutil.copytree(CASE, block)
+    shutil.copy(COMPOSED / "standin.v", block / "standin.v")
+    shutil.copy(COMPOSED / "standin.spef", block / "standin.spef")
+    for name, value in (("SIGNOFF_HEADER", HEADER), ("SIGNOFF_NETLIST", COMPOSED / "cells.spice"),
+                        ("SIGNOFF_DIR", tmp_path), ("SPICE_USERINIT_DIR", tmp_path), ("SIGNOFF_CORNER", "hand"),
+                        ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_VDDH", "3.3"), ("SIGNOFF_TEMP", "25")):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(block_sim, "settings", lambda: dataclasses.replace(one_output, step=5e-12))
+    assert block_sim.main(["--block", str(block), "--design", "standin"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert printed["outputs_match"] == "1"
+    assert float(printed["energy_vddh_fj"]) == pytest.approx(0.25 * 55 * 3.3 ** 2, rel=0.01)
+    assert float(printed["ck_to_x0_fall_ps"]) == pytest.approx(500 + 3.47 + 55 * math.log(2), abs=2)
+    assert f'.include "{COMPOSED / "cells.spice"}"' in (tmp_path / "block" / "deck.sp").read_text()
