@@ -356,4 +356,8 @@ every number from ``template.toml``.
    * - ``scolt_supplies``
      - global connections of VDD, VDDH and VSS.
 
-
+The checks at the end of ``scolt_floorplan`` and ``scolt_taps`` (``scolt_check_rows`` and ``scolt_check_taps``) are
+run in OpenROAD by ``tests/test_floorplan.py`` on three rows of 150 sites that hold only the taps, edited after the
+steps. A row moved off the row height by one track or by one database unit, flipped the wrong way, a site short or
+long, or missing, and a row without its tap at either end must stop the run. A tap gap of exactly the largest spacing
+must pass, and one a site wider must stop the run.
