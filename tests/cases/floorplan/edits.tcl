@@ -65,10 +65,11 @@ proc case_move_end_tap_in {index side} {
 }
 
 proc case_report_gaps {} {
+  set index 0
   foreach row [case_rows] {
-    set index [lsearch [case_rows] $row]
     set centres [lmap entry [case_taps $index] {lindex $entry 0}]
     set gaps [lmap left [lrange $centres 0 end-1] right [lrange $centres 1 end] {expr {$right - $left}}]
     puts "tap gaps [$row getName] $gaps"
+    incr index
   }
 }
