@@ -18,7 +18,7 @@ CHAIN_FLOPS ?= 8
 THREADS ?= $(shell nproc)
 
 CHAR_SOURCES := scolt/characterise.py scolt/cells.py scolt/logic.py scolt/measure.py scolt/spice.py scolt/libwrite.py \
-	characterisation.toml signoff/central.toml
+	scolt/template.py characterisation.toml template.toml signoff/central.toml
 
 .PHONY: all setup central characterise views chain block block-sim update-views datasheet test check signoff clean
 .DELETE_ON_ERROR:

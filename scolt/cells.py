@@ -2,11 +2,11 @@ import re
 import tomllib
 from pathlib import Path
 
-from scolt import logic
+from scolt import logic, template
 
 ROOT = Path(__file__).resolve().parent.parent
 GROUND = re.compile(r"VSS\w*|GND", re.I)
-ROLES = ("logic", "tap", "fill", "level_shifter")
+ROLES = ("logic", "tap", "level_shifter")
 STATE = ("IQ", "IQN")
 FF_KEYS = ("clocked_on", "next_state", "nets")
 
@@ -110,11 +110,33 @@ def flip_flop(name, table, inputs, nets):
     return {"clocked_on": clock, "next_state": next_state, "nets": levels}
 
 
+def fill_cells():
+    try:
+        return template.load().fill
+    except template.TemplateError as error:
+        raise CellError(str(error)) from None
+
+
+def role(name, data, fill):
+    """The role of a cell from its cell.toml data. Only [fill] in template.toml makes a fill cell, so that the block's
+    fill list, the LEF's CORE SPACER and the Liberty's is_filler_cell name the same cells."""
+    given = data.get("role")
+    if given == "fill":
+        raise CellError(f"{name}: cell.toml gives role \"fill\", and fill cells are listed under [fill] in template.toml")
+    if given is not None and given not in ROLES:
+        raise CellError(f"{name}: role {given!r} is none of {', '.join(ROLES)}")
+    if name in fill:
+        if given is not None:
+            raise CellError(f"{name} is a fill cell in template.toml, and its cell.toml gives role {given!r}")
+        return "fill"
+    return given or "logic"
+
+
 class Cell:
     """A cell as the characteriser sees it: ports of its extracted netlist, directions of its schematic, its
     functions and supplies from cells/NAME/cell.toml, and its area from its LEF."""
 
-    def __init__(self, name, build, root=ROOT):
+    def __init__(self, name, build, root=ROOT, fill=None):
         self.name = name
         build = Path(build)
         try:
@@ -124,9 +146,7 @@ class Cell:
             raise CellError(f"{name}: cannot read cells/{name}/cell.toml: {error.strerror}") from None
         except tomllib.TOMLDecodeError as error:
             raise CellError(f"{name}: cells/{name}/cell.toml: {error}") from None
-        self.role = data.get("role", "logic")
-        if self.role not in ROLES:
-            raise CellError(f"{name}: role {self.role!r} is none of {', '.join(ROLES)}")
+        self.role = role(name, data, fill_cells() if fill is None else fill)
         self.footprint = data.get("footprint", name)
         self.level_shifter = None
         if self.role == "level_shifter":

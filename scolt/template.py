@@ -33,7 +33,10 @@ class Template:
             self.via1_enclosure = (narrow, wide)
             self.rules = {name: float(value) for name, value in data["rules"].items()}
             self.tap = data["tap"]
-            self.fill = [str(name) for name in data["fill"]["cells"]]
+            self.fill = data["fill"]["cells"]
+            if not (isinstance(self.fill, list) and self.fill and all(isinstance(name, str) and name for name in self.fill)
+                    and len(set(self.fill)) == len(self.fill)):
+                raise TemplateError(f"fill.cells must name each fill cell once, not {self.fill!r}")
             self.grid = dict(data["grid"])
             self.spans = {}
             for half, names in SPANS.items():

@@ -1,10 +1,12 @@
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from scolt import cells
+from scolt import cells, template
 
+ROOT = Path(__file__).resolve().parent.parent
 CASE = Path(__file__).resolve().parent / "cases" / "switch_x1"
 GOOD = {"type": "LH", "input_volts": [0.95, 1.32], "output_volts": [3.0, 3.6]}
 
@@ -54,8 +56,59 @@ def test_unknown_role_fails(tmp_path):
     shutil.copytree(CASE, tmp_path / "case")
     path = tmp_path / "case" / "cells" / "switch_x1" / "cell.toml"
     path.write_text('role = "levelshifter"\n' + path.read_text())
-    with pytest.raises(cells.CellError, match="none of logic, tap, fill, level_shifter"):
+    with pytest.raises(cells.CellError, match="none of logic, tap, level_shifter"):
         cells.Cell("switch_x1", tmp_path / "case", root=tmp_path / "case")
+
+
+def test_fill_role_comes_from_the_template():
+    assert cells.Cell("switch_x1", CASE, root=CASE, fill=["fill_4", "switch_x1"]).role == "fill"
+    assert cells.Cell("switch_x1", CASE, root=CASE, fill=["fill_4", "fill_1"]).role == "logic"
+
+
+@pytest.mark.parametrize("fill", [["fill_4"], ["switch_x1"]], ids=["cell_toml_only", "both"])
+def test_fill_role_in_cell_toml_fails(tmp_path, fill):
+    shutil.copytree(CASE, tmp_path / "case")
+    path = tmp_path / "case" / "cells" / "switch_x1" / "cell.toml"
+    path.write_text('role = "fill"\n' + path.read_text())
+    with pytest.raises(cells.CellError, match=r"listed under \[fill\] in template.toml"):
+        cells.Cell("switch_x1", tmp_path / "case", root=tmp_path / "case", fill=fill)
+
+
+@pytest.mark.parametrize("role", ["logic", "tap"])
+def test_fill_cell_with_a_role_of_its_own_fails(role):
+    with pytest.raises(cells.CellError, match=f"fill cell in template.toml, and its cell.toml gives role '{role}'"):
+        cells.role("fill_4", {"role": role}, ["fill_4", "fill_1"])
+
+
+def test_garbled_fill_list_stops_the_cell(monkeypatch):
+    data = tomllib.loads(template.TEMPLATE.read_text())
+    data["fill"]["cells"] = ["fill_4", "fill_4"]
+    monkeypatch.setattr(template, "load", lambda: template.Template(data))
+    with pytest.raises(cells.CellError, match="fill.cells must name each fill cell once"):
+        cells.Cell("switch_x1", CASE, root=CASE)
+
+
+def test_project_cells_agree_with_the_fill_list():
+    fill = template.load().fill
+    found = {path.parent.name: cells.role(path.parent.name, tomllib.loads(path.read_text()), fill)
+             for path in (ROOT / "cells").glob("*/cell.toml")}
+    assert set(fill) <= set(found)
+    assert sorted(name for name, role in found.items() if role == "fill") == sorted(fill)
+
+
+def test_fill_cells_are_listed_widest_first():
+    # every cell takes the row's height, so area orders them by width
+    fill = template.load().fill
+    areas = [cells.lef_area(ROOT / "lef" / f"{name}.lef", name) for name in fill]
+    assert len(areas) > 1 and areas == sorted(set(areas), reverse=True)
+
+
+def test_fill_cell_without_a_size_fails(tmp_path):
+    lines = (ROOT / "lef" / "fill_4.lef").read_text().splitlines()
+    path = tmp_path / "fill_4.lef"
+    path.write_text("\n".join(line for line in lines if not line.strip().startswith("SIZE")))
+    with pytest.raises(cells.CellError, match="no SIZE for fill_4"):
+        cells.lef_area(path, "fill_4")
 
 
 FLOP = Path(__file__).resolve().parent / "cases" / "swff_x1"

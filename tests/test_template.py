@@ -141,6 +141,15 @@ def test_template_without_fill_cells_fails(tmp_path):
         template.load(write(tmp_path, data))
 
 
+@pytest.mark.parametrize("fill", [[], "fill_4", ["fill_4", 4], ["fill_4", ""], ["fill_4", "fill_1", "fill_4"]],
+                         ids=["empty", "not_a_list", "number", "blank", "twice"])
+def test_garbled_fill_list_fails(fill):
+    data = tomllib.loads(template.TEMPLATE.read_text())
+    data["fill"]["cells"] = fill
+    with pytest.raises(template.TemplateError, match="fill.cells must name each fill cell once"):
+        template.Template(data)
+
+
 def test_template_with_an_empty_span_fails(tmp_path):
     data = tomllib.loads(template.TEMPLATE.read_text())
     data["lv"]["pmos_active"] = [3.2, 2.06]
