@@ -28,7 +28,9 @@ Besides its schematic and layout, each cell has ``cells/CELL/cell.toml``:
      - Liberty ``cell_footprint``
    * - ``role``
      - ``tap`` marks a cell with no logic, written with ``dont_touch`` and ``dont_use``. ``level_shifter`` marks a
-       converter, which needs the ``[level_shifter]`` table and is written with ``dont_use``
+       converter, which needs the ``[level_shifter]`` table and is written with ``dont_use``. A fill cell gives no
+       role here, because it takes ``fill`` from ``[fill]`` in ``template.toml`` (``doc/template.rst``), and is
+       written as a tap is and with ``is_filler_cell``
    * - ``[outputs.PIN] function``
      - the Liberty function of each output, in the inputs of the schematic
    * - ``related_power``

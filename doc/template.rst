@@ -132,3 +132,7 @@ strips and ThickGateOx, each across the cell's full width. An empty site between
 pSD and ThickGateOx strips (NW.b, TGO.e), so a block fills every empty site with them (``[fill]`` in
 ``template.toml``, widest first). Their LEF class is CORE SPACER and their Liberty marks them ``is_filler_cell``,
 ``dont_use`` and ``dont_touch``.
+
+``[fill]`` is the only list of fill cells. The LEF writer and the block's ``filler_placement`` read it, and the
+characteriser gives the role ``fill`` to exactly the cells in it. A ``cell.toml`` that states ``role = "fill"``, or
+gives a listed cell another role, stops the characteriser.
