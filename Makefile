@@ -47,7 +47,8 @@ build/gds/%.gds: cells/$$*/layout.py scolt/draw.py scolt/converter.py scolt/temp
 build/lef/scolt_site.lef: scolt/lef.py template.toml
 	$(PYTHON) scolt/lef.py --site $@
 
-build/lef/%.lef: build/gds/%.gds build/netlist/%.spice scolt/lef.py scolt/access.py scolt/antenna.py template.toml
+build/lef/%.lef: build/gds/%.gds build/netlist/%.spice scolt/lef.py scolt/access.py scolt/antenna.py scolt/cells.py \
+	scolt/draw.py scolt/template.py template.toml
 	$(PYTHON) scolt/lef.py --cell $* --gds build/gds/$*.gds --netlist build/netlist/$*.spice --out $@
 
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice

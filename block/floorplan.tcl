@@ -29,19 +29,26 @@ proc scolt_floorplan {rows sites} {
 }
 
 proc scolt_check_rows {rows sites} {
-  global scolt_row_height
+  global scolt_row_height scolt_site_width
   set height [scolt_dbu $scolt_row_height]
   set found [lsort -command scolt_compare_rows [[ord::get_db_block] getRows]]
   if {[llength $found] != $rows} {
     error "floorplan has [llength $found] rows, not $rows"
   }
+  lassign [[lindex $found 0] getOrigin] left bottom
+  if {$left % [scolt_dbu $scolt_site_width] != 0} {
+    error "row [[lindex $found 0] getName] starts at x [scolt_microns $left], not a whole number of sites from the origin"
+  }
   set index 0
   foreach row $found {
-    set y [lindex [$row getOrigin] 1]
+    lassign [$row getOrigin] x y
     set orient [$row getOrient]
     set expected [expr {$index % 2 ? "MX" : "R0"}]
     if {$y % $height != 0} {
       error "row [$row getName] starts at y [scolt_microns $y], not a whole multiple of the row height"
+    }
+    if {$x != $left || $y != $bottom + $index * $height} {
+      error "row [$row getName] starts at ([scolt_microns $x], [scolt_microns $y]), not straight above the row below"
     }
     if {$orient ne $expected} {
       error "row [$row getName] is $orient, not $expected, so rows do not flip alternately"

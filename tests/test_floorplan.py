@@ -80,8 +80,12 @@ def test_floorplan_and_taps_pass(tmp_path):
     ("case_replace_row 2 0 R0 149", "row ROW_2 has 149 sites, not 150"),
     ("case_replace_row 0 0 R0 151", "row ROW_0 has 151 sites, not 150"),
     ("case_drop_row 1", "floorplan has 2 rows, not 3"),
+    ("case_shift_row 1 1 0", "row ROW_1 starts at (11.0410, 21.8400), not straight above the row below"),
+    ("case_shift_row 2 480 0", "row ROW_2 starts at (11.5200, 32.7600), not straight above the row below"),
+    ("case_shift_row 2 0 10920", "row ROW_2 starts at (11.0400, 43.6800), not straight above the row below"),
+    ("case_shift_row 0 1 0", "row ROW_0 starts at x 11.0410, not a whole number of sites from the origin"),
 ], ids=["one_track_up", "one_dbu_up", "second_row_r0", "first_row_mx", "one_site_short", "one_site_long",
-        "row_missing"])
+        "row_missing", "one_dbu_right", "one_site_right", "gap_of_a_row", "first_row_off_the_sites"])
 def test_row_off_the_template_grid_stops(tmp_path, edit, message):
     stops(tmp_path, message, edit, f"scolt_check_rows {ROWS} {SITES}")
 

@@ -13,6 +13,18 @@ proc case_replace_row {index dy orient sites} {
   odb::dbRow_create [ord::get_db_block] $name $site $x [expr {$y + $dy}] $orient HORIZONTAL $sites $spacing
 }
 
+proc case_shift_row {index dx dy} {
+  set row [lindex [case_rows] $index]
+  set name [$row getName]
+  set site [$row getSite]
+  set spacing [$row getSpacing]
+  set orient [$row getOrient]
+  set sites [$row getSiteCount]
+  lassign [$row getOrigin] x y
+  odb::dbRow_destroy $row
+  odb::dbRow_create [ord::get_db_block] $name $site [expr {$x + $dx}] [expr {$y + $dy}] $orient HORIZONTAL $sites $spacing
+}
+
 proc case_drop_row {index} {
   odb::dbRow_destroy [lindex [case_rows] $index]
 }
