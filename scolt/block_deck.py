@@ -137,8 +137,8 @@ def read_spef(path):
     as one node."""
     text = _read(path, "SPEF")
     lines = [line.split("//")[0].strip() for line in text.split("\n")]
-    divider, delimiter, unit = "/", ":", None
-    names, ports, nets = {}, {}, {}
+    delimiter, unit = ":", None
+    names, nets = {}, {}
     section, current, number = None, None, 0
     raw = []
 
@@ -158,12 +158,10 @@ def read_spef(path):
             continue
         words = line.split()
         key = words[0]
-        if key in ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW", "*BUS_DELIMITER",
-                   "*T_UNIT", "*R_UNIT", "*L_UNIT"):
+        if key in ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW", "*DIVIDER",
+                   "*BUS_DELIMITER", "*T_UNIT", "*R_UNIT", "*L_UNIT"):
             continue
-        if key == "*DIVIDER" and len(words) == 2:
-            divider = words[1]
-        elif key == "*DELIMITER" and len(words) == 2:
+        if key == "*DELIMITER" and len(words) == 2:
             delimiter = words[1]
         elif key == "*C_UNIT":
             if len(words) != 3 or words[2].upper() not in CAPACITANCE_UNITS or not re.fullmatch(NUMBER, words[1]):
@@ -190,10 +188,10 @@ def read_spef(path):
         elif section == "*NAME_MAP" and len(words) == 2 and key.startswith("*"):
             names[key] = words[1].replace("\\", "")
         elif section == "*PORTS" and len(words) >= 2 and words[1] in ("I", "O", "B"):
-            ports[resolve(key)] = words[1]
+            continue
         elif section == "*CONN" and key in ("*P", "*I") and len(words) >= 3 and words[2] in ("I", "O", "B"):
             pin = resolve(words[1])
-            nets[current].pins.add(pin.replace(delimiter, divider) if key == "*I" else pin)
+            nets[current].pins.add(pin.replace(delimiter, "/") if key == "*I" else pin)
         elif section == "*CAP" and len(words) in (3, 4) and re.fullmatch(NUMBER, words[-1]):
             raw.append((number, current, [resolve(token) for token in words[1:-1]], float(words[-1]) * unit))
         elif section == "*RES" and len(words) == 4 and re.fullmatch(NUMBER, words[-1]):
@@ -214,8 +212,8 @@ def read_spef(path):
             owner[pin] = net
 
     def net_of(node, line):
-        if node.replace(delimiter, divider) in owner:
-            return owner[node.replace(delimiter, divider)]
+        if node.replace(delimiter, "/") in owner:
+            return owner[node.replace(delimiter, "/")]
         base, _, inner = node.rpartition(delimiter)
         if base in nets and inner:
             return base
