@@ -8,8 +8,8 @@ The bench writes its own ngspice decks around those two files, runs them one thr
 ``name = value`` lines, which the specification rows of ``signoff/central.limits.toml`` judge. A bench that cannot
 read a file or a wave, or whose ngspice run reports an error, exits with status 1, and ``signoff`` counts the run
 as failed. The flip-flop's benches (retention and flop_clock) work the same way and are described in
-``doc/flipflop.rst``. The block bench (``scolt/block_sim.py``) runs the extracted central block, not the cells, and
-``signoff`` gives it no value yet. It is described in ``doc/block.rst``, "After extraction".
+``doc/flipflop.rst``. The block bench (``scolt/block_sim.py``) runs the routed central block, composed from the
+cells' extracted netlists, and is described in ``doc/block.rst``, "After extraction".
 
 Outside ``signoff``, each bench takes the configuration, a corner and the netlists on its command line:
 

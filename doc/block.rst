@@ -80,7 +80,9 @@ one not yet loaded must be x. The check fails on any mismatch and unless exactly
 (``build/block/central/repeat``) and fails unless both runs write the same DEF. It also fails on any violation in
 the router's DRC report (read by ``scolt/chain_check.py``). It reports timing but does not fail on a negative slack,
 and ``signoff``'s routed check does not judge the block's timing either. CI runs ``make block`` as the stage
-``block`` before ``signoff run``, with a budget of 120 s.
+``block`` before ``signoff run``, with a budget of 120 s. The fault ``block_power_grid_vdd_stripe_missing`` leaves the
+VDD stripe set of the flipped rows out of ``block/flow.tcl``, and ``signoff``'s faults check requires ``make block`` to
+stop on it with ``[ERROR PSM-0069] Check connectivity failed on VDD.``
 
 Results
 ~~~~~~~
@@ -130,36 +132,53 @@ wire delays differ by picoseconds.
 After extraction
 ----------------
 
-The routed central block is also simulated in ngspice on a netlist extracted from its GDS, so that the register is
-seen to shift a pattern through every converter with the wiring as drawn, and one path's delay is compared with
-OpenSTA's.
+The routed central block is simulated in ngspice after extraction, so that the register is seen to shift a pattern
+through every converter with the wiring as routed, and every CK to output path is compared with OpenSTA. The block
+bench runs under ``signoff run`` as the command bench ``block``, on the same cell netlists as every other row, and
+the rows block_sequence and block_delay_vs_sta judge its figures at both corners. A flat extraction of the block's GDS
+by Magic is the second simulation.
 
-Extraction
-~~~~~~~~~~
+Composed deck
+~~~~~~~~~~~~~
 
-``signoff extract`` takes only cells of the configuration's library and of the kit. For the routed block it stops
-with ``central is not in library.cells and has no [[cell]] entry``, and listing the block as a ``[[cell]]`` would
-make ``signoff run`` judge it as a library cell in every group. ``make block`` therefore runs ``block/extract.tcl``
-in Magic with the kit's ``ihp-sg13g2.magicrc`` on ``build/block/central/central.gds``. It uses the extraction
-settings of the netlists that ``signoff extract`` writes for the cells: capacitance to ground and between nets, no
-resistance, no capacitance threshold, and a flat netlist (``ext2spice hierarchy off``) in which the nets inside a
-cell keep the cell's instance name, such as ``dff_x1_0/master``. Magic reports two warnings for each cell on its own,
-a VSS label on two unconnected nodes, which are the cell's two VSS rails. The block joins them, and Magic reports
-nothing for the top cell.
+``scolt/block_deck.py`` builds the block's subcircuit from three sources:
 
-``scolt/block_netlist.py`` then gives every MOSFET line ``pre_layout=0``, as the netlists of ``signoff extract``
-carry it. Without it the kit's models add their own overlap and fringe capacitance to what Magic has extracted
-(design review, finding 31). The rewrite refuses a netlist with anything but the kit's four MOSFETs and
-capacitors, a second subcircuit, a MOSFET that already sets ``pre_layout``, or no MOSFET
-(``tests/test_block_netlist.py``). The netlist, ``build/block/central/extracted/central.spice``, is never committed.
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - file
+     - what it gives
+   * - routed netlist
+     - ``build/block/central/central.v``, from ``write_verilog``
+     - ports, wires and every instance with its named connections, taps and fill cells included
+   * - cell netlists
+     - ``$SIGNOFF_NETLIST``, the netlists of ``signoff extract`` (``pre_layout=0`` on every MOSFET)
+     - the subcircuit of each cell, included in the deck as ``signoff`` hands it over and read only for its ports
+   * - parasitics
+     - ``build/block/central/central.spef``, from ``extract_parasitics``
+     - each routed net's pins, capacitance to ground and coupling to other nets
+
+Every node of a net is taken as one node, so the SPEF's resistances are read over and left out. The largest is
+50 ohm, which with the few femtofarads of a net gives well under a picosecond. Each net's capacitances to ground
+become one capacitor from the net to VSS. OpenROAD lists each coupling capacitance under both of its nets, and each
+such pair becomes one capacitor between the two nets. The block's supplies are ideal sources, as in the cell benches.
+
+The composition stops with an error when a net of the routed netlist is missing from the SPEF, when a SPEF net
+matches no net of the netlist, when a net's pins differ between the two, when a net's capacitances do not add up to
+its total, when a cell is missing from ``$SIGNOFF_NETLIST``, and when a cell port is on no net. The netlist reader
+takes the scalar ports, wires and named connections that ``write_verilog`` writes and refuses buses, ``assign``
+statements and constants. No SPEF reader was found among the Python packages that the project can install, so the
+SPEF reader is the project's own and is held by ``tests/test_block_deck.py``.
 
 The block bench
 ~~~~~~~~~~~~~~~
 
-``scolt/block_sim.py`` writes one ngspice deck around the extracted netlist at a corner, with the header of
-``signoff`` (the kit's cornerMOSlv and cornerMOShv sections, temperature and supplies) and one thread. Its settings
-are ``[block]`` in ``characterisation.toml``. The clock period, D's delay after the clock edge, the input transition
-and the output load come from the flow's ``constraints.txt``, so that ngspice and OpenSTA see the same block.
+``scolt/block_sim.py`` writes one ngspice deck at a corner with the header of ``signoff`` (the kit's cornerMOSlv and
+cornerMOShv sections, temperature and supplies), ``$SIGNOFF_NETLIST`` and the composed subcircuit, and runs it on one
+thread. Its settings are ``[block]`` in ``characterisation.toml``. The clock period, D's delay after the clock edge,
+the input transition and the output load come from the flow's ``constraints.txt``, so that ngspice and OpenSTA see
+the same block.
 
 * The 8-bit pattern 11010001 enters D one bit per clock at 100 MHz, changing 2 ns after each rising edge. Clock and
   data edges are straight ramps of 50 ps from 20 % to 80 %, and each output carries 10 fF.
@@ -171,45 +190,70 @@ and the output load come from the flow's ``constraints.txt``, so that ngspice an
 * Energy per clock cycle is the charge drawn from VDD and from VDDH over the 16 sampled cycles, from 1 ns before the
   first sampled edge, times the supply's voltage, divided by 16. The mean current over the last 1 ns before each
   clock edge of those cycles is taken off as leakage. That current also holds the tails of the edges before it, which
-  decay over nanoseconds, so the figure is an upper bound of the leakage. Its energy per cycle is at most 0.21 % of
-  a supply's energy (VDDH at the slow corner) in the run below.
-* The delay from CK's middle crossing (50 % of VDD) to X0's (50 % of VDDH) is measured at every sampled edge at which
-  X0 changes, and the greatest of each edge, rising and falling, is compared with OpenSTA's arrival time at X0 for
-  that edge at the same corner, from the same flow run (``sta_X0_rise_CORNER.rpt``, ``sta_X0_fall_CORNER.rpt``).
-  ``block.delay_error_pct`` is the greater magnitude of the two differences, in percent of OpenSTA's figure. X0 is
-  driven by lsup_x1 from bit 0.
+  decay over nanoseconds, so the figure is an upper bound of the leakage.
+* The delay from CK's middle crossing (50 % of VDD) to each output's (50 % of VDDH) is measured at every sampled edge
+  at which the output changes. The greatest of each output and edge is compared with OpenSTA's arrival time at that
+  output for that edge at the same corner, from the same flow run (``sta_PORT_EDGE_CORNER.rpt``).
+  ``block.delay_error_pct`` is the greatest magnitude of the twelve differences, in percent of OpenSTA's figure.
 * The energy is compared with OpenROAD's estimate of the same run: the total internal and switching power of
-  ``report_power`` times the period. OpenSTA takes the internal energy from the Liberty and the switching energy from
-  the wire and pin capacitance that OpenROAD extracts, with the activity of the pattern.
-  ``block.energy_over_openroad`` is ngspice's energy from both supplies over that estimate. It is printed, not
-  judged.
+  ``report_power`` times the period, with the activity of the pattern. ``block.energy_over_openroad`` is ngspice's
+  energy from both supplies over that estimate. It is printed, not judged.
 
-``tran`` runs with a print step of 0.1 ns, which also bounds its internal step, and ngspice's default truncation
-error tolerance. In trial runs of a hand-written deck like the bench's on the routed block of commit 63bd381 at the
-typical corner (not kept), a 10 ps step with the characteriser's ``trtol=0.15`` gave 189.36 fJ from VDD and
-683.46 fJ from VDDH against 189.03 fJ and 683.62 fJ with the bench's settings, and CK to X0 delays within 2 ps,
-while the run took 200 s against 52 s.
+``tran`` runs with a print step of 0.1 ns, which also bounds its internal step. In trial runs of a hand-written deck
+like the bench's on the flat extraction of the routed block of commit 63bd381 at the typical corner (not kept), a
+10 ps step with the characteriser's ``trtol=0.15`` gave energies within 0.2 % and CK to X0 delays within 2 ps of the
+bench's settings, while the run took 200 s against 52 s. The composed deck has not been run with the shorter step.
 
 The bench fails (exit 1) when ngspice fails or writes no readable waves, when a file of the flow is missing or holds
-a line it cannot read, and when the flow ran with another activity than the pattern's. An output that never switches
-prints ``outputs_match = 0`` and the delay figures as ``failed``. The bench prints each figure without its own
-name, as ``signoff`` reads a command bench's lines, and the rows name them with it (``block.outputs_match``).
+a line it cannot read, when the composition stops, and when the flow ran with another activity than the pattern's.
+An output that never switches prints ``outputs_match = 0`` and its delay figures as ``failed``.
+
+Flat extraction
+~~~~~~~~~~~~~~~
+
+``signoff extract`` takes only cells of the configuration's library and of the kit, so ``make block`` runs
+``block/extract.tcl`` in Magic with the kit's ``ihp-sg13g2.magicrc`` on ``build/block/central/central.gds``. It uses
+the extraction settings of the netlists that ``signoff extract`` writes for the cells: capacitance to ground and
+between nets, no resistance, no capacitance threshold, and a flat netlist (``ext2spice hierarchy off``) in which the
+nets inside a cell keep the cell's instance name, such as ``dff_x1_0/master``. Magic reports two warnings for each
+cell on its own, a VSS label on two unconnected nodes, which are the cell's two VSS rails. The block joins them, and
+Magic reports nothing for the top cell. ``scolt/block_netlist.py`` then gives every MOSFET line ``pre_layout=0``, as
+the netlists of ``signoff extract`` carry it (design review, finding 31), and refuses a netlist with anything but the
+kit's four MOSFETs and capacitors, a second subcircuit, a MOSFET that already sets ``pre_layout``, or no MOSFET
+(``tests/test_block_netlist.py``).
+
+The flat netlist sees coupling between neighbouring cells and between routed wires and the cells' inner nodes, which
+the composed deck lacks. ``make block-sim`` runs the block bench on it at the typical corner
+(``--flat``, outside ``signoff`` with the same header) and compares its energy per cycle from each supply and its
+twelve CK to output delays with the figures of ``signoff``'s own run of the bench
+(``build/signoff/central/spec/block/typ_1p20V_3p30V_25C/command.log``). A figure that differs by more than 5 % fails
+the comparison unless ``signoff/pending`` lists it under ``block:flat:``, and a listed figure that comes within 5 %
+fails too. The comparison refuses ``signoff`` figures older than the routed block's SPEF. CI runs it as the stage
+``block-sim`` after ``signoff run``.
 
 Sign-off
 ~~~~~~~~
 
-``signoff/central.toml`` lists the bench as the command bench ``block``, but ``signoff`` 1.6c gives it no value:
-``the command of bench block never read $SIGNOFF_NETLIST, so its figures are not this circuit's``. That netlist holds
-the library's cells, and the block bench simulates the block's own extraction. The rows block_sequence and
-block_delay_vs_sta of ``signoff/central.limits.toml`` therefore stay in ``signoff/pending`` with reasons that start
-with ``tool:``. ``make block-sim`` stands in: it runs the bench at both corners outside ``signoff`` with the same
-header (``--config signoff/central.toml --corner CORNER``), writes ``build/block/central/sim/CORNER.txt``, and fails
-unless each corner meets both rows' bounds as the locked file states them. A figure that is missing or printed as
-``failed`` does not pass. CI runs it as the stage ``block-sim`` after ``block``, with a budget of 120 s.
+``signoff/central.toml`` lists the bench as the command bench ``block`` with every central cell, so that
+``$SIGNOFF_NETLIST`` holds each cell that the routed netlist places. ``signoff run`` judges block_sequence and
+block_delay_vs_sta at both corners. Two faults are named against block_sequence, because a fault aimed at a spec row
+runs that row alone (design review, finding 33):
 
-The fault ``tests/faults/block_outputs_swapped.patch`` swaps X0 and X1 in ``block/central.v``. The block still
-routes and passes DRC and LVS against its own netlist, and ``signoff``'s faults check requires ``make block-sim`` to
-fail on it with ``FAIL block_sequence at typ_1p20V_3p30V_25C``.
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - build
+   * - ``block_outputs_swapped``
+     - X0 and X1 swapped in ``block/central.v``; the block still routes and passes DRC and LVS against its own netlist
+     - ``make build/block/central/central.odb``
+   * - ``lsdcvs_output_from_node_a``
+     - lsdcvs_x1's output inverter takes its gate from node A in the schematic and the layout, so that LVS passes
+       and X = !A with no static path
+     - ``make -B build/extracted/lsdcvs_x1.spice``
+
+The second reaches the bench only through ``$SIGNOFF_NETLIST``, since the routed block and its SPEF are unchanged.
 
 Checks of the bench
 ~~~~~~~~~~~~~~~~~~~
@@ -222,62 +266,130 @@ calculation:
 
    * - figure
      - compared with
+   * - energy by supply, delay, composition
+     - ``tests/cases/block_deck``, a routed netlist, SPEF and cells of ideal elements composed and run through the
+       whole bench with a 5 ps step: 100 fF charged from VDD once a cycle (144 fJ) and X0 charged from VDDH through
+       1 kohm on 0.25 of the cycles, with 40 fF to ground, 5 fF to CK and the 10 fF load (149.7 fJ), within 1 %;
+       CK to X0 as 0.5 ns, 3.5 ps to the switch threshold and ln 2 of 55 ps (541.6 ps), within 2 ps. With X0's
+       capacitance to ground doubled in the SPEF, 258.6 fJ and 569.3 ps. The coupling to CK counts once; twice
+       would read 13.6 fJ more.
    * - energy by supply, leakage, delay of each edge, the difference from OpenSTA, the OpenROAD ratio, the sequence
-     - ``tests/cases/block_sim/standin.spice``, a stand-in of ideal elements run through the whole bench with a 20 ps
-       step: 100 fF charged from VDD once a cycle (144 fJ) and 100 fF from VDDH at each of D's 0.25 rises a cycle
-       (272.25 fJ), within 1 %; 1.2 Mohm and 3.3 Mohm from the supplies (1 uA each, whose 12 fJ and 33 fJ a cycle the
-       energies leave out), within 0.1 %; X0 as D inverted and moved on by 8.5 ns on a matched line (500 ps after CK),
-       within 1 ps, against hand-written OpenSTA reports of 550 ps and 450 ps (-9.1 % and +11.1 %); the same stand-in
-       without the inversion (16 wrong samples) and with X0 held low (no delay)
+     - ``tests/cases/block_sim/standin.spice``, a flat stand-in of ideal elements run through the whole bench with a
+       20 ps step: 100 fF charged from VDD once a cycle (144 fJ) and 100 fF from VDDH at each of D's 0.25 rises a
+       cycle (272.25 fJ), within 1 %; 1.2 Mohm and 3.3 Mohm from the supplies (1 uA each, whose 12 fJ and 33 fJ a
+       cycle the energies leave out), within 0.1 %; X0 as D inverted and moved on by 8.5 ns on a matched line
+       (500 ps after CK), within 1 ps, against hand-written OpenSTA reports of 550 ps and 450 ps (-9.1 % and
+       +11.1 %); the same stand-in without the inversion (16 wrong samples) and with X0 held low (no delay)
    * - energy per cycle and leakage
      - a current of 100 nA and a known charge per cycle from each supply, within 2 % and 0.0001 %
    * - delay of each edge
      - an output that rises 0.4 ns and falls 0.7 ns after CK, within 1 ps, and one that moves 0.5 ns before CK,
        which has no delay
    * - greatest difference from OpenSTA
-     - both edges in both orders, and a missing delay
+     - both edges in both orders, two outputs in both orders, and a missing delay
    * - samples
      - one wrong sample; levels at each threshold and 0.05 % of VDDH inside and outside it; outputs that settle
        9.0 ns and 9.7 ns after the clock edge, before and after the sample
+   * - flat against composed
+     - figures 5 % and 5.01 % above and below, a figure missing or failed on either side, and each verdict with and
+       without a pending row
 
-The tests also feed it missing and garbled ngspice output, constraints, path reports, power reports, settings,
-results and block netlists without the bench's ports, each of which must fail, and judge results at and just past
-each row's bound.
+``tests/test_block_deck.py`` feeds the readers and the composition the cases that must stop them, one by one, and
+a SPEF in femtofarads, a coupling listed under one net only, and escaped names and comments in the netlist, which
+must read as the plain case. The tests also feed the bench missing and garbled ngspice output, constraints, path
+reports, power reports (and one with no leakage, which is legitimate), settings, results and flat netlists without
+the bench's ports, each of which must fail.
 
 Results
 ~~~~~~~
 
-Figures of ``make block-sim`` in the clean-clone CI run at commit 2272e82 (stage ``block-sim``: 59 s with both corners
-run at once, against a budget of 120 s). OpenSTA's delays and OpenROAD's power come from the flow run of the same
-CI run.
+Figures of the clean-clone CI run at commit 3d5a058. The block bench's figures are those of ``signoff run``
+(``build/signoff/central/spec/block/CORNER/command.log``), the flat extraction's those of the stage ``block-sim``, and
+OpenSTA's and OpenROAD's come from the flow run of the same CI run. The stage ``signoff-central`` took 452 s, of which
+the spec check took 176 s and the faults check 274 s (51 of 51 faults caught). ``block-sim`` took 48 s.
 
 =====================================  ===============  ===============
 figure                                 typ              slow
 =====================================  ===============  ===============
 outputs correct (block_sequence)       1: 96 of 96      1: 96 of 96
-energy per cycle from VDD              188.9 fJ         151.5 fJ
-energy per cycle from VDDH             683.6 fJ         572.2 fJ
-quiet current from VDD                 13.7 nA          23.0 nA
-quiet current from VDDH                0.04 nA          39.1 nA
+energy per cycle from VDD              176.6 fJ         142.2 fJ
+energy per cycle from VDDH             642.6 fJ         544.1 fJ
+quiet current from VDD                 11.2 nA          19.2 nA
+quiet current from VDDH                0.01 nA          19.7 nA
 OpenROAD's estimate, both supplies     785.7 fJ         650.6 fJ
-ngspice over OpenROAD                  1.110            1.112
-CK to X0 rising, ngspice               612.5 ps         1091.9 ps
-CK to X0 rising, OpenSTA               589.9 ps         1036.5 ps
-CK to X0 falling, ngspice              1227.2 ps        2091.4 ps
-CK to X0 falling, OpenSTA              1199.6 ps        2031.1 ps
-block_delay_vs_sta (greater edge)      3.83 %           5.35 %
-bench wall time                        57.1 s           52.6 s
+ngspice over OpenROAD                  1.043            1.055
+block_delay_vs_sta (greatest)          2.40 %, X0 fall  2.14 %, X0 fall
+bench wall time                        59.3 s           64.0 s
 =====================================  ===============  ===============
 
-Both rows pass at both corners in ``make block-sim``. ngspice is slower than OpenSTA on both edges at both corners, by
-2.3 % to 5.3 %. The two differ in their parasitics (Magic's extraction of the whole GDS against OpenROAD's of the
-routed wires) and in their cell models (ngspice runs the block's own devices, OpenSTA the Liberty tables of the
-netlists of ``signoff extract``). VDDH draws 78 % of the energy at the typical corner and 79 % at the slow one.
-OpenROAD's estimate lies 10 % below ngspice's energy at both corners, close enough to rule out a factor of 2 in
-either. Of its 785.7 fJ at the typical corner, 263.5 fJ is the switching energy of the routed nets' capacitance and
-522.2 fJ the cells' internal energy from the Liberty (215.9 fJ and 434.7 fJ at the slow corner). The switched
-capacitance alone would fall short of ngspice's energy by a factor of 3.3 at both corners, so the estimate takes both
-parts.
+CK to each output in ps, ngspice on the composed deck against OpenSTA's arrival time:
+
+========  ====================  ====================  ====================  ====================
+output    typ rise              typ fall              slow rise             slow fall
+========  ====================  ====================  ====================  ====================
+X0        587.1 / 589.9         1170.9 / 1199.6       1042.1 / 1036.5       1987.7 / 2031.1
+X1        523.8 / 531.7         1093.5 / 1114.1       907.2 / 909.6         1832.0 / 1864.1
+X2        568.4 / 571.8         1150.6 / 1175.2       1010.8 / 1006.6       1955.8 / 1992.6
+X3        522.6 / 532.1         1093.2 / 1114.6       905.5 / 909.8         1830.8 / 1864.2
+X4        574.7 / 579.2         1159.3 / 1187.4       1022.3 / 1018.6       1969.3 / 2011.3
+X5        519.5 / 516.1         1096.0 / 1108.4       900.1 / 884.0         1834.1 / 1852.9
+========  ====================  ====================  ====================  ====================
+
+Both rows pass at both corners. OpenSTA times the same SPEF with the Liberty characterised on the same cell
+netlists, and every falling output is 1.0 % to 2.4 % faster in ngspice than in OpenSTA, every rising one within
+1.9 %. VDDH draws 78 % of the energy at the typical corner and 79 % at the slow one. OpenROAD's estimate lies 4 % to
+5 % below ngspice's energy, close enough to rule out a factor of 2 in either.
+
+The flat extraction against the composed deck at the typical corner, in the same CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - flat
+     - composed
+     - difference
+   * - energy per cycle from VDD
+     - 188.9 fJ
+     - 176.6 fJ
+     - +6.97 %
+   * - energy per cycle from VDDH
+     - 683.6 fJ
+     - 642.6 fJ
+     - +6.38 %
+   * - CK to X0, rise / fall
+     - 612.5 / 1227.4 ps
+     - 587.1 / 1170.9 ps
+     - +4.32 / +4.83 %
+   * - CK to X1, rise / fall
+     - 539.7 / 1160.4 ps
+     - 523.8 / 1093.5 ps
+     - +3.04 / +6.12 %
+   * - CK to X2, rise / fall
+     - 585.8 / 1179.6 ps
+     - 568.4 / 1150.6 ps
+     - +3.06 / +2.52 %
+   * - CK to X3, rise / fall
+     - 541.5 / 1120.2 ps
+     - 522.6 / 1093.2 ps
+     - +3.62 / +2.47 %
+   * - CK to X4, rise / fall
+     - 596.2 / 1204.1 ps
+     - 574.7 / 1159.3 ps
+     - +3.74 / +3.86 %
+   * - CK to X5, rise / fall
+     - 538.0 / 1165.7 ps
+     - 519.5 / 1096.0 ps
+     - +3.56 / +6.35 %
+
+Every flat figure lies above the composed one. Four miss the 5 % bound: both energies, and CK to X1 and to X5
+falling, both through lsdcvs_x1. They stand in ``signoff/pending`` under ``block:flat:``. In the flat netlist of the
+same routed block, each converter's a_b node holds about 0.3 fF more and its nodes A and B about 0.1 fF more than in
+the cells' own extractions, and CK holds 2.7 fF more than the SPEF and the cells give it together. In trial runs of
+the composed deck with the SPEF's capacitances scaled by 0 and by 2 (working tree of commit 955511c, not kept), the
+energy moved by 6.4 fJ from VDD and 51.5 fJ from VDDH for each whole SPEF's worth of wiring. The flat extraction's
+extra energy would take 1.9 (VDD) and 0.8 (VDDH) more of it, far more than the per-net totals differ, so most of the
+difference lies in coupling that no single net's total shows. Where exactly is not known yet.
 
 Chain
 -----
@@ -345,8 +457,9 @@ every number from ``template.toml``.
      - what it does
    * - ``scolt_floorplan ROWS SITES``
      - ``initialize_floorplan`` on ScoltSite, with the core's lower edge one row height above the die's and its left
-       edge a whole number of sites in. It stops unless every row starts on a whole multiple of the row height and
-       rows alternate between R0 and MX.
+       edge a whole number of sites in. It stops unless it finds the rows and sites asked for, the first row starts a
+       whole number of sites from the origin, every row starts on a whole multiple of the row height straight above
+       the one below, and rows alternate between R0 and MX.
    * - ``scolt_tracks``
      - Metal1 to Metal5 tracks at the Metal2 pitch across and the Metal1 track pitch up, from the origin, so that
        every Via1 landing of a cell (``doc/template.rst``) lies on a Metal2 track in every orientation.
@@ -358,6 +471,7 @@ every number from ``template.toml``.
 
 The checks at the end of ``scolt_floorplan`` and ``scolt_taps`` (``scolt_check_rows`` and ``scolt_check_taps``) are
 run in OpenROAD by ``tests/test_floorplan.py`` on three rows of 150 sites that hold only the taps, edited after the
-steps. A row moved off the row height by one track or by one database unit, flipped the wrong way, a site short or
-long, or missing, and a row without its tap at either end must stop the run. A tap gap of exactly the largest spacing
+steps. A row moved off the row height by one track or by one database unit, moved right by one database unit or one
+site, moved up by a whole row height, flipped the wrong way, a site short or long, or missing, and a row without its
+tap at either end must stop the run. A tap gap of exactly the largest spacing
 must pass, and one a site wider must stop the run.

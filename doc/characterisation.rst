@@ -528,7 +528,7 @@ the mutation, so it has no test and no fault.
 In the clean-clone CI run at commit 5687b3e, ``signoff run signoff/central.toml`` passed 41 of 41 faults, the twelve
 above among them, in 223 s.
 
-A further draw at commit 798c958 left four survivors that change behaviour. Two of them sat in code that no unit
+A further draw at commit 798c958 left five survivors that change behaviour. Two of them sat in code that no unit
 test ran, the held side inputs of a cell with two inputs and the script entries of the command benches.
 ``tests/cases/swnand2_x1`` is a NAND of ideal switches whose A swings to VDD and whose B swings to VDDH, so a side
 input held at the moving pin's rail leaves B's switches open. It is characterised at the typical corner on the two
@@ -561,6 +561,10 @@ planted by a patch under ``tests/faults``.
      - the arguments of ``bench.main`` swapped in the script entry
      - ``test_convert_script_prints_the_switch_converter_figures``
      - ``convert_entry_arguments_swapped``
+   * - ``block_sim.py:175``
+     - a power report with a Total column of exactly 0 refused, though a block without leakage is legitimate
+     - ``test_power_report_with_no_leakage_is_read``
+     - ``block_sim_zero_leakage_refused``
 
 Run time
 --------

@@ -7,7 +7,8 @@ findings 17 and 18 from a second reading of the plan, finding 19 from the plante
 findings 20 and 21 from the review after the first landing, which routed a first chain of inv_x1, finding 22 from the
 first build of the converters, and findings 23 to 25 from the review after the converters landed, finding 26 from the
 converter benches, findings 27 to 29 from the build of dff_x1, finding 30 from two mutation draws after it, and
-findings 31 and 32 from the review of the block's simulation after extraction. Finding 20 was reproduced here with the
+findings 31 and 32 from the review of the block's simulation after extraction, and finding 33 from the review of
+the block bench on the netlists of ``signoff extract``. Finding 20 was reproduced here with the
 first inv_x1's LEF in ``make chain``. Where the covering test or run does not exist yet, the row says so, and the item
 stands in ``signoff/pending``.
 
@@ -261,9 +262,9 @@ stands in ``signoff/pending``.
        OpenSTA by about 21 % on a correct layout.
      - high
      - Every MOSFET line of the block's netlist carries ``pre_layout=0``, as the netlists of ``signoff extract`` do.
-     - ``scolt/block_netlist.py`` and ``tests/test_block_netlist.py``, and the row block_delay_vs_sta judged by
-       ``make block-sim`` (``doc/block.rst``, "After extraction"). ``signoff run`` gives the block bench no value yet,
-       so the row stands in ``signoff/pending`` with a ``tool:`` reason.
+     - ``scolt/block_netlist.py`` and ``tests/test_block_netlist.py`` for the flat extraction that ``make block-sim``
+       runs, and the row block_delay_vs_sta, which ``signoff run`` judges on the block composed from the netlists of
+       ``signoff extract`` (``doc/block.rst``, "After extraction").
    * - 32
      - No cell has a reset or multiplexer, so a counter closed through inv_x1 cannot be loaded. A 6-bit ring of
        extracted dff_x1 started at 101000 (tt) and 001011 (ss), both on a 12-state loop outside the intended
@@ -271,5 +272,14 @@ stands in ``signoff/pending``.
      - high
      - The block is a shift register fed from a data input port through inv_x1. A fixed pattern is shifted in, the
        outputs are compared after the register has filled, and energy is averaged over whole periods of the pattern.
-     - The row block_sequence at both corners, judged by ``make block-sim``, and the gate-level simulation of the
-       routed block in ``make block``. The fault ``block_outputs_swapped`` must fail ``make block-sim``.
+     - The row block_sequence at both corners, judged by ``signoff run``, and the gate-level simulation of the
+       routed block in ``make block``. The fault ``block_outputs_swapped`` must fail block_sequence.
+   * - 33
+     - A fault aimed at a specification row runs that row alone, so the block bench sees no cell layout fault that is
+       not named against one of its rows. Under lsup_gates_swapped only the static-current row runs, and the plan's
+       claim that the block's rows judge every layout fault did not hold.
+     - low
+     - The claim is dropped. ``block_outputs_swapped`` and the cell layout fault ``lsdcvs_output_from_node_a``
+       (lsdcvs_x1 with X = !A in schematic and layout alike) are named against block_sequence.
+     - Both faults in the faults check of ``signoff run signoff/central.toml``, each turning block_sequence from
+       passing to failing.

@@ -37,7 +37,7 @@ The project needs, on the PATH:
 | xschem 3.4 | LVS netlists of the schematics |
 | KLayout (Python module `klayout`) | layout generation and LEF writing |
 | ngspice | characterisation, and called by `signoff` |
-| Magic, Netgen, Icarus Verilog, OpenSTA, Yosys | called by `signoff`; Magic also extracts the routed block for `make block-sim`, and Icarus Verilog and yosys-abc run in the unit tests on the Verilog and Liberty views |
+| Magic, Netgen, Icarus Verilog, OpenSTA, Yosys | called by `signoff`; Magic also extracts the routed block flat for `make block-sim`, and Icarus Verilog and yosys-abc run in the unit tests on the Verilog and Liberty views |
 | OpenROAD | placement and routing of blocks ([doc/block.rst](doc/block.rst)) |
 | OpenROAD-flow-scripts, under `$FLOW_HOME` | the block's GDS stream script, KLayout technology writer and IHP SG13G2 extraction rules, run where they lie |
 
@@ -51,8 +51,8 @@ it:
     make signoff
 
 Run the tests, which install the Python packages of `requirements.txt`, run the unit tests, build and characterise
-the cells, place and route the central block, simulate it after extraction, run `signoff run signoff/central.toml`,
-route the chain and print the open items:
+the cells, place and route the central block, run `signoff run signoff/central.toml`, simulate the block's flat
+extraction against it, route the chain and print the open items:
 
     make check
 
@@ -65,10 +65,13 @@ point of inv_x1 and lsup_x1 again to show where the charge of their negative VDD
 ([doc/characterisation.rst](doc/characterisation.rst)), and compares the convert bench with the Liberty and a
 hand-written standby deck ([doc/benches.rst](doc/benches.rst)). `make block` places and routes the central block (six dff_x1
 into lsup_x1 and lsdcvs_x1) in OpenROAD, streams its GDS, times it at both corners and simulates its routed netlist
-([doc/block.rst](doc/block.rst)), and `signoff run` runs the kit's DRC and LVS on it. `make block` also extracts the
-routed block with Magic, and `make block-sim` runs that netlist in ngspice at both corners, shifting a pattern through
-every converter, and judges it by the rows block_sequence and block_delay_vs_sta, which `signoff run` cannot judge yet
-(signoff/pending). `make chain` places and routes a
+([doc/block.rst](doc/block.rst)), and `signoff run` runs the kit's DRC and LVS on it. The block bench, a command bench
+of `signoff run`, composes the routed block from its Verilog netlist, its SPEF and the cells' extracted netlists,
+shifts a pattern through every converter at both corners and compares every CK to output delay with OpenSTA (rows
+block_sequence and block_delay_vs_sta). The SPEF is read by the project's own reader (`scolt/block_deck.py`), because
+no SPEF reader was found among the Python packages that the project can install. `make block` also extracts the
+routed block flat with Magic, and `make block-sim`, run after `signoff run`, runs that netlist through the same bench
+at the typical corner and compares its energy and delays with `signoff`'s figures. `make chain` places and routes a
 chain of 40 inv_x1 in OpenROAD and fails on any router violation or pin without access. After a change to a cell, to `template.toml` or to
 the characteriser, `make update-views` copies the rebuilt LEF, Liberty and Verilog files and the template table into
 the committed tree, and `signoff run` compares them with fresh builds.
