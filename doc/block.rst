@@ -202,7 +202,9 @@ the same block.
 ``tran`` runs with a print step of 0.1 ns, which also bounds its internal step. In trial runs of a hand-written deck
 like the bench's on the flat extraction of the routed block of commit 63bd381 at the typical corner (not kept), a
 10 ps step with the characteriser's ``trtol=0.15`` gave energies within 0.2 % and CK to X0 delays within 2 ps of the
-bench's settings, while the run took 200 s against 52 s. The composed deck has not been run with the shorter step.
+bench's settings, while the run took 200 s against 52 s. The composed deck at the typical corner with a 10 ps print
+step (working tree of commit ccc64b2, not kept) gave 176.8 fJ from VDD and 642.8 fJ from VDDH, within 0.13 % of the
+bench's figures below, and every CK to output delay within 0.9 ps, in 184 s.
 
 The bench fails (exit 1) when ngspice fails or writes no readable waves, when a file of the flow is missing or holds
 a line it cannot read, when the composition stops, and when the flow ran with another activity than the pattern's.
