@@ -160,7 +160,8 @@ Composed deck
      - each routed net's pins, capacitance to ground and coupling to other nets
 
 Every node of a net is taken as one node, so the SPEF's resistances are read over and left out. The largest is
-50 ohm, which with the few femtofarads of a net gives well under a picosecond. Each net's capacitances to ground
+49.5 ohm in the SPEF of the clean-clone CI run at commit 3d5a058, which with the few femtofarads of a net gives well
+under a picosecond. Each net's capacitances to ground
 become one capacitor from the net to VSS. OpenROAD lists each coupling capacitance under both of its nets, and each
 such pair becomes one capacitor between the two nets. The block's supplies are ideal sources, as in the cell benches.
 
@@ -229,8 +230,9 @@ the composed deck lacks. ``make block-sim`` runs the block bench on it at the ty
 (``--flat``, outside ``signoff`` with the same header) and compares its energy per cycle from each supply and its
 twelve CK to output delays with the figures of ``signoff``'s own run of the bench
 (``build/signoff/central/spec/block/typ_1p20V_3p30V_25C/command.log``). A figure that differs by more than 5 % fails
-the comparison unless ``signoff/pending`` lists it under ``block:flat:``, and a listed figure that comes within 5 %
-fails too. The comparison refuses ``signoff`` figures older than the routed block's SPEF. CI runs it as the stage
+the comparison unless ``signoff/pending`` lists it under ``block:flat:``. A listed figure still fails when it differs
+by more than 10 % (``flat_listed_within_pct``), so that a listed miss cannot hide a factor of 2, when either side
+printed it as failed, and when it comes within 5 %. The comparison refuses ``signoff`` figures older than the routed block's SPEF. CI runs it as the stage
 ``block-sim`` after ``signoff run``.
 
 Sign-off
@@ -293,8 +295,8 @@ calculation:
      - one wrong sample; levels at each threshold and 0.05 % of VDDH inside and outside it; outputs that settle
        9.0 ns and 9.7 ns after the clock edge, before and after the sample
    * - flat against composed
-     - figures 5 % and 5.01 % above and below, a figure missing or failed on either side, and each verdict with and
-       without a pending row
+     - figures 5 % and 5.01 % above and below, a figure missing or failed on either side, each verdict with and
+       without a pending row, and listed misses 9.99 % and 10.01 % above, 10.01 % below and a factor of 2 above
 
 ``tests/test_block_deck.py`` feeds the readers and the composition the cases that must stop them, one by one, and
 a SPEF in femtofarads, a coupling listed under one net only, and escaped names and comments in the netlist, which
@@ -385,9 +387,10 @@ The flat extraction against the composed deck at the typical corner, in the same
      - +3.56 / +6.35 %
 
 Every flat figure lies above the composed one. Four miss the 5 % bound: both energies, and CK to X1 and to X5
-falling, both through lsdcvs_x1. They stand in ``signoff/pending`` under ``block:flat:``. In the flat netlist of the
-same routed block, each converter's a_b node holds about 0.3 fF more and its nodes A and B about 0.1 fF more than in
-the cells' own extractions, and CK holds 2.7 fF more than the SPEF and the cells give it together. In trial runs of
+falling, both through lsdcvs_x1. They stand in ``signoff/pending`` under ``block:flat:``. In the flat netlist and
+the cells' extracted netlists of the same CI run, each converter's a_b node holds 0.29 fF to 0.37 fF more in the flat
+netlist, lsdcvs_x1's nodes A and B 0.03 fF to 0.12 fF more, and CK 2.75 fF more than the SPEF and the cells give it
+together (18.69 fF against 15.94 fF). In trial runs of
 the composed deck with the SPEF's capacitances scaled by 0 and by 2 (working tree of commit 955511c, not kept), the
 energy moved by 6.4 fJ from VDD and 51.5 fJ from VDDH for each whole SPEF's worth of wiring. The flat extraction's
 extra energy would take 1.9 (VDD) and 0.8 (VDDH) more of it, far more than the per-net totals differ, so most of the

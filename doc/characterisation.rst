@@ -535,8 +535,8 @@ input held at the moving pin's rail leaves B's switches open. It is characterise
 by two grid, with every delay within 2 % of R C ln 2 (20 kohm falling and 10 kohm rising, onto 10 fF and the load)
 and each pin capacitance within 2 % of its capacitor. The script entries of convert, kit_compare and flop_clock are
 run with ``--config`` on their switch stand-ins, as flip_margin's already was. The retention entry runs in the
-test's own process on waves written in place of ngspice's, because its full pauses take about 20 s. Each survivor is
-planted by a patch under ``tests/faults``.
+test's own process on waves written in place of ngspice's, because its full pauses took 22 s in a run on the
+working tree of commit 939d834. Each survivor is planted by a patch under ``tests/faults``.
 
 .. list-table::
    :header-rows: 1

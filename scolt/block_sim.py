@@ -37,6 +37,7 @@ class Settings:
     quiet: float
     step: float
     flat_within: float
+    flat_listed_within: float
     slew_lower: float
     slew_upper: float
     options: str
@@ -89,11 +90,13 @@ def settings(path=ROOT / "characterisation.toml"):
                      _number(table, "lead_ns", where) * 1e-9, _number(table, "sample_at", where),
                      _number(table, "high", where) / 100, _number(table, "low", where) / 100,
                      _number(table, "quiet_ns", where) * 1e-9, _number(table, "step_ns", where) * 1e-9,
-                     _number(table, "flat_within_pct", where),
+                     _number(table, "flat_within_pct", where), _number(table, "flat_listed_within_pct", where),
                      _number(limits, "slew_lower", f"{path} [thresholds]") / 100,
                      _number(limits, "slew_upper", f"{path} [thresholds]") / 100, table["options"])
     if min(found.lead, found.quiet, found.step, found.flat_within) <= 0:
         raise bench.BenchError(f"{where}: lead_ns, quiet_ns, step_ns and flat_within_pct must be positive")
+    if found.flat_listed_within <= found.flat_within:
+        raise bench.BenchError(f"{where}: flat_listed_within_pct must exceed flat_within_pct")
     if not 0 < found.low < found.high < 1:
         raise bench.BenchError(f"{where}: low and high must lie between 0 and 100 percent, low below high")
     if not 0.5 < found.sample_at < 1:
@@ -502,9 +505,10 @@ def listed(path):
     return keys
 
 
-def verdicts(rows, keys, within):
-    """[(verdict, line)] of each compared figure: 'pass', 'miss' where it fails and the pending list names it under
-    MISSES, and 'FAIL' where it fails unlisted or passes listed. A listed figure that is not compared fails too."""
+def verdicts(rows, keys, within, listed_within):
+    """[(verdict, line)] of each compared figure: 'pass', 'miss' where it lies past within but inside listed_within and
+    the pending list names it under MISSES, and 'FAIL' where it fails unlisted, passes listed, was not measured on
+    either side, or lies past listed_within. A listed figure that is not compared fails too."""
     found = []
     for name, ours, theirs, percent, passed in rows:
         key = MISSES + name
@@ -513,8 +517,12 @@ def verdicts(rows, keys, within):
                 f"{'failed' if theirs is None else f'{theirs:g}'}, {shown} (at most {within:g} %)")
         if passed:
             found.append(("FAIL", f"{line}, but the pending list names {key}") if key in keys else ("pass", line))
+        elif key in keys and percent is not None and abs(percent) <= listed_within:
+            found.append(("miss", f"{line}, listed as {key}"))
+        elif key in keys:
+            found.append(("FAIL", f"{line}, listed as {key} but past {listed_within:g} % or not measured"))
         else:
-            found.append(("miss", f"{line}, listed as {key}") if key in keys else ("FAIL", line))
+            found.append(("FAIL", line))
     names = {row[0] for row in rows}
     for key in sorted(keys):
         if key.startswith(MISSES) and key[len(MISSES):] not in names:
@@ -543,7 +551,7 @@ def main(argv=None):
             spec = settings()
             rows = compare(read_results(args.compare[0]), read_results(args.compare[1]), compared(spec),
                            spec.flat_within)
-            found = verdicts(rows, listed(args.pending), spec.flat_within)
+            found = verdicts(rows, listed(args.pending), spec.flat_within, spec.flat_listed_within)
             for verdict, line in found:
                 print(f"{verdict} {line}")
             return 0 if all(verdict != "FAIL" for verdict, _ in found) else 1

@@ -39,7 +39,7 @@ def context(folder, netlist=CASE / "standin.spice"):
 def test_settings_of_the_block_bench(spec):
     assert spec.pattern == (1, 1, 0, 1, 0, 0, 0, 1)
     assert spec.outputs == ("X0", "X1", "X2", "X3", "X4", "X5")
-    assert spec.inverted and spec.periods == 2 and spec.flat_within == 5
+    assert spec.inverted and spec.periods == 2 and (spec.flat_within, spec.flat_listed_within) == (5, 10)
     assert (spec.low, spec.high) == (pytest.approx(0.1), pytest.approx(0.9))
     assert spec.quiet == pytest.approx(1e-9) and spec.step == pytest.approx(0.1e-9)
 
@@ -50,6 +50,7 @@ def test_settings_of_the_block_bench(spec):
     ("periods = 1", "at least 2"),
     ('outputs = ["X0", "X0"]', "distinct"),
     ("flat_within_pct = 0", "must be positive"),
+    ("flat_listed_within_pct = 5", "must exceed flat_within_pct"),
     ('flat_within_pct = "5"', "no number"),
     ("high = 5", "low below high"),
     ("sample_at = 0.4", "low phase"),
@@ -486,14 +487,21 @@ def test_every_output_and_edge_is_compared(spec):
 @pytest.mark.parametrize("keys, flat, verdicts", [
     (set(), 104.0, ["pass"]),
     (set(), 106.0, ["FAIL"]),
+    (set(), 94.0, ["FAIL"]),
     ({"block:flat:energy_vdd_fj"}, 106.0, ["miss"]),
+    ({"block:flat:energy_vdd_fj"}, 94.0, ["miss"]),
+    ({"block:flat:energy_vdd_fj"}, 109.99, ["miss"]),
+    ({"block:flat:energy_vdd_fj"}, 110.01, ["FAIL"]),
+    ({"block:flat:energy_vdd_fj"}, 89.99, ["FAIL"]),
+    ({"block:flat:energy_vdd_fj"}, 200.0, ["FAIL"]),
+    ({"block:flat:energy_vdd_fj"}, None, ["FAIL"]),
     ({"block:flat:energy_vdd_fj"}, 104.0, ["FAIL"]),
     ({"block:flat:energy_vdd_fj", "block:flat:ck_to_x9_rise_ps"}, 106.0, ["miss", "FAIL"]),
     ({"char:energy_fast_edges"}, 104.0, ["pass"]),
 ])
-def test_a_miss_passes_only_where_the_pending_list_names_it(keys, flat, verdicts):
+def test_a_miss_passes_only_where_the_pending_list_names_it_and_within_the_listed_bound(keys, flat, verdicts):
     rows = block_sim.compare({"energy_vdd_fj": flat}, {"energy_vdd_fj": 100.0}, ["energy_vdd_fj"], 5)
-    assert [verdict for verdict, _ in block_sim.verdicts(rows, keys, 5)] == verdicts
+    assert [verdict for verdict, _ in block_sim.verdicts(rows, keys, 5, 10)] == verdicts
 
 
 def test_pending_rows_are_read_by_their_keys(tmp_path):
