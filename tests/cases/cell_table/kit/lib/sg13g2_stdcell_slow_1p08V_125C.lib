@@ -1,0 +1,64 @@
+library (kit_slow_case) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,ff);
+  leakage_power_unit : "1nW";
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  lu_table_template (delay_template) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("40, 80");
+    index_2 ("2, 12");
+  }
+  power_lut_template (energy_template) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("40, 80");
+    index_2 ("2, 12");
+  }
+  cell (kit_inv) {
+    area : 5.4432;
+    cell_leakage_power : 0.31;
+    pin (Y) {
+      direction : "output";
+      function : "!(A)";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_template) {
+          values ("95, 95", "95, 95");
+        }
+        rise_transition (delay_template) {
+          values ("75, 75", "75, 75");
+        }
+        cell_fall (delay_template) {
+          values ("85, 85", "85, 85");
+        }
+        fall_transition (delay_template) {
+          values ("65, 65", "65, 65");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          values ("2.5, 2.5", "2.5, 2.5");
+        }
+        fall_power (energy_template) {
+          values ("0.5, 0.5", "0.5, 0.5");
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 2.6;
+    }
+  }
+}

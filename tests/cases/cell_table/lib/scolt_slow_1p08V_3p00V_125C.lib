@@ -1,0 +1,65 @@
+library (scolt_slow_case) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1, pf);
+  leakage_power_unit : "1pW";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  lu_table_template (delay_template) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.04, 0.08");
+    index_2 ("0.002, 0.012");
+  }
+  power_lut_template (energy_template) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.04, 0.08");
+    index_2 ("0.002, 0.012");
+  }
+  cell (inv_case) {
+    area : 20.9664;
+    cell_leakage_power : 300;
+    pin (A) {
+      direction : input;
+      capacitance : 0.003;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_template) {
+          values ("0.090, 0.090", "0.090, 0.090");
+        }
+        rise_transition (delay_template) {
+          values ("0.070, 0.070", "0.070, 0.070");
+        }
+        cell_fall (delay_template) {
+          values ("0.080, 0.080", "0.080, 0.080");
+        }
+        fall_transition (delay_template) {
+          values ("0.060, 0.060", "0.060, 0.060");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_template) {
+          values ("0.003, 0.003", "0.003, 0.003");
+        }
+        fall_power (energy_template) {
+          values ("0.001, 0.001", "0.001, 0.001");
+        }
+      }
+    }
+  }
+}

@@ -1,0 +1,241 @@
+library (scolt_typ_case) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1, pf);
+  leakage_power_unit : "1pW";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  lu_table_template (delay_template) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.04, 0.08");
+    index_2 ("0.002, 0.012");
+  }
+  power_lut_template (energy_template) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.04, 0.08");
+    index_2 ("0.002, 0.012");
+  }
+  cell (inv_case) {
+    area : 20.9664;
+    cell_leakage_power : 61.5;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0031;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ("0.020, 0.060", "0.040, 0.120");
+        }
+        rise_transition (delay_template) {
+          values ("0.030, 0.050", "0.040, 0.080");
+        }
+        cell_fall (delay_template) {
+          values ("0.010, 0.030", "0.030, 0.050");
+        }
+        fall_transition (delay_template) {
+          values ("0.020, 0.040", "0.020, 0.060");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_template) {
+          values ("0.002, 0.004", "0.003, 0.005");
+        }
+        fall_power (energy_template) {
+          values ("0.001, 0.001", "0.002, 0.002");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template) {
+          values ("0.0005, 0.0005", "0.0005, 0.0005");
+        }
+        fall_power (energy_template) {
+          values ("-0.0002, -0.0002", "-0.0002, -0.0002");
+        }
+      }
+    }
+  }
+  cell (nand_case) {
+    area : 26.208;
+    cell_leakage_power : 90;
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0025;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A&B)";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_template) {
+          values ("0.05, 0.05", "0.05, 0.05");
+        }
+        rise_transition (delay_template) {
+          values ("0.03, 0.03", "0.03, 0.03");
+        }
+        cell_fall (delay_template) {
+          values ("0.02, 0.02", "0.02, 0.02");
+        }
+        fall_transition (delay_template) {
+          values ("0.01, 0.01", "0.01, 0.01");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        cell_rise (delay_template) {
+          values ("0.04, 0.04", "0.04, 0.04");
+        }
+        rise_transition (delay_template) {
+          values ("0.02, 0.02", "0.02, 0.02");
+        }
+        cell_fall (delay_template) {
+          values ("0.03, 0.03", "0.03, 0.03");
+        }
+        fall_transition (delay_template) {
+          values ("0.04, 0.04", "0.04, 0.04");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          values ("0.003, 0.003", "0.003, 0.003");
+        }
+        fall_power (energy_template) {
+          values ("0.001, 0.001", "0.001, 0.001");
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_template) {
+          values ("0.002, 0.002", "0.002, 0.002");
+        }
+        fall_power (energy_template) {
+          values ("0.003, 0.003", "0.003, 0.003");
+        }
+      }
+    }
+  }
+  cell (nand_swapped_case) {
+    area : 26.208;
+    cell_leakage_power : 90;
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0025;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A&B)";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_template) {
+          values ("0.04, 0.04", "0.04, 0.04");
+        }
+        rise_transition (delay_template) {
+          values ("0.02, 0.02", "0.02, 0.02");
+        }
+        cell_fall (delay_template) {
+          values ("0.03, 0.03", "0.03, 0.03");
+        }
+        fall_transition (delay_template) {
+          values ("0.04, 0.04", "0.04, 0.04");
+        }
+      }
+      timing () {
+        related_pin : "B";
+        cell_rise (delay_template) {
+          values ("0.05, 0.05", "0.05, 0.05");
+        }
+        rise_transition (delay_template) {
+          values ("0.03, 0.03", "0.03, 0.03");
+        }
+        cell_fall (delay_template) {
+          values ("0.02, 0.02", "0.02, 0.02");
+        }
+        fall_transition (delay_template) {
+          values ("0.01, 0.01", "0.01, 0.01");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template) {
+          values ("0.002, 0.002", "0.002, 0.002");
+        }
+        fall_power (energy_template) {
+          values ("0.003, 0.003", "0.003, 0.003");
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_template) {
+          values ("0.003, 0.003", "0.003, 0.003");
+        }
+        fall_power (energy_template) {
+          values ("0.001, 0.001", "0.001, 0.001");
+        }
+      }
+    }
+  }
+  cell (flop_case) {
+    area : 40;
+    cell_leakage_power : 150;
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (CK) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+    }
+  }
+  cell (split_case) {
+    area : 20;
+    cell_leakage_power : 70;
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+    }
+    pin (Z) {
+      direction : output;
+      function : "A";
+    }
+  }
+}
