@@ -1,5 +1,7 @@
 CENTRAL_CELLS := inv_x1 tap_x1 fill_1 fill_4 lsdcvs_x1 lsup_x1 dff_x1
-CELLS := $(CENTRAL_CELLS)
+LIBRARY_CELLS := inv_x4 buf_x2
+CELLS := $(CENTRAL_CELLS) $(LIBRARY_CELLS)
+KIT_PAIRS := inv_x1=sg13g2_inv_1 inv_x4=sg13g2_inv_4 buf_x2=sg13g2_buf_2
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
 TYPICAL := $(firstword $(CORNERS))
 RETURNED_CHARGE_CELLS := inv_x1 lsup_x1
@@ -8,6 +10,7 @@ XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set top_subckt 1; set lvs_netlist 1; set undo_type memory
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 LEF_DIR ?= build/lef
+CENTRAL_LIB := build/lib/central
 BLOCK_DIR ?= build/block
 CHAIN_DIR = $(BLOCK_DIR)/chain
 CENTRAL_DIR = $(BLOCK_DIR)/central
@@ -17,12 +20,14 @@ KIT_MAP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
 RCX_RULES := $(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
 CHAIN_STAGES ?= 40
 CHAIN_FLOPS ?= 8
+CHAIN_INVERTERS ?= inv_x4=8
+CHAIN_BUFFERS ?= buf_x2=8
 THREADS ?= $(shell nproc)
 
 CHAR_SOURCES := scolt/characterise.py scolt/cells.py scolt/logic.py scolt/measure.py scolt/spice.py scolt/libwrite.py \
 	scolt/template.py characterisation.toml template.toml signoff/central.toml
 
-.PHONY: all setup central characterise views chain block block-sim update-views datasheet test check signoff clean
+.PHONY: all setup central characterise library views chain block block-sim update-views datasheet test check signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -32,9 +37,14 @@ central: $(CENTRAL_CELLS:%=build/netlist/%.spice) $(CENTRAL_CELLS:%=build/gds/%.
 	$(CENTRAL_CELLS:%=build/lef/%.lef) build/lef/scolt_site.lef build/doc/template_table.rst \
 	$(CENTRAL_CELLS:%=build/extracted/%.spice) $(CENTRAL_CELLS:%=build/antenna/%.txt)
 
-characterise: build/verilog/.written build/char/returned_charge.txt build/bench/convert_check.txt
+characterise: build/verilog/.central build/char/returned_charge.txt build/bench/convert_check.txt
 
-views: central characterise
+# the cells past the central set, and the whole library's Liberty, Verilog and comparison with the kit
+library: $(LIBRARY_CELLS:%=build/netlist/%.spice) $(LIBRARY_CELLS:%=build/gds/%.gds) $(LIBRARY_CELLS:%=build/lef/%.lef) \
+	$(LIBRARY_CELLS:%=build/extracted/%.spice) $(LIBRARY_CELLS:%=build/antenna/%.txt) build/verilog/.written \
+	build/doc/cell_table.rst
+
+views: central characterise library
 
 build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -52,41 +62,55 @@ build/lef/%.lef: build/gds/%.gds build/netlist/%.spice scolt/lef.py scolt/access
 	$(PYTHON) scolt/lef.py --cell $* --gds build/gds/$*.gds --netlist build/netlist/$*.spice --out $@
 
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
-	signoff extract signoff/central.toml $*
+	signoff extract $(if $(filter $*,$(CENTRAL_CELLS)),signoff/central.toml,signoff/scolt.toml) $*
 
 build/antenna/%.txt: build/lef/%.lef build/extracted/%.spice scolt/antenna.py
 	@mkdir -p $(@D)
 	$(PYTHON) scolt/antenna.py --cell $* --lef build/lef/$*.lef --extracted build/extracted/$*.spice > $@
 	@cat $@
 
-build/lib/.written: $(CENTRAL_CELLS:%=build/extracted/%.spice) $(CENTRAL_CELLS:%=build/lef/%.lef) \
+# the central cells' Liberty, which signoff/central.toml judges; the library's adds the other cells to their data
+$(CENTRAL_LIB)/.written: $(CENTRAL_CELLS:%=build/extracted/%.spice) $(CENTRAL_CELLS:%=build/lef/%.lef) \
 	$(CENTRAL_CELLS:%=cells/%/cell.toml) $(CHAR_SOURCES)
-	$(PYTHON) scolt/characterise.py --config signoff/central.toml $(CENTRAL_CELLS)
+	$(PYTHON) scolt/characterise.py --config signoff/central.toml --lib-dir $(CENTRAL_LIB) $(CENTRAL_CELLS)
+	@touch $@
+
+build/lib/.written: $(CENTRAL_LIB)/.written $(LIBRARY_CELLS:%=build/extracted/%.spice) $(LIBRARY_CELLS:%=build/lef/%.lef) \
+	$(LIBRARY_CELLS:%=cells/%/cell.toml) signoff/scolt.toml
+	$(PYTHON) scolt/characterise.py --config signoff/scolt.toml --lib-dir build/lib $(CENTRAL_CELLS:%=--reuse %) $(LIBRARY_CELLS)
+	@touch $@
+
+build/verilog/.central: $(CENTRAL_LIB)/.written scolt/verilog.py
+	$(PYTHON) scolt/verilog.py --config signoff/central.toml --lib-dir $(CENTRAL_LIB) $(CENTRAL_CELLS)
 	@touch $@
 
 build/verilog/.written: build/lib/.written scolt/verilog.py
-	$(PYTHON) scolt/verilog.py --config signoff/central.toml $(CENTRAL_CELLS)
+	$(PYTHON) scolt/verilog.py --config signoff/scolt.toml $(LIBRARY_CELLS)
 	@touch $@
 
+build/doc/cell_table.rst: build/lib/.written scolt/cell_table.py characterisation.toml
+	$(PYTHON) scolt/cell_table.py --out $@ --lib build/lib --lef build/lef $(KIT_PAIRS:%=--pair %)
+
 # one table point of each cell whose VDD energy entries go negative, simulated again with the charge split by terminal
-build/char/returned_charge.txt: build/lib/.written scolt/returned_charge.py
+build/char/returned_charge.txt: $(CENTRAL_LIB)/.written scolt/returned_charge.py
 	@mkdir -p $(@D)
 	rm -f $@.part
 	@for cell in $(RETURNED_CHARGE_CELLS); do for corner in $(CORNERS); do \
 	  echo "$(PYTHON) scolt/returned_charge.py --config signoff/central.toml --cell $$cell --corner $$corner"; \
-	  $(PYTHON) scolt/returned_charge.py --config signoff/central.toml --cell $$cell --corner $$corner >> $@.part || exit 1; \
+	  $(PYTHON) scolt/returned_charge.py --config signoff/central.toml --cell $$cell --corner $$corner \
+	    --lib $(CENTRAL_LIB)/scolt_$$corner.lib >> $@.part || exit 1; \
 	  echo >> $@.part; done; done
 	mv $@.part $@
 	@grep -E "^(cell|corner|entry|simulated|difference|swapped .*) =" $@
 
 # the convert bench's delays and energies against the Liberty, and its standby currents against a hand-written deck
-build/bench/convert_check.txt: build/lib/.written build/extracted/lsup_x1.spice scolt/convert_check.py scolt/convert.py \
+build/bench/convert_check.txt: $(CENTRAL_LIB)/.written build/extracted/lsup_x1.spice scolt/convert_check.py scolt/convert.py \
 	scolt/bench.py tests/cases/convert_check/lsup_x1_standby.sp
 	@mkdir -p $(@D)
 	rm -f $@.part
 	@for corner in $(CORNERS); do \
 	  echo "$(PYTHON) scolt/convert_check.py --corner $$corner --cell lsup_x1"; \
-	  $(PYTHON) scolt/convert_check.py --corner $$corner --cell lsup_x1 --lib build/lib/scolt_$$corner.lib \
+	  $(PYTHON) scolt/convert_check.py --corner $$corner --cell lsup_x1 --lib $(CENTRAL_LIB)/scolt_$$corner.lib \
 	    --deck tests/cases/convert_check/lsup_x1_standby.sp --extracted build/extracted/lsup_x1.spice >> $@.part || exit 1; \
 	done
 	mv $@.part $@
@@ -99,15 +123,18 @@ $(BLOCK_DIR)/template.tcl: scolt/block_template.py scolt/template.py template.to
 	$(PYTHON) scolt/block_template.py $@
 
 $(CHAIN_DIR)/chain.v: scolt/chain_netlist.py Makefile
-	$(PYTHON) scolt/chain_netlist.py --stages $(CHAIN_STAGES) --flops $(CHAIN_FLOPS) $@
+	$(PYTHON) scolt/chain_netlist.py --stages $(CHAIN_STAGES) --flops $(CHAIN_FLOPS) $(CHAIN_INVERTERS:%=--inverters %) \
+	  $(CHAIN_BUFFERS:%=--buffers %) $@
 
 # the check runs after a failed openroad run as well, so that it names what is missing
-chain: $(BLOCK_DIR)/template.tcl $(CHAIN_DIR)/chain.v $(LEF_DIR)/scolt_site.lef $(LEF_DIR)/inv_x1.lef $(LEF_DIR)/tap_x1.lef $(LEF_DIR)/dff_x1.lef
+CHAIN_CELLS := inv_x1 dff_x1 inv_x4 buf_x2 tap_x1
+
+chain: $(BLOCK_DIR)/template.tcl $(CHAIN_DIR)/chain.v $(LEF_DIR)/scolt_site.lef $(CHAIN_CELLS:%=$(LEF_DIR)/%.lef)
 	@test -f $(TECH_LEF) || { echo "no tech LEF $(TECH_LEF)"; exit 1; }
 	rm -f $(CHAIN_DIR)/chain.odb $(CHAIN_DIR)/chain.def $(CHAIN_DIR)/drc.rpt $(CHAIN_DIR)/access.txt $(CHAIN_DIR)/openroad.log
 	@status=0; \
 	SCOLT_TEMPLATE_TCL=$(BLOCK_DIR)/template.tcl SCOLT_TECH_LEF=$(TECH_LEF) SCOLT_LEF_DIR=$(LEF_DIR) \
-	SCOLT_NETLIST=$(CHAIN_DIR)/chain.v SCOLT_OUT=$(CHAIN_DIR) SCOLT_THREADS=$(THREADS) \
+	SCOLT_NETLIST=$(CHAIN_DIR)/chain.v SCOLT_CELLS="$(CHAIN_CELLS)" SCOLT_OUT=$(CHAIN_DIR) SCOLT_THREADS=$(THREADS) \
 	  openroad -exit -no_init block/chain.tcl > $(CHAIN_DIR)/openroad.log 2>&1 || status=$$?; \
 	[ $$status -eq 0 ] || echo "openroad exited with status $$status (see $(CHAIN_DIR)/openroad.log)"; \
 	$(PYTHON) scolt/chain_check.py --drc $(CHAIN_DIR)/drc.rpt --access $(CHAIN_DIR)/access.txt \
@@ -118,7 +145,7 @@ block: $(CENTRAL_DIR)/central.gds $(CENTRAL_DIR)/nets.txt $(CENTRAL_DIR)/gate_si
 	$(CENTRAL_DIR)/extracted/central.spice
 
 CENTRAL_INPUTS := block/flow.tcl block/floorplan.tcl block/central.v $(BLOCK_DIR)/template.tcl \
-	$(CENTRAL_CELLS:%=$(LEF_DIR)/%.lef) $(LEF_DIR)/scolt_site.lef $(CORNERS:%=build/lib/scolt_%.lib) \
+	$(CENTRAL_CELLS:%=$(LEF_DIR)/%.lef) $(LEF_DIR)/scolt_site.lef $(CORNERS:%=$(CENTRAL_LIB)/scolt_%.lib) \
 	characterisation.toml scolt/block_sim.py
 
 # central_flow OUT THREADS
@@ -126,7 +153,7 @@ define central_flow
 	@test -f $(TECH_LEF) || { echo "no tech LEF $(TECH_LEF)"; exit 1; }
 	@mkdir -p $(1)
 	SCOLT_TEMPLATE_TCL=$(BLOCK_DIR)/template.tcl SCOLT_TECH_LEF=$(TECH_LEF) SCOLT_LEF_DIR=$(LEF_DIR) \
-	SCOLT_CELLS="$(CENTRAL_CELLS)" SCOLT_CORNERS="$(CORNERS)" SCOLT_LIB_DIR=build/lib \
+	SCOLT_CELLS="$(CENTRAL_CELLS)" SCOLT_CORNERS="$(CORNERS)" SCOLT_LIB_DIR=$(CENTRAL_LIB) \
 	SCOLT_NETLIST=block/central.v SCOLT_DESIGN=central SCOLT_ROWS=3 SCOLT_SITES=150 SCOLT_PERIOD_NS=10 \
 	SCOLT_INPUT_SLEW_NS=0.05 SCOLT_LOAD_PF=0.01 SCOLT_RCX_RULES=$(RCX_RULES) SCOLT_OUT=$(1) SCOLT_THREADS=$(2) \
 	SCOLT_DATA_ACTIVITY=$$(set -- $$($(PYTHON) scolt/block_sim.py --activity) && echo $$1) \
@@ -170,8 +197,8 @@ $(CENTRAL_DIR)/sim/flat_%.txt: $(CENTRAL_DIR)/extracted/central.spice $(CENTRAL_
 	@cat $@
 
 # wire length and net capacitance by the supply that drives each net
-$(CENTRAL_DIR)/nets.txt: $(CENTRAL_DIR)/central.odb scolt/block_nets.py build/lib/scolt_typ_1p20V_3p30V_25C.lib
-	$(PYTHON) scolt/block_nets.py --nets $(@D)/nets.rpt --lib build/lib/scolt_typ_1p20V_3p30V_25C.lib \
+$(CENTRAL_DIR)/nets.txt: $(CENTRAL_DIR)/central.odb scolt/block_nets.py $(CENTRAL_LIB)/scolt_$(TYPICAL).lib
+	$(PYTHON) scolt/block_nets.py --nets $(@D)/nets.rpt --lib $(CENTRAL_LIB)/scolt_$(TYPICAL).lib \
 	  --log $(@D)/openroad.log > $@.part
 	mv $@.part $@
 	@cat $@
@@ -196,7 +223,7 @@ update-views: views
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
-	cp build/doc/template_table.rst doc/
+	cp build/doc/template_table.rst build/doc/cell_table.rst doc/
 
 # doc/datasheet.rst from the figures of the last signoff run; RUN names that run in the datasheet
 datasheet: scolt/datasheet.py
@@ -220,6 +247,7 @@ check:
 signoff: setup
 	$(MAKE) views
 	signoff run signoff/central.toml
+	signoff run signoff/scolt.toml
 
 clean:
 	rm -rf build

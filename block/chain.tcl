@@ -1,4 +1,4 @@
-foreach name {SCOLT_TEMPLATE_TCL SCOLT_TECH_LEF SCOLT_LEF_DIR SCOLT_NETLIST SCOLT_OUT SCOLT_THREADS} {
+foreach name {SCOLT_TEMPLATE_TCL SCOLT_TECH_LEF SCOLT_LEF_DIR SCOLT_NETLIST SCOLT_CELLS SCOLT_OUT SCOLT_THREADS} {
   if {![info exists env($name)] || $env($name) eq ""} {
     error "environment variable $name is not set"
   }
@@ -16,24 +16,48 @@ set_thread_count $env(SCOLT_THREADS)
 
 # views
 read_lef $env(SCOLT_TECH_LEF)
-foreach lef [list scolt_site inv_x1 dff_x1 $scolt_tap_cell] {
+foreach lef [list scolt_site {*}[lsort -unique [list {*}$env(SCOLT_CELLS) $scolt_tap_cell]]] {
   read_lef [file join $env(SCOLT_LEF_DIR) $lef.lef]
 }
 read_verilog $env(SCOLT_NETLIST)
 link_design chain
 
 # floorplan
-scolt_floorplan 5 110
+scolt_floorplan 6 120
 scolt_tracks
 scolt_taps
 scolt_supplies
 place_pins -hor_layers Metal3 -ver_layers Metal2
 
+# Each cell must be routed in all four orientations. The rows give R0 and MX, and a cell that has only one of the two
+# mirror images in a row of either kind has one instance flipped in its place, which keeps the placement legal.
+proc scolt_flip_for_orientations {} {
+  set found [dict create]
+  foreach inst [lsort -command scolt_compare_names [[ord::get_db_block] getInsts]] {
+    dict lappend found "[[$inst getMaster] getName] [$inst getOrient]" $inst
+  }
+  set masters [lsort -unique [lmap key [dict keys $found] {lindex $key 0}]]
+  foreach master $masters {
+    foreach {first second} {R0 MY MY R0 MX R180 R180 MX} {
+      set have [expr {[dict exists $found "$master $first"] ? [dict get $found "$master $first"] : {}}]
+      if {[llength $have] > 1 && ![dict exists $found "$master $second"]} {
+        set inst [lindex $have 0]
+        set corner [$inst getLocation]
+        $inst setOrient $second
+        $inst setLocation {*}$corner
+        dict set found "$master $first" [lrange $have 1 end]
+        dict set found "$master $second" [list $inst]
+        puts "flipped [$inst getName] ($master) from $first to $second"
+      }
+    }
+  }
+}
+
 # placement
-# optimize_mirroring flips cells, so that every orientation of inv_x1 and dff_x1 is placed and routed
 global_placement
 detailed_placement
 optimize_mirroring
+scolt_flip_for_orientations
 check_placement -verbose
 
 # routing

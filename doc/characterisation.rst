@@ -4,10 +4,15 @@ Characterisation
 The timing and power views of every cell come from ngspice runs on the netlist that ``signoff extract`` writes
 for it, so Liberty, the ``signoff`` re-simulation and the benches all see the same circuit. ``make characterise``
 runs ``scolt/characterise.py`` on the extracted netlists of the central cells at both corners of
-``signoff/central.toml``, writes ``build/lib/scolt_CORNER.lib``, and then ``scolt/verilog.py`` writes
-``build/verilog/CELL.v`` from the typical Liberty. ``make update-views`` copies both into ``lib/`` and
-``verilog/``, and the ``rebuilt`` check of ``signoff run`` compares the committed files with a fresh build
-(Liberty figures within 1 %).
+``signoff/central.toml`` and writes their Liberty to ``build/lib/central/scolt_CORNER.lib``, which
+``signoff/central.toml`` judges. ``make library`` then characterises the other cells and writes the whole library
+to ``build/lib/scolt_CORNER.lib``, taking the central cells' data from the first run
+(``build/char/CORNER/CELL.json``, refused where it is older than the cell's extracted netlist or was made on other
+table indices). ``scolt/verilog.py`` writes ``build/verilog/CELL.v`` from the typical Liberty of each run.
+``make update-views`` copies the library's Liberty and every model into ``lib/`` and ``verilog/``, and the
+``rebuilt`` check of ``signoff run signoff/scolt.toml`` compares the committed files with a fresh build (Liberty
+figures within 1 %). One Liberty file per corner thus holds every cell, and ``signoff/central.toml`` judges a build
+of the central cells alone, because ``signoff`` requires a configuration to list every cell of its Liberty.
 
 Each deck starts with the same lines that ``signoff`` puts before a cell: the kit's corner sections for lv and hv
 MOS, resistors, capacitors, bipolars and diodes, ``.option seed=1``, ``.temp``, ``.param vdd`` and the corner's own
@@ -318,8 +323,9 @@ past each limit, both orders wherever a greatest value is picked, and missing or
 the typical corner on a two by two grid, and each edge's energy from each supply must lie within 2 % of
 C V\ :sup:`2`, each standby current within 0.1 % of V/R, and the pin capacitance within 2 % of 2 fF.
 
-Each planted error is a patch under ``tests/faults``, listed as a ``[[fault]]`` of ``signoff/central.toml``, so that
-every ``signoff run`` applies it to a copy and expects the named test to fail.
+Each planted error is a patch under ``tests/faults``, listed as a ``[[fault]]`` of ``signoff/common.toml``, which
+``signoff/central.toml`` and ``signoff/scolt.toml`` both include, so that every ``signoff run`` applies it to a copy
+and expects the named test to fail.
 
 .. list-table::
    :header-rows: 1
@@ -459,7 +465,7 @@ The draw is a score, not a gate. A fresh draw with another seed at each review s
 
 Two further draws of 45 mutants at commit 5862174 (seed 5120 over fifteen modules, the benches and checks included,
 and seed 7331 over nine older modules) left thirteen survivors that change behaviour. Twelve now fail a named test
-and stand as ``[[fault]]`` patches in ``signoff/central.toml``, which ``signoff run`` applies to a copy on every run.
+and stand as ``[[fault]]`` patches in ``signoff/common.toml``, which ``signoff run`` applies to a copy on every run.
 Six of them showed that the flip-flop paths of ``characterise.py`` ran in no unit test, which the tests of
 ``flop_plan`` and ``flop_collect`` above now cover.
 

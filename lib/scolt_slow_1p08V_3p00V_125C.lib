@@ -54,6 +54,125 @@ library (scolt_slow_1p08V_3p00V_125C) {
     variable_1 : constrained_pin_transition;
     index_1 ("0.01, 0.15, 1.2");
   }
+  cell (buf_x2) {
+    area : 26.208;
+    cell_footprint : "buf";
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 829.968;
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDD;
+      value : 1044.86;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDD;
+      value : 615.078;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00217676;
+      rise_capacitance : 0.00217637;
+      fall_capacitance : 0.00217715;
+      max_transition : 1.2;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      power_down_function : "!VDD + VSS";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "0.0777506, 0.0844696, 0.0956072, 0.114698, 0.147764, 0.212071, 0.339635", \
+            "0.0866825, 0.0933916, 0.104516, 0.123605, 0.156709, 0.221017, 0.348601", \
+            "0.105089, 0.111794, 0.122833, 0.141867, 0.174927, 0.239333, 0.366975", \
+            "0.142327, 0.148973, 0.159965, 0.178871, 0.211944, 0.276349, 0.404094", \
+            "0.200466, 0.208317, 0.220481, 0.240091, 0.272969, 0.336991, 0.464558", \
+            "0.281479, 0.291576, 0.306782, 0.329238, 0.363426, 0.427194, 0.554018", \
+            "0.390685, 0.403573, 0.423374, 0.451778, 0.490455, 0.555074, 0.680851" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.0247093, 0.0300449, 0.0408201, 0.0633085, 0.107289, 0.197495, 0.379391", \
+            "0.024709, 0.0300498, 0.040827, 0.0632265, 0.107372, 0.197478, 0.379386", \
+            "0.0246922, 0.0300673, 0.0408709, 0.0633193, 0.107277, 0.197504, 0.379363", \
+            "0.0254789, 0.0306501, 0.0412393, 0.063527, 0.107443, 0.197501, 0.379389", \
+            "0.0345256, 0.0388987, 0.0478163, 0.0674763, 0.108928, 0.197829, 0.37938", \
+            "0.0505693, 0.0552208, 0.0633333, 0.0801551, 0.116901, 0.201325, 0.380453", \
+            "0.0755553, 0.0810695, 0.0902173, 0.105568, 0.136081, 0.211534, 0.384819" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.084263, 0.0909759, 0.101723, 0.118996, 0.146547, 0.197343, 0.296323", \
+            "0.0928528, 0.0995444, 0.11029, 0.127555, 0.155125, 0.205913, 0.304915", \
+            "0.110712, 0.117367, 0.128063, 0.145299, 0.172881, 0.223734, 0.322751", \
+            "0.146901, 0.153488, 0.164111, 0.181344, 0.208971, 0.259902, 0.358983", \
+            "0.20362, 0.211158, 0.22282, 0.240976, 0.269062, 0.319915, 0.418874", \
+            "0.280258, 0.28964, 0.303918, 0.324867, 0.355284, 0.407314, 0.506216", \
+            "0.377914, 0.38968, 0.407847, 0.434015, 0.469249, 0.524236, 0.623218" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.0262258, 0.0307471, 0.0392522, 0.0556853, 0.0867165, 0.150469, 0.280973", \
+            "0.0262367, 0.0307578, 0.0392367, 0.0556747, 0.0867234, 0.150427, 0.280974", \
+            "0.0262418, 0.030791, 0.0392934, 0.055746, 0.0867135, 0.150489, 0.280974", \
+            "0.0267709, 0.0312642, 0.0396986, 0.0560234, 0.086896, 0.15051, 0.280979", \
+            "0.0354922, 0.0393203, 0.0465341, 0.0608566, 0.0896191, 0.151423, 0.281098", \
+            "0.0519871, 0.0558386, 0.062597, 0.0753042, 0.1009, 0.158444, 0.283828", \
+            "0.0779493, 0.0822407, 0.0894179, 0.101267, 0.12303, 0.17352, 0.292142" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_template) {
+          values ( \
+            "0.00508717, 0.00518412, 0.00533666, 0.00551412, 0.00569025, 0.00580621, 0.00586851", \
+            "0.0050282, 0.00512311, 0.00527238, 0.00544549, 0.00562361, 0.00574597, 0.00581135", \
+            "0.00495483, 0.00504138, 0.00516973, 0.00531988, 0.00549489, 0.00563434, 0.00571958", \
+            "0.00488019, 0.0049399, 0.00503516, 0.00515753, 0.00532561, 0.00548397, 0.00560314", \
+            "0.00493254, 0.00495465, 0.00500807, 0.00508776, 0.00524302, 0.00540129, 0.0055412", \
+            "0.00522426, 0.00518761, 0.00518059, 0.00522391, 0.00534865, 0.00546389, 0.00560724", \
+            "0.00603363, 0.00588333, 0.00577539, 0.00573628, 0.00576411, 0.00584281, 0.00596184" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.00798341, 0.00808885, 0.00825609, 0.00844273, 0.00858243, 0.00867034, 0.00871997", \
+            "0.00791935, 0.00802343, 0.00818606, 0.00837079, 0.0085131, 0.00860336, 0.00865387", \
+            "0.00784487, 0.00793649, 0.00807929, 0.00824931, 0.008398, 0.00850408, 0.00856697", \
+            "0.0077778, 0.00783936, 0.00794779, 0.00809565, 0.00824908, 0.00838385, 0.00847698", \
+            "0.00785089, 0.00786677, 0.00792601, 0.00803497, 0.00817471, 0.00832254, 0.00844494", \
+            "0.00818807, 0.00812842, 0.00811016, 0.00815156, 0.00824681, 0.00837811, 0.00851442", \
+            "0.00906318, 0.00887444, 0.00871757, 0.00864459, 0.00865723, 0.00873698, 0.00885735" \
+          );
+        }
+      }
+    }
+  }
   cell (dff_x1) {
     area : 94.3488;
     cell_footprint : "dff";
@@ -477,6 +596,125 @@ library (scolt_slow_1p08V_3p00V_125C) {
             "-0.000248656, -0.000275316, -0.000285533, -0.000262303, -0.000204994, -0.000132918, -7.26099e-05", \
             "0.000174252, 8.40997e-05, -1.42932e-05, -9.71516e-05, -0.000136723, -0.000126756, -8.72386e-05", \
             "0.00118105, 0.000997423, 0.000766912, 0.000516304, 0.000294321, 0.000125593, 3.57824e-05" \
+          );
+        }
+      }
+    }
+  }
+  cell (inv_x4) {
+    area : 31.4496;
+    cell_footprint : "inv";
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 1269.32;
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDD;
+      value : 603.459;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDD;
+      value : 1935.17;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0120643;
+      rise_capacitance : 0.0120644;
+      fall_capacitance : 0.0120641;
+      max_transition : 1.2;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      power_down_function : "!VDD + VSS";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "0.0168108, 0.0192903, 0.0240221, 0.0329883, 0.0493321, 0.0813469, 0.145078", \
+            "0.0255144, 0.0278197, 0.032385, 0.0413649, 0.0578475, 0.0900873, 0.15397", \
+            "0.0375593, 0.0417776, 0.0486844, 0.0592207, 0.0754925, 0.107834, 0.171892", \
+            "0.0519051, 0.0587138, 0.0698623, 0.0869112, 0.110197, 0.144069, 0.208074", \
+            "0.068035, 0.0780835, 0.0947609, 0.12092, 0.156861, 0.207078, 0.276654", \
+            "0.0871767, 0.101376, 0.125574, 0.164147, 0.218565, 0.295755, 0.400496", \
+            "0.108889, 0.128467, 0.16223, 0.217116, 0.296423, 0.412428, 0.57299" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.0104699, 0.0134768, 0.0196243, 0.0318376, 0.0547887, 0.100273, 0.191206", \
+            "0.0122966, 0.0146295, 0.0198757, 0.0317877, 0.0547314, 0.100244, 0.191214", \
+            "0.0220894, 0.0245361, 0.0282377, 0.0366253, 0.0559285, 0.10033, 0.191184", \
+            "0.0369273, 0.0406148, 0.0468491, 0.0565803, 0.071054, 0.106217, 0.191227", \
+            "0.0580599, 0.064021, 0.0737305, 0.0884691, 0.10846, 0.137761, 0.205594", \
+            "0.0902568, 0.0993473, 0.114424, 0.13764, 0.168779, 0.211755, 0.271878", \
+            "0.142305, 0.155296, 0.177353, 0.212321, 0.260948, 0.328315, 0.417785" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.0147611, 0.0166765, 0.0203191, 0.0272025, 0.0397444, 0.0644391, 0.113581", \
+            "0.0233381, 0.0254607, 0.0290224, 0.0359769, 0.0486479, 0.0734501, 0.122712", \
+            "0.0347205, 0.0384242, 0.0445179, 0.0537987, 0.0669107, 0.0917824, 0.141107", \
+            "0.0488537, 0.0548411, 0.0647435, 0.0798085, 0.100359, 0.129049, 0.178343", \
+            "0.065214, 0.0742418, 0.0893111, 0.112571, 0.144534, 0.188989, 0.249044", \
+            "0.0851757, 0.0982896, 0.12053, 0.155556, 0.204406, 0.273194, 0.365887", \
+            "0.108566, 0.126977, 0.1586, 0.209433, 0.281969, 0.386549, 0.529771" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.00755007, 0.00975801, 0.0141573, 0.0229915, 0.0395055, 0.0725975, 0.138389", \
+            "0.00990432, 0.011404, 0.0148722, 0.0229706, 0.0395303, 0.0726114, 0.13841", \
+            "0.0187794, 0.0206743, 0.0239031, 0.0291201, 0.0419056, 0.0725928, 0.138386", \
+            "0.0327872, 0.0358464, 0.0408823, 0.0484795, 0.0592354, 0.0815909, 0.139333", \
+            "0.0532728, 0.0584262, 0.0663778, 0.0783084, 0.0942625, 0.116801, 0.159174", \
+            "0.0857987, 0.0936854, 0.10647, 0.125716, 0.150986, 0.185114, 0.231594", \
+            "0.138086, 0.149949, 0.169698, 0.200003, 0.240663, 0.295501, 0.366759" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_template) {
+          values ( \
+            "0.0111498, 0.0113515, 0.0116183, 0.0118852, 0.0120881, 0.0122128, 0.0123046", \
+            "0.0107424, 0.010866, 0.0110688, 0.0113603, 0.0116757, 0.0119408, 0.0121435", \
+            "0.0106703, 0.0107246, 0.0108143, 0.0109854, 0.0112465, 0.011573, 0.0118882", \
+            "0.0109137, 0.0109017, 0.0109074, 0.0109496, 0.0110246, 0.0112407, 0.0115633", \
+            "0.011675, 0.0115929, 0.0114755, 0.0113574, 0.0112959, 0.0112504, 0.0113957", \
+            "0.0135601, 0.0133674, 0.0130839, 0.0127163, 0.0123494, 0.0120154, 0.0117511", \
+            "0.017839, 0.0174907, 0.016941, 0.0161873, 0.0153145, 0.0143623, 0.0134564" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "-0.00225812, -0.00205211, -0.00179972, -0.00156531, -0.00140488, -0.00130325, -0.00124709", \
+            "-0.0027449, -0.00259353, -0.00235162, -0.00203498, -0.00173744, -0.00150478, -0.00135921", \
+            "-0.00287687, -0.00280909, -0.00267598, -0.00244399, -0.00213079, -0.00180141, -0.00154578", \
+            "-0.00263233, -0.00263582, -0.00262253, -0.00255294, -0.00238513, -0.00210395, -0.00179258", \
+            "-0.00183471, -0.0019139, -0.00202414, -0.00213821, -0.00219657, -0.00214432, -0.00195437", \
+            "0.000122908, -5.7102e-05, -0.00033247, -0.000695194, -0.00107817, -0.00142477, -0.00162868", \
+            "0.00450628, 0.00419165, 0.00368465, 0.00295505, 0.00207959, 0.00109411, 0.00015223" \
           );
         }
       }

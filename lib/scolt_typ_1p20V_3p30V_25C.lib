@@ -54,6 +54,125 @@ library (scolt_typ_1p20V_3p30V_25C) {
     variable_1 : constrained_pin_transition;
     index_1 ("0.01, 0.15, 1.2");
   }
+  cell (buf_x2) {
+    area : 26.208;
+    cell_footprint : "buf";
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 161.283;
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDD;
+      value : 188.23;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDD;
+      value : 134.337;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00225637;
+      rise_capacitance : 0.00225615;
+      fall_capacitance : 0.00225659;
+      max_transition : 1.2;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      power_down_function : "!VDD + VSS";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "0.0487791, 0.0530667, 0.0601811, 0.0724005, 0.0935792, 0.134661, 0.21605", \
+            "0.0575451, 0.0618248, 0.0689063, 0.0810947, 0.102251, 0.143344, 0.224801", \
+            "0.0755389, 0.0797734, 0.0868016, 0.0989189, 0.120062, 0.161199, 0.242718", \
+            "0.107099, 0.111804, 0.119246, 0.131541, 0.152518, 0.193586, 0.275053", \
+            "0.148008, 0.153832, 0.162736, 0.176314, 0.197771, 0.238614, 0.319683", \
+            "0.203022, 0.210194, 0.221375, 0.237752, 0.260982, 0.301805, 0.382422", \
+            "0.276075, 0.284561, 0.29837, 0.319127, 0.346938, 0.389888, 0.469705" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.0154698, 0.0189557, 0.0259447, 0.0405095, 0.0691556, 0.127539, 0.245077", \
+            "0.0154436, 0.0189635, 0.0259457, 0.0405173, 0.0691184, 0.127509, 0.245098", \
+            "0.0155771, 0.0190829, 0.0260818, 0.0405773, 0.0690704, 0.127528, 0.24509", \
+            "0.019721, 0.0227309, 0.0287272, 0.0420367, 0.0696264, 0.127594, 0.245046", \
+            "0.0277026, 0.0308439, 0.0363854, 0.047985, 0.0730212, 0.128886, 0.245392", \
+            "0.040005, 0.043533, 0.0495318, 0.0600729, 0.0815279, 0.133034, 0.247223", \
+            "0.0585335, 0.0623401, 0.0692498, 0.080702, 0.0994748, 0.143927, 0.251739" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.054981, 0.059234, 0.0660057, 0.0767744, 0.0936987, 0.124451, 0.183869", \
+            "0.0632323, 0.0674708, 0.0742158, 0.0849733, 0.101905, 0.132685, 0.19209", \
+            "0.0804567, 0.0846554, 0.0913604, 0.102094, 0.119052, 0.149859, 0.209323", \
+            "0.111494, 0.116006, 0.123069, 0.13404, 0.151111, 0.181941, 0.241424", \
+            "0.151042, 0.156453, 0.164812, 0.177234, 0.195495, 0.226919, 0.286317", \
+            "0.201802, 0.208312, 0.218579, 0.23355, 0.254114, 0.286986, 0.34657", \
+            "0.264904, 0.272578, 0.285083, 0.303783, 0.32872, 0.36526, 0.425996" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.0166507, 0.019465, 0.0247068, 0.0347221, 0.0534226, 0.0918605, 0.170313", \
+            "0.0166637, 0.0194728, 0.0246989, 0.0347423, 0.0534388, 0.0918904, 0.170371", \
+            "0.0167212, 0.0195658, 0.0247942, 0.0348174, 0.0534862, 0.0918633, 0.170384", \
+            "0.020388, 0.022864, 0.0273982, 0.036539, 0.0543577, 0.0920907, 0.170381", \
+            "0.0287002, 0.031133, 0.0355432, 0.0437344, 0.0599632, 0.0953103, 0.171541", \
+            "0.0416625, 0.0442688, 0.0488888, 0.0567168, 0.07091, 0.102996, 0.175746", \
+            "0.0610256, 0.0638613, 0.0690508, 0.0773431, 0.0905233, 0.117959, 0.184393" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_template) {
+          values ( \
+            "0.00632353, 0.00643827, 0.00662808, 0.00684534, 0.00704515, 0.0072415, 0.00733967", \
+            "0.00622772, 0.00633691, 0.00651071, 0.00671281, 0.00690929, 0.00711736, 0.00723091", \
+            "0.0061268, 0.00620631, 0.00633395, 0.00649717, 0.00668623, 0.00692563, 0.0070812", \
+            "0.00617602, 0.00620053, 0.00625739, 0.0063769, 0.00652505, 0.00677761, 0.00697141", \
+            "0.0065249, 0.00647548, 0.00646984, 0.00653448, 0.00663182, 0.00681289, 0.00702543", \
+            "0.0075061, 0.00730397, 0.00716731, 0.00710416, 0.00712294, 0.00726562, 0.00742757", \
+            "0.00975532, 0.00931416, 0.00891376, 0.00865914, 0.00854361, 0.00856221, 0.00864075" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "0.0100121, 0.0101335, 0.0103422, 0.0105859, 0.010774, 0.0108966, 0.0109625", \
+            "0.00990643, 0.0100208, 0.0102135, 0.0104457, 0.0106374, 0.0107712, 0.0108436", \
+            "0.00981526, 0.00989881, 0.0100508, 0.0102548, 0.010457, 0.0106226, 0.0107278", \
+            "0.00989662, 0.00991697, 0.00999915, 0.0101515, 0.0103419, 0.0105344, 0.0106791", \
+            "0.0103318, 0.0102425, 0.0102243, 0.010292, 0.0104282, 0.010606, 0.0107755", \
+            "0.0114465, 0.0111782, 0.0109737, 0.0109011, 0.0109404, 0.0110608, 0.0112186", \
+            "0.0138287, 0.0133451, 0.0128267, 0.0124817, 0.0123472, 0.0123509, 0.0124469" \
+          );
+        }
+      }
+    }
+  }
   cell (dff_x1) {
     area : 94.3488;
     cell_footprint : "dff";
@@ -477,6 +596,125 @@ library (scolt_typ_1p20V_3p30V_25C) {
             "-1.2011e-05, -0.000122259, -0.000233462, -0.000312469, -0.000330791, -0.000293175, -0.00023355", \
             "0.00116353, 0.000925589, 0.000639049, 0.000344919, 0.00010446, -5.76501e-05, -0.000126406", \
             "0.00378839, 0.00338056, 0.00282735, 0.00217557, 0.00153763, 0.000950304, 0.000497355" \
+          );
+        }
+      }
+    }
+  }
+  cell (inv_x4) {
+    area : 31.4496;
+    cell_footprint : "inv";
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VDDH) {
+      voltage_name : VDDH;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    cell_leakage_power : 246.3;
+    leakage_power () {
+      when : "!A";
+      related_pg_pin : VDD;
+      value : 162.198;
+    }
+    leakage_power () {
+      when : "A";
+      related_pg_pin : VDD;
+      value : 330.402;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0125666;
+      rise_capacitance : 0.0125661;
+      fall_capacitance : 0.0125671;
+      max_transition : 1.2;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      power_down_function : "!VDD + VSS";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "0.0119896, 0.0135374, 0.0165543, 0.0223411, 0.0328453, 0.0534116, 0.0941259", \
+            "0.0191236, 0.0212894, 0.0248713, 0.0305428, 0.0410196, 0.0617495, 0.102573", \
+            "0.0268734, 0.0304399, 0.0363502, 0.0454917, 0.05816, 0.0787634, 0.119667", \
+            "0.0357455, 0.0410979, 0.0501057, 0.0643601, 0.0842046, 0.112409, 0.154307", \
+            "0.0456377, 0.0530475, 0.065795, 0.0863391, 0.115703, 0.158083, 0.216686", \
+            "0.0570967, 0.0672861, 0.0848883, 0.113588, 0.155483, 0.217701, 0.305572", \
+            "0.0695033, 0.0831994, 0.107055, 0.146405, 0.204629, 0.292956, 0.421483" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.00668345, 0.00867273, 0.0126157, 0.0205362, 0.035354, 0.0648894, 0.123797", \
+            "0.0112589, 0.0123109, 0.0149039, 0.0213521, 0.0353493, 0.0650513, 0.123763", \
+            "0.019054, 0.021206, 0.0248077, 0.0304443, 0.0406266, 0.0662451, 0.123802", \
+            "0.0303761, 0.033875, 0.0394959, 0.048371, 0.0605623, 0.0804526, 0.128255", \
+            "0.0465241, 0.0515329, 0.0601129, 0.0732417, 0.0917061, 0.117901, 0.157303", \
+            "0.0722062, 0.0792112, 0.0914422, 0.110722, 0.13834, 0.177765, 0.231757", \
+            "0.115449, 0.12499, 0.141852, 0.169215, 0.208769, 0.267332, 0.349158" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.0105589, 0.0117053, 0.0138964, 0.0180879, 0.0256449, 0.0405295, 0.0699488", \
+            "0.0173825, 0.0192114, 0.0222279, 0.026801, 0.0344064, 0.0493171, 0.0789033", \
+            "0.0250767, 0.0281619, 0.0332227, 0.0410257, 0.051706, 0.0673455, 0.0969017", \
+            "0.0342459, 0.039002, 0.0468874, 0.05927, 0.0763313, 0.100264, 0.133304", \
+            "0.0446209, 0.0514834, 0.0629557, 0.0812584, 0.106957, 0.143664, 0.193628", \
+            "0.0570665, 0.0666119, 0.0830234, 0.109344, 0.147157, 0.202094, 0.278271", \
+            "0.0711138, 0.0842344, 0.106921, 0.143916, 0.197827, 0.277966, 0.391811" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.00453258, 0.00586014, 0.00851586, 0.0138518, 0.023848, 0.043823, 0.0837714", \
+            "0.00883005, 0.00983173, 0.0114092, 0.0152779, 0.0240944, 0.0438423, 0.0837165", \
+            "0.0159612, 0.0176458, 0.0203576, 0.024603, 0.030879, 0.0463292, 0.0837555", \
+            "0.0269553, 0.0296198, 0.0340722, 0.0407085, 0.0498771, 0.0630942, 0.0916989", \
+            "0.0428721, 0.0471686, 0.0540116, 0.0644366, 0.078414, 0.0979072, 0.125141", \
+            "0.0689176, 0.0750888, 0.0853134, 0.10131, 0.123039, 0.153158, 0.193462", \
+            "0.112527, 0.121402, 0.136319, 0.159806, 0.192911, 0.239479, 0.302256" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (energy_template) {
+          values ( \
+            "0.0137793, 0.0139999, 0.0143383, 0.0147399, 0.0150965, 0.0153651, 0.01551", \
+            "0.0134968, 0.0135816, 0.013747, 0.0140385, 0.0144227, 0.0148524, 0.0151871", \
+            "0.0137531, 0.0137524, 0.0137795, 0.0138498, 0.0140044, 0.014337, 0.0147531", \
+            "0.0147478, 0.0146447, 0.014508, 0.0143703, 0.0142912, 0.0142299, 0.014451", \
+            "0.0170678, 0.016835, 0.0164938, 0.016048, 0.0155854, 0.015223, 0.0148304", \
+            "0.0222613, 0.0218606, 0.0212192, 0.0203102, 0.0192507, 0.0181022, 0.0169961", \
+            "0.0333295, 0.0327222, 0.0317018, 0.0301449, 0.0281563, 0.0257334, 0.0231156" \
+          );
+        }
+        fall_power (energy_template) {
+          values ( \
+            "-0.0035136, -0.00325699, -0.00290229, -0.00252264, -0.00223106, -0.0020347, -0.00192018", \
+            "-0.00395404, -0.00382294, -0.00358571, -0.00321207, -0.0027881, -0.00240416, -0.00213568", \
+            "-0.0037885, -0.00376932, -0.00370744, -0.0035464, -0.00324917, -0.00283842, -0.00244764", \
+            "-0.00285008, -0.00294018, -0.00305529, -0.00315941, -0.0031739, -0.00301699, -0.00271109", \
+            "-0.000571165, -0.000800438, -0.00114114, -0.00157587, -0.00200601, -0.00234638, -0.00247636", \
+            "0.00459264, 0.0041854, 0.00352873, 0.00259737, 0.00151643, 0.000362815, -0.000666475", \
+            "0.0156416, 0.0150236, 0.0139813, 0.0123812, 0.0103094, 0.00778985, 0.00514611" \
           );
         }
       }

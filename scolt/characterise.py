@@ -2,6 +2,7 @@ import argparse
 import concurrent.futures
 import dataclasses
 import json
+import math
 import os
 import sys
 import time
@@ -815,6 +816,30 @@ def flop_collect(cell, corner, config, settings, results, vectors):
     return found
 
 
+def reused(build, corner, name, settings):
+    """A cell's data from an earlier run at this corner, which joins a library without being simulated again."""
+    path = Path(build) / "char" / corner.name / f"{name}.json"
+    netlist = Path(build) / "extracted" / f"{name}.spice"
+    try:
+        data = json.loads(path.read_text())
+        made, extracted = path.stat().st_mtime, netlist.stat().st_mtime
+    except OSError as error:
+        raise CharError(f"{name}: cannot reuse {error.filename}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise CharError(f"{name}: {path} is no readable data: {error}") from None
+    if not isinstance(data, dict) or data.get("cell") != name or data.get("corner") != corner.name:
+        raise CharError(f"{name}: {path} holds no data of {name} at {corner.name}")
+    if made < extracted:
+        raise CharError(f"{name}: {path} is older than {netlist}; characterise the cell again")
+    for key, grid in (("slews", settings.slews), ("loads", settings.loads)):
+        given = data.get(key)
+        if (not isinstance(given, list) or len(given) != len(grid)
+                or not all(isinstance(value, (int, float)) and math.isclose(value, wanted, rel_tol=1e-9, abs_tol=0)
+                           for value, wanted in zip(given, grid))):
+            raise CharError(f"{name}: {path} was made on other {key} than the settings give")
+    return data
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise cells in ngspice on their extracted netlists.")
     parser.add_argument("--config", default="signoff/central.toml")
@@ -822,6 +847,9 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--settings", default=str(ROOT / "characterisation.toml"))
     parser.add_argument("--root", default=str(ROOT), help="the folder that holds cells/NAME/cell.toml")
+    parser.add_argument("--lib-dir", help="folder of the Liberty files, BUILD/lib when absent")
+    parser.add_argument("--reuse", action="append", default=[], metavar="CELL",
+                        help="a cell whose data of an earlier run joins the library unsimulated")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
 
@@ -838,16 +866,18 @@ def main(argv=None):
                 cell_jobs, assemble = plan(cell, corner, config, settings, build / "char" / "runs")
                 jobs += cell_jobs
                 assemblers.append((corner, cell, assemble))
+        if twice := sorted(set(args.reuse) & set(args.cells)):
+            raise CharError(f"{' '.join(twice)} cannot be both simulated and reused")
+        libraries = {corner: [reused(build, corner, name, settings) for name in args.reuse] for corner in config.corners}
         results, seconds = run_jobs(jobs, args.workers, init_folder)
-        libraries = {}
         for corner, cell, assemble in assemblers:
             data = assemble(results)
             path = build / "char" / corner.name / f"{cell.name}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(data, indent=1) + "\n")
-            libraries.setdefault(corner, []).append(data)
+            libraries[corner].append(data)
         for corner, group in libraries.items():
-            path = build / "lib" / f"scolt_{corner.name}.lib"
+            path = (Path(args.lib_dir) if args.lib_dir else build / "lib") / f"scolt_{corner.name}.lib"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(libwrite.library(corner, group, settings))
     except (CharError, spice.SpiceError, cells.CellError, measure.MeasureError, libwrite.LibertyError) as error:
@@ -855,7 +885,7 @@ def main(argv=None):
         return 1
     transients = sum(job.transients for job in jobs)
     wall = time.monotonic() - started
-    print(f"characterise: {len(views)} cells at {len(config.corners)} corners, {len(jobs)} ngspice jobs, {transients} transients, "
+    print(f"characterise: {len(views)} cells simulated and {len(args.reuse)} reused at {len(config.corners)} corners, {len(jobs)} ngspice jobs, {transients} transients, "
           f"{seconds:.1f} s of ngspice ({seconds / max(transients, 1):.2f} s per transient) on {args.workers} workers, {wall:.1f} s in all")
     return 0
 

@@ -96,6 +96,11 @@ def macro(gds, cell_name, netlist, template, landings=None):
         raise LefError(f"{cell_name}: schematic ports without pins {missing}, pins not in the schematic {extra}")
 
     signals = [name for name in directions if name not in SUPPLY_USE]
+    # a router takes any shape of a PORT as the whole pin, so a signal pin's fingers must be joined in Metal1
+    for name in signals:
+        pieces = pins[name].get("Metal1", db.Region()).merged().count()
+        if pieces > 1:
+            raise LefError(f"{cell_name}: pin {name} is drawn in {pieces} pieces that its Metal1 does not join")
     try:
         areas = antenna.layout_areas(layout, cell, signals)
     except antenna.AntennaError as error:

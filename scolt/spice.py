@@ -61,8 +61,14 @@ class Config:
                 raise SpiceError(f"corner {name} has no {', '.join(missing)}")
             self.corners.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]),
                                        tuple(entry.get("params", {}).items()), tuple(entry.get("lib", ()))))
-        self.bias = data.get("library", {}).get("bias", {})
-        self.spice = data.get("spice", {})
+        # included files add up, and a key that two of them give differently is an error, as in signoff
+        self.bias, self.spice = {}, {}
+        for part in parts:
+            for merged, table, what in ((self.bias, part.get("library", {}).get("bias", {}), "library.bias"),
+                                        (self.spice, part.get("spice", {}), "spice")):
+                for key, value in table.items():
+                    if merged.setdefault(key, value) != value:
+                        raise SpiceError(f"{self.path} and its includes give {what}.{key} twice")
 
     def corner(self, name):
         for corner in self.corners:

@@ -219,6 +219,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write Verilog models with path delays from a Liberty file.")
     parser.add_argument("--config", default="signoff/central.toml")
     parser.add_argument("--build", default="build")
+    parser.add_argument("--lib-dir", help="folder of the Liberty files, BUILD/lib when absent")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     try:
@@ -226,7 +227,7 @@ def main(argv=None):
         typical = [corner for corner in spice.Config(args.config, characterise.ROOT).corners if corner.process == "tt"]
         if len(typical) != 1:
             raise VerilogError(f"{args.config} has {len(typical)} typical corners, and one is needed")
-        source = Path(args.build) / "lib" / f"scolt_{typical[0].name}.lib"
+        source = (Path(args.lib_dir) if args.lib_dir else Path(args.build) / "lib") / f"scolt_{typical[0].name}.lib"
         library = read(source)
         time_unit = unit(library, "time_unit")
         load_unit = unit(library, "capacitive_load_unit")

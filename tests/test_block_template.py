@@ -93,3 +93,27 @@ def test_chain_without_flip_flops_has_no_clock():
 def test_negative_flip_flop_count_fails():
     with pytest.raises(ValueError, match="-1 flip-flops"):
         chain_netlist.netlist(2, flops=-1)
+
+
+def test_inverters_and_buffers_are_spread_through_the_chain_in_turn():
+    lines = [line.strip() for line in chain_netlist.netlist(4, inverters=[("inv_x4", 2)], buffers=[("buf_x2", 1)]).splitlines()]
+    assert lines[0].endswith(": 4 inv_x1, 2 inv_x4 and 1 buf_x2 in series, so Y follows A")
+    assert [line for line in lines if line.startswith(("inv_", "buf_"))] == [
+        "inv_x1 stage0 (.A(A), .Y(n1));", "inv_x4 stage1 (.A(n1), .Y(n2));", "inv_x1 stage2 (.A(n2), .Y(n3));",
+        "buf_x2 stage3 (.A(n3), .X(n4));", "inv_x1 stage4 (.A(n4), .Y(n5));", "inv_x4 stage5 (.A(n5), .Y(n6));",
+        "inv_x1 stage6 (.A(n6), .Y(Y));"]
+
+
+@pytest.mark.parametrize("inverters, buffers, message", [([("inv_x4", 3)], [], "inv_x4 joins the chain as 3 inverters"),
+                                                         ([("inv_x4", 0)], [], "inv_x4 joins the chain as 0 inverters"),
+                                                         ([], [("buf_x2", 0)], "buf_x2 joins the chain as 0 buffers")])
+def test_odd_inverter_group_or_empty_group_fails(inverters, buffers, message):
+    with pytest.raises(ValueError, match=message):
+        chain_netlist.netlist(2, inverters=inverters, buffers=buffers)
+
+
+def test_garbled_group_on_the_command_line_fails(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        chain_netlist.main(["--inverters", "inv_x4:8", str(tmp_path / "chain.v")])
+    assert "'inv_x4:8' is no CELL=COUNT" in capsys.readouterr().err
+    assert not (tmp_path / "chain.v").exists()

@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import re
 import shutil
 import time
@@ -278,7 +279,7 @@ def test_main_characterises_the_switch_cell_at_both_corners(tmp_path, capsys, co
         assert "cell (switch_x1) {" in (case / "lib" / f"scolt_{corner.name}.lib").read_text()
         assert json.loads((case / "char" / corner.name / "switch_x1.json").read_text())["corner"] == corner.name
     # per corner: two edge jobs of two loads each, one capacitance run and one leakage job
-    printed = re.fullmatch(r"characterise: 1 cells at 2 corners, 8 ngspice jobs, 10 transients, (\S+) s of ngspice "
+    printed = re.fullmatch(r"characterise: 1 cells simulated and 0 reused at 2 corners, 8 ngspice jobs, 10 transients, (\S+) s of ngspice "
                            r"\(\S+ s per transient\) on 2 workers, (\S+) s in all\n", capsys.readouterr().out)
     assert printed, "the summary line is missing or names other counts"
     ngspice_seconds, wall = float(printed.group(1)), float(printed.group(2))
@@ -303,3 +304,77 @@ def test_run_jobs_counts_the_ngspice_seconds(tmp_path, config, typical):
     started = time.monotonic()
     _, seconds = characterise.run_jobs(jobs[:2], 1, spice.spiceinit(tmp_path / "spice"))
     assert 0 < seconds <= time.monotonic() - started
+
+
+def test_main_adds_a_reused_cell_to_the_library_in_its_own_folder(tmp_path, capsys, config):
+    case = tmp_path / "case"
+    shutil.copytree(CASES / "switch_x1", case)
+    shutil.copytree(CASES / "swnand2_x1", case, dirs_exist_ok=True)
+    common = ["--config", str(ROOT / "signoff" / "central.toml"), "--build", str(case), "--root", str(case),
+              "--settings", str(SMALL), "--workers", "2"]
+    assert characterise.main(common + ["switch_x1"]) == 0
+    assert characterise.main(common + ["--lib-dir", str(tmp_path / "library"), "--reuse", "switch_x1", "swnand2_x1"]) == 0
+    assert "1 cells simulated and 1 reused at 2 corners" in capsys.readouterr().out
+    for corner in config.corners:
+        text = (tmp_path / "library" / f"scolt_{corner.name}.lib").read_text()
+        assert "cell (switch_x1) {" in text and "cell (swnand2_x1) {" in text
+        assert "swnand2_x1" not in (case / "lib" / f"scolt_{corner.name}.lib").read_text()
+
+
+def test_main_that_would_simulate_and_reuse_one_cell_fails(tmp_path, capsys):
+    case = tmp_path / "case"
+    shutil.copytree(CASES / "switch_x1", case)
+    arguments = ["--config", str(ROOT / "signoff" / "central.toml"), "--build", str(case), "--root", str(case),
+                 "--settings", str(SMALL), "--reuse", "switch_x1", "switch_x1"]
+    assert characterise.main(arguments) == 1
+    assert "switch_x1 cannot be both simulated and reused" in capsys.readouterr().err
+
+
+def reuse_case(tmp_path, typical, **changes):
+    """build/char/CORNER/switch_x1.json as an earlier run left it, with changes, beside its extracted netlist."""
+    settings = characterise.Settings(SMALL)
+    (tmp_path / "extracted").mkdir()
+    netlist = tmp_path / "extracted" / "switch_x1.spice"
+    netlist.write_text((CASES / "switch_x1" / "extracted" / "switch_x1.spice").read_text())
+    data = {"cell": "switch_x1", "corner": typical.name, "slews": settings.slews, "loads": settings.loads} | changes
+    path = tmp_path / "char" / typical.name / "switch_x1.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(data))
+    return settings, path, netlist
+
+
+def test_reused_data_as_new_as_its_netlist_is_taken_and_a_second_older_fails(tmp_path, typical):
+    settings, path, netlist = reuse_case(tmp_path, typical)
+    made = netlist.stat().st_mtime
+    os.utime(path, (made, made))
+    assert characterise.reused(tmp_path, typical, "switch_x1", settings)["cell"] == "switch_x1"
+    os.utime(path, (made - 1, made - 1))
+    with pytest.raises(characterise.CharError, match="is older than"):
+        characterise.reused(tmp_path, typical, "switch_x1", settings)
+
+
+@pytest.mark.parametrize("changes, message", [({"cell": "swnand2_x1"}, "holds no data of switch_x1"),
+                                              ({"corner": "slow_1p08V_3p00V_125C"}, "holds no data of switch_x1"),
+                                              ({"slews": "other"}, "other slews"),
+                                              ({"loads": []}, "other loads")])
+def test_reused_data_of_another_cell_corner_or_grid_fails(tmp_path, typical, changes, message):
+    settings, _, _ = reuse_case(tmp_path, typical, **changes)
+    with pytest.raises(characterise.CharError, match=message):
+        characterise.reused(tmp_path, typical, "switch_x1", settings)
+
+
+def test_reused_data_made_on_a_grid_just_off_the_settings_fails(tmp_path, typical):
+    settings = characterise.Settings(SMALL)
+    _, path, _ = reuse_case(tmp_path, typical, loads=[*settings.loads[:-1], settings.loads[-1] * (1 + 1e-8)])
+    with pytest.raises(characterise.CharError, match="other loads"):
+        characterise.reused(tmp_path, typical, "switch_x1", settings)
+
+
+def test_reused_data_that_is_missing_or_garbled_fails(tmp_path, typical):
+    settings, path, _ = reuse_case(tmp_path, typical)
+    path.write_text('{"cell": "switch_x1", ')
+    with pytest.raises(characterise.CharError, match="no readable data"):
+        characterise.reused(tmp_path, typical, "switch_x1", settings)
+    path.unlink()
+    with pytest.raises(characterise.CharError, match="cannot reuse"):
+        characterise.reused(tmp_path, typical, "switch_x1", settings)

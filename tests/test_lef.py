@@ -350,3 +350,41 @@ def test_pad_near_the_cells_own_metal2_lands_only_at_m2b(gap, tracks):
     edge = access.nm(2.205 + gap)
     metal2 = db.Region(db.Box(0, edge, 960, edge + 200))
     assert [y for _, y, _ in access.landings(pin, pin, 960, template.load(), metal2)] == tracks
+
+
+def fingers(tmp_path, rules, bar_right):
+    """Y as two drain fingers on the Metal2 tracks at x = 0.96 and 1.44, with a bar on track 4 from the first."""
+    cell = draw.CellDrawing("probe", 4, rules)
+    cell.frame()
+    cell.rect("Activ", 0.11, 0.48, 1.70, 1.30)
+    cell.rect("GatPoly", 0.65, 0.30, 0.78, 1.90)
+    cell.poly_contact(0.48, 1.68)
+    cell.rect("GatPoly", 0.48, 1.60, 0.78, 1.76)
+    cell.pin("A", 0.40, 1.26, 0.56, 2.10)
+    for x in (0.96, 1.44):
+        cell.rect("Cont", x - 0.08, 0.81, x + 0.08, 0.97)
+        cell.pin("Y", x - 0.08, 0.55, x + 0.08, 3.10)
+    cell.pin("Y", 0.88, 1.60, bar_right, 1.76)
+    return cell.write(tmp_path / "probe.gds")
+
+
+def port_rectangles(lines, pin):
+    start = lines.index(f"  PIN {pin}")
+    end = lines.index(f"  END {pin}")
+    return [tuple(round(float(value) * 1000) for value in line.split()[1:5])
+            for line in lines[start:end] if line.strip().startswith("RECT")]
+
+
+def test_fingers_joined_in_metal1_are_one_port_of_disjoint_rectangles(tmp_path, rules):
+    found = {}
+    lines = lef.macro(fingers(tmp_path, rules, 1.52), "probe", netlist(tmp_path), rules, found)
+    rectangles = port_rectangles(lines, "Y")
+    drawn_area = 2 * 160 * 2550 + 320 * 160
+    assert sum((right - left) * (top - bottom) for left, bottom, right, top in rectangles) == drawn_area
+    assert db.Region([db.Box(*box) for box in rectangles]).merged().area() == drawn_area
+    assert {x for x, y, _ in found["Y"]} == {960, 1440}
+
+
+def test_fingers_that_metal1_leaves_5nm_apart_fail(tmp_path, rules):
+    with pytest.raises(lef.LefError, match="probe: pin Y is drawn in 2 pieces that its Metal1 does not join"):
+        lef.macro(fingers(tmp_path, rules, 1.355), "probe", netlist(tmp_path), rules)

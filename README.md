@@ -23,6 +23,8 @@ committed.
 | tap_x1 | well and substrate ties | VDD, VDDH | drawn, LEF, Liberty, Verilog |
 | fill_1, fill_4 | fill of one and four sites (rails, wells, implants and ThickGateOx) | none | drawn, LEF, Liberty, Verilog |
 | dff_x1 | Q = D on CK rising | VDD | drawn, LEF, Liberty, Verilog, retention and clock-energy benches ([doc/flipflop.rst](doc/flipflop.rst), [doc/datasheet.rst](doc/datasheet.rst)) |
+| inv_x4 | Y = !A | VDD | drawn, LEF, Liberty, Verilog ([doc/cells.rst](doc/cells.rst)) |
+| buf_x2 | X = A | VDD | drawn, LEF, Liberty, Verilog ([doc/cells.rst](doc/cells.rst)) |
 
 Every cell has the pins VDD, VDDH and VSS, because the rails and wells run through every cell. Cells, benches and
 faults of the specification that are not built yet are listed in `signoff/pending`.
@@ -51,8 +53,9 @@ it:
     make signoff
 
 Run the tests, which install the Python packages of `requirements.txt`, run the unit tests, build and characterise
-the cells, place and route the central block, run `signoff run signoff/central.toml`, simulate the block's flat
-extraction against it, route the chain and print the open items:
+the central cells, place and route the central block, run `signoff run signoff/central.toml`, simulate the block's
+flat extraction against it, build and characterise the rest of the library, route the chain, run
+`signoff run signoff/scolt.toml` on the whole library and print the open items:
 
     make check
 
@@ -71,8 +74,11 @@ shifts a pattern through every converter at both corners and compares every CK t
 block_sequence and block_delay_vs_sta). The SPEF is read by the project's own reader (`scolt/block_deck.py`), because
 no SPEF reader was found among the Python packages that the project can install. `make block` also extracts the
 routed block flat with Magic, and `make block-sim`, run after `signoff run`, runs that netlist through the same bench
-at the typical corner and compares its energy and delays with `signoff`'s figures. `make chain` places and routes a
-chain of 40 inv_x1 in OpenROAD and fails on any router violation or pin without access. After a change to a cell, to `template.toml` or to
+at the typical corner and compares its energy and delays with `signoff`'s figures. `make library` builds the cells past the central set, writes the
+whole library's Liberty (one file per corner) and Verilog, and compares each cell with its kit counterpart
+([doc/cells.rst](doc/cells.rst)). `make chain` places and routes a chain of 40 inv_x1 with inv_x4 and buf_x2 spread
+through it and eight dff_x1 behind it in OpenROAD, with every one of them in all four orientations, and fails on any
+router violation or pin without access. After a change to a cell, to `template.toml` or to
 the characteriser, `make update-views` copies the rebuilt LEF, Liberty and Verilog files and the template table into
 the committed tree, and `signoff run` compares them with fresh builds.
 
