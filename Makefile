@@ -245,7 +245,7 @@ check:
 	bash scripts/check
 
 signoff: setup
-	$(MAKE) views
+	$(MAKE) views block
 	signoff run signoff/central.toml
 	signoff run signoff/scolt.toml
 

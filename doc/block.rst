@@ -399,21 +399,26 @@ difference lies in coupling that no single net's total shows. Where exactly is n
 Chain
 -----
 
-``block/chain``, the first block, is a chain of 40 inv_x1 from input port A to output port Y, followed by a
-shift register of 8 dff_x1 from Y to output port Q on clock port CK. It shows that inv_x1, dff_x1 and tap_x1 place
-legally on ScoltSite rows, that the router reaches every signal pin of inv_x1 and dff_x1 in all four orientations,
-and that the routed chain is free of the router's DRC violations. Abutment in the kit's DRC is judged by
-``signoff``, not by the chain.
+``block/chain``, the first block, is a chain of 40 inv_x1 from input port A to output port Y, with 8 inv_x4 and 8
+buf_x2 spread evenly among them in turn, followed by a shift register of 8 dff_x1 from Y to output port Q on clock
+port CK. It shows that every signal cell and tap_x1 place legally on ScoltSite rows, that the router reaches every
+signal pin of inv_x1, inv_x4, buf_x2 and dff_x1 in all four orientations, and that the routed chain is free of the
+router's DRC violations. Abutment in the kit's DRC is judged by ``signoff``, not by the chain.
 
 ``make chain`` writes the netlist (``scolt/chain_netlist.py``) and the template settings
 (``scolt/block_template.py`` writes ``build/block/template.tcl`` from ``template.toml``), runs ``block/chain.tcl`` in
 ``openroad`` and judges the result with ``scolt/chain_check.py``. Everything is written under ``build/block/chain``.
-CI runs it as the stage ``chain`` after ``signoff run``.
+CI runs it as the stage ``chain`` after ``make library``.
 
-The chain is placed on five rows of 110 sites, with ``global_placement``, ``detailed_placement`` and
-``optimize_mirroring``, and ``check_placement`` must pass. It is routed on Metal2 to Metal5 with ``global_route``
-and ``detailed_route -or_seed 42``. No power grid is laid and no fill cell is placed, so the kit's DRC is not run on
-the chain (design review, finding 21).
+The chain is placed on six rows of 120 sites, with ``global_placement``, ``detailed_placement`` and
+``optimize_mirroring``. The rows give each cell R0 or MX, and ``optimize_mirroring`` flips only where it shortens the
+wires, so a cell can end with one mirror image only in the rows of one kind. Where a cell has two or more instances
+in one of the four orientations and none in its mirror image in rows of the same kind, one of them (the first by
+name) is flipped in place, which keeps the placement legal. ``check_placement`` must pass afterwards. Spreading the
+inv_x4 and buf_x2 stages through the chain puts each of them into rows of both kinds. On five rows of 110 sites the
+placement stopped with DPL-0036, and with the stages at the end of the chain inv_x4 stood in one row. The chain is
+routed on Metal2 to Metal5 with ``global_route`` and ``detailed_route -or_seed 42``. No power grid is laid and no
+fill cell is placed, so the kit's DRC is not run on the chain (design review, finding 21).
 
 ``scolt/chain_check.py`` fails the stage when the router's DRC report holds any violation, when the OpenROAD log holds
 DRT-0073 or any other error, when a master with signal pins is not placed in all of N, FN, S and FS, when a signal pin
@@ -424,30 +429,27 @@ it cannot read.
 of a master pin only as bare pointers, so each pin access class is counted by clearing it and taking the difference
 in the block's list of access points. A pin that has several classes in one orientation is counted by the least.
 
-Figures of ``make chain`` with 2 threads, run in the working tree of commit be85219, which added the shift register. The
-first version of the chain (40 inv_x1 alone, 80 sites per row) gave the same access points for inv_x1 and took 2 s
-in the CI stage.
+Figures of ``make chain`` with 8 threads, run in the working tree of commit 893e9d6, which added inv_x4 and buf_x2.
+One dff_x1 was flipped from R0 to MY. A run with 2 threads placed the cells in other orientations and also passed.
 
 =====================  ==================================
 figure                 value
 =====================  ==================================
-instances              67 (40 inv_x1, 8 dff_x1, 19 tap_x1), 5 rows
+instances              88 (40 inv_x1, 8 inv_x4, 8 buf_x2, 8 dff_x1, 24 tap_x1), 6 rows
 router violations      0
-access points, A       3 in each of N, FN, S and FS
-access points, Y       6 in each of N, FN, S and FS
-access points, D       2 in each of N, FN, S and FS
-access points, CK      4 in each of N, FN, S and FS
-access points, Q       6 in each of N, FN, S and FS
-wire                   168 um of Metal2, 195 um of Metal3
-wall time              4.8 s
+access points, inv_x1  A 3, Y 6, in each of N, FN, S and FS
+access points, inv_x4  A 3, Y 8, in each of N, FN, S and FS
+access points, buf_x2  A 3, X 6, in each of N, FN, S and FS
+access points, dff_x1  D 2, CK 4, Q 6, in each of N, FN, S and FS
+wire                   286 um of Metal2, 237 um of Metal3
 =====================  ==================================
 
-The access points of inv_x1 agree with the Via1 landings that the LEF writer counts (three on A, six on Y), and so
-do those of dff_x1's Q (six). On D and CK the router finds two and four access points where the LEF writer counts
-one landing each. The LEF writer counts only cuts on a Metal2 track and a template pin track, and the router's
-points were not compared with them one by one. With the first
-inv_x1, whose A had no landing, ``detailed_route`` stopped with DRT-0073 for inv_x1/A in all four orientations and
-the stage failed (design review, finding 20).
+The access points of inv_x1, inv_x4 and of the outputs agree with the Via1 landings that the LEF writer counts (three
+on A of inv_x1 and inv_x4, six on Y of inv_x1 and X of buf_x2, eight on Y of inv_x4, six on Q). On D, CK and buf_x2's
+A the router finds two, four and three access points where the LEF writer counts one landing each. The LEF writer
+counts only cuts on a Metal2 track and a template pin track, and the router's points were not compared with them one
+by one. With the first inv_x1, whose A had no landing, ``detailed_route`` stopped with DRT-0073 for inv_x1/A in all
+four orientations and the stage failed (design review, finding 20).
 
 Floorplan steps
 ---------------

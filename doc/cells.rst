@@ -101,9 +101,10 @@ column, clear of MN0's gate by Gat.b. X is the drain column on the Metal2 track 
 Against the kit
 ---------------
 
-The table is written by ``scolt/cell_table.py`` (``make library``) from ``lib/scolt_CORNER.lib``, the committed LEF
-files and the kit's ``sg13g2_stdcell`` Liberty and LEF, at 50 ps input slew and 10 fF load, and the ``rebuilt``
-check of ``signoff run signoff/scolt.toml`` compares it with a fresh build. Energy is ``rise_power`` plus
+The table is written by ``scolt/cell_table.py`` (``make library``) from the library's Liberty and LEF files and the
+kit's ``sg13g2_stdcell`` Liberty and LEF, at 50 ps input slew and 10 fF load. The ``rebuilt`` check of
+``signoff run signoff/scolt.toml`` compared it with a fresh build, and passed, in the clean-clone CI run at commit
+893e9d6, whose ``arcs`` check also passed on both cells at both corners. Energy is ``rise_power`` plus
 ``fall_power`` of the output, which leaves out the load's own charge. The kit's tables come from its own
 characterisation, whose netlists and definitions are not known here. The kit's widths are those of its nine-track
 row, and every SCOLT cell is 10.92 um tall, so areas differ by 2.89 times at equal width.

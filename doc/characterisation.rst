@@ -588,6 +588,12 @@ In the clean-clone run at commit be85219, which added dff_x1, the five cells too
 budget of 480 s. dff_x1 alone added 36 jobs, 798 transients and about 550 s of ngspice time, against the
 700 transients and 420 s estimated before it was built. On 2 workers the same work would take about 7 minutes.
 
+In the clean-clone run at commit 893e9d6, which added inv_x4 and buf_x2, the central cells took 90 jobs with 1098
+transients, 865.6 s of ngspice time and 112 s of wall time, and the stage 134 s. The stage ``build-library`` then
+built, extracted and characterised the two new cells (36 jobs, 200 transients, 100.2 s of ngspice time, 14 s of wall
+time, 0.50 s per transient) and wrote the library's Liberty from their data and the central run's, in 27 s against
+its budget of 240 s. The stage ``signoff-scolt`` took 425 s against its budget of 1200 s.
+
 Against the kit
 ---------------
 

@@ -47,8 +47,8 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT/ihp-sg13g2`.
 
 ## Commands
 
-On a fresh machine with the tools above and `PDK_ROOT` set, build every cell and its views and run the sign-off on
-it:
+On a fresh machine with the tools above and `PDK_ROOT` set, build every cell and its views and the central block,
+and run the sign-off of the central set (`signoff/central.toml`) and of the whole library (`signoff/scolt.toml`):
 
     make signoff
 
