@@ -401,9 +401,11 @@ Chain
 
 ``block/chain``, the first block, is a chain of 40 inv_x1 from input port A to output port Y, with 8 inv_x4 and 8
 buf_x2 spread evenly among them in turn, followed by a shift register of 8 dff_x1 from Y to output port Q on clock
-port CK. It shows that every signal cell and tap_x1 place legally on ScoltSite rows, that the router reaches every
-signal pin of inv_x1, inv_x4, buf_x2 and dff_x1 in all four orientations, and that the routed chain is free of the
-router's DRC violations. Abutment in the kit's DRC is judged by ``signoff``, not by the chain.
+port CK. Beside it, 8 bufhv_x2 run in series from input port AH to output port XH, and 12 tiehilo_x1 each drive
+output ports of their own (HI0 and LO0 to HI11 and LO11). It shows that every signal cell and tap_x1 place legally
+on ScoltSite rows, that the router reaches every signal pin of inv_x1, inv_x4, buf_x2, bufhv_x2, tiehilo_x1 and dff_x1
+in all four orientations, and that the routed chain is free of the router's DRC violations. The chain is never
+simulated, so the 3.3 V buffers and the tie cells are wired only as far as routing needs. Abutment in the kit's DRC is judged by ``signoff``, not by the chain.
 
 ``make chain`` writes the netlist (``scolt/chain_netlist.py``) and the template settings
 (``scolt/block_template.py`` writes ``build/block/template.tcl`` from ``template.toml``), runs ``block/chain.tcl`` in
@@ -416,7 +418,8 @@ wires, so a cell can end with one mirror image only in the rows of one kind. Whe
 in one of the four orientations and none in its mirror image in rows of the same kind, one of them (the first by
 name) is flipped in place, which keeps the placement legal. ``check_placement`` must pass afterwards. Spreading the
 inv_x4 and buf_x2 stages through the chain puts each of them into rows of both kinds. On five rows of 110 sites the
-placement stopped with DPL-0036, and with the stages at the end of the chain inv_x4 stood in one row. The chain is
+placement stopped with DPL-0036, and with the stages at the end of the chain inv_x4 stood in one row. With 6
+tiehilo_x1 every one stood in MX rows, and with 10 or 12 they took rows of both kinds. The chain is
 routed on Metal2 to Metal5 with ``global_route`` and ``detailed_route -or_seed 42``. No power grid is laid and no
 fill cell is placed, so the kit's DRC is not run on the chain (design review, finding 21).
 
@@ -429,24 +432,27 @@ it cannot read.
 of a master pin only as bare pointers, so each pin access class is counted by clearing it and taking the difference
 in the block's list of access points. A pin that has several classes in one orientation is counted by the least.
 
-Figures of ``make chain`` with 8 threads, run in the working tree of commit 893e9d6, which added inv_x4 and buf_x2.
-One dff_x1 was flipped from R0 to MY. A run with 2 threads placed the cells in other orientations and also passed.
+Figures of ``make chain`` with 8 threads, run in the working tree before the commit that added bufhv_x2 and
+tiehilo_x1. Two bufhv_x2 and two tiehilo_x1 were flipped in place. Runs with 2 threads and 1 thread also passed.
 
-=====================  ==================================
-figure                 value
-=====================  ==================================
-instances              88 (40 inv_x1, 8 inv_x4, 8 buf_x2, 8 dff_x1, 24 tap_x1), 6 rows
-router violations      0
-access points, inv_x1  A 3, Y 6, in each of N, FN, S and FS
-access points, inv_x4  A 3, Y 8, in each of N, FN, S and FS
-access points, buf_x2  A 3, X 6, in each of N, FN, S and FS
-access points, dff_x1  D 2, CK 4, Q 6, in each of N, FN, S and FS
-wire                   286 um of Metal2, 237 um of Metal3
-=====================  ==================================
+=========================  ===========================================================================================
+figure                     value
+=========================  ===========================================================================================
+instances                  108 (40 inv_x1, 8 inv_x4, 8 buf_x2, 8 dff_x1, 8 bufhv_x2, 12 tiehilo_x1, 24 tap_x1), 6 rows
+router violations          0
+access points, inv_x1      A 3, Y 6, in each of N, FN, S and FS
+access points, inv_x4      A 3, Y 8, in each of N, FN, S and FS
+access points, buf_x2      A 3, X 6, in each of N, FN, S and FS
+access points, bufhv_x2    A 3, X 6, in each of N, FN, S and FS
+access points, tiehilo_x1  HI 5, LO 5, in each of N, FN, S and FS
+access points, dff_x1      D 2, CK 4, Q 6, in each of N, FN, S and FS
+wire                       447 um of Metal2, 690 um of Metal3
+=========================  ===========================================================================================
 
-The access points of inv_x1, inv_x4 and of the outputs agree with the Via1 landings that the LEF writer counts (three
-on A of inv_x1 and inv_x4, six on Y of inv_x1 and X of buf_x2, eight on Y of inv_x4, six on Q). On D, CK and buf_x2's
-A the router finds two, four and three access points where the LEF writer counts one landing each. The LEF writer
+The access points of inv_x1, inv_x4, tiehilo_x1 and of the outputs agree with the Via1 landings that the LEF writer
+counts (three on A of inv_x1 and inv_x4, six on Y of inv_x1 and on X of buf_x2 and bufhv_x2, eight on Y of inv_x4,
+five on HI and on LO, six on Q). On D, CK, buf_x2's A and bufhv_x2's A the router finds two, four, three and three
+access points where the LEF writer counts one, one, one and two landings. The LEF writer
 counts only cuts on a Metal2 track and a template pin track, and the router's points were not compared with them one
 by one. With the first inv_x1, whose A had no landing, ``detailed_route`` stopped with DRT-0073 for inv_x1/A in all
 four orientations and the stage failed (design review, finding 20).

@@ -240,7 +240,9 @@ def main(argv=None):
             text = module(found[name], library, settings.verilog_slew / time_unit, settings.verilog_load / load_unit, time_unit / 1e-9)
             header = (f"// written by scolt/verilog.py; path delays from the typical Liberty at "
                       f"{settings.verilog_slew * 1e12:g} ps input slew and {settings.verilog_load * 1e15:g} fF load")
-            if found[name].get_groups("ff"):
+            if not any(_text(pin["direction"]) == "input" for pin in found[name].get_groups("pin")):
+                header = "// written by scolt/verilog.py from the typical Liberty; the cell has no input and so no path delay"
+            elif found[name].get_groups("ff"):
                 header += f", and timing checks at {settings.verilog_slew * 1e12:g} ps on every pin"
             header += "\n"
             (out / f"{name}.v").write_text(header + "`timescale 1ns/1ps\n\n" + text)

@@ -117,3 +117,20 @@ def test_garbled_group_on_the_command_line_fails(tmp_path, capsys):
         chain_netlist.main(["--inverters", "inv_x4:8", str(tmp_path / "chain.v")])
     assert "'inv_x4:8' is no CELL=COUNT" in capsys.readouterr().err
     assert not (tmp_path / "chain.v").exists()
+
+
+def test_hv_buffers_run_from_ah_to_xh_and_each_tie_drives_its_own_ports():
+    lines = [line.strip() for line in chain_netlist.netlist(2, hv_buffers=[("bufhv_x2", 2)], ties=[("tiehilo_x1", 2)]).splitlines()]
+    assert lines[0].endswith(": 2 inv_x1 in series, so Y follows A, 2 bufhv_x2 from AH to XH, 2 tiehilo_x1 tying ports")
+    assert "module chain (A, Y, AH, XH, HI0, LO0, HI1, LO1);" in lines
+    assert [line for line in lines if line.startswith(("bufhv_x2", "tiehilo_x1"))] == [
+        "bufhv_x2 high0 (.A(AH), .X(h1));", "bufhv_x2 high1 (.A(h1), .X(XH));",
+        "tiehilo_x1 tie0 (.HI(HI0), .LO(LO0));", "tiehilo_x1 tie1 (.HI(HI1), .LO(LO1));"]
+    assert {"input AH;", "output XH;", "output HI1;", "output LO0;"} <= set(lines)
+
+
+@pytest.mark.parametrize("options, message", [({"hv_buffers": [("bufhv_x2", 0)]}, "bufhv_x2 joins the chain as 0 3.3 V buffers"),
+                                              ({"ties": [("tiehilo_x1", 0)]}, "tiehilo_x1 joins the chain as 0 tie cells")])
+def test_empty_hv_or_tie_group_fails(options, message):
+    with pytest.raises(ValueError, match=message):
+        chain_netlist.netlist(2, **options)

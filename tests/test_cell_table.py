@@ -193,3 +193,47 @@ def test_missing_settings_or_kit_fail(tree, capsys, monkeypatch):
                                           (0, "0"), (65.0, "65.0")])
 def test_figures_keep_three_significant_digits(value, shown):
     assert cell_table.figure(value) == shown
+
+
+def test_cell_without_inputs_gives_its_leakage_only():
+    found = cell_table.figures(cell_table.Library(CASE / OURS_TYP), "tie_case", SLEW, LOAD)
+    assert found["capacitances"] == {} and found["energy"] is None and found["supplies"] == []
+    assert all(found[kind] is None for kind in cell_table.DELAYS)
+    assert found["leakage"] == pytest.approx(9.5e-12, rel=1e-9, abs=0)
+
+
+def test_energy_from_vddh_alone_is_named_and_summed_once():
+    # 2 fJ rising and 2 fJ falling at every grid point, all on VDDH
+    found = cell_table.figures(cell_table.Library(CASE / OURS_TYP), "hv_case", SLEW, LOAD)
+    assert found["energy"] == pytest.approx(4e-15, rel=1e-9, abs=0)
+    assert found["supplies"] == ["VDDH"]
+
+
+def test_main_writes_a_tie_cell_beside_both_kit_tie_cells_and_a_cell_the_kit_lacks(tree):
+    assert run(tree, "tie_case=kit_tiehi+kit_tielo", "hv_case=") == 0
+    table = rows((tree / "table.rst").read_text())
+    assert table[0] == ["corner", "cell", "width (um)", "A cap (fF)", "rise delay (ps)", "fall delay (ps)", "rise slew (ps)",
+                        "fall slew (ps)", "energy (fJ)", "leakage (pW)"]
+    assert [row[:2] for row in table[1:]] == [["typ", "tie_case"], ["typ", "kit_tiehi"], ["typ", "kit_tielo"],
+                                              ["typ", "hv_case"], ["slow", "tie_case"], ["slow", "kit_tiehi"],
+                                              ["slow", "kit_tielo"], ["slow", "hv_case"]]
+    assert table[1] == ["typ", "tie_case", "1.44", "", "", "", "", "", "", "9.50"]
+    assert table[3][-1] == "30.0"
+    assert table[4][-2] == "4.00 (VDDH)"
+
+
+@pytest.mark.parametrize("argument", ["tie_case=kit_tiehi+", "tie_case=+kit_tielo", "=kit_tiehi", "tie_case=kit_tiehi=x",
+                                      "tie_case"])
+def test_garbled_pair_fails(tree, capsys, argument):
+    assert run(tree, argument) == 1
+    assert "is not OURS=KIT, OURS=KIT+KIT or OURS=" in capsys.readouterr().err
+
+
+def test_cell_without_inputs_that_has_an_arc_or_no_pin_fails(tree, capsys):
+    edit(tree, OURS_TYP, '      function : "1";\n', '      function : "1";\n      timing () {\n        related_pin : "A";\n      }\n')
+    assert run(tree, "tie_case=") == 1
+    assert "tie_case/HI has a timing or internal_power group, and the cell has no input" in capsys.readouterr().err
+    library = cell_table.Library(CASE / "kit" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
+    with pytest.raises(cell_table.TableError, match="kit_inv_2 has neither input nor output"):
+        library.cells["kit_inv_2"] = type(library.cells["kit_tiehi"])("cell", ["kit_inv_2"], [], [])
+        cell_table.figures(library, "kit_inv_2", SLEW, LOAD)

@@ -378,3 +378,75 @@ def test_reused_data_that_is_missing_or_garbled_fails(tmp_path, typical):
     path.unlink()
     with pytest.raises(characterise.CharError, match="cannot reuse"):
         characterise.reused(tmp_path, typical, "switch_x1", settings)
+
+
+@pytest.fixture(scope="module")
+def vddh_buffer(config, typical, tmp_path_factory):
+    """swbufh_x1 at the typical corner: A and X on VDDH, ideal switches charge 10 fF on X from VDDH while A is high,
+    2 fF load A, and 3.3 Mohm joins VDDH to VSS."""
+    folder = tmp_path_factory.mktemp("vddh")
+    case = CASES / "swbufh_x1"
+    cell = cells.Cell("swbufh_x1", case, root=case)
+    settings = characterise.Settings(SMALL)
+    jobs, assemble = characterise.plan(cell, typical, config, settings, folder / "runs")
+    results, _ = characterise.run_jobs(jobs, 2, spice.spiceinit(folder / "spice"))
+    return assemble(results), settings
+
+
+def test_cell_on_vddh_alone_takes_energy_capacitance_and_standby_from_vddh(vddh_buffer, typical):
+    data, settings = vddh_buffer
+    vddh = typical.param("vddh")
+    assert [port for port, supply in data["supplies"].items() if supply["used"]] == ["VDDH"]
+    assert data["inputs"]["A"]["related"] == ("VDDH", "VSS")
+    assert data["inputs"]["A"]["capacitance"] == close(2e-15, rel=0.02)
+    arc = data["outputs"]["X"]["arcs"][0]
+    assert sorted(arc["internal"]) == ["fall_VDDH", "rise_VDDH"]
+    for slew_index in range(len(settings.slews)):
+        for load_index, load in enumerate(settings.loads):
+            assert arc["supplied"]["rise_VDDH"][slew_index][load_index] == close((10e-15 + load) * vddh ** 2, rel=0.02)
+            assert arc["internal"]["rise_VDDH"][slew_index][load_index] == close(10e-15 * vddh ** 2, rel=0.02)
+            assert abs(arc["internal"]["fall_VDDH"][slew_index][load_index]) < 0.01e-15
+    for state in data["leakage"]:
+        assert state["current"] == {"VDDH": close(vddh / 3.3e6, rel=1e-3)}
+
+
+def test_cell_on_vddh_driven_from_vdd_fails(config, typical, tmp_path):
+    # the same switches turn at 1.5 V, past the 1.2 V that A reaches when it is related to VDD
+    case = tmp_path / "case"
+    shutil.copytree(CASES / "swbufh_x1", case)
+    toml = case / "cells" / "swbufh_x1" / "cell.toml"
+    toml.write_text(toml.read_text().replace('[inputs.A]\nrelated_power = "VDDH"', '[inputs.A]\nrelated_power = "VDD"'))
+    cell = cells.Cell("swbufh_x1", case, root=case)
+    jobs, assemble = characterise.plan(cell, typical, config, characterise.Settings(SMALL), tmp_path / "runs")
+    with pytest.raises(measure.MeasureError, match="not within 1% of 3.3 V"):
+        results, _ = characterise.run_jobs(jobs, 2, spice.spiceinit(tmp_path / "spice"))
+        assemble(results)
+
+
+def test_cell_without_inputs_has_one_standby_state_and_no_arcs(tmp_path, config):
+    case = tmp_path / "case"
+    shutil.copytree(CASES / "swtie_x1", case)
+    arguments = ["--config", str(ROOT / "signoff" / "central.toml"), "--build", str(case), "--root", str(case),
+                 "--settings", str(SMALL), "--workers", "2", "swtie_x1"]
+    assert characterise.main(arguments) == 0
+    for corner in config.corners:
+        data = json.loads((case / "char" / corner.name / "swtie_x1.json").read_text())
+        vdd, vddh = corner.vdd, corner.param("vddh")
+        [state] = data["leakage"]
+        assert state["when"] == ""
+        assert state["current"] == {"VDD": close(vdd / 1e6, rel=1e-3), "VDDH": close(vddh / 3.3e6, rel=1e-3)}
+        assert data["inputs"] == {} and [entry["arcs"] for entry in data["outputs"].values()] == [[], []]
+        text = (case / "lib" / f"scolt_{corner.name}.lib").read_text()
+        cell = text[text.index("cell (swtie_x1) {"):]
+        assert 'function : "1";' in cell and 'function : "0";' in cell
+        assert "timing ()" not in cell and "when :" not in cell
+
+
+@pytest.mark.parametrize("function, message", [("A", "names A, which are no inputs"), ("1 +", "readable function")])
+def test_cell_without_inputs_whose_output_names_an_input_or_is_garbled_fails(tmp_path, function, message):
+    case = tmp_path / "case"
+    shutil.copytree(CASES / "swtie_x1", case)
+    toml = case / "cells" / "swtie_x1" / "cell.toml"
+    toml.write_text(toml.read_text().replace('function = "1"', f'function = "{function}"'))
+    with pytest.raises(cells.CellError, match=message):
+        cells.Cell("swtie_x1", case, root=case)

@@ -388,3 +388,67 @@ def test_fingers_joined_in_metal1_are_one_port_of_disjoint_rectangles(tmp_path, 
 def test_fingers_that_metal1_leaves_5nm_apart_fail(tmp_path, rules):
     with pytest.raises(lef.LefError, match="probe: pin Y is drawn in 2 pieces that its Metal1 does not join"):
         lef.macro(fingers(tmp_path, rules, 1.355), "probe", netlist(tmp_path), rules)
+
+
+TIE_NETLIST = """.subckt probe HI LO VDD VDDH VSS
+*.PININFO HI:O LO:O VDD:B VDDH:B VSS:B
+.ends
+"""
+
+
+def tie(tmp_path, rules, hi_on_diffusion=True):
+    """A cell without inputs: HI on a gate's poly contact and, unless told otherwise, on a PMOS diffusion contact;
+    LO on an NMOS drain."""
+    cell = draw.CellDrawing("probe", 3, rules)
+    cell.frame()
+    devices(cell)
+    cell.rect("Activ", 0.11, 2.06, 1.00, 3.20)
+    top = 2.10
+    if hi_on_diffusion:
+        cell.rect("Cont", 0.40, 2.50, 0.56, 2.66)
+        top = 2.71
+    cell.pin("HI", 0.40, 1.26, 0.56, top)
+    cell.pin("LO", *PIN_Y[1:])
+    return cell.write(tmp_path / "probe.gds")
+
+
+def test_cell_without_inputs_has_outputs_only_with_their_antenna_areas(tmp_path, rules):
+    text = "\n".join(lef.macro(tie(tmp_path, rules), "probe", netlist(tmp_path, TIE_NETLIST), rules))
+    assert "DIRECTION INPUT" not in text
+    hi = text[text.index("  PIN HI"):text.index("  END HI")]
+    lo = text[text.index("  PIN LO"):text.index("  END LO")]
+    assert "DIRECTION OUTPUT" in hi and "ANTENNADIFFAREA" in hi and "ANTENNAGATEAREA" in hi
+    assert "ANTENNADIFFAREA" in lo and "ANTENNAGATEAREA" not in lo
+
+
+def test_output_of_a_cell_without_inputs_on_a_gate_alone_fails(tmp_path, rules):
+    with pytest.raises(lef.LefError, match="output pin HI reaches no diffusion"):
+        lef.macro(tie(tmp_path, rules, hi_on_diffusion=False), "probe", netlist(tmp_path, TIE_NETLIST), rules)
+
+
+def hv_probe(tmp_path, rules, a_tracks):
+    """An inverter on hv devices alone, with A's bar across a_tracks of the 3.3 V half."""
+    cell = draw.CellDrawing("probe", 3, rules)
+    cell.frame()
+    cell.rect("Activ", 0.11, 9.36, 1.30, 10.34)
+    cell.rect("GatPoly", 0.40, 8.60, 0.85, 10.52)
+    cell.poly_contact(0.55, 8.82)
+    cell.rect("Cont", 0.96, 9.80, 1.12, 9.96)
+    low, high = (rules.track_y(track) for track in a_tracks)
+    cell.pin("A", 0.40, low - 0.08, 0.56, high + 0.08)
+    cell.pin("Y", 0.91, 9.45, 1.17, 10.15)
+    return cell.write(tmp_path / "probe.gds")
+
+
+def test_pin_in_the_3v3_half_lands_on_its_tracks_and_takes_oxide2(tmp_path, rules):
+    found = {}
+    text = "\n".join(lef.macro(hv_probe(tmp_path, rules, (20, 22)), "probe", netlist(tmp_path), rules, found))
+    assert {y for _, y, _ in found["A"]} <= {round(rules.track_y(track) * 1000) for track in range(17, 25)}
+    assert found["A"]
+    assert "ANTENNAMODEL OXIDE2 ;" in text and "ANTENNAMODEL OXIDE1" not in text
+
+
+def test_pin_on_the_track_beside_the_upper_vss_rail_alone_fails(tmp_path, rules):
+    # track 25 is unusable, so a bar that reaches no other track has no landing
+    with pytest.raises(lef.LefError, match="pin A has no Via1 landing"):
+        lef.macro(hv_probe(tmp_path, rules, (25, 25)), "probe", netlist(tmp_path), rules)

@@ -78,6 +78,18 @@ def test_main_writes_one_model_per_cell(tmp_path):
     assert (build / "verilog" / "fill_case.v").read_text().endswith("module fill_case;\nendmodule\n")
 
 
+def test_main_writes_a_cell_without_inputs_with_constant_outputs_and_no_path(tmp_path):
+    build = typical_build(tmp_path)
+    assert verilog.main(["--config", str(CONFIG), "--build", str(build), "tie_case", "buf_case"]) == 0
+    text = (build / "verilog" / "tie_case.v").read_text()
+    assert text == ("// written by scolt/verilog.py from the typical Liberty; the cell has no input and so no path delay\n"
+                    "`timescale 1ns/1ps\n\nmodule tie_case (HI, LO);\n  output HI;\n  output LO;\n\n"
+                    "  assign HI = 1'b1;\n  assign LO = 1'b0;\nendmodule\n")
+    # a cell with one input keeps its path delays
+    assert (build / "verilog" / "buf_case.v").read_text().startswith("// written by scolt/verilog.py; path delays")
+    assert "specify" in (build / "verilog" / "buf_case.v").read_text()
+
+
 @pytest.mark.parametrize("change, message", [(None, "cannot read"), ("cell", "has no cell absent_case"),
                                              ("unit", "no capacitive_load_unit")])
 def test_main_fails_on_a_missing_configuration_cell_or_unit(tmp_path, capsys, change, message):

@@ -1,4 +1,4 @@
-// written by scolt/verilog.py; path delays from the typical Liberty at 50 ps input slew and 10 fF load
+// written by scolt/verilog.py from the typical Liberty; the cell has no input and so no path delay
 `timescale 1ns/1ps
 
 module tap_x1;

@@ -78,6 +78,17 @@ library (verilog_case) {
   cell (fill_case) {
     area : 1;
   }
+  cell (tie_case) {
+    area : 3;
+    pin (HI) {
+      direction : output;
+      function : "1";
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
+    }
+  }
   cell (flop_case) {
     area : 6;
     pin (D) {

@@ -62,4 +62,53 @@ library (scolt_slow_case) {
       }
     }
   }
+  cell (hv_case) {
+    area : 20.9664;
+    cell_leakage_power : 300;
+    pin (A) {
+      direction : input;
+      capacitance : 0.003;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_template) {
+          values ("0.090, 0.090", "0.090, 0.090");
+        }
+        rise_transition (delay_template) {
+          values ("0.070, 0.070", "0.070, 0.070");
+        }
+        cell_fall (delay_template) {
+          values ("0.080, 0.080", "0.080, 0.080");
+        }
+        fall_transition (delay_template) {
+          values ("0.060, 0.060", "0.060, 0.060");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template) {
+          values ("0.003, 0.003", "0.003, 0.003");
+        }
+        fall_power (energy_template) {
+          values ("0.001, 0.001", "0.001, 0.001");
+        }
+      }
+    }
+  }
+  cell (tie_case) {
+    area : 15.7248;
+    cell_leakage_power : 9.5;
+    pin (HI) {
+      direction : output;
+      function : "1";
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
+    }
+  }
 }

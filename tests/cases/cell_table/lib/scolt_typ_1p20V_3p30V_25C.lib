@@ -74,6 +74,57 @@ library (scolt_typ_case) {
       }
     }
   }
+  cell (hv_case) {
+    area : 20.9664;
+    cell_leakage_power : 61.5;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0031;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ("0.020, 0.060", "0.040, 0.120");
+        }
+        rise_transition (delay_template) {
+          values ("0.030, 0.050", "0.040, 0.080");
+        }
+        cell_fall (delay_template) {
+          values ("0.010, 0.030", "0.030, 0.050");
+        }
+        fall_transition (delay_template) {
+          values ("0.020, 0.040", "0.020, 0.060");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDDH;
+        rise_power (energy_template) {
+          values ("0.002, 0.002", "0.002, 0.002");
+        }
+        fall_power (energy_template) {
+          values ("0.002, 0.002", "0.002, 0.002");
+        }
+      }
+    }
+  }
+  cell (tie_case) {
+    area : 15.7248;
+    cell_leakage_power : 9.5;
+    pin (HI) {
+      direction : output;
+      function : "1";
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
+    }
+  }
   cell (nand_case) {
     area : 26.208;
     cell_leakage_power : 90;

@@ -19,4 +19,14 @@ MACRO kit_inv
   END A
 END kit_inv
 
+MACRO kit_tiehi
+  CLASS CORE ;
+  SIZE 1.44 BY 3.78 ;
+END kit_tiehi
+
+MACRO kit_tielo
+  CLASS CORE ;
+  SIZE 1.44 BY 3.78 ;
+END kit_tielo
+
 END LIBRARY

@@ -61,4 +61,20 @@ library (kit_slow_case) {
       capacitance : 2.6;
     }
   }
+  cell (kit_tiehi) {
+    area : 5.4432;
+    cell_leakage_power : 0.02;
+    pin (L_HI) {
+      direction : output;
+      function : "1";
+    }
+  }
+  cell (kit_tielo) {
+    area : 5.4432;
+    cell_leakage_power : 0.03;
+    pin (L_LO) {
+      direction : output;
+      function : "0";
+    }
+  }
 }

@@ -1,0 +1,4 @@
+MACRO swtie_x1
+  CLASS CORE ;
+  SIZE 0.960 BY 10.920 ;
+END swtie_x1
