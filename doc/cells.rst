@@ -153,8 +153,9 @@ Against the kit
 
 The table is written by ``scolt/cell_table.py`` (``make library``) from the library's Liberty and LEF files and the
 kit's ``sg13g2_stdcell`` Liberty and LEF, at 50 ps input slew and 10 fF load. The ``rebuilt`` check of
-``signoff run signoff/scolt.toml`` compared it with a fresh build, and passed, in the clean-clone CI run at commit
-893e9d6, whose ``arcs`` check also passed on both cells at both corners. Energy is ``rise_power`` plus
+``signoff run signoff/scolt.toml`` compared it with a fresh build, and passed, in the clean-clone CI runs at commits
+893e9d6 (inv_x4 and buf_x2) and 3d5a5a7 (bufhv_x2 and tiehilo_x1), whose ``arcs`` checks also passed on the cells
+that each added, at both corners. Energy is ``rise_power`` plus
 ``fall_power`` of the output, which leaves out the load's own charge. The kit's tables come from its own
 characterisation, whose netlists and definitions are not known here. The kit's widths are those of its nine-track
 row, and every SCOLT cell is 10.92 um tall, so areas differ by 2.89 times at equal width.

@@ -593,6 +593,9 @@ transients, 865.6 s of ngspice time and 112 s of wall time, and the stage 134 s.
 built, extracted and characterised the two new cells (36 jobs, 200 transients, 100.2 s of ngspice time, 14 s of wall
 time, 0.50 s per transient) and wrote the library's Liberty from their data and the central run's, in 27 s against
 its budget of 240 s. The stage ``signoff-scolt`` took 425 s against its budget of 1200 s.
+In the clean-clone run at commit 3d5a5a7, which added bufhv_x2 and tiehilo_x1, the four cells past the central set
+took 56 jobs with 300 transients, 194.9 s of ngspice time and 26 s of wall time, the stage ``build-library`` took
+53 s, and the stage ``signoff-scolt`` 487 s.
 
 Against the kit
 ---------------
