@@ -432,8 +432,9 @@ it cannot read.
 of a master pin only as bare pointers, so each pin access class is counted by clearing it and taking the difference
 in the block's list of access points. A pin that has several classes in one orientation is counted by the least.
 
-Figures of ``make chain`` with 8 threads, run in the working tree before the commit that added bufhv_x2 and
-tiehilo_x1. Two bufhv_x2 and two tiehilo_x1 were flipped in place. Runs with 2 threads and 1 thread also passed.
+Figures of the stage ``chain`` (8 threads) in the clean-clone CI run at commit d78e669, read from its printed line
+and its ``openroad.log``. Two bufhv_x2 and two tiehilo_x1 were flipped in place. Runs of ``make chain`` with 2 threads
+and 1 thread in the working tree before commit 3d5a5a7 also passed.
 
 =========================  ===========================================================================================
 figure                     value

@@ -7,8 +7,8 @@ runs ``scolt/characterise.py`` on the extracted netlists of the central cells at
 ``signoff/central.toml`` and writes their Liberty to ``build/lib/central/scolt_CORNER.lib``, which
 ``signoff/central.toml`` judges. ``make library`` then characterises the other cells and writes the whole library
 to ``build/lib/scolt_CORNER.lib``, taking the central cells' data from the first run
-(``build/char/CORNER/CELL.json``, refused where it is older than the cell's extracted netlist or was made on other
-table indices). ``scolt/verilog.py`` writes ``build/verilog/CELL.v`` from the typical Liberty of each run.
+(``build/char/CORNER/CELL.json``, refused where it is older than the cell's extracted netlist or than
+``characterisation.toml``, or was made on other table indices or at other supply voltages). ``scolt/verilog.py`` writes ``build/verilog/CELL.v`` from the typical Liberty of each run.
 ``make update-views`` copies the library's Liberty and every model into ``lib/`` and ``verilog/``, and the
 ``rebuilt`` check of ``signoff run signoff/scolt.toml`` compares the committed files with a fresh build (Liberty
 figures within 1 %). One Liberty file per corner thus holds every cell, and ``signoff/central.toml`` judges a build
@@ -600,56 +600,9 @@ took 56 jobs with 300 transients, 194.9 s of ngspice time and 26 s of wall time,
 Against the kit
 ---------------
 
-The figures below are read from ``lib/scolt_typ_1p20V_3p30V_25C.lib`` and ``lib/scolt_slow_1p08V_3p00V_125C.lib`` as
-written by ``make characterise`` after inv_x1's drain and Y moved 0.03 um right for pin access (design review,
-finding 20), and from the kit's ``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``, with
-the tables interpolated at 50 ps input slew and 10 fF load. The move lowered the extracted coupling between A and Y
-from 0.201 fF to 0.166 fF and the capacitance of A by 2 %. Energy is ``rise_power`` plus ``fall_power`` of Y.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - cell
-     - area (um2)
-     - A cap (fF)
-     - rise delay (ps)
-     - fall delay (ps)
-     - energy (fJ)
-     - leakage (pW)
-   * - typ
-     - inv_x1
-     - 15.72
-     - 3.39
-     - 58.5
-     - 49.7
-     - 3.82
-     - 61.6
-   * - typ
-     - sg13g2_inv_1
-     - 5.44
-     - 2.87
-     - 57.9
-     - 53.0
-     - 3.32
-     - 63.0
-   * - slow
-     - inv_x1
-     - 15.72
-     - 3.26
-     - 80.9
-     - 68.8
-     - 3.30
-     - 317
-   * - slow
-     - sg13g2_inv_1
-     - 5.44
-     - 2.70
-     - 82.1
-     - 76.4
-     - 2.79
-     - 307
-
-inv_x1 is as fast as sg13g2_inv_1 with a fifth more input capacitance and about a sixth more internal energy, and
-occupies 2.89 times its area because of the tall row. Note that the kit's tables come from its own characterisation,
-whose netlists and definitions are not known here.
+inv_x1 is compared with sg13g2_inv_1, beside the other cells and their kit counterparts, in the table of
+``doc/cells.rst``, which ``scolt/cell_table.py`` writes from the library's Liberty and LEF files and which the
+``rebuilt`` check compares with a fresh build. When inv_x1's drain and Y moved 0.03 um right for pin access (design
+review, finding 20), the extracted coupling between A and Y fell from 0.201 fF to 0.166 fF and the capacitance of A
+by 2 %. inv_x1 is as fast as sg13g2_inv_1 with a fifth more input capacitance and about a sixth more internal energy,
+and occupies 2.89 times its area because of the tall row.

@@ -24,6 +24,7 @@ class CharError(RuntimeError):
 
 class Settings:
     def __init__(self, path=ROOT / "characterisation.toml"):
+        self.path = Path(path)
         try:
             with open(path, "rb") as stream:
                 data = tomllib.load(stream)
@@ -816,21 +817,31 @@ def flop_collect(cell, corner, config, settings, results, vectors):
     return found
 
 
-def reused(build, corner, name, settings):
-    """A cell's data from an earlier run at this corner, which joins a library without being simulated again."""
+def reused(build, corner, config, name, settings):
+    """A cell's data from an earlier run at this corner, which joins a library without being simulated again. The
+    settings' thresholds and options are not kept in the data, so it must be no older than the settings file."""
     path = Path(build) / "char" / corner.name / f"{name}.json"
     netlist = Path(build) / "extracted" / f"{name}.spice"
     try:
         data = json.loads(path.read_text())
-        made, extracted = path.stat().st_mtime, netlist.stat().st_mtime
+        made, extracted, settled = path.stat().st_mtime, netlist.stat().st_mtime, settings.path.stat().st_mtime
     except OSError as error:
         raise CharError(f"{name}: cannot reuse {error.filename}: {error.strerror}") from None
     except json.JSONDecodeError as error:
         raise CharError(f"{name}: {path} is no readable data: {error}") from None
     if not isinstance(data, dict) or data.get("cell") != name or data.get("corner") != corner.name:
         raise CharError(f"{name}: {path} holds no data of {name} at {corner.name}")
-    if made < extracted:
-        raise CharError(f"{name}: {path} is older than {netlist}; characterise the cell again")
+    for source, when in ((netlist, extracted), (settings.path, settled)):
+        if made < when:
+            raise CharError(f"{name}: {path} is older than {source}; characterise the cell again")
+    supplies = data.get("supplies")
+    if not isinstance(supplies, dict) or not supplies:
+        raise CharError(f"{name}: {path} gives no supplies")
+    for port, supply in supplies.items():
+        volts = supply.get("volts") if isinstance(supply, dict) else None
+        if not isinstance(volts, (int, float)) or not math.isclose(volts, config.supply(port, corner), rel_tol=1e-9, abs_tol=1e-12):
+            raise CharError(f"{name}: {path} has {port} at {volts!r} V, and {config.path} gives "
+                            f"{config.supply(port, corner):g} V at {corner.name}")
     for key, grid in (("slews", settings.slews), ("loads", settings.loads)):
         given = data.get(key)
         if (not isinstance(given, list) or len(given) != len(grid)
@@ -868,7 +879,7 @@ def main(argv=None):
                 assemblers.append((corner, cell, assemble))
         if twice := sorted(set(args.reuse) & set(args.cells)):
             raise CharError(f"{' '.join(twice)} cannot be both simulated and reused")
-        libraries = {corner: [reused(build, corner, name, settings) for name in args.reuse] for corner in config.corners}
+        libraries = {corner: [reused(build, corner, config, name, settings) for name in args.reuse] for corner in config.corners}
         results, seconds = run_jobs(jobs, args.workers, init_folder)
         for corner, cell, assemble in assemblers:
             data = assemble(results)

@@ -336,48 +336,50 @@ def reuse_case(tmp_path, typical, **changes):
     (tmp_path / "extracted").mkdir()
     netlist = tmp_path / "extracted" / "switch_x1.spice"
     netlist.write_text((CASES / "switch_x1" / "extracted" / "switch_x1.spice").read_text())
-    data = {"cell": "switch_x1", "corner": typical.name, "slews": settings.slews, "loads": settings.loads} | changes
+    supplies = {"VDD": {"volts": typical.vdd}, "VDDH": {"volts": typical.param("vddh")}, "VSS": {"volts": 0.0}}
+    data = {"cell": "switch_x1", "corner": typical.name, "slews": settings.slews, "loads": settings.loads,
+            "supplies": supplies} | changes
     path = tmp_path / "char" / typical.name / "switch_x1.json"
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps(data))
     return settings, path, netlist
 
 
-def test_reused_data_as_new_as_its_netlist_is_taken_and_a_second_older_fails(tmp_path, typical):
+def test_reused_data_as_new_as_its_netlist_is_taken_and_a_second_older_fails(tmp_path, typical, config):
     settings, path, netlist = reuse_case(tmp_path, typical)
     made = netlist.stat().st_mtime
     os.utime(path, (made, made))
-    assert characterise.reused(tmp_path, typical, "switch_x1", settings)["cell"] == "switch_x1"
+    assert characterise.reused(tmp_path, typical, config, "switch_x1", settings)["cell"] == "switch_x1"
     os.utime(path, (made - 1, made - 1))
     with pytest.raises(characterise.CharError, match="is older than"):
-        characterise.reused(tmp_path, typical, "switch_x1", settings)
+        characterise.reused(tmp_path, typical, config, "switch_x1", settings)
 
 
 @pytest.mark.parametrize("changes, message", [({"cell": "swnand2_x1"}, "holds no data of switch_x1"),
                                               ({"corner": "slow_1p08V_3p00V_125C"}, "holds no data of switch_x1"),
                                               ({"slews": "other"}, "other slews"),
                                               ({"loads": []}, "other loads")])
-def test_reused_data_of_another_cell_corner_or_grid_fails(tmp_path, typical, changes, message):
+def test_reused_data_of_another_cell_corner_or_grid_fails(tmp_path, typical, config, changes, message):
     settings, _, _ = reuse_case(tmp_path, typical, **changes)
     with pytest.raises(characterise.CharError, match=message):
-        characterise.reused(tmp_path, typical, "switch_x1", settings)
+        characterise.reused(tmp_path, typical, config, "switch_x1", settings)
 
 
-def test_reused_data_made_on_a_grid_just_off_the_settings_fails(tmp_path, typical):
+def test_reused_data_made_on_a_grid_just_off_the_settings_fails(tmp_path, typical, config):
     settings = characterise.Settings(SMALL)
     _, path, _ = reuse_case(tmp_path, typical, loads=[*settings.loads[:-1], settings.loads[-1] * (1 + 1e-8)])
     with pytest.raises(characterise.CharError, match="other loads"):
-        characterise.reused(tmp_path, typical, "switch_x1", settings)
+        characterise.reused(tmp_path, typical, config, "switch_x1", settings)
 
 
-def test_reused_data_that_is_missing_or_garbled_fails(tmp_path, typical):
+def test_reused_data_that_is_missing_or_garbled_fails(tmp_path, typical, config):
     settings, path, _ = reuse_case(tmp_path, typical)
     path.write_text('{"cell": "switch_x1", ')
     with pytest.raises(characterise.CharError, match="no readable data"):
-        characterise.reused(tmp_path, typical, "switch_x1", settings)
+        characterise.reused(tmp_path, typical, config, "switch_x1", settings)
     path.unlink()
     with pytest.raises(characterise.CharError, match="cannot reuse"):
-        characterise.reused(tmp_path, typical, "switch_x1", settings)
+        characterise.reused(tmp_path, typical, config, "switch_x1", settings)
 
 
 @pytest.fixture(scope="module")
@@ -450,3 +452,30 @@ def test_cell_without_inputs_whose_output_names_an_input_or_is_garbled_fails(tmp
     toml.write_text(toml.read_text().replace('function = "1"', f'function = "{function}"'))
     with pytest.raises(cells.CellError, match=message):
         cells.Cell("swtie_x1", case, root=case)
+
+
+def test_reused_data_older_than_the_settings_fails(tmp_path, typical, config):
+    settings, path, netlist = reuse_case(tmp_path, typical)
+    settings.path = tmp_path / "settings.toml"
+    settings.path.write_text("")
+    made = max(netlist.stat().st_mtime, settings.path.stat().st_mtime)
+    os.utime(path, (made, made))
+    assert characterise.reused(tmp_path, typical, config, "switch_x1", settings)["cell"] == "switch_x1"
+    os.utime(settings.path, (made + 1, made + 1))
+    with pytest.raises(characterise.CharError, match="is older than .*settings.toml"):
+        characterise.reused(tmp_path, typical, config, "switch_x1", settings)
+
+
+@pytest.mark.parametrize("port, volts", [("VDDH", 3.31), ("VDD", 1.19), ("VDD", "1.2")])
+def test_reused_data_made_at_other_supplies_fails(tmp_path, typical, config, port, volts):
+    supplies = {"VDD": {"volts": typical.vdd}, "VDDH": {"volts": typical.param("vddh")}, "VSS": {"volts": 0.0}}
+    supplies[port] = {"volts": volts}
+    reuse_case(tmp_path, typical, supplies=supplies)
+    with pytest.raises(characterise.CharError, match=f"has {port} at"):
+        characterise.reused(tmp_path, typical, config, "switch_x1", characterise.Settings(SMALL))
+
+
+def test_reused_data_without_supplies_fails(tmp_path, typical, config):
+    reuse_case(tmp_path, typical, supplies={})
+    with pytest.raises(characterise.CharError, match="gives no supplies"):
+        characterise.reused(tmp_path, typical, config, "switch_x1", characterise.Settings(SMALL))
