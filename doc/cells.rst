@@ -139,8 +139,8 @@ subthreshold and junction leakage of MP0's drain pulls HI up and that of MN0's d
 towards their own driver's column, MN0's on track 3 under HI and MP0's on track 6 over LO, so the two poly gates
 never meet. HI offers five Via1 landings on the Metal2 track at x = 0.48 um and LO five on the track at x = 0.96 um.
 
-The cell has no input, and ``signoff`` judges it as follows (``signoff run signoff/scolt.toml`` in the working tree
-before the cell was committed, items of ``report.json``). drc, abutment, lvs, pex, lef, original and rebuilt treat it
+The cell has no input, and ``signoff`` judges it as follows (items and notes of ``report.json`` from
+``signoff run signoff/scolt.toml`` in the clean-clone CI run at commit 3d5a5a7). drc, abutment, lvs, pex, lef, original and rebuilt treat it
 as every other cell. logic simulates its one input vector, the empty one, at both corners, and compares HI and LO
 with the Liberty functions and with the Verilog model. liberty reads the two constant functions and finds no arc
 missing. arcs notes that the cell has no Liberty arc and simulates nothing for it, so its leakage is compared with
