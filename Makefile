@@ -53,7 +53,7 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl '$(XSCHEM_TCL)' -o $(abspath $(@D)) -N $(@F) $< > $(@D)/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $(@D)/$*.xschem.log)"; rm -f $@; exit 1; }
 
-build/gds/%.gds: cells/$$*/layout.py scolt/draw.py scolt/converter.py scolt/template.py template.toml
+build/gds/%.gds: cells/$$*/layout.py scolt/draw.py scolt/converter.py scolt/flop.py scolt/template.py template.toml
 	$(PYTHON) $< $@
 
 build/lef/scolt_site.lef: scolt/lef.py template.toml
