@@ -1,5 +1,5 @@
 CENTRAL_CELLS := inv_x1 tap_x1 fill_1 fill_4 lsdcvs_x1 lsup_x1 dff_x1
-LIBRARY_CELLS := inv_x4 buf_x2 bufhv_x2 tiehilo_x1
+LIBRARY_CELLS := inv_x4 buf_x2 bufhv_x2 tiehilo_x1 dff2_x1
 CELLS := $(CENTRAL_CELLS) $(LIBRARY_CELLS)
 KIT_PAIRS := inv_x1=sg13g2_inv_1 inv_x4=sg13g2_inv_4 buf_x2=sg13g2_buf_2 bufhv_x2= tiehilo_x1=sg13g2_tiehi+sg13g2_tielo
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
@@ -24,6 +24,7 @@ CHAIN_INVERTERS ?= inv_x4=8
 CHAIN_BUFFERS ?= buf_x2=8
 CHAIN_HV_BUFFERS ?= bufhv_x2=8
 CHAIN_TIES ?= tiehilo_x1=12
+CHAIN_BANKS ?= dff2_x1=8
 THREADS ?= $(shell nproc)
 
 CHAR_SOURCES := scolt/characterise.py scolt/cells.py scolt/logic.py scolt/measure.py scolt/spice.py scolt/libwrite.py \
@@ -126,10 +127,10 @@ $(BLOCK_DIR)/template.tcl: scolt/block_template.py scolt/template.py template.to
 
 $(CHAIN_DIR)/chain.v: scolt/chain_netlist.py Makefile
 	$(PYTHON) scolt/chain_netlist.py --stages $(CHAIN_STAGES) --flops $(CHAIN_FLOPS) $(CHAIN_INVERTERS:%=--inverters %) \
-	  $(CHAIN_BUFFERS:%=--buffers %) $(CHAIN_HV_BUFFERS:%=--hv-buffers %) $(CHAIN_TIES:%=--ties %) $@
+	  $(CHAIN_BUFFERS:%=--buffers %) $(CHAIN_HV_BUFFERS:%=--hv-buffers %) $(CHAIN_TIES:%=--ties %) $(CHAIN_BANKS:%=--banks %) $@
 
 # the check runs after a failed openroad run as well, so that it names what is missing
-CHAIN_CELLS := inv_x1 dff_x1 inv_x4 buf_x2 bufhv_x2 tiehilo_x1 tap_x1
+CHAIN_CELLS := inv_x1 dff_x1 inv_x4 buf_x2 bufhv_x2 tiehilo_x1 dff2_x1 tap_x1
 
 chain: $(BLOCK_DIR)/template.tcl $(CHAIN_DIR)/chain.v $(LEF_DIR)/scolt_site.lef $(CHAIN_CELLS:%=$(LEF_DIR)/%.lef)
 	@test -f $(TECH_LEF) || { echo "no tech LEF $(TECH_LEF)"; exit 1; }

@@ -192,6 +192,79 @@ def figures(library, name, slew, load):
     return result
 
 
+def flop_figures(library, name, slew, load):
+    """One flip-flop's figures in SI units at slew (s) and load (F): the capacitance of its clock and greatest over its
+    data pins, its leakage, and CK to Q delays of each output that shows a stored bit as it is (an inverted output,
+    such as Q_N, is left out)."""
+    cell = library.cells.get(name)
+    if cell is None:
+        raise TableError(f"{library.path} has no cell {name}")
+    where = f"{library.path.name}: {name}"
+    groups = cell.get_groups("ff")
+    if not groups:
+        raise TableError(f"{where} has no ff group")
+    states, clocks, data = {}, set(), []
+    for group in groups:
+        if len(group.args) != 2 or group["clocked_on"] is None or group["next_state"] is None:
+            raise TableError(f"{where}: an ff group needs two state names, clocked_on and next_state")
+        states[text(group.args[0])] = len(states)
+        clocks.add(text(group["clocked_on"]))
+        data.append(text(group["next_state"]))
+    if len(clocks) != 1:
+        raise TableError(f"{where} has {len(clocks)} clocks, and the table takes flip-flops on one")
+    clock = clocks.pop()
+    pins = {text(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    for pin in [clock, *data]:
+        if pin not in pins or pins[pin]["direction"] is None or text(pins[pin]["direction"]) != "input":
+            raise TableError(f"{where}: {pin} is no input pin")
+    capacitances = {pin: attribute(pins[pin], "capacitance", f"{where}/{pin}") * library.capacitance for pin in [clock, *data]}
+    outputs = {}
+    for pin, group in pins.items():
+        function = text(group["function"]) if group["function"] is not None else ""
+        if group["direction"] is None or text(group["direction"]) != "output" or function not in states:
+            continue
+        edges = [timing for timing in group.get_groups("timing")
+                 if timing["timing_type"] is not None and text(timing["timing_type"]) == "rising_edge"
+                 and timing["related_pin"] is not None and text(timing["related_pin"]) == clock]
+        if len(edges) != 1:
+            raise TableError(f"{where}/{pin} has {len(edges)} rising_edge timing groups from {clock}, and one is needed")
+        outputs[pin] = {"bit": states[function], **{kind: library.value(edges[0], kind, "lu_table_template", (slew / library.time, load / library.capacitance),
+                                                                        f"{where}: {clock} to {pin}") * library.time for kind in ("cell_rise", "cell_fall")}}
+    if sorted(output["bit"] for output in outputs.values()) != list(range(len(states))):
+        raise TableError(f"{where}: every stored bit needs exactly one output that shows it")
+    return {"bits": len(states), "clock": capacitances[clock], "data": max(capacitances[pin] for pin in data),
+            "outputs": dict(sorted(outputs.items(), key=lambda item: item[1]["bit"])),
+            "leakage": attribute(cell, "cell_leakage_power", where) * library.power}
+
+
+def flop_rows(pairs, lib, lef, kit, slew, load):
+    """The RST text of the flip-flops beside the kit's: one row per output, with its delays less those of bit 0."""
+    rows, lefs = [], []
+    for label, ours_name, kit_name in CORNERS:
+        ours, theirs = Library(Path(lib) / f"{ours_name}.lib"), Library(Path(kit) / "lib" / f"{kit_name}.lib")
+        for ours_cell, kit_cells in pairs:
+            for library, cell, lef_file in ((ours, ours_cell, Path(lef) / f"{ours_cell}.lef"),
+                                            *((theirs, kit_cell, Path(kit) / "lef" / KIT_LEF) for kit_cell in kit_cells)):
+                found, size = flop_figures(library, cell, slew, load), width(lef_file, cell)
+                lefs.append(lef_file)
+                first = next(iter(found["outputs"].values()))
+                for pin, output in found["outputs"].items():
+                    skews = ["", ""] if output is first else [figure((output[kind] - first[kind]) * 1e12, 2) for kind in ("cell_rise", "cell_fall")]
+                    rows.append([label, cell, pin, f"{size:g}", figure(size / found["bits"]), figure(found["clock"] * 1e15),
+                                 figure(found["data"] * 1e15), figure(output["cell_rise"] * 1e12), figure(output["cell_fall"] * 1e12),
+                                 *skews, figure(found["leakage"] / found["bits"] * 1e12)])
+    header = ["corner", "cell", "output", "width (um)", "width per bit (um)", "clock cap (fF)", "data cap (fF)",
+              "CK to Q rise (ps)", "CK to Q fall (ps)", "rise skew to bit 0 (ps)", "fall skew to bit 0 (ps)", "leakage per bit (pW)"]
+    named = ", ".join(shown(path) for path in dict.fromkeys(lefs))
+    lines = ["", f".. flip-flops from the same Liberty files and {named}", "",
+             f"Flip-flops at {slew * 1e12:g} ps clock slew and {load * 1e15:g} fF on each output. The data capacitance is the greatest",
+             "over the data pins, and the skew is each output's delay less that of the first bit's output. Inverted outputs",
+             "(Q_N) are left out.", "", ".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines += [f"   * - {row[0]}", *(f"     - {entry}".rstrip() for entry in row[1:])]
+    return "\n".join(lines) + "\n"
+
+
 def width(path, name):
     """A macro's width in um from its SIZE in a LEF file."""
     try:
@@ -282,6 +355,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write an RST table of SCOLT cells beside the kit's, from Liberty and LEF.")
     parser.add_argument("--out", required=True)
     parser.add_argument("--pair", action="append", required=True, metavar="OURS=KIT")
+    parser.add_argument("--flop", action="append", default=[], metavar="OURS=KIT", help="a flip-flop and the kit's")
     parser.add_argument("--lib", default=str(ROOT / "lib"), help="the folder of our Liberty files")
     parser.add_argument("--lef", default=str(ROOT / "lef"), help="the folder of our LEF files")
     parser.add_argument("--kit", help=f"the kit's sg13g2_stdcell folder, by default $PDK_ROOT/{KIT}")
@@ -294,6 +368,8 @@ def main(argv=None):
         kit = Path(args.kit) if args.kit else Path(os.environ["PDK_ROOT"]) / KIT
         settings = characterise.Settings(args.settings)
         content = write(pairs, args.lib, args.lef, kit, settings.verilog_slew, settings.verilog_load)
+        if args.flop:
+            content += flop_rows([pair(argument) for argument in args.flop], args.lib, args.lef, kit, settings.verilog_slew, settings.verilog_load)
     except (TableError, verilog.VerilogError, characterise.CharError) as error:
         print(f"cell_table: {error}", file=sys.stderr)
         return 1

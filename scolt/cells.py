@@ -78,9 +78,25 @@ def level_shifter(name, table):
     return {"type": table["type"], **ranges}
 
 
+def state_names(name, next_state):
+    """[(state, inverse, data function)] of ff.next_state: one function, stored as IQ, or a table of functions by
+    state names IQ0, IQ1 and so on, one per bit, each stored with its inverse IQN0, IQN1."""
+    if isinstance(next_state, str):
+        return [(STATE[0], STATE[1], next_state)]
+    if not isinstance(next_state, dict) or not next_state:
+        raise CellError(f"{name}: ff.next_state must be a function or a table of functions by state name")
+    found = []
+    for state, text in next_state.items():
+        if not re.fullmatch(rf"{STATE[0]}\d+", state):
+            raise CellError(f"{name}: ff.next_state names the state {state!r}, and a bit's state is {STATE[0]} and its number")
+        found.append((state, STATE[1] + state[len(STATE[0]):], text))
+    return found
+
+
 def flip_flop(name, table, inputs, nets):
-    """{clocked_on, next_state, nets} of a cell.toml [ff] table, checked. nets gives the level of each storage net as
-    a function of the inputs and the stored state IQ, which sets the DC operating point of every state."""
+    """{clocked_on, bits, nets} of a cell.toml [ff] table, checked. bits holds each stored bit's state name, its
+    inverse and its next state. nets gives the level of each storage net as a function of the inputs and the stored
+    states, which sets the DC operating point of every state."""
     if not isinstance(table, dict):
         raise CellError(f"{name}: [ff] must be a table")
     if unknown := sorted(set(table) - set(FF_KEYS)):
@@ -88,12 +104,18 @@ def flip_flop(name, table, inputs, nets):
     clock = table.get("clocked_on")
     if clock not in inputs:
         raise CellError(f"{name}: ff.clocked_on must name an input, not {clock!r}")
-    try:
-        next_state = logic.Function(str(table["next_state"]))
-    except (KeyError, logic.FunctionError) as error:
-        raise CellError(f"{name}: ff.next_state needs a readable function ({error})") from None
-    if stranger := set(next_state.pins) - set(inputs) | set(next_state.pins) & {clock}:
-        raise CellError(f"{name}: ff.next_state names {' '.join(sorted(stranger))}, which are no data inputs")
+    if "next_state" not in table:
+        raise CellError(f"{name}: ff.next_state is missing")
+    bits = []
+    for state, inverse, text in state_names(name, table["next_state"]):
+        try:
+            next_state = logic.Function(str(text))
+        except logic.FunctionError as error:
+            raise CellError(f"{name}: ff.next_state needs a readable function ({error})") from None
+        if stranger := set(next_state.pins) - set(inputs) | set(next_state.pins) & {clock}:
+            raise CellError(f"{name}: ff.next_state names {' '.join(sorted(stranger))}, which are no data inputs")
+        bits.append({"state": state, "inverse": inverse, "next_state": next_state})
+    states = [bit["state"] for bit in bits]
     storage = table.get("nets")
     if not isinstance(storage, dict) or not storage:
         raise CellError(f"{name}: ff.nets must give the level of each storage net, such as {{ master = \"D\" }}")
@@ -105,9 +127,9 @@ def flip_flop(name, table, inputs, nets):
             levels[net] = logic.Function(str(text))
         except logic.FunctionError as error:
             raise CellError(f"{name}: ff.nets.{net}: {error}") from None
-        if stranger := set(levels[net].pins) - set(inputs) - {STATE[0]}:
-            raise CellError(f"{name}: ff.nets.{net} names {' '.join(sorted(stranger))}, which are no inputs or {STATE[0]}")
-    return {"clocked_on": clock, "next_state": next_state, "nets": levels}
+        if stranger := set(levels[net].pins) - set(inputs) - set(states):
+            raise CellError(f"{name}: ff.nets.{net} names {' '.join(sorted(stranger))}, which are no inputs or {' '.join(states)}")
+    return {"clocked_on": clock, "bits": bits, "nets": levels}
 
 
 def fill_cells():
@@ -179,7 +201,11 @@ class Cell:
                 self.functions[pin] = logic.Function(str(declared[pin]["function"]))
             except (KeyError, logic.FunctionError) as error:
                 raise CellError(f"{name}: output {pin} needs a readable function ({error})") from None
-            names, what = (STATE, "state variables IQ or IQN") if self.ff else (self.inputs, "inputs")
+            if self.ff:
+                names = [name for bit in self.ff["bits"] for name in (bit["state"], bit["inverse"])]
+                what = f"state variables {' or '.join(names)}"
+            else:
+                names, what = self.inputs, "inputs"
             if unknown := set(self.functions[pin].pins) - set(names):
                 raise CellError(f"{name}: the function of {pin} names {' '.join(sorted(unknown))}, which are no {what}")
         for pin in self.inputs + self.outputs:

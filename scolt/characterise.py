@@ -1,6 +1,7 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import itertools
 import json
 import math
 import os
@@ -379,20 +380,51 @@ def arc_tables(cell, corner, config, settings, results, prefix, pin, out, sense,
 
 # flip-flops
 
-STATES = ("IQ", "IQN")
+@dataclasses.dataclass(frozen=True)
+class Bit:
+    state: str
+    data: str
+    outputs: tuple
 
 
-def flop_pins(cell):
-    """(clock, data) of a flip-flop whose next state is one data pin, as the characteriser handles."""
-    clock, next_state = cell.ff["clocked_on"], cell.ff["next_state"]
-    if next_state.tree[0] != "pin" or len(cell.inputs) != 2:
-        raise CharError(f"{cell.name}: the characteriser handles a flip-flop with a clock and one data pin as its next state, "
-                        f"not next_state {next_state.text!r} with inputs {' '.join(cell.inputs)}")
-    return clock, next_state.tree[1]
+def flop_bits(cell):
+    """(clock, bits) of a flip-flop whose every bit takes one data pin as its next state and shows on its own outputs,
+    and whose inputs are the clock and those data pins, as the characteriser handles."""
+    clock = cell.ff["clocked_on"]
+    bits = []
+    for bit in cell.ff["bits"]:
+        tree = bit["next_state"].tree
+        outputs = tuple(out for out in cell.outputs if set(cell.functions[out].pins) & {bit["state"], bit["inverse"]})
+        if tree[0] != "pin" or not outputs:
+            raise CharError(f"{cell.name}: the characteriser handles a flip-flop whose every bit takes one data pin as its next "
+                            f"state and drives an output, not {bit['state']} = {bit['next_state'].text!r}")
+        bits.append(Bit(bit["state"], tree[1], outputs))
+    data = [bit.data for bit in bits]
+    if sorted(cell.inputs) != sorted([clock, *data]) or len(set(data)) != len(data):
+        raise CharError(f"{cell.name}: the characteriser handles a flip-flop whose inputs are its clock and one data pin per bit, "
+                        f"not {' '.join(cell.inputs)} with clock {clock} and data {' '.join(data)}")
+    if sorted(out for bit in bits for out in bit.outputs) != sorted(cell.outputs):
+        raise CharError(f"{cell.name}: each output must show exactly one bit")
+    return clock, bits
 
 
-def out_level(cell, out, stored):
-    return cell.functions[out]({STATES[0]: stored, STATES[1]: 1 - stored})
+def resting(cell):
+    """The clock, every data pin and every stored bit at 0."""
+    clock, bits = flop_bits(cell)
+    return {clock: 0} | {bit.data: 0 for bit in bits} | {bit.state: 0 for bit in bits}
+
+
+def bit_of(cell, out):
+    return next(bit for bit in flop_bits(cell)[1] if out in bit.outputs)
+
+
+def out_level(cell, out, state):
+    """The level of out while the bits hold state ({bit's state name: level})."""
+    levels = {}
+    for bit in cell.ff["bits"]:
+        levels[bit["state"]] = state[bit["state"]]
+        levels[bit["inverse"]] = 1 - state[bit["state"]]
+    return cell.functions[out](levels)
 
 
 def levels(start, edges, ramp, low, high):
@@ -411,7 +443,7 @@ def levels(start, edges, ramp, low, high):
 
 
 def flop_copies(cell, corner, config, states, shared=(), own_supplies=False):
-    """Lines that place one copy of the cell for each state ({input: level, IQ: level}), each started there by
+    """Lines that place one copy of the cell for each state ({input: level, stored bit: level}), each started there by
     nodesets on its storage nets. Copy k's pins are named PINk, but for those in shared."""
     lines = [spice.header(config, corner).rstrip(), f'.include "{cell.netlist.resolve()}"']
     volts = supplies(cell, corner, config)
@@ -446,14 +478,21 @@ def clock_arc_times(settings, slew, load):
             "windows": [(first - ramp / 2 - guard, fall - ramp / 2 - guard), (second - ramp / 2 - guard, end)]}
 
 
-def clock_arc_job(cell, corner, config, settings, folder, slew_index):
-    """Runs of CK to the outputs at one CK slew, one per load."""
-    clock, data = flop_pins(cell)
+def arcs_label(cell, bit, slew_index):
+    clock, bits = flop_bits(cell)
+    return f"{clock}_arcs_slew{slew_index}" if len(bits) == 1 else f"{clock}_arcs_{bit.data}_slew{slew_index}"
+
+
+def clock_arc_job(cell, corner, config, settings, folder, slew_index, bit):
+    """Runs of CK to the outputs of one bit at one CK slew, one per load, with the other bits' data and state at 0."""
+    clock, bits = flop_bits(cell)
+    data = bit.data
     slew = settings.slews[slew_index]
-    lines = flop_copies(cell, corner, config, [{data: 0, clock: 0, STATES[0]: 0}], shared=cell.ports)
+    lines = flop_copies(cell, corner, config, [resting(cell)], shared=cell.ports)
     low, high = rails(cell, corner, config, clock)
     data_low, data_high = rails(cell, corner, config, data)
     lines += [f"v{node(pin)} {node(pin)} 0 pwl(0 0)" for pin in (clock, data)]
+    lines += [f"v{node(other.data)} {node(other.data)} 0 {rails(cell, corner, config, other.data)[0]:.6g}" for other in bits if other != bit]
     lines += [f"cload_{node(out)} {node(out)} 0 {settings.loads[0]:.6e}" for out in cell.outputs]
     probes = [f"v({node(clock)})"] + [f"v({node(out)})" for out in cell.outputs] + [f"i(v{node(port)})" for port in cell.used]
     runs = []
@@ -464,7 +503,7 @@ def clock_arc_job(cell, corner, config, settings, folder, slew_index):
                  f"alter @v{node(data)}[pwl] = [ {levels(0, times['data'], settings.ramp(settings.constraints.data_slew), data_low, data_high)} ]",
                  f"tran {settings.max_step:.3e} {times['end']:.12e} 0 {settings.max_step:.3e}",
                  f"wrdata run{index}.txt {' '.join(probes)}", "destroy all"]
-    label = f"{clock}_arcs_slew{slew_index}"
+    label = arcs_label(cell, bit, slew_index)
     deck = _deck(f"{cell.name} {label} at {corner.name}", lines, settings, runs)
 
     def parse(path):
@@ -475,7 +514,8 @@ def clock_arc_job(cell, corner, config, settings, folder, slew_index):
 
 def clock_arc_points(cell, corner, config, settings, waves, slew, out, load):
     """{output edge: {delay, slew, energy, internal}} of one clock arc run."""
-    clock, _ = flop_pins(cell)
+    clock = cell.ff["clocked_on"]
+    bit = bit_of(cell, out)
     times = clock_arc_times(settings, slew, load)
     low, high = rails(cell, corner, config, clock)
     out_low, out_high = rails(cell, corner, config, out)
@@ -484,7 +524,7 @@ def clock_arc_points(cell, corner, config, settings, waves, slew, out, load):
     for (start, end), stored in zip(times["windows"], (1, 0)):
         t_in, _ = measure.transition(waves["time"], waves[f"v({node(clock)})"], low, high, True, start, end,
                                      settings.marks("input"), settings.settled)
-        output_rises = bool(out_level(cell, out, stored))
+        output_rises = bool(out_level(cell, out, resting(cell) | {bit.state: stored}))
         t_out, out_slew = measure.transition(waves["time"], waves[f"v({node(out)})"], out_low, out_high, output_rises, start, end,
                                              settings.marks("output"), settings.settled)
         energy = {port: volts[port] * measure.charge(waves["time"], -waves[f"i(v{node(port)})"], start, end) for port in cell.used}
@@ -537,13 +577,14 @@ def held_windows(settings, slew):
     return (first - half - guard, second - half - guard), (second - half - guard, end)
 
 
-def held_points(cell, corner, config, settings, waves, pin, slew, stored):
-    """{edge of pin: {energy by supply, capacitance}} of one held run; an output that moves raises."""
+def held_points(cell, corner, config, settings, waves, pin, slew, state):
+    """{edge of pin: {energy by supply, capacitance}} of one held run with the bits at state; an output that moves
+    raises."""
     volts = supplies(cell, corner, config)
     limit = settings.constraints.glitch
     for out in cell.outputs:
         out_low, out_high = rails(cell, corner, config, out)
-        rail = out_low + out_level(cell, out, stored) * (out_high - out_low)
+        rail = out_low + out_level(cell, out, state) * (out_high - out_low)
         moved = np.abs(waves[f"v({node(out)})"] - rail).max() / (out_high - out_low)
         if moved >= limit:
             raise measure.MeasureError(f"{cell.name}/{out} moved by {moved:.0%} of its swing while {pin} moved alone")
@@ -556,9 +597,14 @@ def held_points(cell, corner, config, settings, waves, pin, slew, stored):
     return found
 
 
+def stored_states(bits):
+    """Every combination of the stored bits, the first bit slowest."""
+    return [dict(zip([bit.state for bit in bits], combination)) for combination in itertools.product((0, 1), repeat=len(bits))]
+
+
 def flop_leakage_job(cell, corner, config, settings, folder):
-    """DC operating points of every state of the inputs and of IQ, each in its own copy of the cell."""
-    vectors = [vector | {STATES[0]: stored} for vector in logic.states(cell.inputs) for stored in (0, 1)]
+    """DC operating points of every state of the inputs and of the stored bits, each in its own copy of the cell."""
+    vectors = [vector | stored for vector in logic.states(cell.inputs) for stored in stored_states(flop_bits(cell)[1])]
     lines = flop_copies(cell, corner, config, vectors, own_supplies=True)
     for index, vector in enumerate(vectors):
         lines += [f"v{node(pin)}{index} {node(pin)}{index} 0 {rails(cell, corner, config, pin)[vector[pin]]:.6g}" for pin in cell.inputs]
@@ -579,7 +625,7 @@ def flop_leakage_job(cell, corner, config, settings, folder):
         for index, vector in enumerate(vectors):
             for out in cell.outputs:
                 out_low, out_high = rails(cell, corner, config, out)
-                wanted = out_low + out_level(cell, out, vector[STATES[0]]) * (out_high - out_low)
+                wanted = out_low + out_level(cell, out, vector) * (out_high - out_low)
                 if abs(printed[f"level{index}_{node(out)}"] - wanted) > settings.constraints.glitch * (out_high - out_low):
                     raise measure.MeasureError(f"the operating point of {logic.condition(vector)} lost its state: {out} stands at "
                                                f"{printed[f'level{index}_{node(out)}']:.4g} V")
@@ -591,14 +637,17 @@ def flop_leakage_job(cell, corner, config, settings, folder):
 
 # setup, hold and pulse width
 
-def constraint_copies(kind, edge, clock, data):
-    """[(start state, whether Q must switch)] of the copies that every probe of a table runs side by side; a probe
-    passes only if all of them do, so that the table holds the worst of them."""
+def constraint_copies(kind, edge, clock, bits, bit=None):
+    """[(start state, whether its outputs must switch)] of the copies that every probe of a table runs side by side;
+    a probe passes only if all of them do, so that the table holds the worst of them. Setup and hold move the data of
+    bit, with the other bits at 0, and a pulse must store new data in every bit."""
+    rest = {clock: 0} | {other.data: 0 for other in bits} | {other.state: 0 for other in bits}
     if kind == "setup":
-        return [({data: 1 - edge, clock: 0, STATES[0]: 1 - edge}, True), ({data: 1 - edge, clock: 0, STATES[0]: edge}, False)]
+        return [(rest | {bit.data: 1 - edge, bit.state: 1 - edge}, True), (rest | {bit.data: 1 - edge, bit.state: edge}, False)]
     if kind == "hold":
-        return [({data: 1 - edge, clock: 0, STATES[0]: edge}, True), ({data: 1 - edge, clock: 0, STATES[0]: 1 - edge}, False)]
-    return [({data: level, clock: 1 - edge, STATES[0]: 1 - level}, True) for level in (1, 0)]
+        return [(rest | {bit.data: 1 - edge, bit.state: edge}, True), (rest | {bit.data: 1 - edge, bit.state: 1 - edge}, False)]
+    return [(rest | {clock: 1 - edge} | {other.data: level for other in bits} | {other.state: 1 - level for other in bits}, True)
+            for level in (1, 0)]
 
 
 def constraint_bracket(settings, kind, clock_slew, data_slew):
@@ -633,25 +682,35 @@ def constraint_probe(settings, kind, edge, clock_slew, data_slew, value):
     return {"clock": clock, "data": data, "end": last + limits.settle}
 
 
-def probe_outcome(cell, corner, config, settings, waves, copies, start_levels):
-    """Per copy: (the delay from the last rising clock edge to the output's last crossing of its middle towards its
-    final level, whether it ends within the glitch limit of that level, and its largest move away from the start
-    level as a share of its swing). A copy that does not start in its state raises."""
-    clock, _ = flop_pins(cell)
+def judged_outputs(cell, copies, bit=None):
+    """[(copy, output, start state, final state)] that a probe judges: the outputs of bit, or of every bit when bit
+    is None. A switching copy flips those bits, and a standing one keeps its state."""
+    bits = [bit] if bit else flop_bits(cell)[1]
+    judged = []
+    for index, (state, switches) in enumerate(copies):
+        final = state | ({other.state: 1 - state[other.state] for other in bits} if switches else {})
+        judged += [(index, other.outputs[0], state, final) for other in bits]
+    return judged
+
+
+def probe_outcome(cell, corner, config, settings, waves, judged):
+    """Per judged output: (the delay from the last rising clock edge to the output's last crossing of its middle
+    towards its final level, whether it ends within the glitch limit of that level, and its largest move away from
+    the start level as a share of its swing). A copy that does not start in its state raises."""
+    clock = cell.ff["clocked_on"]
     low, high = rails(cell, corner, config, clock)
     edges = measure.crossings(waves["time"], waves[f"v({node(clock)})"], low + settings.thresholds["input"] * (high - low), True)
     if not len(edges):
         raise measure.MeasureError(f"{cell.name}: the clock never rises in the probe")
-    out = cell.outputs[0]
-    out_low, out_high = rails(cell, corner, config, out)
-    swing = out_high - out_low
     found = []
-    for index, ((state, switches), start) in enumerate(zip(copies, start_levels)):
+    for index, out, start, final_state in judged:
+        out_low, out_high = rails(cell, corner, config, out)
+        swing = out_high - out_low
         volts = waves[f"v({node(out)}{index})"]
         begin = out_low + out_level(cell, out, start) * swing
         if abs(volts[0] - begin) > settings.constraints.glitch * swing:
-            raise measure.MeasureError(f"{cell.name}: copy {index} starts at {volts[0]:.4g} V, not in its state {state}")
-        final = out_level(cell, out, state[STATES[0]] if not switches else 1 - state[STATES[0]])
+            raise measure.MeasureError(f"{cell.name}: copy {index} starts at {volts[0]:.4g} V, not in its state {start}")
+        final = out_level(cell, out, final_state)
         rail = out_low + final * swing
         ends = abs(volts[-1] - rail) < settings.constraints.glitch * swing
         crossed = measure.crossings(waves["time"], volts, out_low + settings.thresholds["output"] * swing, bool(final))
@@ -671,26 +730,40 @@ def probe_passes(outcome, reference, copies, limits):
     return True
 
 
-def constraint_job(cell, corner, config, settings, folder, kind, edge):
-    """One table of setup, hold or pulse width, every entry searched in one ngspice session."""
+def constraint_label(cell, kind, edge, bit=None):
+    single = len(flop_bits(cell)[1]) == 1
+    return f"{kind}_{EDGES[edge]}" if kind == "pulse" or single else f"{bit.data}_{kind}_{EDGES[edge]}"
+
+
+def constraint_job(cell, corner, config, settings, folder, kind, edge, bit=None):
+    """One table of setup or hold of bit's data, or of the clock's pulse width, every entry searched in one ngspice
+    session."""
     limits = settings.constraints
-    clock, data = flop_pins(cell)
-    copies = constraint_copies(kind, edge, clock, data)
-    for state, switches in copies:
-        if kind == "pulse" and out_level(cell, cell.outputs[0], state[data]) == out_level(cell, cell.outputs[0], state[STATES[0]]):
+    clock, bits = flop_bits(cell)
+    if kind != "pulse":
+        bit = bit or bits[0]
+    copies = constraint_copies(kind, edge, clock, bits, bit)
+    judged = judged_outputs(cell, copies, None if kind == "pulse" else bit)
+    for _, out, start, final in judged:
+        if kind == "pulse" and out_level(cell, out, start) == out_level(cell, out, final):
             raise CharError(f"{cell.name}: a pulse-width copy must switch its output")
     low, high = rails(cell, corner, config, clock)
-    data_low, data_high = rails(cell, corner, config, data)
+    moving = [] if kind == "pulse" else [bit.data]
     lines = flop_copies(cell, corner, config, [state for state, _ in copies], shared=[clock])
     lines.append(f"v{node(clock)} {node(clock)} 0 pwl(0 0)")
-    lines += [f"v{node(data)}{index} {node(data)}{index} 0 pwl(0 0)" for index in range(len(copies))]
+    for index, (state, _) in enumerate(copies):
+        for other in bits:
+            source = f"v{node(other.data)}{index} {node(other.data)}{index} 0"
+            lines.append(f"{source} pwl(0 0)" if other.data in moving else
+                         f"{source} {rails(cell, corner, config, other.data)[state[other.data]]:.6g}")
     lines += [f"cload_{node(out)}{index} {node(out)}{index} 0 {settings.loads[0]:.6e}" for index in range(len(copies)) for out in cell.outputs]
     lines.append(f".option noinit {settings.options}")
     probes = [f"v({node(clock)})"] + [f"v({node(out)}{index})" for index in range(len(copies)) for out in cell.outputs]
     entries = [(data_slew, clock_slew) for data_slew in limits.slews for clock_slew in limits.slews] if kind != "pulse" else \
         [(limits.data_slew, clock_slew) for clock_slew in limits.slews]
-    label = f"{kind}_{EDGES[edge]}"
+    label = constraint_label(cell, kind, edge, bit)
     job = Job(label, folder / label, "", None, 0)
+    judged_copies = [(copies[index][0], copies[index][1]) for index, _, _, _ in judged]
 
     def session(init_folder):
         table, record = [], []
@@ -704,19 +777,21 @@ def constraint_job(cell, corner, config, settings, folder, kind, edge):
                     name = f"probe{job.transients}.txt"
                     commands = [f"alter @v{node(clock)}[pwl] = [ {levels(*probe['clock'], settings.ramp(clock_slew), low, high)} ]"]
                     for index, (state, _) in enumerate(copies):
-                        commands.append(f"alter @v{node(data)}{index}[pwl] = "
-                                        f"[ {levels(state[data], probe['data'], settings.ramp(data_slew), data_low, data_high)} ]")
+                        for data in moving:
+                            data_low, data_high = rails(cell, corner, config, data)
+                            commands.append(f"alter @v{node(data)}{index}[pwl] = "
+                                            f"[ {levels(state[data], probe['data'], settings.ramp(data_slew), data_low, data_high)} ]")
                     ngspice.command(*commands, f"tran {settings.max_step:.3e} {probe['end']:.12e} 0 {settings.max_step:.3e}",
                                     f"wrdata {name} {' '.join(probes)}", "destroy all")
                     waves = measure.read_waves(job.folder / name, probes)
-                    return probe_outcome(cell, corner, config, settings, waves, copies, [state[STATES[0]] for state, _ in copies])
+                    return probe_outcome(cell, corner, config, settings, waves, judged)
 
                 bottom, top, floor = constraint_bracket(settings, kind, clock_slew, data_slew)
                 try:
-                    value, probes_made = measure.bracketed(run, lambda outcome, reference: probe_passes(outcome, reference, copies, limits),
+                    value, probes_made = measure.bracketed(run, lambda outcome, reference: probe_passes(outcome, reference, judged_copies, limits),
                                                            bottom, top, limits.steps, floor)
                 except measure.MeasureError as error:
-                    raise measure.MeasureError(f"{label} at {data} slew {data_slew * 1e9:g} ns, {clock} slew {clock_slew * 1e9:g} ns: {error}") from None
+                    raise measure.MeasureError(f"{label} at data slew {data_slew * 1e9:g} ns, {clock} slew {clock_slew * 1e9:g} ns: {error}") from None
                 table.append(value)
                 record.append([(probe_value, passed) for probe_value, _, passed in probes_made])
         shape = (len(limits.slews), len(limits.slews)) if kind != "pulse" else (len(limits.slews),)
@@ -729,12 +804,18 @@ def constraint_job(cell, corner, config, settings, folder, kind, edge):
 def flop_plan(cell, corner, config, settings, folder):
     if settings.constraints is None:
         raise CharError(f"{cell.name} is a flip-flop, and the settings have no [constraints] table")
-    clock, data = flop_pins(cell)
-    jobs = [constraint_job(cell, corner, config, settings, folder, kind, edge) for kind in ("setup", "hold", "pulse") for edge in (1, 0)]
-    jobs += [clock_arc_job(cell, corner, config, settings, folder, index) for index in range(len(settings.slews))]
-    for level in (0, 1):
-        jobs.append(held_job(cell, corner, config, settings, folder, clock, {data: level, STATES[0]: level}, f"{clock}_held_{data}{level}"))
-        jobs.append(held_job(cell, corner, config, settings, folder, data, {clock: level, STATES[0]: 0}, f"{data}_held_{clock}{level}"))
+    clock, bits = flop_bits(cell)
+    tables = [(kind, bit) for kind in ("setup", "hold") for bit in bits] + [("pulse", None)]
+    jobs = [constraint_job(cell, corner, config, settings, folder, kind, edge, bit) for kind, bit in tables for edge in (1, 0)]
+    jobs += [clock_arc_job(cell, corner, config, settings, folder, index, bit) for bit in bits for index in range(len(settings.slews))]
+    rest = resting(cell)
+    for stored in stored_states(bits):
+        held = rest | stored | {bit.data: stored[bit.state] for bit in bits}
+        jobs.append(held_job(cell, corner, config, settings, folder, clock, held, held_label(cell, clock, held)))
+    for bit in bits:
+        for level in (0, 1):
+            held = rest | {clock: level}
+            jobs.append(held_job(cell, corner, config, settings, folder, bit.data, held, held_label(cell, bit.data, held)))
     leakage, vectors = flop_leakage_job(cell, corner, config, settings, folder)
     jobs.append(leakage)
     for job in jobs:
@@ -746,55 +827,72 @@ def flop_plan(cell, corner, config, settings, folder):
     return jobs, assemble
 
 
-def held_condition(cell, pin, level):
-    """The when of an input's energy while the other input is held at level. The clock moves with D held and the
-    stored state equal to D, so its condition also names the outputs at that state's levels. Without them a power
-    report would add the clock's energy to that of a CK to Q arc on every cycle in which Q switches."""
-    clock, data = flop_pins(cell)
-    other = data if pin == clock else clock
-    terms = [other if level else f"!{other}"]
+def held_label(cell, pin, held):
+    clock, bits = flop_bits(cell)
     if pin == clock:
-        terms += [out if out_level(cell, out, level) else f"!{out}" for out in cell.outputs]
+        return f"{clock}_held_" + "_".join(f"{bit.data}{held[bit.data]}" for bit in bits)
+    return f"{pin}_held_{clock}{held[clock]}"
+
+
+def held_condition(cell, pin, held):
+    """The when of an input's energy while the other inputs are held. The clock moves with every data pin held and
+    each stored bit equal to its data, so its condition also names the outputs at those levels. Without them a power
+    report would add the clock's energy to that of a CK to Q arc on every cycle in which Q switches. A data pin's
+    energy is taken with the clock held, whatever the other bits hold."""
+    clock, bits = flop_bits(cell)
+    if pin != clock:
+        return clock if held[clock] else f"!{clock}"
+    terms = [bit.data if held[bit.data] else f"!{bit.data}" for bit in bits]
+    terms += [out if out_level(cell, out, held) else f"!{out}" for out in cell.outputs]
     return "&".join(terms)
 
 
 def flop_collect(cell, corner, config, settings, results, vectors):
     prefix = f"{corner.name}/{cell.name}"
-    clock, data = flop_pins(cell)
+    clock, bits = flop_bits(cell)
     limits = settings.constraints
     volts = supplies(cell, corner, config)
     found = {"cell": cell.name, "corner": corner.name, "role": cell.role, "footprint": cell.footprint, "area": cell.area,
-             "level_shifter": None, "ff": {"clocked_on": clock, "next_state": cell.ff["next_state"].text},
+             "level_shifter": None,
+             "ff": {"clocked_on": clock, "bits": [{"state": bit["state"], "inverse": bit["inverse"], "next_state": bit["next_state"].text}
+                                                  for bit in cell.ff["bits"]]},
              "supplies": {port: {"volts": value, "ground": port in cell.grounds, "used": port in cell.used} for port, value in volts.items()},
              "slews": settings.slews, "loads": settings.loads, "constraint_slews": limits.slews, "inputs": {}, "outputs": {}, "leakage": []}
 
-    # input pins: capacitance and energy with the other held, and with the state equal to D while CK moves
+    # input pins: capacitance and energy with the others held, and with each bit equal to its data while CK moves
+    rest = resting(cell)
     for pin in cell.inputs:
-        other = data if pin == clock else clock
+        if pin == clock:
+            helds = [rest | stored | {bit.data: stored[bit.state] for bit in bits} for stored in stored_states(bits)]
+        else:
+            helds = [rest | {clock: level} for level in (0, 1)]
         by_side, internal = {}, []
-        for level in (0, 1):
-            runs = results[f"{prefix}/{pin}_held_{other}{level}"]
-            state = level if pin == clock else 0
-            points = [held_points(cell, corner, config, settings, waves, pin, slew, state)
+        for held in helds:
+            label = held_label(cell, pin, held)
+            runs = results[f"{prefix}/{label}"]
+            points = [held_points(cell, corner, config, settings, waves, pin, slew, held)
                       for waves, slew in zip(runs, settings.slews + [settings.capacitance_slew])]
-            by_side[level] = {edge: points[-1][edge]["capacitance"] for edge in EDGES}
-            internal.append({"when": held_condition(cell, pin, level),
+            by_side[label] = {edge: points[-1][edge]["capacitance"] for edge in EDGES}
+            internal.append({"when": held_condition(cell, pin, held),
                              **{f"{edge}_{port}": [point[edge]["energy"][port] for point in points[:-1]] for edge in EDGES for port in cell.used}})
         entry = input_capacitance(by_side) | {"related": cell.related[pin], "max_transition": settings.slews[-1], "internal": internal}
         found["inputs"][pin] = entry
     found["inputs"][clock]["clock"] = True
     found["inputs"][clock]["min_pulse_width"] = {EDGES[edge]: results[f"{prefix}/pulse_{EDGES[edge]}"]["values"] for edge in (1, 0)}
-    found["inputs"][data]["constraints"] = {f"{kind}_rising": {EDGES[edge]: results[f"{prefix}/{kind}_{EDGES[edge]}"]["values"] for edge in (1, 0)}
-                                            for kind in ("setup", "hold")}
+    for bit in bits:
+        found["inputs"][bit.data]["constraints"] = {
+            f"{kind}_rising": {EDGES[edge]: results[f"{prefix}/{constraint_label(cell, kind, edge, bit)}"]["values"] for edge in (1, 0)}
+            for kind in ("setup", "hold")}
 
-    # the clock arcs
+    # the clock arcs, each output from the runs of its own bit
     for out in cell.outputs:
+        bit = bit_of(cell, out)
         shape = (len(settings.slews), len(settings.loads))
         tables = {f"{kind}_{edge}": np.zeros(shape) for kind in ("cell", "transition") for edge in EDGES}
         energy = {f"{edge}_{port}": np.zeros(shape) for edge in EDGES for port in cell.used}
         supplied = {f"{edge}_{port}": np.zeros(shape) for edge in EDGES for port in cell.used}
         for slew_index, slew in enumerate(settings.slews):
-            runs = results[f"{prefix}/{clock}_arcs_slew{slew_index}"]
+            runs = results[f"{prefix}/{arcs_label(cell, bit, slew_index)}"]
             for load_index, load in enumerate(settings.loads):
                 points = clock_arc_points(cell, corner, config, settings, runs[load_index], slew, out, load)
                 for edge in EDGES:
@@ -809,9 +907,9 @@ def flop_collect(cell, corner, config, settings, results, vectors):
         found["outputs"][out] = {"function": cell.functions[out].text, "related": cell.related[out],
                                  "max_capacitance": settings.loads[-1], "arcs": [], "clock_arcs": [arc]}
 
-    # leakage by the inputs and the stored state, named by the outputs that show it
+    # leakage by the inputs and the stored bits, named by the outputs that show them
     for vector, amperes in zip(vectors, results[f"{prefix}/leakage"]):
-        shown = {pin: vector[pin] for pin in cell.inputs} | {out: out_level(cell, out, vector[STATES[0]]) for out in cell.outputs}
+        shown = {pin: vector[pin] for pin in cell.inputs} | {out: out_level(cell, out, vector) for out in cell.outputs}
         state = standby(cell, corner, config, {pin: vector[pin] for pin in cell.inputs}, amperes, volts)
         found["leakage"].append(state | {"when": logic.condition(shown)})
     return found

@@ -151,7 +151,9 @@ def _cell(cell):
             lines += _clock_arc(arc)
         lines.append("    }")
     if flop := cell.get("ff"):
-        lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{flop["clocked_on"]}";', f'      next_state : "{flop["next_state"]}";', "    }"]
+        for bit in flop["bits"]:
+            lines += [f"    ff ({bit['state']}, {bit['inverse']}) {{", f'      clocked_on : "{flop["clocked_on"]}";',
+                      f'      next_state : "{bit["next_state"]}";', "    }"]
     lines.append("  }")
     return lines
 

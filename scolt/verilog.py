@@ -100,34 +100,48 @@ def lookup(group, templates, point):
 
 
 def flop_module(cell, library, slew, load, to_ns):
-    """A flip-flop as a UDP and a buffer, with its clock-to-output delays, setup, hold and width checks."""
+    """A flip-flop as one UDP and a buffer per bit, with its clock-to-output delays, setup, hold and width checks."""
     name = _text(cell.args[0])
     groups = cell.get_groups("ff")
-    if len(groups) != 1 or len(groups[0].args) != 2:
-        raise VerilogError(f"{name} needs one ff group with two state names")
-    state, inverse = (_text(arg) for arg in groups[0].args)
-    clock, data = (_text(groups[0][key]) if groups[0][key] is not None else "" for key in ("clocked_on", "next_state"))
+    bits = []
+    for group in groups:
+        if len(group.args) != 2:
+            raise VerilogError(f"{name} needs ff groups with two state names each")
+        state, inverse = (_text(arg) for arg in group.args)
+        clock, data = (_text(group[key]) if group[key] is not None else "" for key in ("clocked_on", "next_state"))
+        bits.append({"state": state, "inverse": inverse, "clock": clock, "data": data})
+    clocks = {bit["clock"] for bit in bits}
+    if len(clocks) != 1:
+        raise VerilogError(f"{name}: the model takes a flip-flop whose bits share one clock, not {' '.join(sorted(clocks))}")
+    clock = clocks.pop()
+    data_pins = [bit["data"] for bit in bits]
     templates = {_text(group.args[0]): group for group in library.get_groups("lu_table_template")}
     pins = {_text(pin.args[0]): pin for pin in cell.get_groups("pin")}
     inputs = [pin for pin, group in pins.items() if _text(group["direction"]) == "input"]
     outputs = [pin for pin, group in pins.items() if _text(group["direction"]) == "output"]
-    if sorted(inputs) != sorted([clock, data]) or not outputs:
-        raise VerilogError(f"{name}: the model takes a flip-flop whose inputs are its clock and its one data pin, "
-                           f"not clocked_on {clock!r} and next_state {data!r} with inputs {' '.join(inputs)}")
+    if sorted(inputs) != sorted([clock, *data_pins]) or len(set(data_pins)) != len(data_pins) or not outputs:
+        raise VerilogError(f"{name}: the model takes a flip-flop whose inputs are its clock and one data pin per bit, "
+                           f"not clocked_on {clock!r} and next_state {' '.join(repr(pin) for pin in data_pins)} with inputs {' '.join(inputs)}")
     point = {"slew": slew, "load": load}
-    lines = [f"primitive {name}_state ({state}, {data}, {clock});", f"  output {state};", f"  input {data}, {clock};",
-             f"  reg {state};", "", STATE_TABLE, "endprimitive", "", f"module {name} ({', '.join(inputs + outputs)});"]
-    lines += [f"  input {pin};" for pin in inputs] + [f"  output {pin};" for pin in outputs] + ["", f"  wire {state};", ""]
-    lines.append(f"  {name}_state next ({state}, {data}, {clock});")
+    states = [bit["state"] for bit in bits]
+    lines = [f"primitive {name}_state (Q, D, CK);", "  output Q;", "  input D, CK;", "  reg Q;", "", STATE_TABLE, "endprimitive", "",
+             f"module {name} ({', '.join(inputs + outputs)});"]
+    if len(bits) == 1:
+        lines[:4] = [f"primitive {name}_state ({states[0]}, {data_pins[0]}, {clock});", f"  output {states[0]};",
+                     f"  input {data_pins[0]}, {clock};", f"  reg {states[0]};"]
+    lines += [f"  input {pin};" for pin in inputs] + [f"  output {pin};" for pin in outputs] + ["", f"  wire {', '.join(states)};", ""]
+    for index, bit in enumerate(bits):
+        instance = "next" if len(bits) == 1 else f"next{index}"
+        lines.append(f"  {name}_state {instance} ({bit['state']}, {bit['data']}, {clock});")
     paths = []
     for pin in outputs:
         function = _text(pins[pin]["function"]) if pins[pin]["function"] is not None else ""
-        if function == state:
-            lines.append(f"  buf ({pin}, {state});")
-        elif function in (inverse, f"!{state}"):
-            lines.append(f"  not ({pin}, {state});")
-        else:
-            raise VerilogError(f"{name}/{pin} has the function {function!r}, and a flip-flop's output is {state} or {inverse}")
+        shown = [bit for bit in bits if function in (bit["state"], bit["inverse"], f"!{bit['state']}")]
+        if not shown:
+            raise VerilogError(f"{name}/{pin} has the function {function!r}, and a flip-flop's output is one of "
+                               f"{' '.join(name for bit in bits for name in (bit['state'], bit['inverse']))}")
+        bit = shown[0]
+        lines.append(f"  buf ({pin}, {bit['state']});" if function == bit["state"] else f"  not ({pin}, {bit['state']});")
         for timing in pins[pin].get_groups("timing"):
             if _text(timing["timing_type"]) != "rising_edge" or _text(timing["related_pin"]) != clock:
                 raise VerilogError(f"{name}/{pin} has a timing group other than rising_edge from {clock}")
@@ -136,10 +150,10 @@ def flop_module(cell, library, slew, load, to_ns):
                 if not timing.get_groups(kind):
                     raise VerilogError(f"{name}: {clock} to {pin} has no {kind}")
                 delays.append(lookup(timing.get_groups(kind)[0], templates, point) * to_ns)
-            polarity = "+" if function == state else "-"
-            paths.append(f"    (posedge {clock} => ({pin} {polarity}: {data})) = ({delays[0]:.4f}, {delays[1]:.4f});")
+            polarity = "+" if function == bit["state"] else "-"
+            paths.append(f"    (posedge {clock} => ({pin} {polarity}: {bit['data']})) = ({delays[0]:.4f}, {delays[1]:.4f});")
     limits = {}
-    for pin, kinds in ((data, ("setup_rising", "hold_rising")), (clock, ("min_pulse_width",))):
+    for pin, kinds in [(data, ("setup_rising", "hold_rising")) for data in data_pins] + [(clock, ("min_pulse_width",))]:
         for timing in pins[pin].get_groups("timing"):
             kind = _text(timing["timing_type"])
             if kind not in kinds:
@@ -147,19 +161,21 @@ def flop_module(cell, library, slew, load, to_ns):
             for edge in ("rise", "fall"):
                 if not timing.get_groups(f"{edge}_constraint"):
                     raise VerilogError(f"{name}/{pin}: {kind} has no {edge}_constraint")
-                limits[kind, edge] = lookup(timing.get_groups(f"{edge}_constraint")[0], templates, point) * to_ns
-    missing = [f"{kind} {edge}" for kind in ("setup_rising", "hold_rising", "min_pulse_width") for edge in ("rise", "fall") if (kind, edge) not in limits]
+                limits[pin, kind, edge] = lookup(timing.get_groups(f"{edge}_constraint")[0], templates, point) * to_ns
+    wanted = [(data, kind) for data in data_pins for kind in ("setup_rising", "hold_rising")] + [(clock, "min_pulse_width")]
+    missing = [f"{pin} {kind} {edge}" for pin, kind in wanted for edge in ("rise", "fall") if (pin, kind, edge) not in limits]
     if missing:
         raise VerilogError(f"{name} has no {', '.join(missing)}")
-    for edge, word in (("rise", "posedge"), ("fall", "negedge")):
-        setup, hold = limits["setup_rising", edge], limits["hold_rising", edge]
-        # $setup and $hold take no negative limit, and $setuphold does
-        if min(setup, hold) < 0:
-            paths.append(f"    $setuphold(posedge {clock}, {word} {data}, {setup:.4f}, {hold:.4f});")
-        else:
-            paths += [f"    $setup({word} {data}, posedge {clock}, {setup:.4f});", f"    $hold(posedge {clock}, {word} {data}, {hold:.4f});"]
-    paths += [f"    $width(posedge {clock}, {limits['min_pulse_width', 'rise']:.4f});",
-              f"    $width(negedge {clock}, {limits['min_pulse_width', 'fall']:.4f});"]
+    for data in data_pins:
+        for edge, word in (("rise", "posedge"), ("fall", "negedge")):
+            setup, hold = limits[data, "setup_rising", edge], limits[data, "hold_rising", edge]
+            # $setup and $hold take no negative limit, and $setuphold does
+            if min(setup, hold) < 0:
+                paths.append(f"    $setuphold(posedge {clock}, {word} {data}, {setup:.4f}, {hold:.4f});")
+            else:
+                paths += [f"    $setup({word} {data}, posedge {clock}, {setup:.4f});", f"    $hold(posedge {clock}, {word} {data}, {hold:.4f});"]
+    paths += [f"    $width(posedge {clock}, {limits[clock, 'min_pulse_width', 'rise']:.4f});",
+              f"    $width(negedge {clock}, {limits[clock, 'min_pulse_width', 'fall']:.4f});"]
     lines += ["", "  specify", *paths, "  endspecify", "endmodule"]
     return "\n".join(lines) + "\n"
 

@@ -86,6 +86,25 @@ def test_single_flip_flop_runs_from_y_to_q():
     assert [line for line in lines if line.startswith("dff_x1 ")] == ["dff_x1 bit0 (.D(Y), .CK(CK), .Q(Q));"]
 
 
+def test_two_bit_flip_flops_shift_on_from_the_last_flip_flop_bit_0_first():
+    lines = [line.strip() for line in chain_netlist.netlist(2, flops=1, banks=[("dff2_x1", 2)]).splitlines()]
+    assert lines[0].endswith(", and 1 dff_x1 and 2 dff2_x1 shift Y to Q on CK")
+    assert [line for line in lines if line.startswith("dff")] == [
+        "dff_x1 bit0 (.D(Y), .CK(CK), .Q(q1));", "dff2_x1 bank0 (.D0(q1), .D1(q2), .CK(CK), .Q0(q2), .Q1(q3));",
+        "dff2_x1 bank1 (.D0(q3), .D1(q4), .CK(CK), .Q0(q4), .Q1(Q));"]
+
+
+def test_two_bit_flip_flop_alone_runs_from_y_to_q():
+    lines = [line.strip() for line in chain_netlist.netlist(2, banks=[("dff2_x1", 1)]).splitlines()]
+    assert "module chain (A, Y, CK, Q);" in lines
+    assert [line for line in lines if line.startswith("dff")] == ["dff2_x1 bank0 (.D0(Y), .D1(q1), .CK(CK), .Q0(q1), .Q1(Q));"]
+
+
+def test_empty_bank_group_fails():
+    with pytest.raises(ValueError, match="dff2_x1 joins the chain as 0 two-bit flip-flops"):
+        chain_netlist.netlist(2, banks=[("dff2_x1", 0)])
+
+
 def test_chain_without_flip_flops_has_no_clock():
     assert "CK" not in chain_netlist.netlist(2)
 

@@ -117,15 +117,44 @@ GOOD_FF = {"clocked_on": "CK", "next_state": "D", "nets": {"m": "!CK & D | CK & 
 
 def test_ff_table_is_read():
     found = cells.flip_flop("c", GOOD_FF, ["D", "CK"], {"m", "s"})
-    assert found["clocked_on"] == "CK" and found["next_state"].text == "D"
+    assert found["clocked_on"] == "CK"
+    assert [(bit["state"], bit["inverse"], bit["next_state"].text) for bit in found["bits"]] == [("IQ", "IQN", "D")]
     assert found["nets"]["m"]({"CK": 1, "D": 0, "IQ": 1}) == 1 and found["nets"]["m"]({"CK": 0, "D": 0, "IQ": 1}) == 0
+
+
+TWO_BITS = {"clocked_on": "CK", "next_state": {"IQ0": "D0", "IQ1": "D1"},
+            "nets": {"m0": "!CK & D0 | CK & IQ0", "m1": "!CK & D1 | CK & IQ1"}}
+
+
+def test_ff_table_of_two_bits_is_read():
+    found = cells.flip_flop("c", TWO_BITS, ["D0", "D1", "CK"], {"m0", "m1"})
+    assert [(bit["state"], bit["inverse"], bit["next_state"].text) for bit in found["bits"]] == [("IQ0", "IQN0", "D0"), ("IQ1", "IQN1", "D1")]
+    assert found["nets"]["m1"]({"CK": 1, "D0": 0, "D1": 0, "IQ0": 0, "IQ1": 1}) == 1
+
+
+@pytest.mark.parametrize("next_state, message", [
+    ({}, "a table of functions"),
+    (["D0"], "a table of functions"),
+    ({"IQ": "D0", "IQ1": "D1"}, "state 'IQ'"),
+    ({"IQX": "D0", "IQ1": "D1"}, "state 'IQX'"),
+    ({"IQ0": "D0", "IQ1": "CK"}, "no data inputs"),
+    ({"IQ0": "D0", "IQ1": "D1 |"}, "readable function"),
+])
+def test_garbled_ff_table_of_two_bits_fails(next_state, message):
+    with pytest.raises(cells.CellError, match=message):
+        cells.flip_flop("c", TWO_BITS | {"next_state": next_state}, ["D0", "D1", "CK"], {"m0", "m1"})
+
+
+def test_storage_net_of_two_bits_that_names_a_state_of_no_bit_fails():
+    with pytest.raises(cells.CellError, match="names IQ2"):
+        cells.flip_flop("c", TWO_BITS | {"nets": {"m0": "IQ2"}}, ["D0", "D1", "CK"], {"m0", "m1"})
 
 
 @pytest.mark.parametrize("table, message", [
     ("CK", "must be a table"),
     (GOOD_FF | {"clear": "R"}, "unknown keys clear"),
     (GOOD_FF | {"clocked_on": "C"}, "must name an input"),
-    ({key: value for key, value in GOOD_FF.items() if key != "next_state"}, "readable function"),
+    ({key: value for key, value in GOOD_FF.items() if key != "next_state"}, "next_state is missing"),
     (GOOD_FF | {"next_state": "D &"}, "readable function"),
     (GOOD_FF | {"next_state": "CK"}, "no data inputs"),
     (GOOD_FF | {"next_state": "E"}, "no data inputs"),

@@ -136,7 +136,7 @@ def flop(**changes):
     clock_arc = arc(related="CK", supplies=("VDD",)) | {"type": "rising_edge"}
     del clock_arc["sense"]
     internal = {"rise_VDD": [1e-15, 2e-15], "fall_VDD": [3e-15, 4e-15]}
-    cell = inverter(cell="flop_case", footprint="dff", ff={"clocked_on": "CK", "next_state": "D"}, constraint_slews=[0.01e-9, 0.5e-9],
+    cell = inverter(cell="flop_case", footprint="dff", ff={"clocked_on": "CK", "bits": [{"state": "IQ", "inverse": "IQN", "next_state": "D"}]}, constraint_slews=[0.01e-9, 0.5e-9],
                     inputs={"D": {"related": ("VDD", "VSS"), "capacitance": 3e-15, "rise_capacitance": 3e-15, "fall_capacitance": 3e-15,
                                   "max_transition": 1.2e-9,
                                   "internal": [{"when": "!CK", **internal}, {"when": "CK", **internal}],
@@ -155,6 +155,15 @@ def flop(**changes):
 def test_flip_flop_has_its_state_clock_and_edge_arc():
     text = libwrite.library(CORNER, [flop()], characterise.Settings(SMALL))
     assert '    ff (IQ, IQN) {\n      clocked_on : "CK";\n      next_state : "D";\n    }\n  }' in text
+
+
+def test_each_bit_of_a_two_bit_flip_flop_has_its_own_state():
+    cell = flop()
+    cell["ff"] = {"clocked_on": "CK", "bits": [{"state": "IQ0", "inverse": "IQN0", "next_state": "D0"},
+                                               {"state": "IQ1", "inverse": "IQN1", "next_state": "D1"}]}
+    text = libwrite.library(CORNER, [cell], characterise.Settings(SMALL))
+    assert ('    ff (IQ0, IQN0) {\n      clocked_on : "CK";\n      next_state : "D0";\n    }\n'
+            '    ff (IQ1, IQN1) {\n      clocked_on : "CK";\n      next_state : "D1";\n    }\n  }') in text
     assert "      max_transition : 1.2;\n      clock : true;\n" in text and text.count("clock : true") == 1
     assert "      nextstate_type : data;" in text
     assert '      function : "IQ";' in text

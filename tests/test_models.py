@@ -170,14 +170,14 @@ def test_missing_or_repeated_vectors_fail():
 
 # flip-flops: the model's state against a reference that reads z as x, as a UDP does
 
-def flop_steps():
+def flop_steps(clock="CK", data="D"):
     """[(pin, level)] from a stored 0 and a stored 1, through every change of the clock between 0, 1, x and z with each
     level of D set while the clock stands at the first."""
     steps = []
     for stored in "01":
         for before, after in itertools.permutations(LEVELS, 2):
-            for data in LEVELS:
-                steps += [("CK", "0"), ("D", stored), ("CK", "1"), ("CK", "0"), ("CK", before), ("D", data), ("CK", after)]
+            for level in LEVELS:
+                steps += [(clock, "0"), (data, stored), (clock, "1"), (clock, "0"), (clock, before), (data, level), (clock, after)]
     return steps
 
 
@@ -196,19 +196,22 @@ def flop_expected(steps, clock="CK", data="D"):
     return found
 
 
-def flop_bench(name, steps, clock="CK", data="D", output="Q"):
-    lines = ["`timescale 1ns/1ps", "module flop_tb;", f"  reg {clock}, {data};", f"  wire {output};",
-             f"  {name} dut (.{data}({data}), .{clock}({clock}), .{output}({output}));", "  initial begin"]
+def flop_bench(name, steps, clock="CK", data="D", output="Q", held=(), others=()):
+    """A testbench that makes the steps on clock and data and prints output after each; the held data pins stand at 0
+    and the other outputs are left open."""
+    connections = ", ".join(f".{pin}({pin})" for pin in [data, *held, clock, output, *others])
+    lines = ["`timescale 1ns/1ps", "module flop_tb;", f"  reg {', '.join([clock, data, *held])};", f"  wire {', '.join([output, *others])};",
+             f"  {name} dut ({connections});", "  initial begin", *[f"    {pin} = 1'b0;" for pin in held]]
     for index, (pin, level) in enumerate(steps):
         lines += [f"    {pin} = 1'b{level};", f'    #{SETTLE_NS} $display("step {index} {pin}={level} Q=%b", {output});']
     return "\n".join(lines + ['    $display("done");', "    $finish;", "  end", "endmodule", ""])
 
 
-def flop_judge(output, steps):
+def flop_judge(output, steps, clock="CK", data="D"):
     lines = [line.split() for line in output.splitlines() if line.startswith("step ")]
     assert "done" in output.splitlines(), "the testbench did not finish"
     assert [int(words[1]) for words in lines] == list(range(len(steps))), "steps are missing or repeated"
-    wrong = [f"step {words[1]} {words[2]}: {words[3]}, expected Q={want}" for words, want in zip(lines, flop_expected(steps))
+    wrong = [f"step {words[1]} {words[2]}: {words[3]}, expected Q={want}" for words, want in zip(lines, flop_expected(steps, clock, data))
              if words[3].split("=")[1].lower() != want]
     assert not wrong, "\n".join(wrong[:10])
 
@@ -220,12 +223,22 @@ def test_every_flip_flop_model_follows_x_and_z_on_each_input(tmp_path, source, s
     names = flop_names()
     assert names, "no flip-flop in cells/*/cell.toml"
     for name in names:
-        data = cell_data(name)
-        assert (data["ff"]["clocked_on"], data["ff"]["next_state"]) == ("CK", "D"), f"{name}: the bench drives CK and D"
-        assert ports(folder / f"{name}.v", name) == (["D", "CK"], ["Q"])
-        steps = flop_steps()
-        (tmp_path / "tb.v").write_text(flop_bench(name, steps))
-        flop_judge(simulate(tmp_path, [tmp_path / "tb.v", folder / f"{name}.v"], specify), steps)
+        clock, bits = flop_bits(name)
+        inputs, outputs = ports(folder / f"{name}.v", name)
+        assert sorted(inputs) == sorted([clock, *(data for data, _ in bits)]) and sorted(outputs) == sorted(out for _, out in bits)
+        for data, output in bits:
+            held = [other for other, _ in bits if other != data]
+            steps = flop_steps(clock, data)
+            (tmp_path / "tb.v").write_text(flop_bench(name, steps, clock, data, output, held, [out for out in outputs if out != output]))
+            flop_judge(simulate(tmp_path, [tmp_path / "tb.v", folder / f"{name}.v"], specify), steps, clock, data)
+
+
+def flop_bits(name):
+    """(clock, [(data pin, output)]) of a flip-flop's cell.toml, whose every output shows one bit as stored."""
+    table = cell_data(name)["ff"]
+    next_state = table["next_state"] if isinstance(table["next_state"], dict) else {"IQ": table["next_state"]}
+    shown = {str(entry["function"]): pin for pin, entry in cell_data(name)["outputs"].items()}
+    return table["clocked_on"], [(data, shown[state]) for state, data in next_state.items()]
 
 
 def test_flop_reference_reads_the_clock_and_data():

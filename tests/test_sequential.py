@@ -13,6 +13,7 @@ CASES = ROOT / "tests" / "cases"
 SMALL = CASES / "characterisation_small.toml"
 THREE = CASES / "characterisation_three_slews.toml"
 FLOP = CASES / "swff_x1"
+FLOP2 = CASES / "swff2_x1"
 STEPS = 6
 
 
@@ -194,7 +195,19 @@ def test_constraint_times_at_zero_fail_and_just_above_pass(tmp_path, key):
 @pytest.mark.parametrize("pin, level, when", [("CK", 0, "!D&!Q"), ("CK", 1, "D&Q"), ("D", 0, "!CK"), ("D", 1, "CK")])
 def test_clock_energy_names_the_standing_output_and_data_energy_does_not(pin, level, when):
     cell = cells.Cell("swff_x1", FLOP, root=FLOP)
-    assert characterise.held_condition(cell, pin, level) == when
+    held = {"CK": level, "D": 0, "IQ": 0} if pin == "D" else {"CK": 0, "D": level, "IQ": level}
+    assert characterise.held_condition(cell, pin, held) == when
+
+
+@pytest.mark.parametrize("pin, held, when", [
+    ("CK", {"CK": 0, "D0": 1, "D1": 0, "IQ0": 1, "IQ1": 0}, "D0&!D1&Q0&!Q1"),
+    ("CK", {"CK": 0, "D0": 0, "D1": 1, "IQ0": 0, "IQ1": 1}, "!D0&D1&!Q0&Q1"),
+    ("D1", {"CK": 1, "D0": 1, "D1": 0, "IQ0": 1, "IQ1": 0}, "CK"),
+    ("D0", {"CK": 0, "D0": 0, "D1": 1, "IQ0": 0, "IQ1": 1}, "!CK"),
+])
+def test_clock_energy_of_two_bits_names_each_data_pin_and_output(pin, held, when):
+    cell = cells.Cell("swff2_x1", FLOP2, root=FLOP2)
+    assert characterise.held_condition(cell, pin, held) == when
 
 
 # the jobs and decks of flop_plan
@@ -351,3 +364,86 @@ def test_collected_leakage_names_every_state(flop_run):
     data = flop_run.assemble(flop_run.results)
     assert [state["when"] for state in data["leakage"]] == [f"{d}D&{ck}CK&{q}Q" for d in ("!", "") for ck in ("!", "") for q in ("!", "")]
     assert all(state["current"]["VDD"] == close(1.2e-6, rel=1e-3) for state in data["leakage"])
+
+
+# two bits on one clock: bit 1's master RC is half of bit 0's and its slave RC twice
+
+@pytest.fixture(scope="module")
+def flop2_run(config, typical, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("swff2")
+    cell = cells.Cell("swff2_x1", FLOP2, root=FLOP2)
+    settings = characterise.Settings(THREE)
+    jobs, assemble = characterise.plan(cell, typical, config, settings, folder / "runs")
+    results, _ = characterise.run_jobs(jobs, 4, spice.spiceinit(folder / "spice"))
+    return types.SimpleNamespace(settings=settings, names=[job.name.rsplit("/", 1)[1] for job in jobs], data=assemble(results))
+
+
+def test_two_bit_plan_makes_every_job_once(flop2_run):
+    expected = [f"{data}_{kind}_{edge}" for data in ("D0", "D1") for kind in ("setup", "hold") for edge in characterise.EDGES]
+    expected += [f"pulse_{edge}" for edge in characterise.EDGES]
+    expected += [f"CK_arcs_{data}_slew{index}" for data in ("D0", "D1") for index in range(3)]
+    expected += [f"CK_held_D0{first}_D1{second}" for first in (0, 1) for second in (0, 1)]
+    expected += [f"{data}_held_CK{level}" for data in ("D0", "D1") for level in (0, 1)] + ["leakage"]
+    assert sorted(flop2_run.names) == sorted(expected)
+
+
+def test_two_bit_flip_flop_states_each_bit():
+    cell = cells.Cell("swff2_x1", FLOP2, root=FLOP2)
+    clock, bits = characterise.flop_bits(cell)
+    assert clock == "CK" and [(bit.state, bit.data, bit.outputs) for bit in bits] == [("IQ0", "D0", ("Q0",)), ("IQ1", "D1", ("Q1",))]
+
+
+@pytest.mark.parametrize("bit, scale", [(0, 1), (1, 0.5)])
+def test_two_bit_setup_of_each_data_pin_follows_its_own_master(flop2_run, bit, scale):
+    settings = flop2_run.settings
+    constraints = flop2_run.data["inputs"][f"D{bit}"]["constraints"]
+    ramp = settings.ramp(settings.constraints.slews[0])
+    resolution = (2 * ramp + 2 * settings.constraints.margin) / 2 ** STEPS
+    for edge, share in (("rise", RISE_SHARE), ("fall", FALL_SHARE)):
+        expected = share * scale * MASTER_RC
+        assert expected - 2e-12 <= constraints["setup_rising"][edge][0][0] <= expected + resolution + 2e-12
+
+
+@pytest.mark.parametrize("bit, scale", [(0, 1), (1, 2)])
+def test_two_bit_clock_arcs_follow_each_slave(flop2_run, bit, scale):
+    arc, = flop2_run.data["outputs"][f"Q{bit}"]["clock_arcs"]
+    assert arc["related"] == "CK"
+    expected = {"cell_rise": scale * SLAVE_RC * np.log(1.2 / 0.84), "cell_fall": scale * SLAVE_RC * np.log(1.2 / 0.36)}
+    for name, seconds in expected.items():
+        assert np.array(arc[name]) == pytest.approx(np.full((3, 3), seconds), rel=0.02), name
+
+
+def test_two_bit_pin_capacitances_and_clock_energy_conditions(flop2_run):
+    inputs = flop2_run.data["inputs"]
+    for pin, farads in (("CK", 1e-15), ("D0", 22e-15), ("D1", 23e-15)):
+        assert inputs[pin]["rise_capacitance"] == close(farads, rel=0.02), pin
+    assert [state["when"] for state in inputs["CK"]["internal"]] == ["!D0&!D1&!Q0&!Q1", "!D0&D1&!Q0&Q1", "D0&!D1&Q0&!Q1", "D0&D1&Q0&Q1"]
+    assert [state["when"] for state in inputs["D1"]["internal"]] == ["!CK", "CK"]
+
+
+def test_two_bit_pulse_widths_wait_for_the_slower_bit(flop2_run):
+    """Every bit stores new data in a pulse-width probe, so the high pulse waits for bit 1's slave and the low one for
+    bit 0's master, as in the one-bit test."""
+    settings = flop2_run.settings
+    widths = flop2_run.data["inputs"]["CK"]["min_pulse_width"]
+    resolution = settings.constraints.pulse / 2 ** STEPS
+    slave, keeper = 2 * SLAVE_RC, KEEPER_RC
+    reference = 1.1 * slave * np.log(1.2 / 0.36)
+    high = (keeper * np.log(1.2 / 0.36) - reference) / (keeper / slave - 1)
+    for edge, width in (("rise", high), ("fall", FALL_SHARE * MASTER_RC)):
+        assert all(width - 2e-12 <= value <= width + resolution + 2e-12 for value in widths[edge]), (edge, widths[edge])
+
+
+def test_two_bit_leakage_names_every_state_of_both_bits(flop2_run):
+    whens = [state["when"] for state in flop2_run.data["leakage"]]
+    assert len(whens) == len(set(whens)) == 32
+    assert "D0&!D1&CK&!Q0&Q1" in whens and flop2_run.data["ff"]["bits"][1] == {"state": "IQ1", "inverse": "IQN1", "next_state": "D1"}
+
+
+def test_a_flip_flop_whose_output_shows_no_bit_fails(tmp_path):
+    case = tmp_path / "case"
+    shutil.copytree(FLOP2, case)
+    toml = case / "cells" / "swff2_x1" / "cell.toml"
+    toml.write_text(toml.read_text().replace('function = "IQ1"', 'function = "IQ0"'))
+    with pytest.raises(characterise.CharError, match="drives an output"):
+        characterise.flop_bits(cells.Cell("swff2_x1", case, root=case))

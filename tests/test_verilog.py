@@ -140,6 +140,33 @@ def test_a_flip_flop_the_model_cannot_take_fails(tmp_path, old, new, message):
         verilog.module(cell(library, "flop_case"), library, 0.05, 0.01)
 
 
+def test_two_bit_flip_flop_has_one_state_per_bit_on_one_table(library):
+    text = verilog.module(cell(library, "flop2_case"), library, 0.05, 0.01)
+    assert text.count("primitive ") == 1 and text.startswith("primitive flop2_case_state (Q, D, CK);\n")
+    assert "module flop2_case (D0, D1, CK, Q0, Q1);" in text and "  wire IQ0, IQ1;\n" in text
+    assert "  flop2_case_state next0 (IQ0, D0, CK);\n  flop2_case_state next1 (IQ1, D1, CK);\n" in text
+    assert "  buf (Q0, IQ0);\n  not (Q1, IQ1);\n" in text
+    assert "    (posedge CK => (Q0 +: D0)) = (0.1000, 0.2000);\n    (posedge CK => (Q1 -: D1)) = (0.3000, 0.4000);" in text
+    assert "    $setup(posedge D0, posedge CK, 0.0100);\n    $hold(posedge CK, posedge D0, 0.0120);" in text
+    assert "    $setup(negedge D1, posedge CK, 0.0210);\n    $hold(posedge CK, negedge D1, 0.0230);" in text
+    assert text.count("$width(") == 2
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('next_state : "D1";', 'next_state : "D0";', "one data pin per bit"),
+    ('clocked_on : "CK";\n      next_state : "D1";', 'clocked_on : "D0";\n      next_state : "D1";', "share one clock"),
+    ('function : "IQN1";', 'function : "IQ2";', "function 'IQ2'"),
+])
+def test_a_two_bit_flip_flop_the_model_cannot_take_fails(tmp_path, old, new, message):
+    path = tmp_path / "case.lib"
+    head, flop = CASE.read_text().split("  cell (flop2_case) {")
+    assert old in flop
+    path.write_text(head + "  cell (flop2_case) {" + flop.replace(old, new, 1))
+    library = verilog.read(path)
+    with pytest.raises(verilog.VerilogError, match=message):
+        verilog.module(cell(library, "flop2_case"), library, 0.05, 0.01)
+
+
 def test_flip_flop_checks_outside_the_table_fail(library):
     with pytest.raises(verilog.VerilogError, match="outside"):
         verilog.module(cell(library, "flop_case"), library, 0.0901, 0.01)

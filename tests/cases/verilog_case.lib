@@ -149,4 +149,106 @@ library (verilog_case) {
       next_state : "D";
     }
   }
+  cell (flop2_case) {
+    area : 10;
+    pin (D0) {
+      direction : input;
+      capacitance : 0.003;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template) {
+          values ("0.010, 0.010", "0.010, 0.010");
+        }
+        fall_constraint (constraint_template) {
+          values ("0.011, 0.011", "0.011, 0.011");
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template) {
+          values ("0.012, 0.012", "0.012, 0.012");
+        }
+        fall_constraint (constraint_template) {
+          values ("0.013, 0.013", "0.013, 0.013");
+        }
+      }
+    }
+    pin (D1) {
+      direction : input;
+      capacitance : 0.003;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template) {
+          values ("0.020, 0.020", "0.020, 0.020");
+        }
+        fall_constraint (constraint_template) {
+          values ("0.021, 0.021", "0.021, 0.021");
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template) {
+          values ("0.022, 0.022", "0.022, 0.022");
+        }
+        fall_constraint (constraint_template) {
+          values ("0.023, 0.023", "0.023, 0.023");
+        }
+      }
+    }
+    pin (CK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.001;
+      timing () {
+        related_pin : "CK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_template) {
+          values ("0.100, 0.200");
+        }
+        fall_constraint (pulse_template) {
+          values ("0.080, 0.160");
+        }
+      }
+    }
+    pin (Q0) {
+      direction : output;
+      function : "IQ0";
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ("0.100, 0.100", "0.100, 0.100");
+        }
+        cell_fall (delay_template) {
+          values ("0.200, 0.200", "0.200, 0.200");
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output;
+      function : "IQN1";
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ("0.300, 0.300", "0.300, 0.300");
+        }
+        cell_fall (delay_template) {
+          values ("0.400, 0.400", "0.400, 0.400");
+        }
+      }
+    }
+    ff (IQ0, IQN0) {
+      clocked_on : "CK";
+      next_state : "D0";
+    }
+    ff (IQ1, IQN1) {
+      clocked_on : "CK";
+      next_state : "D1";
+    }
+  }
 }
