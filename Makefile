@@ -1,5 +1,7 @@
 CENTRAL_CELLS := inv_x1 tap_x1 fill_1 fill_4 lsdcvs_x1 lsup_x1 dff_x1
 LIBRARY_CELLS := inv_x4 buf_x2 bufhv_x2 tiehilo_x1
+# not drawn yet; signoff/scolt.toml runs the flip-flop benches on their schematic netlists
+UNDRAWN_CELLS := dff2_x1
 CELLS := $(CENTRAL_CELLS) $(LIBRARY_CELLS)
 KIT_PAIRS := inv_x1=sg13g2_inv_1 inv_x4=sg13g2_inv_4 buf_x2=sg13g2_buf_2 bufhv_x2= tiehilo_x1=sg13g2_tiehi+sg13g2_tielo
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
@@ -42,9 +44,9 @@ central: $(CENTRAL_CELLS:%=build/netlist/%.spice) $(CENTRAL_CELLS:%=build/gds/%.
 characterise: build/verilog/.central build/char/returned_charge.txt build/bench/convert_check.txt
 
 # the cells past the central set, and the whole library's Liberty, Verilog and comparison with the kit
-library: $(LIBRARY_CELLS:%=build/netlist/%.spice) $(LIBRARY_CELLS:%=build/gds/%.gds) $(LIBRARY_CELLS:%=build/lef/%.lef) \
-	$(LIBRARY_CELLS:%=build/extracted/%.spice) $(LIBRARY_CELLS:%=build/antenna/%.txt) build/verilog/.written \
-	build/doc/cell_table.rst
+library: $(LIBRARY_CELLS:%=build/netlist/%.spice) $(UNDRAWN_CELLS:%=build/netlist/%.spice) \
+	$(LIBRARY_CELLS:%=build/gds/%.gds) $(LIBRARY_CELLS:%=build/lef/%.lef) $(LIBRARY_CELLS:%=build/extracted/%.spice) \
+	$(LIBRARY_CELLS:%=build/antenna/%.txt) build/verilog/.written build/doc/cell_table.rst
 
 views: central characterise library
 

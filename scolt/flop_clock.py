@@ -15,7 +15,6 @@ KIT_CELL = "sg13g2_dfrbp_1"
 # bench node of each flip-flop pin, with RESET_B held high on VDD
 NODES = {"D": "d", "CK": "ck", "CLK": "ck", "Q": "q", "Q_N": "qn", "RESET_B": "vdd", "VDD": "vdd", "VDDH": "vddh",
          "VSS": "vss"}
-NEEDED = ("d", "ck", "q", "vdd", "vss")
 PROBES = ["i(vvdd)", "i(vck)"]
 
 
@@ -83,7 +82,9 @@ def settings(path=ROOT / "characterisation.toml"):
 
 
 def instance(netlist, cell):
-    """The instance line of a flip-flop, its pins put on the bench nodes in the netlist's order."""
+    """(instance line, Q nodes) of a flip-flop, its pins put on the bench nodes in the netlist's order. A cell of
+    several bits has D0, Q0, D1, Q1 ... in place of D and Q. Every D pin is held on the node d, and each Q pin has a
+    loaded node of its own."""
     try:
         text = Path(netlist).read_text()
     except OSError as error:
@@ -92,14 +93,19 @@ def instance(netlist, cell):
     if len(found) != 1:
         raise bench.BenchError(f"{netlist} has {len(found)} .subckt {cell}, expected one")
     pins = found[0].split()
-    unknown = [pin for pin in pins if pin.upper() not in NODES]
+    names = [pin.upper() for pin in pins]
+    unknown = [pin for pin, name in zip(pins, names) if name not in NODES and not re.fullmatch(r"[DQ]\d+", name)]
     if unknown:
         raise bench.BenchError(f"{cell} has the pins {' '.join(unknown)}, which the bench does not drive")
-    nodes = [NODES[pin.upper()] for pin in pins]
-    missing = [node for node in NEEDED if node not in nodes]
-    if missing or nodes.count("ck") != 1 or nodes.count("d") != 1:
-        raise bench.BenchError(f"{cell} has the pins {' '.join(pins)}, not one each of D, CK (or CLK), Q, VDD and VSS")
-    return f"xdut {' '.join(nodes)} {cell}"
+    data = sorted(name[1:] for name in names if re.fullmatch(r"D\d*", name))
+    indices = [""] if data == [""] else [str(index) for index in range(len(data))]
+    outputs = sorted(name[1:] for name in names if re.fullmatch(r"Q\d*", name))
+    nodes = [NODES.get(name, name[0].lower() if name[0] == "D" else name.lower()) for name in names]
+    if (data != sorted(indices) or outputs != sorted(indices) or nodes.count("ck") != 1
+            or not {"vdd", "vss"} <= set(nodes)):
+        raise bench.BenchError(f"{cell} has the pins {' '.join(pins)}, not one each of D, CK (or CLK), Q, VDD and VSS, "
+                               "with D0, Q0, D1, Q1 ... in place of D and Q in a cell of several bits")
+    return f"xdut {' '.join(nodes)} {cell}", [f"q{index}" for index in indices]
 
 
 def clock_source(vdd, spec):
@@ -113,10 +119,10 @@ def clock_source(vdd, spec):
     return "vck ck 0 pwl(" + " ".join(f"{at:.12e} {volts:.6g}" for at, volts in points) + ")"
 
 
-def transient(context, spec, name, device, level):
+def transient(context, spec, name, device, level, outputs=("q",)):
+    loads = [f"cload{node.removeprefix('q')} {node} 0 {spec.load:.6e}" for node in outputs]
     lines = [device, f"vvdd vdd 0 {context.vdd:.6g}", f"vvddh vddh 0 {context.vddh:.6g}", "vvss vss 0 0",
-             clock_source(context.vdd, spec), f"vd d 0 {level * context.vdd:.6g}", f"cload q 0 {spec.load:.6e}",
-             f".option noinit {spec.options}"]
+             clock_source(context.vdd, spec), f"vd d 0 {level * context.vdd:.6g}", *loads, f".option noinit {spec.options}"]
     control = ["set wr_singlescale", "set wr_vecnames", f"tran {spec.max_step:.3e} {spec.end:.12e} 0 {spec.max_step:.3e}",
                f"wrdata tran.txt {' '.join(PROBES)}"]
     folder = context.run(f"{name}_d{level}", f"{name} clock with D at {level} at {context.corner}", lines, control)
@@ -161,6 +167,11 @@ def greatest_ratio(ours, kit):
     return max(ratios)
 
 
+def per_bit(energies, bits):
+    """{level: joules} of a cell over its number of bits."""
+    return {level: joules / bits for level, joules in energies.items()}
+
+
 def short(cell):
     return "kit" if cell == KIT_CELL else cell
 
@@ -169,10 +180,12 @@ def figures(context, cells, spec=None):
     spec = spec or settings()
     if KIT_CELL in cells:
         raise bench.BenchError(f"{KIT_CELL} is the reference, which the bench measures on its own")
-    energies = {}
+    energies, bits = {}, {}
     for cell in [*cells, KIT_CELL]:
-        device = instance(context.netlist, cell)
-        energies[cell] = {level: cycle_energy(transient(context, spec, cell, device, level), context.vdd, spec) for level in (0, 1)}
+        device, outputs = instance(context.netlist, cell)
+        bits[cell] = len(outputs)
+        energies[cell] = {level: cycle_energy(transient(context, spec, cell, device, level, outputs), context.vdd, spec)
+                          for level in (0, 1)}
 
     printed = {}
     totals = {cell: {level: found["total"] for level, found in levels.items()} for cell, levels in energies.items()}
@@ -189,6 +202,19 @@ def figures(context, cells, spec=None):
             printed[f"{cell}_d{level}_vs_kit"] = bench.figure(ratio(totals[cell][level], kit[level]))
         printed[f"{cell}_mean_vs_kit"] = bench.figure(ratio(sum(totals[cell].values()), sum(kit.values())))
         printed[f"{cell}_vs_kit"] = bench.figure(greatest_ratio(totals[cell], kit))
+
+    # cells of several bits, per bit against the kit and against each single-bit cell of the run
+    for cell in cells:
+        if bits[cell] == 1:
+            continue
+        each = per_bit(totals[cell], bits[cell])
+        for level in (0, 1):
+            printed[f"{cell}_bit_d{level}_fj"] = bench.figure(each[level], 1e15)
+        printed[f"{cell}_bit_mean_fj"] = bench.figure(sum(each.values()) / len(each), 1e15)
+        printed[f"{cell}_bit_vs_kit"] = bench.figure(greatest_ratio(each, kit))
+        for other in cells:
+            if bits[other] == 1:
+                printed[f"{cell}_bit_vs_{other}"] = bench.figure(greatest_ratio(each, totals[other]))
     return printed
 
 

@@ -12,10 +12,61 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scolt import bench, measure
 
 ROOT = Path(__file__).resolve().parent.parent
-PORTS = ("D", "CK", "Q", "VDD", "VDDH", "VSS")
+SHARED = ("CK", "VDD", "VDDH", "VSS")
 # storage nets in the order of their pauses: CK high holds the master, then CK low holds the slave
 LATCHES = ("master", "slave")
-PROBES = ["v(q)", "v(store_master)", "v(store_slave)"]
+
+
+@dataclasses.dataclass(frozen=True)
+class Bit:
+    """One bit slice of a flip-flop, named by the index that its D, Q and storage nets end in (none in a cell of one
+    bit)."""
+
+    index: str
+
+    @property
+    def name(self):
+        return f"bit{self.index}" if self.index else ""
+
+    @property
+    def data(self):
+        return f"d{self.index}"
+
+    @property
+    def output(self):
+        return f"q{self.index}"
+
+    def net(self, latch):
+        return f"{latch}{self.index}"
+
+    def node(self, latch):
+        return f"store_{latch}{self.index}"
+
+    def probes(self):
+        return [f"v({self.output})", *(f"v({self.node(latch)})" for latch in LATCHES)]
+
+    def prefix(self, cell):
+        return f"{cell}_{self.name}" if self.name else cell
+
+
+SINGLE = Bit("")
+
+
+def bits(cell, ports):
+    """The bit slices of a flip-flop with the ports D, CK, Q, VDD, VDDH and VSS, or D0, Q0, D1, Q1 ... in place of D
+    and Q."""
+    upper = [port.upper() for port in ports]
+    indices = {port[1:] for port in upper if re.fullmatch(r"D\d*", port)}
+    wanted = {""} if indices == {""} else {str(index) for index in range(len(indices))}
+    expected = [*SHARED, *(f"{pin}{index}" for index in wanted for pin in "DQ")]
+    if not indices or indices != wanted or len(upper) != len(expected) or sorted(upper) != sorted(expected):
+        raise bench.BenchError(f"{cell} has the ports {' '.join(ports)}, not D, CK, Q, VDD, VDDH and VSS, or D0, Q0, D1, "
+                               "Q1 ... in place of D and Q")
+    return [Bit(index) for index in sorted(wanted, key=lambda index: int(index or 0))]
+
+
+def probes(slices):
+    return [probe for bit in slices for probe in bit.probes()]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -109,7 +160,8 @@ def _joined(lines):
 
 
 def probed_netlist(source, cell, target):
-    """Copy the netlist to target with the cell's storage nets added as its last ports, and return the instance line.
+    """Copy the netlist to target with the storage nets of every bit added as the cell's last ports, and return the
+    instance line and the bits.
 
     Each storage net must be a terminal of at least one device of the cell, so that the probe cannot land on a net
     that does not exist and report a latch that holds.
@@ -126,8 +178,8 @@ def probed_netlist(source, cell, target):
     if not ends:
         raise bench.BenchError(f"{source}: .subckt {cell} has no .ends")
     ports = lines[first].split()[2:]
-    if sorted(port.upper() for port in ports) != sorted(PORTS) or len(ports) != len(PORTS):
-        raise bench.BenchError(f"{cell} has the ports {' '.join(ports)}, not {' '.join(PORTS)}")
+    slices = bits(cell, ports)
+    nets = [bit.net(latch) for bit in slices for latch in LATCHES]
 
     # device terminals of the cell
     terminals = set()
@@ -135,15 +187,15 @@ def probed_netlist(source, cell, target):
         words = [word for word in line.split() if "=" not in word]
         if words and words[0][0] in "xXmM" and len(words) > 2:
             terminals.update(word.lower() for word in words[1:-1])
-    for latch in LATCHES:
-        if latch not in terminals:
-            raise bench.BenchError(f"{source}: no device of {cell} has the storage net {latch}")
+    for net in nets:
+        if net not in terminals:
+            raise bench.BenchError(f"{source}: no device of {cell} has the storage net {net}")
 
-    lines[first] = " ".join([*lines[first].split(), *LATCHES])
+    lines[first] = " ".join([*lines[first].split(), *nets])
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     Path(target).write_text("\n".join(lines))
-    nodes = " ".join([*(port.lower() for port in ports), *(f"store_{latch}" for latch in LATCHES)])
-    return f"xdut {nodes} {cell}"
+    nodes = " ".join([*(port.lower() for port in ports), *(bit.node(latch) for bit in slices for latch in LATCHES)])
+    return f"xdut {nodes} {cell}", slices
 
 
 def _pwl(points):
@@ -156,32 +208,41 @@ def levels(stored):
 
 
 def stimulus(vdd, spec, stored):
-    """Clock, data and disturbance sources for one stored value."""
+    """Clock, data and disturbance sources for one run; stored is {bit: the value that it stores}."""
     half = spec.ramp / 2
     store, pause, end = spec.store, spec.starts()["slave"], spec.end
     clock = [(0, 0), (store - half, 0), (store + half, vdd), (pause - half, vdd), (pause + half, 0), (end, 0)]
     moved = store + spec.d_delay
-    data = [(0, stored * vdd), (moved, stored * vdd), (moved + spec.ramp, (1 - stored) * vdd), (end, (1 - stored) * vdd)]
-    lines = [f"vck ck 0 {_pwl(clock)}", f"vd d 0 {_pwl(data)}"]
-    for latch, start in spec.starts().items():
-        # current leaves a node that holds 1 and enters one that holds 0
-        amperes = spec.current if levels(stored)[latch] else -spec.current
-        on = start + spec.disturb_start
-        off = on + spec.disturb_edge + spec.disturb_length
-        points = [(0, 0), (on, 0), (on + spec.disturb_edge, amperes), (off, amperes), (off + spec.disturb_edge, 0), (end, 0)]
-        lines.append(f"i{latch} store_{latch} 0 {_pwl(points)}")
+    lines = [f"vck ck 0 {_pwl(clock)}"]
+    for bit, value in stored.items():
+        data = [(0, value * vdd), (moved, value * vdd), (moved + spec.ramp, (1 - value) * vdd), (end, (1 - value) * vdd)]
+        lines.append(f"v{bit.data} {bit.data} 0 {_pwl(data)}")
+    for bit, value in stored.items():
+        for latch, start in spec.starts().items():
+            # current leaves a node that holds 1 and enters one that holds 0
+            amperes = spec.current if levels(value)[latch] else -spec.current
+            on = start + spec.disturb_start
+            off = on + spec.disturb_edge + spec.disturb_length
+            points = [(0, 0), (on, 0), (on + spec.disturb_edge, amperes), (off, amperes), (off + spec.disturb_edge, 0), (end, 0)]
+            lines.append(f"i{bit.net(latch)} {bit.node(latch)} 0 {_pwl(points)}")
     return lines
 
 
+def runs(slices):
+    """{bit: stored value} of each run. Every bit stores 0 in one run and 1 in the other, opposite to its neighbours."""
+    return [{bit: (first + index) % 2 for index, bit in enumerate(slices)} for first in (0, 1)]
+
+
 def transient(context, spec, cell, stored, netlist, device):
+    values = "".join(str(value) for value in stored.values())
     lines = [device, f"vvdd vdd 0 {context.vdd:.6g}", f"vvddh vddh 0 {context.vddh:.6g}", "vvss vss 0 0",
              *stimulus(context.vdd, spec, stored), f".option noinit {spec.options}"]
     control = ["set wr_singlescale", "set wr_vecnames", f"tran {spec.max_step:.3e} {spec.end:.12e} 0 {spec.max_step:.3e}",
-               f"wrdata tran.txt {' '.join(PROBES)}"]
+               f"wrdata tran.txt {' '.join(probes(stored))}"]
     probed = copy.copy(context)
     probed.netlist = netlist
-    folder = probed.run(f"{cell}_stored{stored}", f"{cell} retention of a stored {stored} at {context.corner}", lines, control)
-    return measure.read_waves(folder / "tran.txt", PROBES)
+    folder = probed.run(f"{cell}_stored{values}", f"{cell} retention of a stored {values} at {context.corner}", lines, control)
+    return measure.read_waves(folder / "tran.txt", probes(stored))
 
 
 def _grid(time, start, end):
@@ -191,9 +252,9 @@ def _grid(time, start, end):
     return grid
 
 
-def judge(waves, vdd, spec, stored):
-    """{latch: (greatest Q excursion from its rail, greatest storage node excursion from its rail, holds)} over
-    each pause, in volts.
+def judge(waves, vdd, spec, stored, bit=SINGLE):
+    """{latch: (greatest Q excursion from its rail, greatest storage node excursion from its rail, holds)} of one bit
+    over each pause, in volts.
 
     A storage node past the middle of the supply at the start of the window while Q stands on its rail means that
     the probe is not on the storage net, which raises rather than passing a latch that was never disturbed.
@@ -204,11 +265,11 @@ def judge(waves, vdd, spec, stored):
     for latch in LATCHES:
         start, end = spec.window(latch)
         grid = _grid(time, start, end)
-        q = np.interp(grid, time, waves["v(q)"]) - stored * vdd
-        node = np.interp(grid, time, waves[f"v(store_{latch})"]) - levels(stored)[latch] * vdd
+        q = np.interp(grid, time, waves[f"v({bit.output})"]) - stored * vdd
+        node = np.interp(grid, time, waves[f"v({bit.node(latch)})"]) - levels(stored)[latch] * vdd
         if abs(q[0]) <= limit and abs(node[0]) > vdd / 2:
-            raise measure.MeasureError(f"the {latch} net stands {node[0]:+.4g} V from its rail at the start of its pause "
-                                       f"while Q holds, so it is not the node that the latch stores")
+            raise measure.MeasureError(f"the {bit.net(latch)} net stands {node[0]:+.4g} V from its rail at the start of its "
+                                       f"pause while Q holds, so it is not the node that the latch stores")
         excursion = float(np.max(np.abs(q)))
         found[latch] = (excursion, float(np.max(np.abs(node))), excursion <= limit)
     return found
@@ -219,16 +280,20 @@ def figures(context, cells, spec=None):
     printed = {}
     for cell in cells:
         netlist = context.folder / f"{cell}_probed.spice"
-        device = probed_netlist(context.netlist, cell, netlist)
-        holds = True
-        for stored in (0, 1):
-            found = judge(transient(context, spec, cell, stored, netlist, device), context.vdd, spec, stored)
-            for latch, (excursion, droop, held) in found.items():
-                printed[f"{cell}_{latch}_stored{stored}_q_uv"] = bench.figure(excursion, 1e6)
-                printed[f"{cell}_{latch}_stored{stored}_droop_uv"] = bench.figure(droop, 1e6)
-                printed[f"{cell}_{latch}_stored{stored}_holds"] = str(int(held))
-                holds &= held
-        printed[f"{cell}_holds"] = str(int(holds))
+        device, slices = probed_netlist(context.netlist, cell, netlist)
+        holds = dict.fromkeys(slices, True)
+        for stored in runs(slices):
+            waves = transient(context, spec, cell, stored, netlist, device)
+            for bit, value in stored.items():
+                for latch, (excursion, droop, held) in judge(waves, context.vdd, spec, value, bit).items():
+                    name = f"{bit.prefix(cell)}_{latch}_stored{value}"
+                    printed[f"{name}_q_uv"] = bench.figure(excursion, 1e6)
+                    printed[f"{name}_droop_uv"] = bench.figure(droop, 1e6)
+                    printed[f"{name}_holds"] = str(int(held))
+                    holds[bit] &= held
+        if len(slices) > 1:
+            printed.update({f"{bit.prefix(cell)}_holds": str(int(held)) for bit, held in holds.items()})
+        printed[f"{cell}_holds"] = str(int(all(holds.values())))
     return printed
 
 

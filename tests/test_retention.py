@@ -124,7 +124,7 @@ def test_run_that_ends_early_fails(spec):
 
 # the stimulus
 def test_disturbance_leaves_a_held_1_and_enters_a_held_0(spec):
-    lines = retention.stimulus(VDD, spec, 1)
+    lines = retention.stimulus(VDD, spec, {retention.SINGLE: 1})
     master = next(line for line in lines if line.startswith("imaster"))
     slave = next(line for line in lines if line.startswith("islave"))
     assert " 1e-09" in master and " -1e-09" not in master
@@ -138,7 +138,7 @@ def test_disturbance_leaves_a_held_1_and_enters_a_held_0(spec):
 
 
 def test_data_opposes_the_stored_value_after_the_storing_edge(spec):
-    data = next(line for line in retention.stimulus(VDD, spec, 0) if line.startswith("vd "))
+    data = next(line for line in retention.stimulus(VDD, spec, {retention.SINGLE: 0}) if line.startswith("vd "))
     words = data.split("(")[1].rstrip(")").split()
     points = list(zip(map(float, words[::2]), map(float, words[1::2])))
     assert points[1] == (pytest.approx(spec.store + spec.d_delay), 0.0)
@@ -149,8 +149,9 @@ def test_data_opposes_the_stored_value_after_the_storing_edge(spec):
 def test_probed_copy_adds_the_storage_ports_and_leaves_the_input(tmp_path):
     source = CASE / "dff_x1.spice"
     before = source.read_text()
-    device = retention.probed_netlist(source, "dff_x1", tmp_path / "probed.spice")
+    device, slices = retention.probed_netlist(source, "dff_x1", tmp_path / "probed.spice")
     assert device == "xdut d ck q vdd vddh vss store_master store_slave dff_x1"
+    assert slices == [retention.SINGLE]
     assert source.read_text() == before
     assert ".subckt dff_x1 D CK Q VDD VDDH VSS master slave" in (tmp_path / "probed.spice").read_text()
 
@@ -158,7 +159,7 @@ def test_probed_copy_adds_the_storage_ports_and_leaves_the_input(tmp_path):
 def test_probed_copy_joins_continued_lines(tmp_path):
     source = tmp_path / "cells.spice"
     source.write_text(".subckt dff_x1 D CK\n+ Q VDD VDDH VSS\nX1 master CK\n+ slave VSS sg13_lv_nmos w=1u\n.ends\n")
-    assert retention.probed_netlist(source, "dff_x1", tmp_path / "probed.spice").endswith("store_slave dff_x1")
+    assert retention.probed_netlist(source, "dff_x1", tmp_path / "probed.spice")[0].endswith("store_slave dff_x1")
 
 
 @pytest.mark.parametrize("text, says", [(".subckt dff_x1 D CK Q VDD VSS\nX1 master slave VSS VSS nmos\n.ends\n", "ports"),
@@ -212,7 +213,7 @@ def test_script_entry_judges_the_waves_of_each_stored_value(monkeypatch, tmp_pat
         stored = int(folder.name.removeprefix("dff_x1_stored"))
         given = waves(spec, stored)
         bump(given, "v(q)", middle(spec, "slave"), 0.01 if stored == 0 else 0.1)
-        columns = ["time", *retention.PROBES]
+        columns = ["time", *retention.probes([retention.SINGLE])]
         rows = np.column_stack([given[name] for name in columns])[::10]
         np.savetxt(folder / "tran.txt", rows, header=" ".join(columns), comments="")
         return ""
@@ -274,8 +275,8 @@ def test_intact_latch_holds_and_opened_master_does_not(tmp_path, config, typical
 @pytest.mark.parametrize("failing", [(0, "master"), (0, "slave"), (1, "master"), (1, "slave"), None])
 def test_cell_holds_only_when_every_pause_holds(monkeypatch, tmp_path, spec, failing):
     monkeypatch.setattr(retention, "transient", lambda context, spec, cell, stored, netlist, device: stored)
-    monkeypatch.setattr(retention, "judge", lambda stored, vdd, spec, level: {
-        latch: (0.1 if (stored, latch) == failing else 1e-6, 1e-5, (stored, latch) != failing) for latch in retention.LATCHES})
+    monkeypatch.setattr(retention, "judge", lambda stored, vdd, spec, level, bit: {
+        latch: (0.1 if (level, latch) == failing else 1e-6, 1e-5, (level, latch) != failing) for latch in retention.LATCHES})
     printed = retention.figures(Written(tmp_path, {}), ["dff_x1"], spec)
     assert printed["dff_x1_holds"] == ("1" if failing is None else "0")
     if failing:
@@ -291,3 +292,141 @@ def test_failed_simulation_exits_1(tmp_path, config, typical, capsys):
                  "dff_x1"]
     assert bench.main(retention.figures, "retention", arguments) == 1
     assert "ngspice failed" in capsys.readouterr().err
+
+
+# cells of two bits
+BITS = [retention.Bit("0"), retention.Bit("1")]
+TWO = CASE / "dff2_x1.spice"
+
+
+def two_bit_waves(spec, stored):
+    """Both bits standing on their rails through both pauses; stored is {bit: value}."""
+    time = np.linspace(0, spec.end, 200001)
+    given = {"time": time}
+    for bit, value in stored.items():
+        given[f"v({bit.output})"] = np.full_like(time, value * VDD)
+        for latch, level in retention.levels(value).items():
+            given[f"v({bit.node(latch)})"] = np.full_like(time, level * VDD)
+    return given
+
+
+@pytest.mark.parametrize("ports, indices", [("D CK Q VDD VDDH VSS", [""]), ("D0 D1 CK Q0 Q1 VDD VDDH VSS", ["0", "1"]),
+                                            ("VSS Q1 D1 VDDH CK Q0 D0 VDD", ["0", "1"]),
+                                            ("D0 D1 D2 CK Q0 Q1 Q2 VDD VDDH VSS", ["0", "1", "2"])])
+def test_bits_follow_the_ports(ports, indices):
+    assert retention.bits("cell", ports.split()) == [retention.Bit(index) for index in indices]
+
+
+@pytest.mark.parametrize("ports", ["D0 D1 CK Q0 VDD VDDH VSS", "D0 D2 CK Q0 Q2 VDD VDDH VSS", "D D0 CK Q Q0 VDD VDDH VSS",
+                                   "D0 D1 CK Q0 Q1 VDD VSS", "D0 D1 CK Q0 Q1 Q1 VDD VDDH VSS", "D1 D2 CK Q1 Q2 VDD VDDH VSS",
+                                   "D0 D1 CK Q0 Q1 RN VDD VDDH VSS", "CK VDD VDDH VSS"])
+def test_bits_of_misported_cells_fail(ports):
+    with pytest.raises(bench.BenchError, match="has the ports"):
+        retention.bits("cell", ports.split())
+
+
+def test_figure_names_of_a_bit_read_clearly():
+    assert retention.SINGLE.prefix("dff_x1") == "dff_x1"
+    assert BITS[1].prefix("dff2_x1") == "dff2_x1_bit1"
+    assert retention.probes(BITS) == ["v(q0)", "v(store_master0)", "v(store_slave0)", "v(q1)", "v(store_master1)",
+                                      "v(store_slave1)"]
+
+
+def test_each_bit_stores_0_and_1_opposite_its_neighbour():
+    assert retention.runs(BITS) == [{BITS[0]: 0, BITS[1]: 1}, {BITS[0]: 1, BITS[1]: 0}]
+    assert retention.runs([retention.SINGLE]) == [{retention.SINGLE: 0}, {retention.SINGLE: 1}]
+
+
+def test_probed_copy_of_two_bits_adds_the_storage_ports_of_each(tmp_path):
+    device, slices = retention.probed_netlist(TWO, "dff2_x1", tmp_path / "probed.spice")
+    assert device == ("xdut d0 d1 ck q0 q1 vdd vddh vss store_master0 store_slave0 store_master1 store_slave1 "
+                      "dff2_x1")
+    assert slices == BITS
+    assert (".subckt dff2_x1 D0 D1 CK Q0 Q1 VDD VDDH VSS master0 slave0 master1 slave1"
+            in (tmp_path / "probed.spice").read_text())
+
+
+@pytest.mark.parametrize("net", ["master1", "slave1", "master0"])
+def test_missing_storage_net_of_either_bit_fails(tmp_path, net):
+    source = tmp_path / "cells.spice"
+    source.write_text(TWO.read_text().replace(f" {net} ", " renamed "))
+    with pytest.raises(bench.BenchError, match=f"storage net {net}$"):
+        retention.probed_netlist(source, "dff2_x1", tmp_path / "probed.spice")
+
+
+def test_stimulus_opposes_and_disturbs_each_bit_by_its_own_value(spec):
+    lines = retention.stimulus(VDD, spec, {BITS[0]: 0, BITS[1]: 1})
+    sources = {line.split()[0]: line for line in lines}
+    assert sorted(sources) == ["imaster0", "imaster1", "islave0", "islave1", "vck", "vd0", "vd1"]
+    assert sources["vd0"].startswith("vd0 d0 0 pwl(0.000000000000e+00 0 ")
+    assert sources["vd1"].startswith(f"vd1 d1 0 pwl(0.000000000000e+00 {VDD:g} ")
+    # a held 0 takes current in, a held 1 gives it out
+    assert " -1e-09" in sources["imaster0"] and " -1e-09" not in sources["imaster1"]
+    assert " -1e-09" not in sources["islave0"] and " -1e-09" in sources["islave1"]
+    assert sources["imaster1"].startswith("imaster1 store_master1 0 ")
+
+
+@pytest.mark.parametrize("share, holds", [(0.999, True), (1.001, False)])
+@pytest.mark.parametrize("moved, kept", [(0, 1), (1, 0)])
+def test_q_of_one_bit_past_the_mark_fails_that_bit_alone(spec, moved, kept, share, holds):
+    stored = {BITS[0]: 1, BITS[1]: 0}
+    given = two_bit_waves(spec, stored)
+    bump(given, f"v(q{moved})", middle(spec, "master"), share * spec.within * VDD)
+    assert retention.judge(given, VDD, spec, stored[BITS[moved]], BITS[moved])["master"][2] is holds
+    assert retention.judge(given, VDD, spec, stored[BITS[kept]], BITS[kept])["master"] == (0.0, 0.0, True)
+
+
+def test_probe_off_the_storage_net_of_bit_1_raises(spec):
+    stored = {BITS[0]: 0, BITS[1]: 1}
+    given = two_bit_waves(spec, stored)
+    given["v(store_slave1)"] = given["v(store_slave1)"] + 0.501 * VDD
+    assert retention.judge(given, VDD, spec, 0, BITS[0])["slave"][2] is True
+    with pytest.raises(measure.MeasureError, match="slave1 net .* not the node that the latch stores"):
+        retention.judge(given, VDD, spec, 1, BITS[1])
+
+
+@pytest.mark.parametrize("failing", [(0, 0, "master"), (0, 1, "slave"), (1, 0, "slave"), (1, 1, "master"), None])
+def test_two_bit_cell_holds_only_when_every_pause_of_every_bit_holds(monkeypatch, tmp_path, spec, failing):
+    def written(context, spec, cell, stored, netlist, device):
+        given = two_bit_waves(spec, stored)
+        if failing:
+            index, value, latch = failing
+            if stored[BITS[index]] == value:
+                bump(given, f"v(q{index})", middle(spec, latch), 0.1)
+        return given
+
+    monkeypatch.setattr(retention, "transient", written)
+    printed = retention.figures(Written(tmp_path, {}, TWO), ["dff2_x1"], spec)
+    names = [f"dff2_x1_bit{index}_{latch}_stored{value}_{kind}" for index in (0, 1) for latch in retention.LATCHES
+             for value in (0, 1) for kind in ("q_uv", "droop_uv", "holds")]
+    assert sorted(printed) == sorted([*names, "dff2_x1_bit0_holds", "dff2_x1_bit1_holds", "dff2_x1_holds"])
+    assert printed["dff2_x1_holds"] == ("1" if failing is None else "0")
+    for index in (0, 1):
+        assert printed[f"dff2_x1_bit{index}_holds"] == ("0" if failing and failing[0] == index else "1")
+    if failing:
+        index, value, latch = failing
+        assert printed[f"dff2_x1_bit{index}_{latch}_stored{value}_holds"] == "0"
+        assert printed[f"dff2_x1_bit{index}_{latch}_stored{value}_q_uv"] == "100000"
+        assert sum(value == "0" for name, value in printed.items() if name.endswith("_holds")) == 3
+
+
+@pytest.mark.parametrize("text", ["time v(q0) v(store_master0) v(store_slave0) v(q1) v(store_master1) v(store_slave1)\n"
+                                  "0 0 0 0 0 0 0\n1e-9 0 0 0 0 0 x\n",
+                                  "time v(q) v(store_master) v(store_slave)\n0 0 0 0\n1e-9 0 0 0\n",
+                                  "time v(q0) v(store_master0) v(store_slave0)\n0 0 0 0\n1e-9 0 0 0\n"])
+def test_garbled_or_short_waves_of_two_bits_fail(tmp_path, spec, text):
+    with pytest.raises(measure.MeasureError):
+        retention.figures(Written(tmp_path, {"tran.txt": text}, TWO), ["dff2_x1"], spec)
+
+
+@pytest.mark.parametrize("netlist, holds", [("dff2_x1.spice", ("1", "1")), ("dff2_x1_bit1_feedback_open.spice", ("1", "0"))])
+def test_intact_bits_hold_and_opened_master_of_bit_1_does_not(tmp_path, config, typical, spec, netlist, holds):
+    short = dataclasses.replace(spec, length=4e-6, disturb_start=0.5e-6, disturb_length=3e-6)
+    context = bench.from_config(config.path, typical.name, [CASE / netlist], tmp_path)
+    printed = retention.figures(context, ["dff2_x1"], short)
+    assert (printed["dff2_x1_bit0_holds"], printed["dff2_x1_bit1_holds"]) == holds
+    assert printed["dff2_x1_holds"] == str(int(holds == ("1", "1")))
+    if holds[1] == "0":
+        assert printed["dff2_x1_bit1_master_stored0_holds"] == printed["dff2_x1_bit1_master_stored1_holds"] == "0"
+    assert all(float(printed[f"dff2_x1_bit0_{latch}_stored{stored}_droop_uv"]) < 1000
+               for latch in retention.LATCHES for stored in (0, 1))
