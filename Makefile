@@ -2,6 +2,7 @@ CENTRAL_CELLS := inv_x1 tap_x1 fill_1 fill_4 lsdcvs_x1 lsup_x1 dff_x1
 LIBRARY_CELLS := inv_x4 buf_x2 bufhv_x2 tiehilo_x1 dff2_x1
 CELLS := $(CENTRAL_CELLS) $(LIBRARY_CELLS)
 KIT_PAIRS := inv_x1=sg13g2_inv_1 inv_x4=sg13g2_inv_4 buf_x2=sg13g2_buf_2 bufhv_x2= tiehilo_x1=sg13g2_tiehi+sg13g2_tielo
+FLOP_PAIRS := dff_x1=sg13g2_dfrbp_1 dff2_x1=sg13g2_dfrbp_1
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C
 TYPICAL := $(firstword $(CORNERS))
 RETURNED_CHARGE_CELLS := inv_x1 lsup_x1
@@ -92,7 +93,7 @@ build/verilog/.written: build/lib/.written scolt/verilog.py
 	@touch $@
 
 build/doc/cell_table.rst: build/lib/.written scolt/cell_table.py characterisation.toml
-	$(PYTHON) scolt/cell_table.py --out $@ --lib build/lib --lef build/lef $(KIT_PAIRS:%=--pair %)
+	$(PYTHON) scolt/cell_table.py --out $@ --lib build/lib --lef build/lef $(KIT_PAIRS:%=--pair %) $(FLOP_PAIRS:%=--flop %)
 
 # one table point of each cell whose VDD energy entries go negative, simulated again with the charge split by terminal
 build/char/returned_charge.txt: $(CENTRAL_LIB)/.written scolt/returned_charge.py
@@ -228,10 +229,12 @@ update-views: views
 	cp build/verilog/*.v verilog/
 	cp build/doc/template_table.rst build/doc/cell_table.rst doc/
 
-# doc/datasheet.rst from the figures of the last signoff run; RUN names that run in the datasheet
+# doc/datasheet.rst from the figures of the last signoff run of signoff/scolt.toml, or of the one in DATASHEET_RUN;
+# RUN names that run in the datasheet
+DATASHEET_RUN ?= build/signoff/scolt
 datasheet: scolt/datasheet.py
 	@test -n "$(RUN)" || { echo "give RUN, the run as the datasheet names it"; exit 1; }
-	$(PYTHON) scolt/datasheet.py --run build/signoff/central --name "$(RUN)" --out doc/datasheet.rst
+	$(PYTHON) scolt/datasheet.py --run $(DATASHEET_RUN) --limits signoff/scolt.limits.toml --name "$(RUN)" --out doc/datasheet.rst
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt

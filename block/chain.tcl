@@ -23,7 +23,7 @@ read_verilog $env(SCOLT_NETLIST)
 link_design chain
 
 # floorplan
-scolt_floorplan 6 120
+scolt_floorplan 9 100
 scolt_tracks
 scolt_taps
 scolt_supplies

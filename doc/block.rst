@@ -400,11 +400,11 @@ Chain
 -----
 
 ``block/chain``, the first block, is a chain of 40 inv_x1 from input port A to output port Y, with 8 inv_x4 and 8
-buf_x2 spread evenly among them in turn, followed by a shift register of 8 dff_x1 from Y to output port Q on clock
-port CK. Beside it, 8 bufhv_x2 run in series from input port AH to output port XH, and 12 tiehilo_x1 each drive
+buf_x2 spread evenly among them in turn, followed by a shift register of 8 dff_x1 and 8 dff2_x1 from Y to output
+port Q on clock port CK, in which each dff2_x1 takes two bits, bit 0 before bit 1. Beside it, 8 bufhv_x2 run in series from input port AH to output port XH, and 12 tiehilo_x1 each drive
 output ports of their own (HI0 and LO0 to HI11 and LO11). It shows that every signal cell and tap_x1 place legally
-on ScoltSite rows, that the router reaches every signal pin of inv_x1, inv_x4, buf_x2, bufhv_x2, tiehilo_x1 and dff_x1
-in all four orientations, and that the routed chain is free of the router's DRC violations. The chain is never
+on ScoltSite rows, that the router reaches every signal pin of inv_x1, inv_x4, buf_x2, bufhv_x2, tiehilo_x1, dff_x1
+and dff2_x1 in all four orientations, and that the routed chain is free of the router's DRC violations. The chain is never
 simulated, so the 3.3 V buffers and the tie cells are wired only as far as routing needs. Abutment in the kit's DRC is judged by ``signoff``, not by the chain.
 
 ``make chain`` writes the netlist (``scolt/chain_netlist.py``) and the template settings
@@ -412,14 +412,17 @@ simulated, so the 3.3 V buffers and the tie cells are wired only as far as routi
 ``openroad`` and judges the result with ``scolt/chain_check.py``. Everything is written under ``build/block/chain``.
 CI runs it as the stage ``chain`` after ``make library``.
 
-The chain is placed on six rows of 120 sites, with ``global_placement``, ``detailed_placement`` and
+The chain is placed on nine rows of 100 sites, with ``global_placement``, ``detailed_placement`` and
 ``optimize_mirroring``. The rows give each cell R0 or MX, and ``optimize_mirroring`` flips only where it shortens the
 wires, so a cell can end with one mirror image only in the rows of one kind. Where a cell has two or more instances
 in one of the four orientations and none in its mirror image in rows of the same kind, one of them (the first by
 name) is flipped in place, which keeps the placement legal. ``check_placement`` must pass afterwards. Spreading the
 inv_x4 and buf_x2 stages through the chain puts each of them into rows of both kinds. On five rows of 110 sites the
 placement stopped with DPL-0036, and with the stages at the end of the chain inv_x4 stood in one row. With 6
-tiehilo_x1 every one stood in MX rows, and with 10 or 12 they took rows of both kinds. The chain is
+tiehilo_x1 every one stood in MX rows, and with 10 or 12 they took rows of both kinds. With the dff2_x1 added, six
+rows of 120 sites stopped with DPL-0036, and other floors left a cell without an orientation: buf_x2 without S and
+FS on eight rows of 120 sites, buf_x2 without FS on seven rows of 130 and bufhv_x2 without FN on eight rows of 110.
+Seven rows of 140 sites and nine of 100 passed, and nine of 100 is used. The chain is
 routed on Metal2 to Metal5 with ``global_route`` and ``detailed_route -or_seed 42``. No power grid is laid and no
 fill cell is placed, so the kit's DRC is not run on the chain (design review, finding 21).
 

@@ -280,8 +280,39 @@ CK's internal energy is measured with D held, so Q stands at D's level, and its 
 A power report therefore counts it only on cycles in which Q holds, and counts the ``rising_edge`` arc's energy, which
 contains the clock's own share, on cycles in which Q switches. D's energy is measured with CK held at each level.
 
+Flip-flops of several bits
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A flip-flop whose bits share one clock, such as dff2_x1, gives ``next_state`` as a table by state name
+(``{ IQ0 = "D0", IQ1 = "D1" }``), and each output's function names its bit's state. The Liberty cell has one ``ff``
+group per bit, ``ff (IQ0, IQN0)`` and ``ff (IQ1, IQN1)``, both clocked on CK. Each bit is characterised on its own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty group
+     - runs
+   * - ``rising_edge`` CK to Qk
+     - bit k's data moves and is clocked in as for one bit, with the other bits' data and state at 0
+   * - ``setup_rising``, ``hold_rising`` on Dk
+     - as for one bit, with the other bits' data and state at 0 in both copies
+   * - ``min_pulse_width`` on CK
+     - every bit stores new data in both copies, and every output must reach its level in time
+   * - CK internal energy
+     - one run per combination of the data levels, each bit holding its own data, so that the conditions name every
+       data pin and output (``D0&!D1&Q0&!Q1``)
+   * - Dk capacitance and internal energy
+     - CK held at each level, the other bits at 0, with the conditions ``!CK`` and ``CK``
+   * - leakage
+     - every state of the inputs and of the stored bits (32 for two bits)
+
+The other bits stand still in these runs, so the arcs carry no energy of theirs. The cost is one set of constraint
+searches and clock arcs per bit. ``tests/cases/swff2_x1`` is the two-bit form of the ideal flip-flop, with bit 1's
+master RC half of bit 0's and its slave RC twice, so that a table taken from the wrong bit fails
+``tests/test_sequential.py``. Its high pulse width follows bit 1's slave and its low one bit 0's master.
+
 The Verilog model of a flip-flop is a UDP that takes D on a rising CK edge and gives x on any CK edge to or from x or
-z and on a rising edge while D is x or z. Its specify block has the CK to Q path delays, ``$setup`` and ``$hold`` for
+z and on a rising edge while D is x or z. A flip-flop of several bits has one instance of it per bit. Its specify block has the CK to Q path delays, ``$setup`` and ``$hold`` for
 each D edge and ``$width`` for both CK levels, all from the typical Liberty at 50 ps. A negative limit is written
 in ``$setuphold``, because ``$setup`` and ``$hold`` take no negative value. Icarus Verilog prints "Timing checks
 are not supported" and does not run these checks, so no simulation in the tests exercises them. A test that expects

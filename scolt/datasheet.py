@@ -12,6 +12,7 @@ from scolt import measure
 CONVERTERS = ("lsup_x1", "lsdcvs_x1")
 KIT = "sg13g2_LevelUp"
 FLOP = "dff_x1"
+FLOPS = ("dff_x1", "dff2_x1")
 KIT_FLOP = "sg13g2_dfrbp_1"
 LATCHES = ("master", "slave")
 DEVICE = re.compile(r"^[xm](\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+)\s+.*?\bw=([\d.]+)u?\s+l=([\d.]+)u?\b", re.I)
@@ -157,38 +158,51 @@ def connections(netlist):
     return rows
 
 
-def flip_flop(run, corners):
-    """The clock energy of dff_x1 against the kit's flip-flop, and its retention, at each corner."""
-    lines = ["Flip-flop dff_x1", "----------------", "",
-             "The flop_clock bench runs a 100 MHz clock with 50 ps edges into dff_x1 and the kit's sg13g2_dfrbp_1 "
-             "(RESET_B high), both extracted by ``signoff extract``, with D held and 10 fF on Q. Clock energy per "
-             "cycle is what VDD delivers over one period, less leakage, plus VDD times the charge that the clock "
-             "source delivers on its rising edge. The ratio is the greater of the two D levels' ratios, which the "
-             "stretch row dff_x1_clock_energy_vs_kit holds to at most 0.6.", ""]
+def flip_flop(run, corners, flops=FLOPS):
+    """The clock energy of each flip-flop against the kit's flip-flop and dff_x1, per bit, and the retention of each
+    bit, at each corner."""
+    lines = ["Flip-flops", "----------", "",
+             "The flop_clock bench runs a 100 MHz clock with 50 ps edges into each flip-flop and the kit's sg13g2_dfrbp_1 "
+             "(RESET_B high), all extracted by ``signoff extract``, with every D held and 10 fF on every Q. Clock energy "
+             "per cycle is what VDD delivers over one period, less leakage, plus VDD times the charge that the clock "
+             "source delivers on its rising edge. Per bit, it is divided by the cell's bits. Each ratio is the greater "
+             "of the two D levels' ratios per bit. The stretch rows hold dff_x1's to at most 0.6 and dff2_x1's to at "
+             "most 0.45 of the kit's.", ""]
     rows = []
     for corner in corners:
         where = f"flop_clock at {corner}"
         figures = run.bench("flop_clock", corner)
-        for cell, short in ((FLOP, FLOP), (KIT_FLOP, "kit")):
-            ratio = number(need(figures, f"{FLOP}_vs_kit", where), 3) if cell == FLOP else ""
-            rows.append([corner, cell, *(number(need(figures, f"{short}_{name}_fj", where), 2) for name in ("d0", "d1", "mean")),
-                         ratio])
-    lines += table(["corner", "cell", "D at 0 (fJ)", "D at 1 (fJ)", "mean (fJ)", "ratio to the kit"], rows)
+        for cell in (*flops, KIT_FLOP):
+            short = "kit" if cell == KIT_FLOP else cell
+            energies = [number(need(figures, f"{short}_{name}_fj", where), 2) for name in ("d0", "d1", "mean")]
+            if cell == KIT_FLOP:
+                rows.append([corner, cell, *energies, energies[-1], "", ""])
+            elif cell == FLOP:
+                rows.append([corner, cell, *energies, energies[-1], number(need(figures, f"{FLOP}_vs_kit", where), 3), ""])
+            else:
+                rows.append([corner, cell, *energies, number(need(figures, f"{cell}_bit_mean_fj", where), 2),
+                             number(need(figures, f"{cell}_bit_vs_kit", where), 3),
+                             number(need(figures, f"{cell}_bit_vs_{FLOP}", where), 3)])
+    lines += table(["corner", "cell", "D at 0 (fJ)", "D at 1 (fJ)", "mean (fJ)", "mean per bit (fJ)", "per bit to the kit",
+                    f"per bit to {FLOP}"], rows)
     lines += ["The retention bench stores each value, pauses the clock for 10 us in each phase with D opposed, and "
-              "draws 1 nA out of (or into) the storage node of the holding latch for 6 us. The excursions are the "
-              "greatest over both stored values.", ""]
+              "draws 1 nA out of (or into) the storage node of the holding latch for 6 us. The bits of dff2_x1 store "
+              "opposite values in each run. The excursions are the greatest over both stored values.", ""]
     rows = []
     for corner in corners:
         where = f"retention at {corner}"
         figures = run.bench("retention", corner)
-        holds = need(figures, f"{FLOP}_holds", where)
-        cells = [corner, "failed" if holds is None else ("yes" if holds == 1 else "no")]
-        for latch in LATCHES:
-            for kind in ("q", "droop"):
-                values = [need(figures, f"{FLOP}_{latch}_stored{stored}_{kind}_uv", where) for stored in (0, 1)]
-                cells.append("failed" if None in values else number(max(values), 2))
-        rows.append(cells)
-    lines += table(["corner", "holds", "Q, master pause (uV)", "master node (uV)", "Q, slave pause (uV)",
+        for cell in flops:
+            bits = [(cell, f"{cell}_")] if cell == FLOP else [(f"{cell} bit {bit}", f"{cell}_bit{bit}_") for bit in range(2)]
+            for label, prefix in bits:
+                holds = need(figures, f"{prefix}holds", where)
+                cells = [corner, label, "failed" if holds is None else ("yes" if holds == 1 else "no")]
+                for latch in LATCHES:
+                    for kind in ("q", "droop"):
+                        values = [need(figures, f"{prefix}{latch}_stored{stored}_{kind}_uv", where) for stored in (0, 1)]
+                        cells.append("failed" if None in values else number(max(values), 2))
+                rows.append(cells)
+    lines += table(["corner", "cell", "holds", "Q, master pause (uV)", "master node (uV)", "Q, slave pause (uV)",
                     "slave node (uV)"], rows)
     return lines
 
@@ -307,10 +321,10 @@ def wrapped(text, width=118):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet from a signoff run's figures.")
-    parser.add_argument("--run", default="build/signoff/central")
+    parser.add_argument("--run", default="build/signoff/scolt")
     parser.add_argument("--name", required=True, help="the run, as the datasheet names it")
     parser.add_argument("--netlist", default="build/netlist/lsup_x1.spice")
-    parser.add_argument("--limits", default="signoff/central.limits.toml")
+    parser.add_argument("--limits", default="signoff/scolt.limits.toml")
     parser.add_argument("--corners", nargs="+", default=["typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C"])
     parser.add_argument("--out", default="doc/datasheet.rst")
     parser.add_argument("--log", default="command.log", help="the name of each bench run's output")

@@ -237,3 +237,56 @@ def test_cell_without_inputs_that_has_an_arc_or_no_pin_fails(tree, capsys):
     with pytest.raises(cell_table.TableError, match="kit_inv_2 has neither input nor output"):
         library.cells["kit_inv_2"] = type(library.cells["kit_tiehi"])("cell", ["kit_inv_2"], [], [])
         cell_table.figures(library, "kit_inv_2", SLEW, LOAD)
+
+
+# flip-flops: the point lies a quarter along the slew axis and 0.8 along the load axis, as above
+
+def test_flop_figures_of_each_bit_match_the_hand_calculation():
+    found = cell_table.flop_figures(cell_table.Library(CASE / OURS_TYP), "flop2_case", SLEW, LOAD)
+    assert found["bits"] == 2 and list(found["outputs"]) == ["Q0", "Q1"]
+    expected = {"Q0": (190e-12, 140e-12), "Q1": (200e-12, 135e-12)}
+    for pin, (rise, fall) in expected.items():
+        assert (found["outputs"][pin]["cell_rise"], found["outputs"][pin]["cell_fall"]) == pytest.approx((rise, fall), rel=1e-9, abs=0)
+    assert (found["clock"], found["data"], found["leakage"]) == pytest.approx((1.5e-15, 2.5e-15, 300e-12), rel=1e-9, abs=0)
+
+
+def test_flop_data_capacitance_is_the_greatest_in_either_order(tree):
+    edit(tree, OURS_TYP, "capacitance : 0.002;\n    }\n    pin (D1)", "capacitance : 0.003;\n    }\n    pin (D1)")
+    assert cell_table.flop_figures(cell_table.Library(tree / OURS_TYP), "flop2_case", SLEW, LOAD)["data"] == pytest.approx(3e-15, rel=1e-9)
+
+
+def test_kit_flop_takes_its_clock_edge_arc_and_leaves_the_clear_and_q_n():
+    found = cell_table.flop_figures(cell_table.Library(CASE / KIT_TYP), "kit_dff", SLEW, LOAD)
+    assert list(found["outputs"]) == ["Q"] and found["bits"] == 1
+    assert (found["outputs"]["Q"]["cell_rise"], found["outputs"]["Q"]["cell_fall"]) == pytest.approx((290e-12, 240e-12), rel=1e-9, abs=0)
+    assert (found["clock"], found["data"], found["leakage"]) == pytest.approx((2.5e-15, 1.5e-15, 500e-12), rel=1e-9, abs=0)
+
+
+def test_main_writes_each_bit_with_its_skew_to_bit_0(tree):
+    argv = ["--out", str(tree / "table.rst"), "--lib", str(tree / "lib"), "--lef", str(tree / "lef"), "--kit", str(tree / "kit"),
+            "--pair", "inv_case=kit_inv", "--flop", "flop2_case=kit_dff"]
+    assert cell_table.main(argv) == 0
+    found = [row for row in rows((tree / "table.rst").read_text()) if row[1] in ("flop2_case", "kit_dff")]
+    assert [row[:3] for row in found] == [["typ", "flop2_case", "Q0"], ["typ", "flop2_case", "Q1"], ["typ", "kit_dff", "Q"],
+                                          ["slow", "flop2_case", "Q0"], ["slow", "flop2_case", "Q1"], ["slow", "kit_dff", "Q"]]
+    assert found[0][3:] == ["15.84", "7.92", "1.50", "2.50", "190", "140", "", "", "150"]
+    assert found[1][7:] == ["200", "135", "10", "-5.0", "150"]
+    assert found[2][3:] == ["13.92", "13.9", "2.50", "1.50", "290", "240", "", "", "500"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('next_state : "D1";', 'next_state : "D9";', "D9 is no input pin"),
+    ('      function : "IQ1";', '      function : "IQN1";', "every stored bit needs exactly one output"),
+    ('        timing_type : rising_edge;\n        cell_rise (delay_template) {\n          values ("0.110',
+     '        timing_type : falling_edge;\n        cell_rise (delay_template) {\n          values ("0.110', "0 rising_edge timing groups"),
+    ('clocked_on : "CK";\n      next_state : "D1";', 'clocked_on : "D0";\n      next_state : "D1";', "2 clocks"),
+])
+def test_a_flop_the_table_does_not_take_fails(tree, old, new, message):
+    edit(tree, OURS_TYP, old, new)
+    with pytest.raises(cell_table.TableError, match=message):
+        cell_table.flop_figures(cell_table.Library(tree / OURS_TYP), "flop2_case", SLEW, LOAD)
+
+
+def test_a_combinational_cell_as_a_flop_fails():
+    with pytest.raises(cell_table.TableError, match="no ff group"):
+        cell_table.flop_figures(cell_table.Library(CASE / OURS_TYP), "inv_case", SLEW, LOAD)

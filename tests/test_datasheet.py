@@ -204,29 +204,59 @@ def test_missing_section_of_the_run_fails(run, part, says):
 
 def test_flip_flop_rows_carry_the_bench_figures(run):
     text = write(run)
-    assert rows_of(text, "typ", "Flip-flop dff_x1")[:5] == ["dff_x1", "18.34", "17.63", "17.98", "0.695"]
-    assert rows_of(text, "slow", "Flip-flop dff_x1")[:5] == ["dff_x1", "14.84", "14.26", "14.55", "0.698"]
+    assert rows_of(text, "typ", "Flip-flops")[:7] == ["dff_x1", "18.34", "17.63", "17.98", "17.98", "0.695", ""]
+    assert rows_of(text, "slow", "Flip-flops")[:7] == ["dff_x1", "14.84", "14.26", "14.55", "14.55", "0.698", ""]
+    lines = text.split("\n")
+    at = lines.index("     - dff2_x1", lines.index("Flip-flops"))
+    assert [line[len("     -"):].strip() for line in lines[at:at + 7]] == ["dff2_x1", "26.10", "25.30", "25.70", "12.85", "0.495", "0.718"]
+
+
+def retention_rows(text, corner):
+    """{cell or bit: its cells} of the retention table at corner."""
+    lines = text.split("\n")
+    start = lines.index([line for line in lines if line.startswith("The retention bench")][0])
+    found = {}
+    for at, line in enumerate(lines[start:], start):
+        if line == f"   * - {corner}":
+            cells = []
+            for entry in lines[at + 1:]:
+                if not entry.startswith("     -"):
+                    break
+                cells.append(entry[len("     -"):].strip())
+            found[cells[0]] = cells[1:]
+    return found
 
 
 @pytest.mark.parametrize("first, second, shown", [(5.0, 12.1, "12.10"), (12.1, 5.0, "12.10")])
 def test_retention_takes_the_greater_droop_in_either_order(run, first, second, shown):
     path = run / "spec" / "retention" / "typ" / "command.txt"
     text = path.read_text()
-    text = text.replace("master_stored0_droop_uv = 5.0", f"master_stored0_droop_uv = {first}")
-    text = text.replace("master_stored1_droop_uv = 12.1", f"master_stored1_droop_uv = {second}")
+    text = text.replace("dff_x1_master_stored0_droop_uv = 5.0", f"dff_x1_master_stored0_droop_uv = {first}")
+    text = text.replace("dff_x1_master_stored1_droop_uv = 12.1", f"dff_x1_master_stored1_droop_uv = {second}")
     path.write_text(text)
-    cells = rows_of(write(run), "typ", "The retention bench stores each value, pauses the clock for 10 us in each phase with D "
-                    "opposed, and draws 1 nA out of (or into) the storage node of the holding latch for 6 us. The excursions "
-                    "are the greatest over both stored values.")
+    cells = retention_rows(write(run), "typ")["dff_x1"]
     assert cells[:2] == ["yes", "0.05"] and cells[2] == shown
+
+
+def test_retention_rows_of_each_bit(run):
+    found = retention_rows(write(run), "typ")
+    assert list(found) == ["dff_x1", "dff2_x1 bit 0", "dff2_x1 bit 1"]
+    assert found["dff2_x1 bit 0"] == ["yes", "0.04", "6.00", "0.04", "9.00"]
+    assert found["dff2_x1 bit 1"] == ["yes", "0.05", "7.00", "0.05", "10.00"]
 
 
 def test_retention_that_fails_is_shown_as_no(run):
     path = run / "spec" / "retention" / "slow" / "command.txt"
-    path.write_text(path.read_text().replace("dff_x1_holds = 1", "dff_x1_holds = 0"))
-    text = write(run)
-    after = [line for line in text.split("\n") if line.startswith("The retention bench")][0]
-    assert rows_of(text, "slow", after)[0] == "no"
+    path.write_text(path.read_text().replace("dff_x1_holds = 1", "dff_x1_holds = 0").replace("dff2_x1_bit1_holds = 1", "dff2_x1_bit1_holds = 0"))
+    found = retention_rows(write(run), "slow")
+    assert [found[name][0] for name in ("dff_x1", "dff2_x1 bit 0", "dff2_x1 bit 1")] == ["no", "yes", "no"]
+
+
+def test_missing_figure_of_bit_1_fails(run):
+    path = run / "spec" / "retention" / "typ" / "command.txt"
+    path.write_text(path.read_text().replace("dff2_x1_bit1_slave_stored1_droop_uv = 9.0\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="retention at typ printed no dff2_x1_bit1_slave_stored1_droop_uv"):
+        write(run)
 
 
 @pytest.mark.parametrize("part, says", [("flop_clock/slow", "was not written"), ("retention/typ", "was not written")])

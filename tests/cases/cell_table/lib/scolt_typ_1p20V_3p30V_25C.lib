@@ -289,4 +289,57 @@ library (scolt_typ_case) {
       function : "A";
     }
   }
+  cell (flop2_case) {
+    area : 172.97;
+    cell_leakage_power : 300;
+    ff (IQ0, IQN0) {
+      clocked_on : "CK";
+      next_state : "D0";
+    }
+    ff (IQ1, IQN1) {
+      clocked_on : "CK";
+      next_state : "D1";
+    }
+    pin (D0) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (D1) {
+      direction : input;
+      capacitance : 0.0025;
+    }
+    pin (CK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0015;
+    }
+    pin (Q0) {
+      direction : output;
+      function : "IQ0";
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ("0.100, 0.200", "0.140, 0.240");
+        }
+        cell_fall (delay_template) {
+          values ("0.050, 0.150", "0.090, 0.190");
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output;
+      function : "IQ1";
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ("0.110, 0.210", "0.150, 0.250");
+        }
+        cell_fall (delay_template) {
+          values ("0.045, 0.145", "0.085, 0.185");
+        }
+      }
+    }
+  }
 }

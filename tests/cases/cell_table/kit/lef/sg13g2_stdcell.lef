@@ -10,6 +10,11 @@ MACRO kit_inv_2
   SIZE 1.92 BY 3.78 ;
 END kit_inv_2
 
+MACRO kit_dff
+  CLASS CORE ;
+  SIZE 13.92 BY 3.78 ;
+END kit_dff
+
 MACRO kit_inv
   CLASS CORE ;
   ORIGIN 0 0 ;

@@ -87,4 +87,58 @@ library (kit_typ_case) {
       function : "0";
     }
   }
+  cell (kit_dff) {
+    area : 52.6176;
+    cell_leakage_power : 0.5;
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin (D) {
+      direction : "input";
+      capacitance : 1.5;
+    }
+    pin (RESET_B) {
+      direction : "input";
+      capacitance : 1.8;
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      capacitance : 2.5;
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          index_1 ("40, 80");
+          index_2 ("2, 12");
+          values ("200, 300", "240, 340");
+        }
+        cell_fall (delay_template) {
+          index_1 ("40, 80");
+          index_2 ("2, 12");
+          values ("150, 250", "190, 290");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : clear;
+        timing_sense : positive_unate;
+        cell_fall (delay_template) {
+          index_1 ("40, 80");
+          index_2 ("2, 12");
+          values ("1, 1", "1, 1");
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : "output";
+      function : "IQN";
+    }
+  }
 }

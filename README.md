@@ -27,6 +27,7 @@ committed.
 | buf_x2 | X = A | VDD | drawn, LEF, Liberty, Verilog ([doc/cells.rst](doc/cells.rst)) |
 | bufhv_x2 | X = A, 3.3 V in and out | VDDH | drawn, LEF, Liberty, Verilog ([doc/cells.rst](doc/cells.rst)) |
 | tiehilo_x1 | HI = 1, LO = 0 | VDD | drawn, LEF, Liberty, Verilog ([doc/cells.rst](doc/cells.rst)) |
+| dff2_x1 | Q0 = D0, Q1 = D1 on CK rising | VDD | drawn, LEF, Liberty, Verilog, retention and clock-energy benches ([doc/flipflop.rst](doc/flipflop.rst)) |
 
 Every cell has the pins VDD, VDDH and VSS, because the rails and wells run through every cell. Cells, benches and
 faults of the specification that are not built yet are listed in `signoff/pending`.
@@ -79,7 +80,7 @@ routed block flat with Magic, and `make block-sim`, run after `signoff run`, run
 at the typical corner and compares its energy and delays with `signoff`'s figures. `make library` builds the cells past the central set, writes the
 whole library's Liberty (one file per corner) and Verilog, and compares each cell with its kit counterpart
 ([doc/cells.rst](doc/cells.rst)). `make chain` places and routes a chain of 40 inv_x1 with inv_x4 and buf_x2 spread
-through it and eight dff_x1 behind it, a chain of bufhv_x2 and a set of tiehilo_x1 in OpenROAD, with every one of
+through it and a shift register of eight dff_x1 and eight dff2_x1 behind it, a chain of bufhv_x2 and a set of tiehilo_x1 in OpenROAD, with every one of
 them in all four orientations, and fails on any router violation or pin without access. After a change to a cell, to `template.toml` or to
 the characteriser, `make update-views` copies the rebuilt LEF, Liberty and Verilog files and the template table into
 the committed tree, and `signoff run` compares them with fresh builds.
