@@ -27,7 +27,7 @@ committed.
 | buf_x2 | X = A | VDD | drawn, LEF, Liberty, Verilog ([doc/cells.rst](doc/cells.rst)) |
 | bufhv_x2 | X = A, 3.3 V in and out | VDDH | drawn, LEF, Liberty, Verilog ([doc/cells.rst](doc/cells.rst)) |
 | tiehilo_x1 | HI = 1, LO = 0 | VDD | drawn, LEF, Liberty, Verilog ([doc/cells.rst](doc/cells.rst)) |
-| dff2_x1 | Q0 = D0, Q1 = D1 on CK rising | VDD | drawn, LEF, Liberty, Verilog, retention and clock-energy benches ([doc/flipflop.rst](doc/flipflop.rst)) |
+| dff2_x1 | Q0 = D0, Q1 = D1 on CK rising | VDD | drawn, LEF, Liberty, Verilog, retention and clock-energy benches ([doc/flipflop.rst](doc/flipflop.rst), [doc/datasheet.rst](doc/datasheet.rst)) |
 
 Every cell has the pins VDD, VDDH and VSS, because the rails and wells run through every cell. Cells, benches and
 faults of the specification that are not built yet are listed in `signoff/pending`.
@@ -87,5 +87,5 @@ the committed tree, and `signoff run` compares them with fresh builds.
 
 The converter benches (convert, kit_compare and flip_margin, [doc/benches.rst](doc/benches.rst)) and the flip-flop
 benches (retention and flop_clock, [doc/flipflop.rst](doc/flipflop.rst)) are Python command benches that `signoff run`
-calls on the extracted netlists. After a `signoff run`, `make datasheet RUN="..."` writes
+calls on the extracted netlists. After a `signoff run signoff/scolt.toml`, `make datasheet RUN="..."` writes
 [doc/datasheet.rst](doc/datasheet.rst) from that run's figures, with RUN naming the run in the datasheet.
