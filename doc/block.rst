@@ -435,14 +435,14 @@ it cannot read.
 of a master pin only as bare pointers, so each pin access class is counted by clearing it and taking the difference
 in the block's list of access points. A pin that has several classes in one orientation is counted by the least.
 
-Figures of the stage ``chain`` (8 threads) in the clean-clone CI run at commit d78e669, read from its printed line
-and its ``openroad.log``. Two bufhv_x2 and two tiehilo_x1 were flipped in place. Runs of ``make chain`` with 2 threads
-and 1 thread in the working tree before commit 3d5a5a7 also passed.
+Figures of the stage ``chain`` (8 threads) in the clean-clone CI run at commit cb3ce8f, read from its printed line,
+its ``openroad.log`` and its DEF. Two tiehilo_x1 were flipped in place. Runs of ``make chain`` with 2 threads and 8
+threads in the working tree before commit 4551da9 also passed.
 
 =========================  ===========================================================================================
 figure                     value
 =========================  ===========================================================================================
-instances                  108 (40 inv_x1, 8 inv_x4, 8 buf_x2, 8 dff_x1, 8 bufhv_x2, 12 tiehilo_x1, 24 tap_x1), 6 rows
+instances                  121 (40 inv_x1, 8 inv_x4, 8 buf_x2, 8 dff_x1, 8 dff2_x1, 8 bufhv_x2, 12 tiehilo_x1, 29 tap_x1), 9 rows
 router violations          0
 access points, inv_x1      A 3, Y 6, in each of N, FN, S and FS
 access points, inv_x4      A 3, Y 8, in each of N, FN, S and FS
@@ -450,13 +450,14 @@ access points, buf_x2      A 3, X 6, in each of N, FN, S and FS
 access points, bufhv_x2    A 3, X 6, in each of N, FN, S and FS
 access points, tiehilo_x1  HI 5, LO 5, in each of N, FN, S and FS
 access points, dff_x1      D 2, CK 4, Q 6, in each of N, FN, S and FS
-wire                       447 um of Metal2, 690 um of Metal3
+access points, dff2_x1     D0 2, D1 2, CK 4, Q0 6, Q1 6, in each of N, FN, S and FS
+wire                       1484 um of Metal2, 1271 um of Metal3, 422 um of Metal4
 =========================  ===========================================================================================
 
 The access points of inv_x1, inv_x4, tiehilo_x1 and of the outputs agree with the Via1 landings that the LEF writer
 counts (three on A of inv_x1 and inv_x4, six on Y of inv_x1 and on X of buf_x2 and bufhv_x2, eight on Y of inv_x4,
-five on HI and on LO, six on Q). On D, CK, buf_x2's A and bufhv_x2's A the router finds two, four, three and three
-access points where the LEF writer counts one, one, one and two landings. The LEF writer
+five on HI and on LO, six on Q, Q0 and Q1). On D, D0, D1, CK, buf_x2's A and bufhv_x2's A the router finds two,
+two, two, four, three and three access points where the LEF writer counts one, one, one, one, one and two landings. The LEF writer
 counts only cuts on a Metal2 track and a template pin track, and the router's points were not compared with them one
 by one. With the first inv_x1, whose A had no landing, ``detailed_route`` stopped with DRT-0073 for inv_x1/A in all
 four orientations and the stage failed (design review, finding 20).

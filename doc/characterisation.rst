@@ -628,6 +628,16 @@ In the clean-clone run at commit 3d5a5a7, which added bufhv_x2 and tiehilo_x1, t
 took 56 jobs with 300 transients, 194.9 s of ngspice time and 26 s of wall time, the stage ``build-library`` took
 53 s, and the stage ``signoff-scolt`` 487 s.
 
+In the clean-clone run at commit cb3ce8f, which added dff2_x1, the five cells past the central set took 122 jobs
+with 1836 transients, 2411.2 s of ngspice time (1.31 s per transient) and 308 s of wall time. dff2_x1 thus costs
+about 1536 transients and 2200 s of ngspice, four times dff_x1's time: twice the runs, each on a netlist twice as
+large. The stage ``build-library`` took 341 s, over its budget of 240 s but within the 480 s at which it fails, and
+the stage ``signoff-scolt`` 589 s. Most of dff2_x1's transients (576 of 762 at each corner) are the constraint
+searches of its two data pins.
+Their tables agree entry for entry at the typical corner, and at the slow corner two entries differ, by 5.2 ps and
+36.2 ps. The plan lets the bits share one set of tables where the arcs check passes on both, which would take a large
+part of this time off if the shared set held the greater entry of the two. That is not done yet.
+
 Against the kit
 ---------------
 

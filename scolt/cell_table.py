@@ -237,32 +237,49 @@ def flop_figures(library, name, slew, load):
             "leakage": attribute(cell, "cell_leakage_power", where) * library.power}
 
 
+def paired(pairs, lib, lef, kit):
+    """(corner label, library, cell, LEF file) of each of our cells and then its kit cells, corner by corner. Our
+    Liberty and the kit's must share every threshold."""
+    for label, ours_name, kit_name in CORNERS:
+        ours, theirs = Library(Path(lib) / f"{ours_name}.lib"), Library(Path(kit) / "lib" / f"{kit_name}.lib")
+        for name in THRESHOLDS:
+            if ours.thresholds[name] != theirs.thresholds[name]:
+                raise TableError(f"{ours.path.name} and {theirs.path.name} differ in {name} "
+                                 f"({ours.thresholds[name]:g} against {theirs.thresholds[name]:g})")
+        for ours_cell, kit_cells in pairs:
+            yield label, ours, ours_cell, Path(lef) / f"{ours_cell}.lef"
+            for kit_cell in kit_cells:
+                yield label, theirs, kit_cell, Path(kit) / "lef" / KIT_LEF
+
+
+def list_table(rows):
+    """RST lines of a list-table whose first row is its header."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in rows:
+        lines += [f"   * - {row[0]}", *(f"     - {entry}".rstrip() for entry in row[1:])]
+    return lines
+
+
 def flop_rows(pairs, lib, lef, kit, slew, load):
     """The RST text of the flip-flops beside the kit's: one row per output, with its delays less those of bit 0."""
     rows, lefs = [], []
-    for label, ours_name, kit_name in CORNERS:
-        ours, theirs = Library(Path(lib) / f"{ours_name}.lib"), Library(Path(kit) / "lib" / f"{kit_name}.lib")
-        for ours_cell, kit_cells in pairs:
-            for library, cell, lef_file in ((ours, ours_cell, Path(lef) / f"{ours_cell}.lef"),
-                                            *((theirs, kit_cell, Path(kit) / "lef" / KIT_LEF) for kit_cell in kit_cells)):
-                found, size = flop_figures(library, cell, slew, load), width(lef_file, cell)
-                lefs.append(lef_file)
-                first = next(iter(found["outputs"].values()))
-                for pin, output in found["outputs"].items():
-                    skews = ["", ""] if output is first else [figure((output[kind] - first[kind]) * 1e12, 2) for kind in ("cell_rise", "cell_fall")]
-                    rows.append([label, cell, pin, f"{size:g}", figure(size / found["bits"]), figure(found["clock"] * 1e15),
-                                 figure(found["data"] * 1e15), figure(output["cell_rise"] * 1e12), figure(output["cell_fall"] * 1e12),
-                                 *skews, figure(found["leakage"] / found["bits"] * 1e12)])
+    for label, library, cell, lef_file in paired(pairs, lib, lef, kit):
+        found, size = flop_figures(library, cell, slew, load), width(lef_file, cell)
+        lefs.append(lef_file)
+        first = next(iter(found["outputs"].values()))
+        for pin, output in found["outputs"].items():
+            skews = ["", ""] if output is first else [figure((output[kind] - first[kind]) * 1e12, 2) for kind in ("cell_rise", "cell_fall")]
+            rows.append([label, cell, pin, f"{size:g}", figure(size / found["bits"]), figure(found["clock"] * 1e15),
+                         figure(found["data"] * 1e15), figure(output["cell_rise"] * 1e12), figure(output["cell_fall"] * 1e12),
+                         *skews, figure(found["leakage"] / found["bits"] * 1e12)])
     header = ["corner", "cell", "output", "width (um)", "width per bit (um)", "clock cap (fF)", "data cap (fF)",
               "CK to Q rise (ps)", "CK to Q fall (ps)", "rise skew to bit 0 (ps)", "fall skew to bit 0 (ps)", "leakage per bit (pW)"]
     named = ", ".join(shown(path) for path in dict.fromkeys(lefs))
     lines = ["", f".. flip-flops from the same Liberty files and {named}", "",
              f"Flip-flops at {slew * 1e12:g} ps clock slew and {load * 1e15:g} fF on each output. The data capacitance is the greatest",
              "over the data pins, and the skew is each output's delay less that of the first bit's output. Inverted outputs",
-             "(Q_N) are left out.", "", ".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines += [f"   * - {row[0]}", *(f"     - {entry}".rstrip() for entry in row[1:])]
-    return "\n".join(lines) + "\n"
+             "(Q_N) are left out.", ""]
+    return "\n".join(lines + list_table([header, *rows])) + "\n"
 
 
 def width(path, name):
@@ -315,20 +332,15 @@ def shown(path):
 def write(pairs, lib, lef, kit, slew, load):
     """The RST text of the table at slew (s) and load (F)."""
     rows, libraries, lefs = [], [], []
-    for label, ours_name, kit_name in CORNERS:
-        ours, theirs = Library(Path(lib) / f"{ours_name}.lib"), Library(Path(kit) / "lib" / f"{kit_name}.lib")
-        libraries += [ours.path, theirs.path]
-        for name in THRESHOLDS:
-            if ours.thresholds[name] != theirs.thresholds[name]:
-                raise TableError(f"{ours.path.name} and {theirs.path.name} differ in {name} "
-                                 f"({ours.thresholds[name]:g} against {theirs.thresholds[name]:g})")
-        for ours_cell, kit_cells in pairs:
-            for library, cell, lef_file in ((ours, ours_cell, Path(lef) / f"{ours_cell}.lef"),
-                                            *((theirs, kit_cell, Path(kit) / "lef" / KIT_LEF) for kit_cell in kit_cells)):
-                found = figures(library, cell, slew, load)
-                rows.append((label, cell, width(lef_file, cell), found))
-                lefs.append(lef_file)
-    sources = list(dict.fromkeys(libraries[::2] + lefs[::2] + libraries[1::2] + lefs[1::2]))
+    for label, library, cell, lef_file in paired(pairs, lib, lef, kit):
+        found = figures(library, cell, slew, load)
+        rows.append((label, cell, width(lef_file, cell), found))
+        libraries.append(library.path)
+        lefs.append(lef_file)
+    ours = [path for path in dict.fromkeys(libraries) if Path(path).is_relative_to(Path(lib))]
+    theirs = [path for path in dict.fromkeys(libraries) if path not in ours]
+    sources = list(dict.fromkeys(ours + [path for path in lefs if path.parent == Path(lef)] + theirs
+                                 + [path for path in lefs if path.parent != Path(lef)]))
 
     pins = list(dict.fromkeys(pin for *_, found in rows for pin in found["capacitances"]))
     header = ["corner", "cell", "width (um)", *(f"{pin} cap (fF)" for pin in pins), "rise delay (ps)", "fall delay (ps)",
@@ -345,10 +357,8 @@ def write(pairs, lib, lef, kit, slew, load):
     lines = [f".. generated by scolt/cell_table.py from {', '.join(shown(path) for path in sources)}",
              f"   at {slew * 1e12:g} ps input slew and {load * 1e15:g} fF load. Energy is rise_power plus fall_power of",
              "   the output, summed over the supplies where a cell splits it by related_pg_pin (named beside the figure",
-             "   where they are other than VDD alone). Delays, slews and energies are the greatest over the inputs.", "", ".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *body]:
-        lines += [f"   * - {row[0]}", *(f"     - {entry}".rstrip() for entry in row[1:])]
-    return "\n".join(lines) + "\n"
+             "   where they are other than VDD alone). Delays, slews and energies are the greatest over the inputs.", ""]
+    return "\n".join(lines + list_table([header, *body])) + "\n"
 
 
 def main(argv=None):

@@ -193,7 +193,12 @@ def flip_flop(run, corners, flops=FLOPS):
         where = f"retention at {corner}"
         figures = run.bench("retention", corner)
         for cell in flops:
-            bits = [(cell, f"{cell}_")] if cell == FLOP else [(f"{cell} bit {bit}", f"{cell}_bit{bit}_") for bit in range(2)]
+            bits = [(cell, f"{cell}_")]
+            if cell != FLOP:
+                numbers = sorted(int(found.group(1)) for name in figures if (found := re.fullmatch(rf"{cell}_bit(\d+)_holds", name)))
+                if len(numbers) < 2 or numbers != list(range(len(numbers))):
+                    raise DatasheetError(f"{where} printed the bits {numbers} of {cell}, and a cell of several bits needs 0, 1 and on")
+                bits = [(f"{cell} bit {bit}", f"{cell}_bit{bit}_") for bit in numbers]
             for label, prefix in bits:
                 holds = need(figures, f"{prefix}holds", where)
                 cells = [corner, label, "failed" if holds is None else ("yes" if holds == 1 else "no")]

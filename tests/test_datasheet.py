@@ -271,3 +271,11 @@ def test_flip_flop_figure_missing_fails(run):
     path.write_text(path.read_text().replace("dff_x1_vs_kit = 0.695\n", ""))
     with pytest.raises(datasheet.DatasheetError, match="flop_clock at typ printed no dff_x1_vs_kit"):
         write(run)
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+def test_retention_without_either_bit_of_dff2_x1_fails(run, bit):
+    path = run / "spec" / "retention" / "typ" / "command.txt"
+    path.write_text(path.read_text().replace(f"dff2_x1_bit{bit}_holds = 1\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="printed the bits"):
+        write(run)

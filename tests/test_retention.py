@@ -421,7 +421,8 @@ def test_garbled_or_short_waves_of_two_bits_fail(tmp_path, spec, text):
 
 @pytest.mark.parametrize("netlist, holds", [("dff2_x1.spice", ("1", "1")), ("dff2_x1_bit1_feedback_open.spice", ("1", "0"))])
 def test_intact_bits_hold_and_opened_master_of_bit_1_does_not(tmp_path, config, typical, spec, netlist, holds):
-    short = dataclasses.replace(spec, length=4e-6, disturb_start=0.5e-6, disturb_length=3e-6)
+    # as for dff_x1, with a 4 ns step, which took about a third off the two runs
+    short = dataclasses.replace(spec, length=4e-6, disturb_start=0.5e-6, disturb_length=3e-6, max_step=4e-9)
     context = bench.from_config(config.path, typical.name, [CASE / netlist], tmp_path)
     printed = retention.figures(context, ["dff2_x1"], short)
     assert (printed["dff2_x1_bit0_holds"], printed["dff2_x1_bit1_holds"]) == holds
