@@ -42,7 +42,9 @@ Ports
 
 The Liberty files mark both cells with ``is_level_shifter : true`` and ``level_shifter_type : LH``, give
 ``input_voltage_range (0.95, 1.32)`` and ``output_voltage_range (3, 3.6)``, and set ``level_shifter_data_pin`` on A.
-Input thresholds are referred to VDD and output thresholds to VDDH, as the related power pins state.
+Input thresholds are referred to VDD and output thresholds to VDDH, as the related power pins state. VDD must be on
+whenever VDDH is. With VDD off neither pull-down is driven, node B floats, and the output stage draws static current
+from VDDH with X between the rails, so these cells cannot serve a 1.2 V domain that is switched off.
 
 Circuits
 --------

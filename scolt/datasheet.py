@@ -212,7 +212,27 @@ def flip_flop(run, corners, flops=FLOPS):
     return lines
 
 
-def specification(run, limits_path):
+def worst_edge(run, corners):
+    """{row: (ratio, corner)} of each converter's slower edge over sg13g2_LevelUp's delay on the same edge, the
+    greatest over the corners."""
+    found = {}
+    for corner in corners:
+        convert, kit = run.bench("convert", corner), run.bench("kit_compare", corner)
+        for cell in CONVERTERS:
+            short = cell.split("_")[0]
+            delays = {edge: need(convert, f"{short}_{edge}_ps", f"convert at {corner}") for edge in ("tplh", "tphl")}
+            reference = {edge: need(kit, f"kit_{edge}_ps", f"kit_compare at {corner}") for edge in delays}
+            if None in delays.values() or None in reference.values() or 0 in reference.values():
+                raise DatasheetError(f"convert and kit_compare at {corner} have no delay of both edges of {cell} and {KIT}")
+            edge = max(delays, key=lambda name: delays[name])
+            ratio = delays[edge] / reference[edge]
+            row = f"{short}_worst_edge_vs_kit"
+            if row not in found or ratio > found[row][0]:
+                found[row] = (ratio, corner)
+    return found
+
+
+def specification(run, limits_path, corners):
     with open(limits_path, "rb") as stream:
         limits = {row["name"]: row for row in tomllib.load(stream).get("spec", [])}
     worst = {}
@@ -227,17 +247,23 @@ def specification(run, limits_path):
         score = value if "max" in row else -value
         if entry["row"] not in worst or score > worst[entry["row"]][0]:
             worst[entry["row"]] = (score, value, entry["where"])
-    rows = []
+    derived = worst_edge(run, corners)
+    rows, used = [], []
     for name, row in limits.items():
         bound = (f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}") + f" {row.get('unit', '')}"
         stretch = " (stretch)" if row.get("stretch") else ""
+        if name not in worst and name in derived and "max" in row:
+            value, where = derived[name]
+            rows.append([name, bound.rstrip(), f"{value:.2f}", where, ("met" if value <= row["max"] else "fails") + stretch])
+            used.append(name)
+            continue
         if name not in worst:
             rows.append([name, bound.rstrip(), "not measured", "", "open" + stretch])
             continue
         _, value, where = worst[name]
         met = value <= row["max"] if "max" in row else value >= row["min"]
         rows.append([name, bound.rstrip(), f"{value:.6g}", where, ("met" if met else "not met") + stretch])
-    return rows
+    return rows, used
 
 
 def write(run, run_name, netlist, limits_path, corners):
@@ -305,8 +331,14 @@ def write(run, run_name, netlist, limits_path, corners):
     lines += ["At 3.3 V, MP5 and MP6 see 1.2 V on their gates with a source near VDDH, so they stay on during a "
               "transition and do not cut the cross-coupled pull-up as they would at the paper's 1.8 V and 0.8 V.", ""]
     lines += flip_flop(run, corners)
+    rows, derived = specification(run, limits_path, corners)
     lines += ["Specification", "-------------", ""]
-    lines += table(["row", "limit", "worst", "where", "status"], specification(run, limits_path))
+    if derived:
+        lines += [f"Each figure is the worst that the run recorded for its row, except for {' and '.join(derived)}, "
+                  f"which signoff does not judge yet. {'Their figures are' if len(derived) > 1 else 'Its figure is'} "
+                  f"taken from the converter tables above: the slower edge of the converter over {KIT}'s delay on the "
+                  "same edge, at the corner where that ratio is greatest.", ""]
+    lines += table(["row", "limit", "worst", "where", "status"], rows)
     return "\n".join(lines)
 
 

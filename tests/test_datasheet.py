@@ -279,3 +279,66 @@ def test_retention_without_either_bit_of_dff2_x1_fails(run, bit):
     path.write_text(path.read_text().replace(f"dff2_x1_bit{bit}_holds = 1\n", ""))
     with pytest.raises(datasheet.DatasheetError, match="printed the bits"):
         write(run)
+
+
+def set_figure(run, bench, corner, name, value):
+    path = run / "spec" / bench / corner / "command.txt"
+    text, found = path.read_text(), False
+    lines = []
+    for line in text.split("\n"):
+        if line.split("=")[0].strip() == name:
+            line, found = f"{name} = {value}", True
+        lines.append(line)
+    assert found, f"{bench} at {corner} has no {name}"
+    path.write_text("\n".join(lines))
+
+
+def test_worst_edge_is_the_slower_edge_over_the_kit_on_that_edge(run):
+    # slow: lsup 1500/630 = 2.38 and lsdcvs 1400/630 = 2.22; over the kit's rise they would be 2.73 and 2.55
+    text = write(run)
+    assert rows_of(text, "lsup_worst_edge_vs_kit") == ["at most 1", "2.38", "slow", "fails (stretch)"]
+    assert rows_of(text, "lsdcvs_worst_edge_vs_kit") == ["at most 1", "2.22", "slow", "fails (stretch)"]
+    assert "except for lsup_worst_edge_vs_kit and lsdcvs_worst_edge_vs_kit, which signoff does not judge" in \
+        " ".join(text.split())
+
+
+def test_worst_edge_follows_the_slower_edge_in_either_order(run):
+    # a fast kit rise makes the rise ratio greater, but the row takes the converter's slower edge
+    set_figure(run, "kit_compare", "slow", "kit_tplh_ps", 100)
+    assert rows_of(write(run), "lsup_worst_edge_vs_kit")[1] == "2.38"
+    set_figure(run, "convert", "slow", "lsup_tplh_ps", 1600)
+    assert rows_of(write(run), "lsup_worst_edge_vs_kit")[1:3] == ["16.00", "slow"]
+
+
+def test_worst_edge_takes_the_greater_corner_in_either_order(run):
+    set_figure(run, "convert", "slow", "lsup_tphl_ps", 700)
+    assert rows_of(write(run), "lsup_worst_edge_vs_kit")[1:3] == ["1.35", "typ"]
+    set_figure(run, "convert", "slow", "lsup_tphl_ps", 900)
+    assert rows_of(write(run), "lsup_worst_edge_vs_kit")[1:3] == ["1.43", "slow"]
+
+
+@pytest.mark.parametrize("delay, status", [("630", "met (stretch)"), ("630.1", "fails (stretch)")])
+def test_worst_edge_at_and_just_past_the_limit(run, delay, status):
+    for corner in ("typ", "slow"):
+        set_figure(run, "convert", corner, "lsup_tphl_ps", delay)
+    assert rows_of(write(run), "lsup_worst_edge_vs_kit")[1:] == ["1.00", "typ", status]
+
+
+def test_worst_edge_recorded_by_the_run_is_kept(run):
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text() + "lsup_worst_edge_vs_kit,typ,0.9,,layout\n")
+    text = write(run)
+    assert rows_of(text, "lsup_worst_edge_vs_kit") == ["at most 1", "0.9", "typ", "met (stretch)"]
+    assert "except for lsdcvs_worst_edge_vs_kit, which signoff does not judge yet. Its figure is" in " ".join(text.split())
+
+
+@pytest.mark.parametrize("value, says", [("", "printed no kit_tphl_ps"), ("0", "no delay of both edges"),
+                                         ("failed", "no delay of both edges")])
+def test_worst_edge_without_a_kit_delay_fails(run, value, says):
+    path = run / "spec" / "kit_compare" / "typ" / "command.txt"
+    if value:
+        set_figure(run, "kit_compare", "typ", "kit_tphl_ps", value)
+    else:
+        path.write_text(path.read_text().replace("kit_tphl_ps = 630\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match=says):
+        write(run)
