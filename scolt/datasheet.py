@@ -212,18 +212,19 @@ def flip_flop(run, corners, flops=FLOPS):
     return lines
 
 
-def worst_edge(run, corners):
+def worst_edge(convert_by_corner, kit_by_corner):
     """{row: (ratio, corner)} of each converter's slower edge over sg13g2_LevelUp's delay on the same edge, the
     greatest over the corners."""
     found = {}
-    for corner in corners:
-        convert, kit = run.bench("convert", corner), run.bench("kit_compare", corner)
+    for corner, convert in convert_by_corner.items():
+        kit = kit_by_corner[corner]
         for cell in CONVERTERS:
             short = cell.split("_")[0]
             delays = {edge: need(convert, f"{short}_{edge}_ps", f"convert at {corner}") for edge in ("tplh", "tphl")}
             reference = {edge: need(kit, f"kit_{edge}_ps", f"kit_compare at {corner}") for edge in delays}
-            if None in delays.values() or None in reference.values() or 0 in reference.values():
-                raise DatasheetError(f"convert and kit_compare at {corner} have no delay of both edges of {cell} and {KIT}")
+            if any(value is None or value <= 0 for value in (*delays.values(), *reference.values())):
+                raise DatasheetError(f"convert and kit_compare at {corner} have no positive delay of both edges of "
+                                     f"{cell} and {KIT}")
             edge = max(delays, key=lambda name: delays[name])
             ratio = delays[edge] / reference[edge]
             row = f"{short}_worst_edge_vs_kit"
@@ -232,7 +233,7 @@ def worst_edge(run, corners):
     return found
 
 
-def specification(run, limits_path, corners):
+def specification(run, limits_path, derived):
     with open(limits_path, "rb") as stream:
         limits = {row["name"]: row for row in tomllib.load(stream).get("spec", [])}
     worst = {}
@@ -247,7 +248,6 @@ def specification(run, limits_path, corners):
         score = value if "max" in row else -value
         if entry["row"] not in worst or score > worst[entry["row"]][0]:
             worst[entry["row"]] = (score, value, entry["where"])
-    derived = worst_edge(run, corners)
     rows, used = [], []
     for name, row in limits.items():
         bound = (f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}") + f" {row.get('unit', '')}"
@@ -274,10 +274,9 @@ def write(run, run_name, netlist, limits_path, corners):
              "Energy per input cycle is what each supply delivers over one rising and one falling edge of A, "
              "less leakage, and includes the charge of the load. The kit's sg13g2_LevelUp is simulated from the "
              "kit's I/O netlist, which has no parasitics.", ""]
-    convert_by_corner = {}
+    convert_by_corner, kit_by_corner = {}, {}
     for corner in corners:
-        rows, convert, _ = converter_rows(run, corner)
-        convert_by_corner[corner] = convert
+        rows, convert_by_corner[corner], kit_by_corner[corner] = converter_rows(run, corner)
         lines += table(["cell", "A cap (fF)", "A to X rise (ps)", "A to X fall (ps)", "energy from VDD (fJ)",
                         "energy from VDDH (fJ)", "VDDH standby, A low (pA)", "VDDH standby, A high (pA)"], rows, corner)
     lines += ["lsup_x1 against lsdcvs_x1", "-------------------------", ""]
@@ -331,7 +330,7 @@ def write(run, run_name, netlist, limits_path, corners):
     lines += ["At 3.3 V, MP5 and MP6 see 1.2 V on their gates with a source near VDDH, so they stay on during a "
               "transition and do not cut the cross-coupled pull-up as they would at the paper's 1.8 V and 0.8 V.", ""]
     lines += flip_flop(run, corners)
-    rows, derived = specification(run, limits_path, corners)
+    rows, derived = specification(run, limits_path, worst_edge(convert_by_corner, kit_by_corner))
     lines += ["Specification", "-------------", ""]
     if derived:
         lines += [f"Each figure is the worst that the run recorded for its row, except for {' and '.join(derived)}, "

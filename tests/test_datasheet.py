@@ -332,8 +332,8 @@ def test_worst_edge_recorded_by_the_run_is_kept(run):
     assert "except for lsdcvs_worst_edge_vs_kit, which signoff does not judge yet. Its figure is" in " ".join(text.split())
 
 
-@pytest.mark.parametrize("value, says", [("", "printed no kit_tphl_ps"), ("0", "no delay of both edges"),
-                                         ("failed", "no delay of both edges")])
+@pytest.mark.parametrize("value, says", [("", "printed no kit_tphl_ps"), ("0", "no positive delay of both edges"),
+                                         ("failed", "no positive delay of both edges")])
 def test_worst_edge_without_a_kit_delay_fails(run, value, says):
     path = run / "spec" / "kit_compare" / "typ" / "command.txt"
     if value:
@@ -341,4 +341,11 @@ def test_worst_edge_without_a_kit_delay_fails(run, value, says):
     else:
         path.write_text(path.read_text().replace("kit_tphl_ps = 630\n", ""))
     with pytest.raises(datasheet.DatasheetError, match=says):
+        write(run)
+
+
+@pytest.mark.parametrize("value", ["0", "-850"])
+def test_worst_edge_with_a_converter_delay_not_above_zero_fails(run, value):
+    set_figure(run, "convert", "slow", "lsup_tphl_ps", value)
+    with pytest.raises(datasheet.DatasheetError, match="no positive delay of both edges of lsup_x1"):
         write(run)
